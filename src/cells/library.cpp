@@ -1,0 +1,24 @@
+// =============================================================================
+// library.cpp : cell registry
+// =============================================================================
+#include <stdexcept>
+
+#include "cells/cells.hpp"
+
+namespace zurad::cells {
+
+const std::vector<Entry>& library() {
+    static const std::vector<Entry> entries = {
+        {"zr_d2ra_andnand2_1", d2ra_andnand2_1, true},
+    };
+    return entries;
+}
+
+const Entry& find(const std::string& name) {
+    for (const auto& entry : library()) {
+        if (entry.name == name) return entry;
+    }
+    throw std::invalid_argument("no cell named '" + name + "'");
+}
+
+}  // namespace zurad::cells
