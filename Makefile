@@ -23,7 +23,7 @@ tools:
 	    ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR)/CMakeCache.txt; then \
 	  rm -rf $(CMAKE_DIR); fi
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
-	cmake --build $(CMAKE_DIR) -j $(JOBS)
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target zurad
 
 # ---- views --------------------------------------------------------------------------
 views: tools
@@ -36,6 +36,7 @@ update-views: views
 test: unit readback
 
 unit: tools
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target unit_tests
 	cd $(CMAKE_DIR) && ctest --output-on-failure
 
 readback: views

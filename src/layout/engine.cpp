@@ -4,7 +4,6 @@
 #include "layout/engine.hpp"
 
 #include <algorithm>
-#include <set>
 #include <stdexcept>
 
 #include "tech/sg13g2.hpp"
@@ -98,6 +97,13 @@ private:
                     wire.points[i].second != wire.points[i - 1].second) {
                     throw std::invalid_argument(plan_.name + ": diagonal segment in net " + wire.net);
                 }
+            }
+        }
+        for (const auto& pin : plan_.pins) {
+            check_index(pin.x_from);
+            check_index(pin.x_to);
+            if (pin.x_from > pin.x_to || pin.low >= pin.high) {
+                throw std::invalid_argument(plan_.name + ": pin " + pin.net + " is empty");
             }
         }
         for (const auto& bridge : plan_.bridges) {

@@ -12,7 +12,7 @@ namespace {
 
 std::string number(double value) {
     char buffer[40];
-    std::snprintf(buffer, sizeof buffer, "%.6g", value);
+    std::snprintf(buffer, sizeof buffer, "%.10g", value);
     return buffer;
 }
 

@@ -3,9 +3,6 @@
 // =============================================================================
 #pragma once
 
-#include <string>
-#include <vector>
-
 #include "geom/geom.hpp"
 
 namespace zurad::tech {
@@ -33,12 +30,6 @@ constexpr Layer prBoundary{189, 4};
 // -----------------------------------------------------------------------------
 // Layout rules, in nm, named as in the SG13G2 layout rules document
 // -----------------------------------------------------------------------------
-struct Rule {
-    const char* name;
-    Coord value;
-    const char* meaning;
-};
-
 namespace rule {
 constexpr Coord grid     = 5;     // manufacturing grid
 constexpr Coord Act_a    = 150;   // Activ width
@@ -71,9 +62,6 @@ constexpr Coord V1_c1    = 50;    // Metal1 end cap enclosure of Via1
 constexpr double M1_d_nm2  = 90000.0;
 constexpr double Act_d_nm2 = 122000.0;
 
-// every rule above, for the reports and the template's own tests
-const std::vector<Rule>& rules();
-
 // -----------------------------------------------------------------------------
 // Kit cell frame (sg13g2_stdcell)
 // -----------------------------------------------------------------------------
@@ -92,8 +80,5 @@ constexpr Coord psd_low         = 1760;  // pSD bottom of the PMOS area
 constexpr Coord psd_high        = 3600;  // pSD top of the PMOS area
 constexpr Coord psd_side        = 70;    // pSD past the cell sides
 }  // namespace frame
-
-// true when a coordinate lies on the manufacturing grid
-inline bool on_grid(Coord value) { return value % rule::grid == 0; }
 
 }  // namespace zurad::tech

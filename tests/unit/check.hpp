@@ -56,6 +56,19 @@ struct Failure : std::runtime_error {
         }                                                                                    \
     } while (0)
 
+#define CHECK_NEAR(actual, expected, tolerance)                                              \
+    do {                                                                                     \
+        const double zt_actual = (actual);                                                   \
+        const double zt_expected = (expected);                                               \
+        if (!(zt_actual - zt_expected <= (tolerance) && zt_expected - zt_actual <= (tolerance))) { \
+            std::ostringstream message;                                                      \
+            message.precision(12);                                                           \
+            message << __FILE__ << ":" << __LINE__ << ": " #actual " is " << zt_actual       \
+                    << ", expected " << zt_expected << " within " << (tolerance);            \
+            throw ::zurad::test::Failure(message.str());                                     \
+        }                                                                                    \
+    } while (0)
+
 #define CHECK_THROWS(expression)                                                             \
     do {                                                                                     \
         bool zt_thrown = false;                                                              \

@@ -1,4 +1,158 @@
 // =============================================================================
-// test_lef.cpp : unit tests
+// test_lef.cpp : LEF site and macro views
 // =============================================================================
 #include "check.hpp"
+
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "cells/cells.hpp"
+#include "layout/engine.hpp"
+#include "lef/lef_writer.hpp"
+
+using zurad::layout::Layout;
+
+namespace {
+
+Layout drawn() {
+    return zurad::layout::build(zurad::cells::d2ra_andnand2_1(), zurad::layout::Template::double_row());
+}
+
+std::string macro_text(const Layout& layout) {
+    std::ostringstream out;
+    zurad::lef::write_macro(out, layout, zurad::lef::double_site());
+    return out.str();
+}
+
+// text of one PIN block, empty when the pin is missing
+std::string pin_block(const std::string& text, const std::string& net) {
+    const std::string open = "  PIN " + net + "\n";
+    const std::string close = "  END " + net + "\n";
+    const auto start = text.find(open);
+    if (start == std::string::npos) return "";
+    const auto end = text.find(close, start);
+    if (end == std::string::npos) return "";
+    return text.substr(start, end + close.size() - start);
+}
+
+std::size_t count_of(const std::string& text, const std::string& word) {
+    std::size_t count = 0;
+    for (auto at = text.find(word); at != std::string::npos; at = text.find(word, at + word.size())) ++count;
+    return count;
+}
+
+bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+}  // namespace
+
+// -----------------------------------------------------------------------------
+// Microns
+// -----------------------------------------------------------------------------
+TEST_CASE("microns text") {
+    CHECK_EQ(zurad::lef::microns(0), std::string("0"));
+    CHECK_EQ(zurad::lef::microns(5760), std::string("5.76"));
+    CHECK_EQ(zurad::lef::microns(220), std::string("0.22"));
+    CHECK_EQ(zurad::lef::microns(-220), std::string("-0.22"));
+    CHECK_EQ(zurad::lef::microns(1005), std::string("1.005"));
+    CHECK_EQ(zurad::lef::microns(7), std::string("0.007"));
+    CHECK_EQ(zurad::lef::microns(-7), std::string("-0.007"));
+    CHECK_EQ(zurad::lef::microns(7560), std::string("7.56"));
+    CHECK_EQ(zurad::lef::microns(2000), std::string("2"));
+    CHECK_EQ(zurad::lef::microns(-1000), std::string("-1"));
+}
+
+// -----------------------------------------------------------------------------
+// Site
+// -----------------------------------------------------------------------------
+TEST_CASE("double-height site") {
+    const auto& site = zurad::lef::double_site();
+    std::ostringstream out;
+    zurad::lef::write_site(out, site);
+    const std::string text = out.str();
+
+    CHECK(contains(text, "SITE " + site.name + "\n"));
+    CHECK(contains(text, "  CLASS CORE ;\n"));
+    CHECK(contains(text, "  SIZE 0.48 BY 7.56 ;\n"));
+    CHECK(contains(text, "  SYMMETRY X Y ;\n"));
+    CHECK(contains(text, "END " + site.name + "\n"));
+    CHECK(contains(text, "END LIBRARY"));
+}
+
+// -----------------------------------------------------------------------------
+// Macro
+// -----------------------------------------------------------------------------
+TEST_CASE("macro has one pin per port") {
+    const Layout layout = drawn();
+    const std::string text = macro_text(layout);
+
+    CHECK(contains(text, "MACRO zr_d2ra_andnand2_1\n"));
+    CHECK(contains(text, "  SIZE 5.76 BY 7.56 ;\n"));
+    CHECK(contains(text, "  SITE zr_dh_site ;\n"));
+    CHECK_EQ(count_of(text, "  PIN "), std::size_t{8});
+    for (const char* net : {"A", "B", "C", "D", "Y", "Z", "VDD", "VSS"}) {
+        CHECK_EQ(count_of(text, std::string("  PIN ") + net + "\n"), std::size_t{1});
+        const std::string block = pin_block(text, net);
+        CHECK(!block.empty());
+        CHECK(contains(block, "      LAYER Metal1 ;\n"));
+        CHECK(contains(block, "        RECT "));
+    }
+}
+
+TEST_CASE("macro supply pins") {
+    const std::string text = macro_text(drawn());
+    const std::string vdd = pin_block(text, "VDD");
+    const std::string vss = pin_block(text, "VSS");
+    CHECK(contains(vdd, "USE POWER ;"));
+    CHECK(!contains(vdd, "USE GROUND"));
+    CHECK(contains(vss, "USE GROUND ;"));
+    CHECK(!contains(vss, "USE POWER"));
+
+    // both VSS rails belong to the one pin
+    CHECK(contains(vss, "RECT 0 -0.22 5.76 0.22 ;"));
+    CHECK(contains(vss, "RECT 0 7.34 5.76 7.78 ;"));
+    CHECK(contains(vdd, "RECT 0 3.56 5.76 4 ;"));
+}
+
+TEST_CASE("macro signal directions") {
+    const std::string text = macro_text(drawn());
+    for (const char* net : {"A", "B", "C", "D"}) {
+        const std::string block = pin_block(text, net);
+        CHECK(contains(block, "DIRECTION INPUT ;"));
+        CHECK(contains(block, "USE SIGNAL ;"));
+        CHECK(contains(block, "ANTENNAGATEAREA "));
+    }
+    for (const char* net : {"Y", "Z"}) {
+        const std::string block = pin_block(text, net);
+        CHECK(contains(block, "DIRECTION OUTPUT ;"));
+        CHECK(contains(block, "USE SIGNAL ;"));
+        CHECK(!contains(block, "ANTENNAGATEAREA"));
+    }
+    CHECK(contains(pin_block(text, "A"), "ANTENNAGATEAREA 0.7176 LAYER Metal1 ;"));
+    CHECK(contains(pin_block(text, "B"), "ANTENNAGATEAREA 0.4784 LAYER Metal1 ;"));
+}
+
+TEST_CASE("macro obstruction holds the inner nets") {
+    const std::string text = macro_text(drawn());
+    const auto start = text.find("  OBS\n");
+    CHECK(start != std::string::npos);
+    const auto end = text.find("  END\n", start);
+    CHECK(end != std::string::npos);
+    const std::string block = text.substr(start, end - start);
+    CHECK(contains(block, "    LAYER Metal1 ;\n"));
+    CHECK(contains(block, "        RECT "));
+    CHECK(start > text.rfind("  PIN "));
+}
+
+TEST_CASE("macro off the site width throws") {
+    Layout layout = drawn();
+    layout.width += 5;
+    CHECK_THROWS(macro_text(layout));
+
+    layout.width = 5760 - 480 / 2;
+    CHECK_THROWS(macro_text(layout));
+
+    Layout tall = drawn();
+    tall.height += 5;
+    CHECK_THROWS(macro_text(tall));
+}

@@ -1,0 +1,203 @@
+==================================
+ZURAD design review of the plan
+==================================
+
+The design review of the ZURAD plan found twelve faults, each shown by a
+failing case. The plan was fixed without easing any requirement, and the
+architecture document holds the fixed version. Each fault below keeps the row
+that must cover it, and the status is given at the landing of the first
+central cell, zr_d2ra_andnand2_1 (issue 2). Steps of the order of work that
+have no issue yet are named by their step number (the architecture document,
+Section 13).
+
+
+1. Design review of the plan
+============================
+
+The following table gives each fault with its failing case, its severity, the
+fix and what covers it at this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 36 6 27 28
+
+   * - No.
+     - Fault and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The CI budget used all 60 minutes, and the strike sweep could not fit
+       in its 12. About 300 cases a corner at 7 ladder runs and 10 bisection
+       runs each give 7,000 to 8,000 ngspice runs. That needs under 0.2 s a
+       run on two cores, while one small transient was measured at 0.3 s.
+     - high
+     - Cases share a deck as instances, and bisection runs 6 rounds on the
+       logarithm of the charge. The full sweep and the study run in ``make``,
+       CI runs a fixed smoke set, and 10 minutes are kept as margin (the
+       architecture document, Sections 4.3, 4.4, 6.4 and 11).
+     - ``.ci/run`` prints the minutes and the ngspice run count of every
+       stage from this landing on, together with the core count of the
+       machine. The strike sweep, its smoke set and its measurement on two
+       cores are pending (step 5, not yet filed).
+   * - 2
+     - Characterisation overran its 12 minutes. About 130 decks for two
+       corners at 49 instances each, run until the 2.5 ns and 0.3 pF point
+       settles at the slow corner with the 1 ps step of the fastest instance,
+       take 22 to 37 minutes on two cores.
+     - high
+     - One deck per arc and input transition holds the seven loads, and a
+       D2RA cell gets one deck per pair edge (the architecture document,
+       Section 4.3).
+     - Pending, issue 4.
+   * - 3
+     - D2RA switching energy was booked twice. A legal A edge switches Y and
+       Z in one event, and one run per arc put the whole event on both the A
+       to Y and the A to Z arc. ``signoff arcs`` would then see twice the
+       supply energy, beyond its factor of 1.35.
+     - high
+     - Each pair edge is booked once, on the arc from the leading pin to Y
+       (the architecture document, Section 7).
+     - Pending, issue 4 (the unit test and ``signoff arcs`` on
+       zr_d2ra_andnand2_1). Case 2 of Section 2 changes the energy
+       definition that the unit test uses.
+   * - 4
+     - No input could reach both halves of the AND-NAND cell. Metal1 cannot
+       cross the continuous middle VDD rail, and GatPoly over a full-width
+       n-well tie forms a transistor, so LVS would see opens or extra
+       devices.
+     - medium
+     - The middle tie is split, and inputs cross on GatPoly through the gaps
+       at columns fixed by the template (the architecture document,
+       Section 3.2).
+     - The n-well tie under the middle rail of zr_d2ra_andnand2_1 is split
+       where the four inputs cross on GatPoly (columns G2, G4, G5 and G6 of
+       the cell plan). ``signoff drc`` and ``signoff lvs`` pass on the cell
+       in the run of ``signoff/zurad.toml``, and LVS matches 22 devices and
+       8 ports.
+   * - 5
+     - The wrong-database-unit fault passed the readback. A writer that emits
+       UNITS of 1e-3 and 1e-10 keeps every integer coordinate, so a
+       comparison in database units still matches.
+     - medium
+     - The readback compares in micrometres and asserts UNITS of 1e-3 and
+       1e-9 (the architecture document, Sections 5 and 10).
+     - The readback test reads every GDS with KLayout and gdstk, compares in
+       micrometres and asserts the UNITS record. The ``[[fault]]``
+       wrong_database_unit (``tests/faults/wrong_database_unit.patch``) must
+       make ``make readback`` fail, and ``signoff faults`` judges it.
+   * - 6
+     - The worst critical charge of the D2RA row read "none up to 1000 fC"
+       by construction. A strike on one half never moves the other output,
+       so D2RA never has a least undetected charge, while for single-rail
+       rows that figure is the least upset charge.
+     - medium
+     - Each topology reports its least unmasked charge, its least undetected
+       charge and its count of undetected cases (the architecture document,
+       Section 6.4).
+     - Pending, strike sweep (step 5, not yet filed).
+   * - 7
+     - The second-source checks could not catch a swapped strike sense or a
+       swapped edge. A current source written the other way round integrates
+       to the same Q, and the rise and fall of the kit NAND2 at the study
+       point differ by only 28%.
+     - medium
+     - A 10 fF capacitor precharged and struck with 5 fC must end at 0.7 V
+       (n sense) or 0.5 V (p sense). The kit delay is compared at 0.0186 ns
+       and 0.3 pF, where rise and fall differ by 47% (the architecture
+       document, Sections 5 and 7).
+     - Pending. The capacitor test of strike sense comes with the strike
+       sweep (not yet filed). The kit NAND2 delay against the kit Liberty is
+       issue 4.
+   * - 8
+     - Double-height cells were never abutted with kit cells. ``signoff``
+       adds kit cells to abutment rows only on the kit site, and the kit
+       NWell runs 0.24 µm past the sides of its cells.
+     - medium
+     - Double-height cells name kit cells in ``library.abuts``, and their
+       NWell and pSD end at the kit heights (the architecture document,
+       Sections 3.2 and 5).
+     - ``signoff/zurad.toml`` names sg13g2_nand2_1, sg13g2_inv_1 and
+       sg13g2_fill_1 in ``library.abuts``. ``signoff abutment`` passes on
+       rows of 7.56 µm that hold zr_d2ra_andnand2_1 with itself and with
+       those kit cells, in every flip. NWell and pSD of the cell end at the
+       kit heights at its sides.
+   * - 9
+     - The TMR and filter rows had only the NAND output, while the kit row
+       counted NAND2 and AND2. A tree of NAND-only gates computes
+       a·b + c·d, not the AND of four inputs.
+     - medium
+     - The rival rows take their true output through zr_inv3_1, which counts
+       in area, energy and strikes, and the trees use it (the architecture
+       document, Sections 8 and 9).
+     - Pending, the study (step 4, not yet filed) and the routed trees
+       (step 6, not yet filed).
+   * - 10
+     - The study stimulus hid the input load. A D2RA input pair switches
+       about 17 fF of gate against 5 fF for the kit, and an ideal ramp
+       supplies that charge and delay outside VDD.
+     - medium
+     - Every input is driven by a kit sg13g2_inv_1 from the ramp, whose
+       delay and energy count, and the table gives the input capacitance
+       (the architecture document, Section 8).
+     - Pending, the study (step 4, not yet filed).
+   * - 11
+     - The named faults arrived two steps after the parts they test, so CI
+       would have passed two landings without them.
+     - low
+     - The wrong-unit fault and the LVS halves of the layout faults come
+       with the first layout, and the truth-table halves with the truth-table
+       bench (the architecture document, Sections 10 and 13).
+     - The wrong-unit fault and the LVS halves of swapped_pair and
+       cut_inner_node are ``[[fault]]`` entries from this first layout on.
+       Their truth-table halves come with the truth-table bench in issue 4.
+   * - 12
+     - The plan gave 24 devices for adding A·B and C·D to the networks. The
+       second pair, Y = A·(B + C) + C·D and Z = (A + C)·(B + D) + B·D, also
+       has 22.
+     - low
+     - The count is corrected, and the thesis pair is built because the
+       mission asks for it (the architecture document, Section 2.2).
+     - Pending, issue 4 (a checker case for the second pair).
+
+
+2. Second review
+================
+
+A second review of the plan (issue 6) found two more cases. Both hold for the
+plan as written, and neither was simulated because neither part exists yet.
+The following table gives each case with the rule that the part must follow
+when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 36 16
+
+   * - Case
+     - Fault and failing case
+     - Rule
+     - Status
+   * - 1
+     - The Liberty of zr_filter_short_1 and zr_filter_long_1 describes plain
+       buffers. OpenROAD ``remove_buffers`` can therefore delete a filter,
+       and ``repair_timing`` can remove one or replace the long filter with
+       the faster short one. The netlist stays logically equal, so timing,
+       DRC, LVS and gate-level simulation all pass while the transient filter
+       is gone or weaker.
+     - Both filters are marked ``dont_use`` in Liberty, and the library ships
+       a ``set_dont_touch`` script for their instances. A test must show that
+       ``remove_buffers`` and ``repair_timing`` leave every filter instance
+       of a routed tree unchanged.
+     - Not built yet. Pending rows in ``signoff/pending``.
+   * - 2
+     - The planned unit test holds the Liberty energies of one A edge to the
+       supply integral within 5%, so the tables would include the load
+       energy. With 0.3 pF on Y and Z at 1.2 V, the rising output draws
+       C·V² = 0.3 pF × 1.44 V² = 432 fJ from VDD. OpenSTA adds ½·C·V² again
+       for each switching output net, which nearly doubles the reported
+       power.
+     - The characteriser (issue 4) books as Liberty energy the supply
+       integral less leakage and less ½·C·V² for each switching output load.
+       The unit test compares the Liberty energy plus those load terms with
+       the supply integral within 5%.
+     - Not built yet. Pending row.
