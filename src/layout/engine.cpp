@@ -28,7 +28,7 @@ Template Template::double_row() {
 
 Coord Template::row_height() const { return F::row_height; }
 
-Coord Template::height() const { return double_height ? 2 * F::row_height : F::row_height; }
+Coord Template::height() const { return 2 * F::row_height; }
 
 Coord Template::track(const std::string& name) const {
     auto found = tracks.find(name);
@@ -75,7 +75,6 @@ private:
     // ---- checks on the plan --------------------------------------------------
     void validate() const {
         if (plan_.sites <= 0) throw std::invalid_argument(plan_.name + ": no sites");
-        if (!frame_.double_height) throw std::invalid_argument(plan_.name + ": single-height template not drawn yet");
         if (plan_.rows.empty()) throw std::invalid_argument(plan_.name + ": no device rows");
         const int last_index = 2 * static_cast<int>(plan_.columns.size());
         for (const auto& row : plan_.rows) {

@@ -25,7 +25,6 @@ enum class Polarity { n, p };
 // Template
 // -----------------------------------------------------------------------------
 struct Template {
-    bool double_height = true;
     Coord pitch = 370;                // half the gate pitch
     Coord nmos_low = 720, nmos_high = 1440;
     Coord pmos_low = 2060, pmos_high = 3180;
