@@ -32,8 +32,6 @@ bool Box::touches(const Box& other) const {
     return x0 <= other.x1 && other.x0 <= x1 && y0 <= other.y1 && other.y0 <= y1;
 }
 
-Box Box::grown(Coord dx, Coord dy) const { return Box{x0 - dx, y0 - dy, x1 + dx, y1 + dy}; }
-
 Box Box::moved(Coord dx, Coord dy) const { return Box{x0 + dx, y0 + dy, x1 + dx, y1 + dy}; }
 
 Box Box::united(const Box& other) const {

@@ -32,7 +32,6 @@ struct Box {
     bool empty() const { return x1 <= x0 || y1 <= y0; }
     bool overlaps(const Box& other) const;
     bool touches(const Box& other) const;
-    Box grown(Coord dx, Coord dy) const;
     Box moved(Coord dx, Coord dy) const;
     Box united(const Box& other) const;
     bool operator==(const Box& other) const;
