@@ -32,6 +32,8 @@ void write_report(std::ostream& out, const Layout& layout, bool double_rail) {
     out << "{\n"
         << "  \"generator\": \"zurad cells\",\n"
         << "  \"cell\": " << quoted(layout.cell.name()) << ",\n"
+        << "  \"template\": " << quoted(layout.frame) << ",\n"
+        << "  \"site\": " << quoted(layout.site.name) << ",\n"
         << "  \"width_nm\": " << layout.width << ",\n"
         << "  \"height_nm\": " << layout.height << ",\n"
         << "  \"area_um2\": " << number(area_um2) << ",\n";

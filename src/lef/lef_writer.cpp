@@ -33,11 +33,6 @@ std::string area_text(double value) {
 
 }  // namespace
 
-const Site& double_site() {
-    static const Site site{"zr_dh_site", 480, 7560, "X Y"};
-    return site;
-}
-
 std::string microns(geom::Coord value) {
     const char* sign = value < 0 ? "-" : "";
     const geom::Coord magnitude = std::llabs(value);
@@ -53,7 +48,7 @@ std::string microns(geom::Coord value) {
     return text;
 }
 
-void write_site(std::ostream& out, const Site& site) {
+void write_site(std::ostream& out, const layout::Site& site) {
     header(out);
     out << "SITE " << site.name << "\n"
         << "  CLASS CORE ;\n"
@@ -62,7 +57,8 @@ void write_site(std::ostream& out, const Site& site) {
         << "END " << site.name << "\n\nEND LIBRARY\n";
 }
 
-void write_macro(std::ostream& out, const layout::Layout& layout, const Site& site) {
+void write_macro(std::ostream& out, const layout::Layout& layout) {
+    const layout::Site& site = layout.site;
     if (layout.width % site.width != 0 || layout.height != site.height) {
         throw std::invalid_argument(layout.cell.name() + " does not fit site " + site.name);
     }

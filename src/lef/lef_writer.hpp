@@ -10,17 +10,10 @@
 
 namespace zurad::lef {
 
-struct Site {
-    std::string name;
-    geom::Coord width;
-    geom::Coord height;
-    std::string symmetry;
-};
+void write_site(std::ostream& out, const layout::Site& site);
 
-const Site& double_site();
-
-void write_site(std::ostream& out, const Site& site);
-void write_macro(std::ostream& out, const layout::Layout& layout, const Site& site);
+// on the site of the layout's own template
+void write_macro(std::ostream& out, const layout::Layout& layout);
 
 // nanometres as LEF microns, exactly
 std::string microns(geom::Coord value);

@@ -1,62 +1,61 @@
 // =============================================================================
 // test_layout.cpp : layout engine and the AND-NAND plan
 // =============================================================================
+#ifndef ZURAD_SOURCE_DIR
+#error "ZURAD_SOURCE_DIR must name the source folder"
+#endif
+
 #include "check.hpp"
 
 #include <algorithm>
+#include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 
 #include "cells/cells.hpp"
+#include "gds/gds_writer.hpp"
 #include "layout/engine.hpp"
 #include "tech/sg13g2.hpp"
 
 using zurad::geom::Box;
 using zurad::geom::Coord;
-using zurad::layout::Bridge;
-using zurad::layout::Contact;
-using zurad::layout::DeviceRow;
 using zurad::layout::Diffusion;
 using zurad::layout::Half;
 using zurad::layout::Layout;
 using zurad::layout::Plan;
 using zurad::layout::Polarity;
+using zurad::layout::Route;
 using zurad::layout::Template;
-using zurad::layout::Wire;
 
 namespace layer = zurad::tech::layer;
-namespace frame = zurad::tech::frame;
 namespace rule = zurad::tech::rule;
 
 namespace {
 
-const Template& double_row() {
-    static const Template shape = Template::double_row();
-    return shape;
+const zurad::spice::Subcircuit& schematic() {
+    static const auto cell = zurad::spice::read_subcircuit(ZURAD_SOURCE_DIR "/cells/zr_d2ra_andnand2_1.spice",
+                                                           "zr_d2ra_andnand2_1");
+    return cell;
 }
 
-Layout drawn() { return zurad::layout::build(zurad::cells::d2ra_andnand2_1(), double_row()); }
+Layout drawn() { return zurad::layout::build(zurad::cells::d2ra_andnand2_1(), schematic()); }
 
-// three inputs that cross the middle rail, four device rows
-Plan crossing_plan(int sites) {
-    Plan plan;
-    plan.name = "zr_crossing";
-    plan.sites = sites;
-    plan.columns = {{"A", "A"}, {"B", "B"}, {"C", "C"}};
-    plan.rows = {
-        DeviceRow{Half::lower, Polarity::n, 0, 6}, DeviceRow{Half::lower, Polarity::p, 0, 6},
-        DeviceRow{Half::upper, Polarity::n, 0, 6}, DeviceRow{Half::upper, Polarity::p, 0, 6},
-    };
-    return plan;
+Layout drawn_at_pitch(Coord pitch) {
+    Template frame = zurad::layout::double_row();
+    frame.pitch = pitch;
+    return zurad::layout::build(zurad::cells::d2ra_andnand2_1(), frame, schematic());
 }
 
+// tie Activ under the middle VDD rail
 std::vector<Box> middle_ties(const Layout& layout) {
+    const Coord row = zurad::layout::double_row().row_height;
+    const Coord tie = zurad::layout::double_row().tie_half;
     std::vector<Box> pieces;
     for (const auto& box : layout.cell.boxes_on(layer::Activ)) {
-        if (box.y0 == frame::row_height - frame::tie_half && box.y1 == frame::row_height + frame::tie_half) {
-            pieces.push_back(box);
-        }
+        if (box.y0 == row - tie && box.y1 == row + tie) pieces.push_back(box);
     }
+    std::sort(pieces.begin(), pieces.end(), [](const Box& a, const Box& b) { return a.x0 < b.x0; });
     return pieces;
 }
 
@@ -64,17 +63,23 @@ Diffusion piece(Half half, Polarity polarity, Coord low, Coord high) {
     return Diffusion{half, polarity, Box{0, low, 1000, high}};
 }
 
+std::string gds_bytes(const Layout& layout) {
+    std::ostringstream out;
+    zurad::gds::write_library(out, layout.cell.name(), {&layout.cell});
+    return out.str();
+}
+
 }  // namespace
 
 // -----------------------------------------------------------------------------
 // D2RA AND-NAND2 as drawn
 // -----------------------------------------------------------------------------
-TEST_CASE("and-nand2 cell size") {
+TEST_CASE("and-nand2 cell size and site") {
     const Layout layout = drawn();
     CHECK_EQ(layout.width, Coord{5760});
     CHECK_EQ(layout.height, Coord{7560});
-    CHECK_EQ(layout.width, 12 * frame::site_width);
-    CHECK_EQ(layout.height, 2 * frame::row_height);
+    CHECK_EQ(layout.site.name, std::string("zr_dh_site"));
+    CHECK_EQ(layout.frame, std::string("double_row"));
 
     const auto outline = layout.cell.boxes_on(layer::prBoundary);
     CHECK_EQ(outline.size(), std::size_t{1});
@@ -86,31 +91,19 @@ TEST_CASE("and-nand2 boxes on the 5 nm grid") {
     std::size_t count = 0;
     for (const auto& [shape_layer, boxes] : layout.cell.boxes()) {
         for (const auto& box : boxes) {
-            CHECK(box.x0 % zurad::tech::rule::grid == 0);
-            CHECK(box.y0 % zurad::tech::rule::grid == 0);
-            CHECK(box.x1 % zurad::tech::rule::grid == 0);
-            CHECK(box.y1 % zurad::tech::rule::grid == 0);
+            CHECK(box.x0 % rule::grid == 0);
+            CHECK(box.y0 % rule::grid == 0);
+            CHECK(box.x1 % rule::grid == 0);
+            CHECK(box.y1 % rule::grid == 0);
             ++count;
         }
     }
     CHECK(count > 0);
 }
 
+// poly that runs right across a device row is a transistor
 TEST_CASE("and-nand2 has 22 transistors") {
-    const Plan plan = zurad::cells::d2ra_andnand2_1();
-    const Layout layout = zurad::layout::build(plan, double_row());
-
-    // from the plan
-    int planned = 0;
-    for (const auto& row : plan.rows) {
-        for (int index = row.first + 1; index < row.last; index += 2) {
-            const auto& column = plan.columns.at(static_cast<std::size_t>(index / 2));
-            if (!(row.half == Half::lower ? column.lower : column.upper).empty()) ++planned;
-        }
-    }
-    CHECK_EQ(planned, 22);
-
-    // from the geometry, poly that runs right across a device row
+    const Layout layout = drawn();
     int crossings = 0;
     for (const auto& poly : layout.cell.boxes_on(layer::GatPoly)) {
         for (const auto& row : layout.diffusion) {
@@ -124,15 +117,29 @@ TEST_CASE("and-nand2 has 22 transistors") {
     CHECK_EQ(crossings, 22);
 }
 
+// Every slot whose net leaves it takes a contact on each free track of its
+// row; the series nodes ny_ac, ny_d, py_ca, nz_a and pz_cd stay bare. Ties
+// give VSS 12 contacts a rail and VDD 9 on the split middle tie.
+TEST_CASE("and-nand2 contacts by net") {
+    std::map<std::string, int> count;
+    for (const auto& contact : drawn().contacts) ++count[contact.net];
+
+    const std::map<std::string, int> expected = {
+        {"A", 1},      {"B", 1},      {"C", 1},      {"D", 1},      {"Y", 3},      {"Z", 3},
+        {"ny_or", 4},  {"nz_cd", 4},  {"py_mid", 9}, {"pz_mid", 6}, {"VDD", 11 + 9}, {"VSS", 6 + 24},
+    };
+    for (const auto& [net, number] : expected) CHECK_EQ(count[net], number);
+    CHECK_EQ(count.size(), expected.size());
+    for (const char* bare : {"ny_ac", "ny_d", "py_ca", "nz_a", "pz_cd"}) CHECK_EQ(count.count(bare), std::size_t{0});
+}
+
 TEST_CASE("and-nand2 half spacing") {
-    const Template& shape = double_row();
-    const Coord height = 2 * shape.row_height();
+    const Template& frame = zurad::layout::double_row();
+    const Coord height = frame.height();
 
     // upper half mirrors the lower, so PMOS faces PMOS across the middle rail
-    const Coord halves = height - 2 * shape.pmos_high;
-    const Coord opposite = height - shape.pmos_high - shape.nmos_high;
-    CHECK_EQ(halves, Coord{1200});
-    CHECK_EQ(opposite, Coord{2940});
+    CHECK_EQ(height - 2 * frame.pmos.high, Coord{1200});
+    CHECK_EQ(height - frame.pmos.high - frame.nmos.high, Coord{2940});
 
     const auto spacing = drawn().half_spacing();
     CHECK_EQ(spacing.halves_nm, 1200.0);
@@ -141,13 +148,9 @@ TEST_CASE("and-nand2 half spacing") {
 
 TEST_CASE("and-nand2 gate area by input") {
     const Layout layout = drawn();
-    const Template& shape = double_row();
 
-    // one NMOS and one PMOS gate, in um2
-    const double pair = static_cast<double>((shape.nmos_high - shape.nmos_low) + (shape.pmos_high - shape.pmos_low)) *
-                        static_cast<double>(rule::Gat_a) * 1e-6;
-    CHECK_NEAR(pair, 0.2392, 1e-12);
-
+    // one 0.72 um NMOS and one 1.12 um PMOS gate of 0.13 um, in um2
+    const double pair = (0.72 + 1.12) * 0.13;
     CHECK_EQ(layout.gate_area_um2.size(), std::size_t{4});
     CHECK_NEAR(layout.gate_area_um2.at("A"), 3 * pair, 1e-9);
     CHECK_NEAR(layout.gate_area_um2.at("B"), 2 * pair, 1e-9);
@@ -155,6 +158,27 @@ TEST_CASE("and-nand2 gate area by input") {
     CHECK_NEAR(layout.gate_area_um2.at("D"), 3 * pair, 1e-9);
 }
 
+TEST_CASE("and-nand2 pins on their nets") {
+    const Layout layout = drawn();
+    std::map<std::string, int> signal;
+    for (const auto& pin : layout.pins) {
+        if (!pin.supply) ++signal[pin.net];
+        CHECK_EQ(pin.output, pin.net == "Y" || pin.net == "Z");
+    }
+    CHECK_EQ(signal.size(), std::size_t{6});
+    for (const auto& [net, number] : signal) CHECK_EQ(number, 1);
+}
+
+TEST_CASE("building twice gives the same GDS bytes") {
+    const std::string first = gds_bytes(drawn());
+    const std::string second = gds_bytes(drawn());
+    CHECK(!first.empty());
+    CHECK(first == second);
+}
+
+// -----------------------------------------------------------------------------
+// Split n-well tie
+// -----------------------------------------------------------------------------
 TEST_CASE("and-nand2 split n-well tie meets Act.d") {
     const Layout layout = drawn();
     const auto pieces = middle_ties(layout);
@@ -169,33 +193,56 @@ TEST_CASE("and-nand2 split n-well tie meets Act.d") {
     CHECK_EQ(pieces.back().x1, layout.width);
 }
 
-// -----------------------------------------------------------------------------
-// Split tie at the Act.d limit
-// -----------------------------------------------------------------------------
-// Between two neighbouring crossings the tie piece is 2 x pitch - 270 nm long
-// and 300 nm tall. A 340 nm pitch gives 410 nm (123000 nm2, kept) and a
-// 335 nm pitch gives 400 nm (120000 nm2, under Act.d, left out).
-TEST_CASE("tie piece just over Act.d is kept") {
-    Template shape = Template::double_row();
-    shape.pitch = 340;
-    const Layout layout = zurad::layout::build(crossing_plan(6), shape);
+// Between G4 and G5 and between G5 and G6 the tie piece is 460 nm long and
+// holds no contact place of the 480 nm site grid, so each takes one contact at
+// its middle (3975 and 4705 nm). Every tie contact must lie in its piece with
+// Cnt.c to spare.
+TEST_CASE("tie piece off the site grid takes a centred contact") {
+    const Layout layout = drawn();
+    const Coord row = zurad::layout::double_row().row_height;
+    const Coord reach = rule::Cnt_a / 2 + rule::Cnt_c;
+    std::vector<Coord> centres;
+    for (const auto& contact : layout.contacts) {
+        if (contact.box.y0 < row && row < contact.box.y1) centres.push_back((contact.box.x0 + contact.box.x1) / 2);
+    }
+    CHECK_EQ(centres.size(), std::size_t{9});
+
     const auto pieces = middle_ties(layout);
-    CHECK_EQ(pieces.size(), std::size_t{4});
-    CHECK_EQ(pieces[1].width(), Coord{410});
-    CHECK_EQ(pieces[2].width(), Coord{410});
+    for (Coord centre : centres) {
+        const bool inside = std::any_of(pieces.begin(), pieces.end(), [&](const Box& piece) {
+            return piece.x0 + reach <= centre && centre + reach <= piece.x1;
+        });
+        CHECK(inside);
+    }
+    for (Coord middle : {Coord{3975}, Coord{4705}}) {
+        CHECK(middle % zurad::tech::frame::tie_cont_pitch != zurad::tech::frame::tie_cont_offset);
+        CHECK(std::find(centres.begin(), centres.end(), middle) != centres.end());
+        const bool centred = std::any_of(pieces.begin(), pieces.end(), [&](const Box& piece) {
+            return (piece.x0 + piece.x1) / 2 == middle && piece.width() == 460;
+        });
+        CHECK(centred);
+    }
+}
+
+// Between G5 and G6 the tie piece is 2 x pitch - 270 nm long and 300 nm tall.
+// A 340 nm pitch gives 410 nm (123000 nm2, kept) and a 335 nm pitch gives
+// 400 nm (120000 nm2, under Act.d, left out).
+TEST_CASE("tie piece just over Act.d is kept") {
+    const auto pieces = middle_ties(drawn_at_pitch(340));
+    const bool kept = std::any_of(pieces.begin(), pieces.end(), [](const Box& piece) { return piece.width() == 410; });
+    CHECK(kept);
 }
 
 TEST_CASE("tie piece just under Act.d is left out") {
-    Template shape = Template::double_row();
-    shape.pitch = 335;
-    const Layout layout = zurad::layout::build(crossing_plan(6), shape);
-    const auto pieces = middle_ties(layout);
-    CHECK_EQ(pieces.size(), std::size_t{2});
-    for (const auto& box : pieces) CHECK(zurad::geom::union_area_nm2({box}) >= zurad::tech::Act_d_nm2);
+    const auto pieces = middle_ties(drawn_at_pitch(335));
+    for (const auto& box : pieces) {
+        CHECK(box.width() != 400);
+        CHECK(zurad::geom::union_area_nm2({box}) >= zurad::tech::Act_d_nm2);
+    }
 }
 
 // -----------------------------------------------------------------------------
-// Half spacing on hand-made diffusion
+// Half spacing on made-up diffusion
 // -----------------------------------------------------------------------------
 // the figures must not depend on the order of the diffusion list
 static void check_both_orders(Layout& layout, double halves_nm, double opposite_nm) {
@@ -257,153 +304,36 @@ TEST_CASE("half spacing with a half missing throws") {
 }
 
 // -----------------------------------------------------------------------------
-// Plan validation
+// Route forms
 // -----------------------------------------------------------------------------
-TEST_CASE("plan with its own site count builds") {
+TEST_CASE("route on an unknown track is refused") {
     Plan plan = zurad::cells::d2ra_andnand2_1();
-    CHECK_EQ(plan.sites, 12);
-    CHECK_EQ(zurad::layout::build(plan, double_row()).width, Coord{5760});
+    plan.routes.push_back(Route{Half::lower, "VSS", {{0, "vss"}, {0, "n_mid"}}});
+    CHECK_THROWS(zurad::layout::build(plan, schematic()));
 }
 
-TEST_CASE("plan one site too narrow throws") {
-    Plan plan = zurad::cells::d2ra_andnand2_1();
-    plan.sites -= 1;
-    CHECK_THROWS(zurad::layout::build(plan, double_row()));
-    plan.sites = 0;
-    CHECK_THROWS(zurad::layout::build(plan, double_row()));
-}
-
-TEST_CASE("unknown track throws") {
-    Plan contact = zurad::cells::d2ra_andnand2_1();
-    contact.contacts.push_back(Contact{Half::lower, "VSS", 0, "n_mid"});
-    CHECK_THROWS(zurad::layout::build(contact, double_row()));
-
-    Plan wire = zurad::cells::d2ra_andnand2_1();
-    wire.wires.push_back(Wire{Half::lower, "VSS", {{0, "rail"}, {0, "n_mid"}}});
-    CHECK_THROWS(zurad::layout::build(wire, double_row()));
-
-    CHECK_THROWS(double_row().track(""));
-    CHECK_EQ(double_row().track("middle"), frame::row_height);
-}
-
-TEST_CASE("diagonal wire segment throws") {
+TEST_CASE("diagonal route segment is refused") {
     Plan first = zurad::cells::d2ra_andnand2_1();
-    first.wires.push_back(Wire{Half::lower, "VSS", {{0, "rail"}, {2, "n_low"}}});
-    CHECK_THROWS(zurad::layout::build(first, double_row()));
+    first.routes.push_back(Route{Half::lower, "VSS", {{0, "vss"}, {2, "n_low"}}});
+    CHECK_THROWS(zurad::layout::build(first, schematic()));
 
     Plan later = zurad::cells::d2ra_andnand2_1();
-    later.wires.push_back(Wire{Half::upper, "VSS", {{2, "rail"}, {2, "n_low"}, {4, "n_high"}}});
-    CHECK_THROWS(zurad::layout::build(later, double_row()));
+    later.routes.push_back(Route{Half::upper, "VSS", {{2, "vss"}, {2, "n_low"}, {4, "n_high"}}});
+    CHECK_THROWS(zurad::layout::build(later, schematic()));
 }
 
-TEST_CASE("wire of one point throws") {
+TEST_CASE("route of one point is refused") {
     Plan single = zurad::cells::d2ra_andnand2_1();
-    single.wires.push_back(Wire{Half::lower, "VSS", {{0, "rail"}}});
-    CHECK_THROWS(zurad::layout::build(single, double_row()));
+    single.routes.push_back(Route{Half::lower, "VSS", {{0, "vss"}}});
+    CHECK_THROWS(zurad::layout::build(single, schematic()));
 
     Plan none = zurad::cells::d2ra_andnand2_1();
-    none.wires.push_back(Wire{Half::lower, "VSS", {}});
-    CHECK_THROWS(zurad::layout::build(none, double_row()));
+    none.routes.push_back(Route{Half::lower, "VSS", {}});
+    CHECK_THROWS(zurad::layout::build(none, schematic()));
 }
 
-TEST_CASE("grid index at the last slot builds") {
+TEST_CASE("route of a net the schematic lacks is refused") {
     Plan plan = zurad::cells::d2ra_andnand2_1();
-    const int last = 2 * static_cast<int>(plan.columns.size());
-    CHECK_EQ(last, 14);
-    plan.contacts.push_back(Contact{Half::lower, "VSS", last, "rail"});
-    plan.wires.push_back(Wire{Half::lower, "VSS", {{12, "rail"}, {last, "rail"}}});
-    plan.pins.front().x_to = last;
-    (void)zurad::layout::build(plan, double_row());
-}
-
-TEST_CASE("grid index past the last slot throws") {
-    const int past = 2 * static_cast<int>(zurad::cells::d2ra_andnand2_1().columns.size()) + 1;
-
-    Plan contact = zurad::cells::d2ra_andnand2_1();
-    contact.contacts.push_back(Contact{Half::lower, "VSS", past, "rail"});
-    CHECK_THROWS(zurad::layout::build(contact, double_row()));
-
-    Plan wire = zurad::cells::d2ra_andnand2_1();
-    wire.wires.push_back(Wire{Half::lower, "VSS", {{12, "rail"}, {past, "rail"}}});
-    CHECK_THROWS(zurad::layout::build(wire, double_row()));
-
-    Plan row = zurad::cells::d2ra_andnand2_1();
-    row.rows.front().last = past + 1;
-    CHECK_THROWS(zurad::layout::build(row, double_row()));
-
-    Plan bridge = zurad::cells::d2ra_andnand2_1();
-    bridge.bridges.push_back(Bridge{Half::lower, 13, past, false});
-    CHECK_THROWS(zurad::layout::build(bridge, double_row()));
-}
-
-TEST_CASE("grid index before the first slot throws") {
-    Plan contact = zurad::cells::d2ra_andnand2_1();
-    contact.contacts.push_back(Contact{Half::lower, "VSS", -1, "rail"});
-    CHECK_THROWS(zurad::layout::build(contact, double_row()));
-
-    Plan row = zurad::cells::d2ra_andnand2_1();
-    row.rows.front().first = -2;
-    CHECK_THROWS(zurad::layout::build(row, double_row()));
-}
-
-// Pin metal at grid index 15 lands outside the 5760 nm cell, so the plan must
-// be refused like any other index past the last slot.
-TEST_CASE("pin grid index past the last slot throws") {
-    const int past = 2 * static_cast<int>(zurad::cells::d2ra_andnand2_1().columns.size()) + 1;
-
-    Plan to = zurad::cells::d2ra_andnand2_1();
-    to.pins.front().x_to = past;
-    CHECK_THROWS(zurad::layout::build(to, double_row()));
-
-    Plan from = zurad::cells::d2ra_andnand2_1();
-    from.pins.front().x_from = -1;
-    CHECK_THROWS(zurad::layout::build(from, double_row()));
-}
-
-TEST_CASE("bridge between two nets throws") {
-    Plan nets = zurad::cells::d2ra_andnand2_1();
-    nets.bridges.push_back(Bridge{Half::lower, 1, 11, true});  // A to D
-    CHECK_THROWS(zurad::layout::build(nets, double_row()));
-
-    Plan empty = zurad::cells::d2ra_andnand2_1();
-    empty.bridges.push_back(Bridge{Half::upper, 1, 3, true});  // no gate to D
-    CHECK_THROWS(zurad::layout::build(empty, double_row()));
-
-    Plan slot = zurad::cells::d2ra_andnand2_1();
-    slot.bridges.push_back(Bridge{Half::lower, 2, 9, true});
-    CHECK_THROWS(zurad::layout::build(slot, double_row()));
-}
-
-TEST_CASE("poly contact on another net's gate throws") {
-    Plan plan = zurad::cells::d2ra_andnand2_1();
-    bool changed = false;
-    for (auto& contact : plan.contacts) {
-        if (contact.half == Half::lower && contact.x == 1 && contact.net == "A") {
-            contact.net = "B";
-            changed = true;
-        }
-    }
-    CHECK(changed);
-    CHECK_THROWS(zurad::layout::build(plan, double_row()));
-}
-
-TEST_CASE("row starting on a gate column throws") {
-    Plan first = zurad::cells::d2ra_andnand2_1();
-    first.rows.front().first = 1;
-    CHECK_THROWS(zurad::layout::build(first, double_row()));
-
-    Plan last = zurad::cells::d2ra_andnand2_1();
-    last.rows.front().last = 13;
-    CHECK_THROWS(zurad::layout::build(last, double_row()));
-
-    Plan backwards = zurad::cells::d2ra_andnand2_1();
-    backwards.rows.front().first = 14;
-    backwards.rows.front().last = 14;
-    CHECK_THROWS(zurad::layout::build(backwards, double_row()));
-}
-
-TEST_CASE("plan without rows throws") {
-    Plan plan = zurad::cells::d2ra_andnand2_1();
-    plan.rows.clear();
-    CHECK_THROWS(zurad::layout::build(plan, double_row()));
+    plan.routes.push_back(Route{Half::lower, "nx_missing", {{0, "vss"}, {0, "n_low"}}});
+    CHECK_THROWS(zurad::layout::build(plan, schematic()));
 }

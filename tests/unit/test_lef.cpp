@@ -1,6 +1,10 @@
 // =============================================================================
 // test_lef.cpp : LEF site and macro views
 // =============================================================================
+#ifndef ZURAD_SOURCE_DIR
+#error "ZURAD_SOURCE_DIR must name the source folder"
+#endif
+
 #include "check.hpp"
 
 #include <sstream>
@@ -16,12 +20,14 @@ using zurad::layout::Layout;
 namespace {
 
 Layout drawn() {
-    return zurad::layout::build(zurad::cells::d2ra_andnand2_1(), zurad::layout::Template::double_row());
+    const auto schematic = zurad::spice::read_subcircuit(ZURAD_SOURCE_DIR "/cells/zr_d2ra_andnand2_1.spice",
+                                                         "zr_d2ra_andnand2_1");
+    return zurad::layout::build(zurad::cells::d2ra_andnand2_1(), schematic);
 }
 
 std::string macro_text(const Layout& layout) {
     std::ostringstream out;
-    zurad::lef::write_macro(out, layout, zurad::lef::double_site());
+    zurad::lef::write_macro(out, layout);
     return out.str();
 }
 
@@ -66,7 +72,9 @@ TEST_CASE("microns text") {
 // Site
 // -----------------------------------------------------------------------------
 TEST_CASE("double-height site") {
-    const auto& site = zurad::lef::double_site();
+    const auto& site = zurad::layout::double_row().site;
+    CHECK(site.own);
+    CHECK(!zurad::layout::single_row().site.own);
     std::ostringstream out;
     zurad::lef::write_site(out, site);
     const std::string text = out.str();
