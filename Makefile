@@ -7,7 +7,7 @@ ZURAD     := $(CMAKE_DIR)/zurad
 PYTHON    ?= python3
 JOBS      ?= $(shell nproc)
 
-.PHONY: all deps tools views test unit readback signoff update-views clean
+.PHONY: all deps tools views cases test unit readback signoff update-views clean
 
 # ---- entry points ---------------------------------------------------------------
 all: deps views test
@@ -29,6 +29,11 @@ tools:
 views: tools
 	$(ZURAD) cells --out $(BUILD)
 
+# test plans of tests/cases, which are not library cells
+cases: tools
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target draw_cases
+	$(CMAKE_DIR)/draw_cases tests/cases $(BUILD)/cases
+
 update-views: views
 	cp $(BUILD)/lef/*.lef lef/
 
@@ -39,7 +44,7 @@ unit: tools
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target unit_tests
 	cd $(CMAKE_DIR) && ctest --output-on-failure
 
-readback: views
+readback: views cases
 	ZURAD_BUILD=$(BUILD) $(PYTHON) -m pytest -q tests/readback
 
 # ---- sign-off -------------------------------------------------------------------------

@@ -25,7 +25,8 @@ def build_dir():
 
 
 def discover(build):
-    return sorted((build / "layout").glob("*.json"))
+    # library cells, then the test plans of tests/cases
+    return sorted((build / "layout").glob("*.json")) + sorted((build / "cases" / "layout").glob("*.json"))
 
 
 def double_rail(path):
@@ -44,7 +45,7 @@ class CellCase:
         self.json_path = json_path
         self.problem = problem
         self.name = json_path.stem if json_path is not None else "<no cell>"
-        self.gds_path = build / "gds" / (self.name + ".gds") if json_path is not None else None
+        self.gds_path = json_path.parents[1] / "gds" / (self.name + ".gds") if json_path is not None else None
 
     def __repr__(self):
         return self.name

@@ -415,3 +415,20 @@ def test_rectangle_helper():
     assert rectangle([(0, 0), (2, 1), (2, 0), (0, 1)]) is None  # bow tie
     assert rectangle([(0, 0), (2, 0), (2, 1)]) is None
     assert rectangle([(0, 0), (2, 0), (3, 1), (0, 1)]) is None
+
+
+# -----------------------------------------------------------------------------
+# Sites
+# -----------------------------------------------------------------------------
+SITE_HEIGHT_UM = {"CoreSite": 3.78, "zr_dh_site": 7.56}
+
+
+def test_site_height(cell):
+    data = cell.load()
+    site = data.get("site")
+    assert site in SITE_HEIGHT_UM, f"{cell.name}: site {site!r} is not one of {sorted(SITE_HEIGHT_UM)}"
+    boxes, _ = klayout_geometry(cell.gds_path, cell.name)
+    outline = [b for b in boxes.elements() if b[:2] == (189, 4)]
+    assert len(outline) == 1 and outline[0][5] == SITE_HEIGHT_UM[site], \
+        f"{cell.name}: prBoundary {outline} is not one site of {SITE_HEIGHT_UM[site]} um high"
+    assert um(outline[0][4] / 0.48) == round(outline[0][4] / 0.48), f"{cell.name}: width off the 0.48 um site grid"
