@@ -3,12 +3,14 @@ ZURAD design review of the plan
 ==================================
 
 The design review of the ZURAD plan found twelve faults, each shown by a
-failing case. The plan was fixed without easing any requirement, and the
-architecture document holds the fixed version. Each fault below keeps the row
-that must cover it, and the status is given at the landing of the first
-central cell, zr_d2ra_andnand2_1 (issue 2). Steps of the order of work that
-have no issue yet are named by their step number (the architecture document,
-Section 13).
+failing case, and a review of the cell plans found four more. The plan was
+fixed without easing any requirement, and the architecture document holds the
+fixed version. Each fault below keeps the row that must cover it. The status
+of rows 1 to 12 is given at the landing of the first central cell,
+zr_d2ra_andnand2_1 (issue 2), and that of rows 13 to 16 at the landing of the
+cell plans that name the schematic's devices (issue 8). Steps of the order of
+work that have no issue yet are named by their step number (the architecture
+document, Section 13).
 
 
 1. Design review of the plan
@@ -201,3 +203,76 @@ when it is built.
        The unit test compares the Liberty energy plus those load terms with
        the supply integral within 5%.
      - Not built yet. Pending row.
+
+
+3. Review of the cell plans
+===========================
+
+The cell plans were changed from hand-placed contacts, wires and pins to plans
+that name the devices of the schematic (the architecture document,
+Section 3.5). A review of that change found four faults. The following table
+gives each one with what covers it at this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 36 6 27 28
+
+   * - No.
+     - Fault and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The two layout faults could reach LVS only if the engine dropped
+       checks. With gate nets taken from the schematic, a patch that puts the
+       A pin on the B column is refused, which is no catch, and an engine
+       that accepts it has lost a check. The same holds for a net left in two
+       diffusion pieces with no route.
+     - high
+     - The engine keeps every refusal, and the faults are planted below them
+       in what it draws.
+     - ``tests/faults/swapped_pair.patch`` exchanges the A and B labels as
+       the engine writes them, and ``tests/faults/cut_inner_node.patch``
+       leaves the Metal1 route of nz_cd out of the drawing after the plan
+       has been checked with it. ``signoff faults`` judges both against lvs
+       in the run of ``signoff/zurad.toml``. Each refusal has a unit case in
+       ``tests/unit/test_refusals.cpp``, among them the AND-NAND plan with
+       the nz_cd route removed. The truth-table halves of both faults are
+       pending (issue 4).
+   * - 14
+     - A contact only where a slot's net left its row would have left ny_or,
+       py_mid, nz_cd and pz_mid bare, so the clean cell would fail LVS with
+       four opens and the cut-node fault would change nothing.
+     - medium
+     - A contact goes on every slot whose net reaches anything beyond it.
+     - The unit case "and-nand2 contacts by net" counts the contacts of every
+       net (ny_or 4, nz_cd 4, py_mid 9, pz_mid 6) and finds the five series
+       nodes bare. ``signoff lvs`` matches 22 devices and 8 ports.
+   * - 15
+     - Gate columns that carry no pin could not be joined, and a cut
+       transmission-gate column needs two poly contacts in a gap of 620 nm
+       that holds 780 nm of contact rules.
+     - medium
+     - Poly joins are written in the plan and refused where they meet
+       another net. Poly contacts are drawn at pins and at Metal1 gate
+       routes. Rows narrower than the template keep their outer edge, so
+       narrow devices on a cut column open the gap for contacts on the tracks
+       gap_low and gap_high.
+     - The AND-NAND plan joins its columns with three poly joins and passes
+       every layout check. The test plan zr_case_cut_poly_1 in
+       ``tests/cases`` (a 0.42 um NMOS and a 0.80 um PMOS on one cut column)
+       builds, and ``tests/unit/test_cases.cpp`` finds a contact on each part
+       and Gat.b between them. ``signoff drc`` judges a cut column on the
+       first library cell that has one (a pending row).
+   * - 16
+     - The plan said that the column order sets the half spacing. Both rows
+       of each half span the same columns in any order, so the spacings
+       (1.20 um and 2.94 um) follow from the template's row limits alone.
+     - low
+     - The row limits set the spacing, and a spacing variant is a template
+       parameter.
+     - The unit case "and-nand2 half spacing" derives both spacings from the
+       row limits of the double-row template, and
+       ``tests/readback/test_spacing.py`` measures them on the GDS with a
+       KLayout separation check.
+
