@@ -466,7 +466,7 @@ private:
                                                                   : (place.half == Half::lower ? 0 : 3);
         if (across >= list.size()) return;
         const std::size_t cut = std::min(index, across);
-        if (!cut_between(column, cut) || cut == 1) return;
+        if (!cut_between(column, cut)) return;
         const Piece* other = piece_at(list[across], column);
         if (other == nullptr || entries_[other->row][static_cast<std::size_t>(column)].kind != Entry::Kind::device) return;
 

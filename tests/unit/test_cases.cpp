@@ -133,3 +133,36 @@ TEST_CASE("cut column without the cut is refused") {
     plan.cuts.clear();
     CHECK_THROWS(zurad::layout::build(plan, case_schematic("zr_case_cut_poly_1")));
 }
+
+// -----------------------------------------------------------------------------
+// Fill plans
+// -----------------------------------------------------------------------------
+// A fill cell is a template with no device rows: rails, ties, NWell and pSD.
+TEST_CASE("fill plan builds on both templates") {
+    const auto ports = zurad::spice::parse_subcircuit(".subckt zr_case_fill VDD VSS\n.ends zr_case_fill\n",
+                                                      "zr_case_fill", "tests/cases/zr_case_fill.spice");
+    for (auto name : {zurad::layout::TemplateName::single_row, zurad::layout::TemplateName::double_row}) {
+        zurad::layout::Plan plan;
+        plan.name = "zr_case_fill";
+        plan.frame = name;
+        plan.sites = 1;
+        const Layout layout = zurad::layout::build(plan, ports);
+        CHECK_EQ(layout.width, Coord{480});
+        CHECK_EQ(layout.height, zurad::layout::template_named(name).height());
+        CHECK(layout.diffusion.empty());
+        CHECK(layout.cell.boxes_on(layer::GatPoly).empty());
+        CHECK_EQ(layout.cell.boxes_on(layer::NWell).size(), std::size_t{1});
+        CHECK_EQ(layout.cell.boxes_on(layer::Activ).size(), static_cast<std::size_t>(name == zurad::layout::TemplateName::double_row ? 3 : 2));
+    }
+}
+
+TEST_CASE("fill plan with a route is refused") {
+    const auto ports = zurad::spice::parse_subcircuit(".subckt zr_case_fill VDD VSS\n.ends zr_case_fill\n",
+                                                      "zr_case_fill", "tests/cases/zr_case_fill.spice");
+    zurad::layout::Plan plan;
+    plan.name = "zr_case_fill";
+    plan.sites = 1;
+    plan.routes.push_back({zurad::layout::Half::lower, "VSS", {{0, "vss"}, {0, "n_low"}}});
+    CHECK_THROWS(zurad::layout::build(plan, ports));
+}
+
