@@ -238,6 +238,15 @@ def test_cells_found(build):
     assert discover(build), f"no cell found: {build}/layout/*.json is empty (set ZURAD_BUILD)"
 
 
+# the test plans of tests/cases are read back too, so their absence must fail
+CASE_CELLS = ["zr_case_cut_poly_1", "zr_case_inv_1"]
+
+
+def test_cases_found(build):
+    found = sorted(p.stem for p in (build / "cases" / "layout").glob("*.json"))
+    assert found == CASE_CELLS, f"test plans in {build}/cases/layout: {found}, expected {CASE_CELLS} (make cases)"
+
+
 def test_every_gds_has_a_layout(build):
     gds = {p.stem for p in (build / "gds").glob("*.gds")}
     layouts = {p.stem for p in discover(build)}
