@@ -101,11 +101,6 @@ std::vector<std::string> words(const std::string& text) {
 
 std::string polarity_name(Polarity polarity) { return polarity == Polarity::n ? "NMOS" : "PMOS"; }
 
-Coord floor_to_grid(Coord value) {
-    const Coord grid = tech::rule::grid;
-    return value >= 0 ? value / grid * grid : -((-value + grid - 1) / grid * grid);
-}
-
 // -----------------------------------------------------------------------------
 // Builder
 // -----------------------------------------------------------------------------
@@ -248,7 +243,8 @@ private:
                 const Entry& entry = entries[static_cast<std::size_t>(inside)];
                 if (entry.kind != Entry::Kind::device) continue;
                 const spice::Device& device = *entry.device;
-                if (device.width_nm % device.fingers != 0 || (device.width_nm / device.fingers) % tech::rule::grid != 0) {
+                const Coord share = device.width_nm / device.fingers;
+                if (device.width_nm % device.fingers != 0 || floor_to_grid(share) != share) {
                     refuse(device.name + " (" + column_text(inside) + "): w/ng = " + std::to_string(device.width_nm) +
                            "/" + std::to_string(device.fingers) + " nm is off the 5 nm grid");
                 }

@@ -19,10 +19,6 @@ namespace {
 constexpr Coord kNmosWidth = 720;
 constexpr Coord kPmosWidth = 1120;
 
-Coord round_up(Coord value) { return (value + rule::grid - 1) / rule::grid * rule::grid; }
-
-Coord round_down(Coord value) { return value / rule::grid * rule::grid; }
-
 void require(bool condition, const std::string& what) {
     if (!condition) throw std::logic_error("template rule not met: " + what);
 }
@@ -33,7 +29,7 @@ std::vector<Coord> spread(Coord first, Coord last, Coord least_step) {
     const Coord span = last - first;
     const Coord steps = span / least_step;
     std::vector<Coord> places;
-    for (Coord step = 0; step <= steps; ++step) places.push_back(round_down(first + span * step / steps));
+    for (Coord step = 0; step <= steps; ++step) places.push_back(floor_to_grid(first + span * step / steps));
     return places;
 }
 
@@ -58,7 +54,7 @@ Template derive(const std::string& name, const Site& site, int halves) {
     frame.gate_length   = rule::Gat_a;
     frame.contact_size  = rule::Cnt_a;
     frame.activ_end     = rule::Cnt_a / 2 + rule::Cnt_c;
-    frame.side_margin   = round_up(rule::Act_b / 2);
+    frame.side_margin   = ceil_to_grid(rule::Act_b / 2);
     frame.wire_width    = rule::M1_a;
     frame.pin_width     = rule::V1_a + 2 * rule::V1_c;
     frame.stub_half     = rule::Cnt_a / 2 + rule::M1_c1;
@@ -81,7 +77,7 @@ Template derive(const std::string& name, const Site& site, int halves) {
     const Coord contact_to_gate = rule::Cnt_a / 2 + rule::Cnt_f + rule::Gat_a / 2;
     const Coord pad_to_contact = frame.poly_pad_half + rule::Cnt_f + rule::Cnt_a / 2;
     const Coord pin_to_stub = frame.pin_width / 2 + rule::M1_b + rule::M1_a / 2;
-    frame.pitch = round_up(std::max({contact_to_gate, pad_to_contact, pin_to_stub}));
+    frame.pitch = ceil_to_grid(std::max({contact_to_gate, pad_to_contact, pin_to_stub}));
     require(2 * frame.pitch - 2 * frame.poly_pad_half >= rule::Gat_b, "Gat.b between poly pads");
     require(frame.pitch - rule::Gat_a / 2 + frame.activ_end >= rule::Act_c, "Act.c at a row end");
 
@@ -107,7 +103,7 @@ Template derive(const std::string& name, const Site& site, int halves) {
     // ---- tracks ----------------------------------------------------------------
     const Coord track_step = frame.stub_half + rule::M1_b + rule::M1_a / 2;
     require(track_step >= rule::Cnt_a + rule::Cnt_b, "Cnt.b between the contacts of a slot");
-    const Coord gap = round_down((frame.nmos.high + frame.pmos.low) / 2);
+    const Coord gap = floor_to_grid((frame.nmos.high + frame.pmos.low) / 2);
     const Coord gap_step = frame.poly_pad_half + rule::Gat_b / 2;
     require(gap - frame.poly_contact_clearance >= frame.nmos.high, "Cnt.e below the gap track");
     require(gap + frame.poly_contact_clearance <= frame.pmos.low, "Cnt.e above the gap track");
@@ -123,6 +119,16 @@ Template derive(const std::string& name, const Site& site, int halves) {
 }
 
 }  // namespace
+
+// -----------------------------------------------------------------------------
+// Grid
+// -----------------------------------------------------------------------------
+Coord floor_to_grid(Coord value) {
+    const Coord grid = rule::grid;
+    return value >= 0 ? value / grid * grid : -((-value + grid - 1) / grid * grid);
+}
+
+Coord ceil_to_grid(Coord value) { return -floor_to_grid(-value); }
 
 // -----------------------------------------------------------------------------
 // Tracks

@@ -89,6 +89,10 @@ struct Template {
 
 enum class TemplateName { single_row, double_row };
 
+// onto the 5 nm manufacturing grid, for negative values too
+Coord floor_to_grid(Coord value);
+Coord ceil_to_grid(Coord value);
+
 const Template& single_row();
 const Template& double_row();
 const Template& template_named(TemplateName name);
