@@ -25,7 +25,7 @@ Plan d2ra_andnand2_1() {
     Plan plan;
     plan.name = "zr_d2ra_andnand2_1";
     plan.frame = layout::TemplateName::double_row;
-    plan.sites = 12;
+    plan.sites = 10;
     plan.rows = {
         {Y, Polarity::n, "~XMYN5  -       XMYN6   ~XMYN2  ~XMYN1  XMYN3   XMYN4"},
         {Y, Polarity::p, "~XMYP1  -       XMYP2   XMYP5   XMYP6   ~XMYP4  XMYP3"},

@@ -10,6 +10,8 @@ namespace zurad::cells {
 const std::vector<Entry>& library() {
     static const std::vector<Entry> entries = {
         {"zr_d2ra_andnand2_1", d2ra_andnand2_1, true},
+        {"zr_maj3_1", maj3_1, false},
+        {"zr_nand2_1", nand2_1, false},
     };
     return entries;
 }

@@ -111,8 +111,9 @@ public:
 
     Layout run() {
         read_rows();
-        place();
         find_regions();
+        space_columns();
+        place();
         find_lines();
         add_joins();
         add_routes();
@@ -154,7 +155,11 @@ private:
 
             const auto tokens = words(row.columns);
             if (tokens.empty()) refuse(name + " is empty");
-            if (number == 0) columns_ = static_cast<int>(tokens.size());
+            if (number == 0) {
+                columns_ = static_cast<int>(tokens.size());
+                lengths_.assign(static_cast<std::size_t>(columns_), 0);
+                length_owner_.assign(static_cast<std::size_t>(columns_), nullptr);
+            }
             if (static_cast<int>(tokens.size()) != columns_) {
                 refuse(name + " has " + std::to_string(tokens.size()) + " columns, row 0 has " + std::to_string(columns_));
             }
@@ -181,11 +186,7 @@ private:
                         refuse(name + ", " + column_text(column) + ": " + device_name + " is " +
                                (nmos ? "an NMOS" : "a PMOS") + " device in the " + polarity_name(row.polarity) + " row");
                     }
-                    if (entry.device->length_nm != frame_.gate_length) {
-                        refuse(device_name + " (" + column_text(column) + ") has l = " +
-                               std::to_string(entry.device->length_nm) + " nm, the template draws " +
-                               std::to_string(frame_.gate_length) + " nm gates");
-                    }
+                    read_length(*entry.device, column);
                     ++columns_taken[entry.device];
                 }
                 entries.push_back(entry);
@@ -270,24 +271,187 @@ private:
         }
     }
 
+    // Every device of a column shares its poly, so they must share a length.
+    void read_length(const spice::Device& device, int column) {
+        const Coord length = device.length_nm;
+        const Coord grid = 2 * tech::rule::grid;
+        if (length < frame_.gate_length || length % grid != 0) {
+            refuse(device.name + " (" + column_text(column) + ") has l = " + std::to_string(length) +
+                   " nm; the template draws gates of " + std::to_string(frame_.gate_length) +
+                   " nm or longer, in steps of " + std::to_string(grid) + " nm");
+        }
+        auto& known = lengths_[static_cast<std::size_t>(column)];
+        const spice::Device*& owner = length_owner_[static_cast<std::size_t>(column)];
+        if (known != 0 && known != length) {
+            refuse(owner->name + " and " + device.name + " share " + column_text(column) + " but have l = " +
+                   std::to_string(known) + " and " + std::to_string(length) + " nm");
+        }
+        known = length;
+        owner = &device;
+    }
+
+    Coord length_of(int column) const {
+        const Coord length = lengths_[static_cast<std::size_t>(column)];
+        return length != 0 ? length : frame_.gate_length;
+    }
+
+    Band band_of(const Piece& piece) const {
+        return piece.polarity == Polarity::n ? Band{frame_.nmos.low, frame_.nmos.low + piece.finger_width}
+                                             : Band{frame_.pmos.high - piece.finger_width, frame_.pmos.high};
+    }
+
+    // ---- column steps --------------------------------------------------------
+    // What may stand on a grid index, in global y: metal, a contact or a pad.
+    struct Reach {
+        int index;
+        Coord low;
+        Coord high;
+        Coord half;  // half its width along x
+        std::string net;
+        enum class What { metal, contact, pad } what;
+    };
+
+    // Each step between neighbouring grid indices is the least step of its
+    // gate, widened wherever two shapes of the indices would come closer than
+    // their rule. Contacts are foreseen on the tracks that add_contacts() will
+    // use: inside the diffusion and crossed by no other net's path.
+    void space_columns() {
+        std::vector<Reach> reaches;
+        reach_contacts(reaches);
+        reach_paths(reaches);
+
+        const int last = 2 * columns_;
+        steps_.assign(static_cast<std::size_t>(std::max(last, 0)), 0);
+        for (int index = 0; index < last; ++index) {
+            const int column = (index % 2 == 1 ? index : index + 1) / 2;
+            Coord step = frame_.least_step(length_of(column));
+            for (const auto& one : reaches) {
+                if (one.index != index) continue;
+                for (const auto& other : reaches) {
+                    if (other.index != index + 1) continue;
+                    step = std::max(step, clearance(one, other));
+                }
+            }
+            steps_[static_cast<std::size_t>(index)] = ceil_to_grid(step);
+        }
+    }
+
+    Coord clearance(const Reach& one, const Reach& other) const {
+        using What = Reach::What;
+        const Coord apart = std::max(one.low, other.low) - std::min(one.high, other.high);
+        const bool metal = one.what == What::metal && other.what == What::metal;
+        if (metal && one.net != other.net && apart < frame_.metal_space) {
+            return one.half + frame_.metal_space + other.half;
+        }
+        const bool pad_by_contact = (one.what == What::pad && other.what == What::contact) ||
+                                    (one.what == What::contact && other.what == What::pad);
+        if (pad_by_contact && apart < frame_.poly_to_contact) {
+            return frame_.poly_pad_half + frame_.poly_to_contact + frame_.contact_size / 2;
+        }
+        return 0;
+    }
+
+    void reach_contacts(std::vector<Reach>& reaches) const {
+        for (const auto& region : regions_) {
+            if (!region.contacted) continue;
+            const Piece& piece = pieces_[region.piece];
+            const Band band = band_of(piece);
+            Coord low = 0;
+            Coord high = -1;
+            for (const auto& track : frame_.contact_tracks(piece.polarity)) {
+                const Coord cy = frame_.track(track);
+                if (cy - frame_.activ_end < band.low || cy + frame_.activ_end > band.high) continue;
+                const Coord y = global_y(piece.half, cy);
+                if (crossed(region.centre(), y - frame_.stub_half, y + frame_.stub_half, region.net)) continue;
+                if (high < low) low = high = y;
+                low = std::min(low, y);
+                high = std::max(high, y);
+            }
+            if (high < low) continue;
+            const Coord contact = frame_.contact_size / 2;
+            reaches.push_back(Reach{region.centre(), low - frame_.stub_half, high + frame_.stub_half,
+                                    frame_.wire_width / 2, region.net, Reach::What::metal});
+            reaches.push_back(Reach{region.centre(), low - contact, high + contact, contact, region.net,
+                                    Reach::What::contact});
+        }
+    }
+
+    // whether a path of another net covers a grid index between two heights
+    bool crossed(int index, Coord low, Coord high, const std::string& net) const {
+        auto covers = [&](const Pin& path, Coord width) {
+            if (path.net == net) return false;
+            for (std::size_t number = 1; number < path.points.size(); ++number) {
+                const Point& one = path.points[number - 1];
+                const Point& other = path.points[number];
+                if (!frame_.has_track(one.track) || !frame_.has_track(other.track)) continue;
+                const Coord y_one = global_y(path.half, frame_.track(one.track));
+                const Coord y_other = global_y(path.half, frame_.track(other.track));
+                const Coord reach_y = y_one == y_other ? width / 2 : frame_.wire_width / 2;
+                const bool across = std::min(one.index, other.index) <= index && index <= std::max(one.index, other.index);
+                const bool meets = std::min(y_one, y_other) - reach_y <= high && low <= std::max(y_one, y_other) + reach_y;
+                if (across && meets) return true;
+            }
+            return false;
+        };
+        return std::any_of(plan_.routes.begin(), plan_.routes.end(),
+                           [&](const Route& route) { return covers(Pin{route.half, route.net, route.points}, frame_.wire_width); }) ||
+               std::any_of(plan_.pins.begin(), plan_.pins.end(),
+                           [&](const Pin& pin) { return covers(pin, frame_.pin_width); });
+    }
+
+    // Vertical pieces stand on their index; a horizontal piece only meets the
+    // next index with its ends.
+    void reach_paths(std::vector<Reach>& reaches) const {
+        auto add = [&](const Pin& path, Coord width, bool pin) {
+            const Coord across = width / 2;
+            const Coord along = frame_.wire_width / 2;
+            for (std::size_t number = 0; number < path.points.size(); ++number) {
+                const Point& point = path.points[number];
+                if (!frame_.has_track(point.track)) continue;
+                const Coord y = global_y(path.half, frame_.track(point.track));
+                if (point.index % 2 == 1 && frame_.poly_contact_track(point.track)) {
+                    reaches.push_back(Reach{point.index, y - frame_.stub_half, y + frame_.stub_half,
+                                            frame_.wire_width / 2, path.net, Reach::What::metal});
+                    reaches.push_back(Reach{point.index, y - frame_.poly_pad_half, y + frame_.poly_pad_half,
+                                            frame_.poly_pad_half, path.net, Reach::What::pad});
+                }
+                if (number == 0) continue;
+                const Point& before = path.points[number - 1];
+                if (!frame_.has_track(before.track)) continue;
+                const Coord y_before = global_y(path.half, frame_.track(before.track));
+                if (before.index == point.index) {
+                    reaches.push_back(Reach{point.index, std::min(y, y_before) - along, std::max(y, y_before) + along,
+                                            pin ? across : along, path.net, Reach::What::metal});
+                } else {
+                    for (int end : {before.index, point.index}) {
+                        reaches.push_back(Reach{end, y - across, y + across, along, path.net, Reach::What::metal});
+                    }
+                }
+            }
+        };
+        for (const auto& route : plan_.routes) add(Pin{route.half, route.net, route.points}, frame_.wire_width, false);
+        for (const auto& pin : plan_.pins) add(pin, frame_.pin_width, true);
+    }
+
     // ---- coordinates ---------------------------------------------------------
     void place() {
         result_.width = plan_.sites * frame_.site.width;
         result_.height = frame_.height();
         if (pieces_.empty()) return;
 
-        int low = 2 * columns_;
-        int high = 0;
+        offsets_.assign(steps_.size() + 1, 0);
+        for (std::size_t index = 0; index < steps_.size(); ++index) offsets_[index + 1] = offsets_[index] + steps_[index];
+
+        Coord low = offsets_.back();
+        Coord high = 0;
         for (const auto& piece : pieces_) {
-            low = std::min(low, slot(piece.first_column));
-            high = std::max(high, slot(piece.last_column + 1));
+            low = std::min(low, offsets_[static_cast<std::size_t>(slot(piece.first_column))]);
+            high = std::max(high, offsets_[static_cast<std::size_t>(slot(piece.last_column + 1))]);
         }
-        origin_ = floor_to_grid((result_.width - (high - low) * frame_.pitch) / 2) - low * frame_.pitch;
+        origin_ = floor_to_grid((result_.width - (high - low)) / 2) - low;
 
         for (auto& piece : pieces_) {
-            const Band band = piece.polarity == Polarity::n
-                                  ? Band{frame_.nmos.low, frame_.nmos.low + piece.finger_width}
-                                  : Band{frame_.pmos.high - piece.finger_width, frame_.pmos.high};
+            const Band band = band_of(piece);
             const Coord left = x(slot(piece.first_column)) - frame_.activ_end;
             const Coord right = x(slot(piece.last_column + 1)) + frame_.activ_end;
             if (left < frame_.side_margin || right > result_.width - frame_.side_margin) {
@@ -300,7 +464,11 @@ private:
         }
     }
 
-    Coord x(int index) const { return origin_ + index * frame_.pitch; }
+    // grid indices outside the plan are refused before any drawing asks for them
+    Coord x(int index) const {
+        const auto at = static_cast<std::size_t>(std::clamp(index, 0, static_cast<int>(offsets_.size()) - 1));
+        return origin_ + offsets_[at];
+    }
 
     Coord global_y(Half half, Coord y) const { return half == Half::lower ? y : result_.height - y; }
 
@@ -448,8 +616,8 @@ private:
         }
         for (auto& line : lines_) {
             line.where += ")";
-            poly_.push_back(Shape{line.net, Box{x(line.column) - frame_.gate_length / 2, line.low,
-                                                x(line.column) + frame_.gate_length / 2, line.high},
+            const Coord half = length_of((line.column - 1) / 2) / 2;
+            poly_.push_back(Shape{line.net, Box{x(line.column) - half, line.low, x(line.column) + half, line.high},
                                   Kind::gate, "gate poly of " + line.where, line.node});
         }
     }
@@ -492,8 +660,8 @@ private:
 
             const Coord local_low = join.level == JoinLevel::outer ? frame_.outer_join_low
                                                                    : frame_.track("gap") - frame_.gate_length / 2;
-            const Box box = local(join.half, x(join.from) - frame_.gate_length / 2, local_low,
-                                  x(join.to) + frame_.gate_length / 2, local_low + frame_.gate_length);
+            const Box box = local(join.half, x(join.from) - length_of((join.from - 1) / 2) / 2, local_low,
+                                  x(join.to) + length_of((join.to - 1) / 2) / 2, local_low + frame_.gate_length);
 
             std::string net;
             for (int column : {join.from, join.to}) {
@@ -837,7 +1005,8 @@ private:
         std::vector<std::pair<Coord, Coord>> gaps;
         for (const auto& line : lines_) {
             if (line.low < frame_.row_height && frame_.row_height < line.high) {
-                gaps.emplace_back(x(line.column) - frame_.tie_gap_half, x(line.column) + frame_.tie_gap_half);
+                const Coord half = length_of((line.column - 1) / 2) / 2 + frame_.poly_to_activ;
+                gaps.emplace_back(x(line.column) - half, x(line.column) + half);
             }
         }
         std::sort(gaps.begin(), gaps.end());
@@ -892,6 +1061,10 @@ private:
     Layout result_;
 
     int columns_ = 0;
+    std::vector<Coord> lengths_;  // gate length by column, 0 where no device
+    std::vector<const spice::Device*> length_owner_;
+    std::vector<Coord> steps_;    // between grid indices k and k + 1
+    std::vector<Coord> offsets_;  // of each grid index from index 0
     Coord origin_ = 0;
     std::vector<std::vector<Entry>> entries_;  // by row, then column
     std::vector<Piece> pieces_;

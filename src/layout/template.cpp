@@ -25,9 +25,9 @@ void require(bool condition, const std::string& what) {
 
 // Contact tracks spread evenly between the end tracks of a row, as many as
 // keep a contact stub clear of a foreign wire on the next track.
-std::vector<Coord> spread(Coord first, Coord last, Coord least_step) {
+std::vector<Coord> spread(Coord first, Coord last, Coord least_gap) {
     const Coord span = last - first;
-    const Coord steps = span / least_step;
+    const Coord steps = span / least_gap;
     std::vector<Coord> places;
     for (Coord step = 0; step <= steps; ++step) places.push_back(floor_to_grid(first + span * step / steps));
     return places;
@@ -59,7 +59,10 @@ Template derive(const std::string& name, const Site& site, int halves) {
     frame.pin_width     = rule::V1_a + 2 * rule::V1_c;
     frame.stub_half     = rule::Cnt_a / 2 + rule::M1_c1;
     frame.poly_pad_half = rule::Cnt_a / 2 + rule::Cnt_d;
-    frame.tie_gap_half  = rule::Gat_a / 2 + rule::Gat_d;
+    frame.contact_to_gate = rule::Cnt_a / 2 + rule::Cnt_f;
+    frame.metal_space     = rule::M1_b;
+    frame.poly_to_contact = rule::Cnt_f;
+    frame.poly_to_activ   = rule::Gat_d;
     frame.gate_end      = rule::Gat_c;
     frame.poly_space    = rule::Gat_b;
     frame.least_row_width = rule::Act_a;
@@ -71,15 +74,11 @@ Template derive(const std::string& name, const Site& site, int halves) {
     frame.tie_contact_offset = kit::tie_cont_offset;
     frame.psd_side = kit::psd_side;
 
-    // ---- pitch -----------------------------------------------------------------
-    // A pin on a gate column beside a contact stub on the next slot sets the
-    // pitch; the contact rules around the gate are looser.
-    const Coord contact_to_gate = rule::Cnt_a / 2 + rule::Cnt_f + rule::Gat_a / 2;
-    const Coord pad_to_contact = frame.poly_pad_half + rule::Cnt_f + rule::Cnt_a / 2;
-    const Coord pin_to_stub = frame.pin_width / 2 + rule::M1_b + rule::M1_a / 2;
-    frame.pitch = ceil_to_grid(std::max({contact_to_gate, pad_to_contact, pin_to_stub}));
-    require(2 * frame.pitch - 2 * frame.poly_pad_half >= rule::Gat_b, "Gat.b between poly pads");
-    require(frame.pitch - rule::Gat_a / 2 + frame.activ_end >= rule::Act_c, "Act.c at a row end");
+    // ---- column steps ----------------------------------------------------------
+    // The engine widens a step wherever metal or a poly pad meets the next
+    // column; these are the least steps, with nothing beside the gate.
+    require(2 * frame.least_step(rule::Gat_a) - 2 * frame.poly_pad_half >= rule::Gat_b, "Gat.b between poly pads");
+    require(frame.least_step(rule::Gat_a) - rule::Gat_a / 2 + frame.activ_end >= rule::Act_c, "Act.c at a row end");
 
     // ---- rows and wells --------------------------------------------------------
     frame.nwell_low = kit::nwell_low;
@@ -139,6 +138,8 @@ Coord Template::track(const std::string& track_name) const {
     }
     throw std::invalid_argument("template " + name + " has no track '" + track_name + "'");
 }
+
+Coord Template::least_step(Coord length) const { return ceil_to_grid(contact_to_gate + length / 2); }
 
 bool Template::has_track(const std::string& track_name) const {
     return std::any_of(tracks.begin(), tracks.end(), [&](const auto& entry) { return entry.first == track_name; });

@@ -42,8 +42,11 @@ struct Template {
     int halves = 1;
     Coord row_height = 0;
 
-    Coord pitch = 0;            // slot centre to gate centre
-    Coord gate_length = 0;
+    Coord gate_length = 0;      // least, and the length of every join
+    Coord contact_to_gate = 0;  // contact centre to gate edge
+    Coord metal_space = 0;      // Metal1 to Metal1
+    Coord poly_to_contact = 0;  // GatPoly to a contact on Activ
+    Coord poly_to_activ = 0;    // field GatPoly to Activ
     Coord contact_size = 0;
     Coord activ_end = 0;        // slot centre to the end of its Activ
     Coord side_margin = 0;      // least Activ distance from the cell side
@@ -51,7 +54,6 @@ struct Template {
     Coord pin_width = 0;        // Metal1 pin, holds a Via1
     Coord stub_half = 0;        // contact metal, half its length along the stub
     Coord poly_pad_half = 0;    // GatPoly around a poly contact
-    Coord tie_gap_half = 0;     // split n-well tie opened for a poly crossing
 
     // Widest rows; a narrower NMOS row keeps nmos.low and a narrower PMOS row
     // keeps pmos.high, so narrow rows widen the gap between them.
@@ -81,6 +83,7 @@ struct Template {
     std::vector<std::pair<std::string, Coord>> tracks;  // bottom to top
 
     Coord height() const { return halves * row_height; }
+    Coord least_step(Coord length) const;  // slot centre to the centre of a gate this long
     Coord track(const std::string& name) const;
     bool has_track(const std::string& name) const;
     bool poly_contact_track(const std::string& name) const;

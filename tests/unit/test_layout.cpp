@@ -16,6 +16,7 @@
 #include "cells/cells.hpp"
 #include "gds/gds_writer.hpp"
 #include "layout/engine.hpp"
+#include "spice/netlist.hpp"
 #include "tech/sg13g2.hpp"
 
 using zurad::geom::Box;
@@ -41,10 +42,14 @@ const zurad::spice::Subcircuit& schematic() {
 
 Layout drawn() { return zurad::layout::build(zurad::cells::d2ra_andnand2_1(), schematic()); }
 
-Layout drawn_at_pitch(Coord pitch) {
+// Every step that nothing widens is the least step. At 365 nm, the widest
+// step of the plan, every step is equal.
+Layout drawn_at_least_step(Coord step) {
     Template frame = zurad::layout::double_row();
-    frame.pitch = pitch;
-    return zurad::layout::build(zurad::cells::d2ra_andnand2_1(), frame, schematic());
+    frame.contact_to_gate = step - rule::Gat_a / 2;
+    Plan plan = zurad::cells::d2ra_andnand2_1();
+    plan.sites = 12;
+    return zurad::layout::build(plan, frame, schematic());
 }
 
 // tie Activ under the middle VDD rail
@@ -76,14 +81,14 @@ std::string gds_bytes(const Layout& layout) {
 // -----------------------------------------------------------------------------
 TEST_CASE("and-nand2 cell size and site") {
     const Layout layout = drawn();
-    CHECK_EQ(layout.width, Coord{5760});
+    CHECK_EQ(layout.width, Coord{4800});
     CHECK_EQ(layout.height, Coord{7560});
     CHECK_EQ(layout.site.name, std::string("zr_dh_site"));
     CHECK_EQ(layout.frame, std::string("double_row"));
 
     const auto outline = layout.cell.boxes_on(layer::prBoundary);
     CHECK_EQ(outline.size(), std::size_t{1});
-    CHECK(outline.front() == (Box{0, 0, 5760, 7560}));
+    CHECK(outline.front() == (Box{0, 0, 4800, 7560}));
 }
 
 TEST_CASE("and-nand2 boxes on the 5 nm grid") {
@@ -119,14 +124,14 @@ TEST_CASE("and-nand2 has 22 transistors") {
 
 // Every slot whose net leaves it takes a contact on each free track of its
 // row; the series nodes ny_ac, ny_d, py_ca, nz_a and pz_cd stay bare. Ties
-// give VSS 12 contacts a rail and VDD 9 on the split middle tie.
+// give VSS 10 contacts a rail and VDD 5 on the split middle tie.
 TEST_CASE("and-nand2 contacts by net") {
     std::map<std::string, int> count;
     for (const auto& contact : drawn().contacts) ++count[contact.net];
 
     const std::map<std::string, int> expected = {
         {"A", 1},      {"B", 1},      {"C", 1},      {"D", 1},      {"Y", 3},      {"Z", 3},
-        {"ny_or", 4},  {"nz_cd", 4},  {"py_mid", 9}, {"pz_mid", 6}, {"VDD", 11 + 9}, {"VSS", 6 + 24},
+        {"ny_or", 4},  {"nz_cd", 4},  {"py_mid", 9}, {"pz_mid", 6}, {"VDD", 11 + 5}, {"VSS", 6 + 20},
     };
     for (const auto& [net, number] : expected) CHECK_EQ(count[net], number);
     CHECK_EQ(count.size(), expected.size());
@@ -198,7 +203,7 @@ TEST_CASE("and-nand2 split n-well tie meets Act.d") {
 // its middle (3975 and 4705 nm). Every tie contact must lie in its piece with
 // Cnt.c to spare.
 TEST_CASE("tie piece off the site grid takes a centred contact") {
-    const Layout layout = drawn();
+    const Layout layout = drawn_at_least_step(365);
     const Coord row = zurad::layout::double_row().row_height;
     const Coord reach = rule::Cnt_a / 2 + rule::Cnt_c;
     std::vector<Coord> centres;
@@ -228,13 +233,13 @@ TEST_CASE("tie piece off the site grid takes a centred contact") {
 // A 340 nm pitch gives 410 nm (123000 nm2, kept) and a 335 nm pitch gives
 // 400 nm (120000 nm2, under Act.d, left out).
 TEST_CASE("tie piece just over Act.d is kept") {
-    const auto pieces = middle_ties(drawn_at_pitch(340));
+    const auto pieces = middle_ties(drawn_at_least_step(340));
     const bool kept = std::any_of(pieces.begin(), pieces.end(), [](const Box& piece) { return piece.width() == 410; });
     CHECK(kept);
 }
 
 TEST_CASE("tie piece just under Act.d is left out") {
-    const auto pieces = middle_ties(drawn_at_pitch(335));
+    const auto pieces = middle_ties(drawn_at_least_step(335));
     for (const auto& box : pieces) {
         CHECK(box.width() != 400);
         CHECK(zurad::geom::union_area_nm2({box}) >= zurad::tech::Act_d_nm2);
@@ -336,4 +341,64 @@ TEST_CASE("route of a net the schematic lacks is refused") {
     Plan plan = zurad::cells::d2ra_andnand2_1();
     plan.routes.push_back(Route{Half::lower, "nx_missing", {{0, "vss"}, {0, "n_low"}}});
     CHECK_THROWS(zurad::layout::build(plan, schematic()));
+}
+
+// -----------------------------------------------------------------------------
+// Library cells
+// -----------------------------------------------------------------------------
+namespace {
+
+Layout drawn_cell(const std::string& name, int sites_less = 0) {
+    const auto& entry = zurad::cells::find(name);
+    Plan plan = entry.plan();
+    plan.sites -= sites_less;
+    const auto schematic =
+        zurad::spice::read_subcircuit(std::string(ZURAD_SOURCE_DIR "/cells/") + name + ".spice", name);
+    return zurad::layout::build(plan, schematic);
+}
+
+int transistors(const Layout& layout) {
+    int crossings = 0;
+    for (const auto& poly : layout.cell.boxes_on(layer::GatPoly)) {
+        for (const auto& row : layout.diffusion) {
+            const Box& active = row.box;
+            if (poly.x0 > active.x0 && poly.x1 < active.x1 && poly.y0 < active.y0 && poly.y1 > active.y1) ++crossings;
+        }
+    }
+    return crossings;
+}
+
+}  // namespace
+
+// A loosely drawn cell would charge its topology for the drawing in the study.
+TEST_CASE("every library cell on the fewest sites its plan allows") {
+    for (const auto& entry : zurad::cells::library()) {
+        CHECK(drawn_cell(entry.name).width > 0);
+        bool refused = false;
+        try {
+            drawn_cell(entry.name, 1);
+        } catch (const zurad::layout::PlanError& error) {
+            refused = std::string(error.what()).find("reaches past the cell edge") != std::string::npos;
+        }
+        CHECK(refused);
+    }
+}
+
+TEST_CASE("single-height cells: size and devices") {
+    const std::map<std::string, std::pair<Coord, int>> expected = {
+        {"zr_nand2_1", {1920, 4}},
+        {"zr_maj3_1", {4320, 14}},
+    };
+    for (const auto& [name, size] : expected) {
+        const Layout layout = drawn_cell(name);
+        CHECK_EQ(layout.width, size.first);
+        CHECK_EQ(layout.height, Coord{3780});
+        CHECK_EQ(layout.site.name, std::string("CoreSite"));
+        CHECK_EQ(transistors(layout), size.second);
+    }
+}
+
+// the kit's sg13g2_nand2_1 is 1.92 um wide too
+TEST_CASE("nand2 on four sites, as the kit's") {
+    CHECK_EQ(drawn_cell("zr_nand2_1").width, Coord{4 * zurad::tech::frame::site_width});
 }

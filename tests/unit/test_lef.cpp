@@ -95,7 +95,7 @@ TEST_CASE("macro has one pin per port") {
     const std::string text = macro_text(layout);
 
     CHECK(contains(text, "MACRO zr_d2ra_andnand2_1\n"));
-    CHECK(contains(text, "  SIZE 5.76 BY 7.56 ;\n"));
+    CHECK(contains(text, "  SIZE 4.8 BY 7.56 ;\n"));
     CHECK(contains(text, "  SITE zr_dh_site ;\n"));
     CHECK_EQ(count_of(text, "  PIN "), std::size_t{8});
     for (const char* net : {"A", "B", "C", "D", "Y", "Z", "VDD", "VSS"}) {
@@ -117,9 +117,9 @@ TEST_CASE("macro supply pins") {
     CHECK(!contains(vss, "USE POWER"));
 
     // both VSS rails belong to the one pin
-    CHECK(contains(vss, "RECT 0 -0.22 5.76 0.22 ;"));
-    CHECK(contains(vss, "RECT 0 7.34 5.76 7.78 ;"));
-    CHECK(contains(vdd, "RECT 0 3.56 5.76 4 ;"));
+    CHECK(contains(vss, "RECT 0 -0.22 4.8 0.22 ;"));
+    CHECK(contains(vss, "RECT 0 7.34 4.8 7.78 ;"));
+    CHECK(contains(vdd, "RECT 0 3.56 4.8 4 ;"));
 }
 
 TEST_CASE("macro signal directions") {

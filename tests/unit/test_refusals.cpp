@@ -13,6 +13,7 @@
 #include "cells/cells.hpp"
 #include "layout/engine.hpp"
 #include "spice/netlist.hpp"
+#include "tech/sg13g2.hpp"
 
 using zurad::geom::Coord;
 using zurad::layout::CutPlace;
@@ -127,7 +128,7 @@ Subcircuit nand2(const std::string& second_nmos_width = "0.72u") {
 Plan nand2_plan() {
     Plan plan;
     plan.name = "zr_test_nand2";
-    plan.sites = 5;
+    plan.sites = 4;
     plan.rows = {
         {lower, Polarity::n, "XN1  XN2"},
         {lower, Polarity::p, "~XP1 XP2"},
@@ -371,18 +372,21 @@ TEST_CASE("builds: one width in one diffusion piece") {
 // -----------------------------------------------------------------------------
 TEST_CASE("refused: nand2 one site short") {
     Plan plan = nand2_plan();
-    plan.sites = 4;
+    plan.sites = 3;
     const std::string message = refusal(plan, nand2());
     CHECK(refused(message, plan));
     CHECK(has(message, "XN1 (column 0)"));
-    CHECK(has(message, "reaches past the cell edge of 4 sites"));
+    CHECK(has(message, "reaches past the cell edge of 3 sites"));
 }
 
+// Pin A runs beside the Y route on slot 0 and pin B beside the VSS stub on
+// slot 2, so the outer steps are a pin beside a wire (105 + 180 + 80 nm) and
+// the inner ones, where slot 1 is a bare series node, are the least step.
 TEST_CASE("builds: nand2 on the sites its rows need") {
     const Template& frame = zurad::layout::single_row();
-
-    // two columns, Activ ends and side margins
-    const Coord span = 4 * frame.pitch + 2 * frame.activ_end + 2 * frame.side_margin;
+    const Coord pin_beside_wire = frame.pin_width / 2 + frame.metal_space + frame.wire_width / 2;
+    const Coord span = 2 * pin_beside_wire + 2 * frame.least_step(frame.gate_length) + 2 * frame.activ_end +
+                       2 * frame.side_margin;
     const Plan plan = nand2_plan();
     CHECK_EQ(Coord{plan.sites}, (span + frame.site.width - 1) / frame.site.width);
     CHECK_EQ(refusal(plan, nand2()), std::string());
@@ -522,4 +526,62 @@ TEST_CASE("refused: inner poly join between the cut ends of another gate") {
 
 TEST_CASE("builds: the same join below the NMOS row") {
     CHECK_EQ(refusal(crossing_plan(JoinLevel::outer), crossing_cell()), std::string());
+}
+
+// -----------------------------------------------------------------------------
+// Gate length
+// -----------------------------------------------------------------------------
+namespace {
+
+Subcircuit long_inverter(const std::string& nmos_length, const std::string& pmos_length) {
+    return schematic("zr_test_inv", "A Y VDD VSS",
+                     "XN Y A VSS VSS sg13_lv_nmos w=0.72u l=" + nmos_length + "\n"
+                     "XP Y A VDD VDD sg13_lv_pmos w=1.12u l=" + pmos_length + "\n");
+}
+
+Coord drawn_gate_width(const Plan& plan, const Subcircuit& cell) {
+    const auto layout = zurad::layout::build(plan, cell);
+    Coord width = 0;
+    for (const auto& poly : layout.cell.boxes_on(zurad::tech::layer::GatPoly)) {
+        if (poly.height() > 2000) width = std::max(width, poly.width());
+    }
+    return width;
+}
+
+}  // namespace
+
+TEST_CASE("refused: two lengths on one poly column") {
+    Plan plan = inverter_plan();
+    plan.sites = 4;
+    const std::string message = refusal(plan, long_inverter("0.5u", "0.49u"));
+    CHECK(refused(message, plan));
+    CHECK(has(message, "XN and XP share column 0"));
+    CHECK(has(message, "500 and 490"));
+}
+
+TEST_CASE("refused: gate shorter than the template draws") {
+    const std::string message = refusal(inverter_plan(), long_inverter("0.12u", "0.12u"));
+    CHECK(refused(message, inverter_plan()));
+    CHECK(has(message, "XN (column 0) has l = 120 nm"));
+}
+
+TEST_CASE("refused: gate length off the 10 nm grid") {
+    Plan plan = inverter_plan();
+    plan.sites = 4;
+    const std::string message = refusal(plan, long_inverter("0.135u", "0.135u"));
+    CHECK(refused(message, plan));
+    CHECK(has(message, "l = 135 nm"));
+    CHECK_EQ(refusal(plan, long_inverter("0.14u", "0.14u")), std::string());
+}
+
+// Both steps of the inverter hold a pin beside a wire, 365 nm, up to a gate of
+// 2 x (365 - 190) = 350 nm. A 1 um gate needs 690 nm steps (80 + 110 + 500),
+// so the inverter grows from 1240 nm with margins to 1890, four sites.
+TEST_CASE("builds: a long gate at its own length and steps") {
+    Plan plan = inverter_plan();
+    CHECK_EQ(drawn_gate_width(plan, long_inverter("0.13u", "0.13u")), Coord{130});
+    CHECK_EQ(drawn_gate_width(plan, long_inverter("0.35u", "0.35u")), Coord{350});
+    CHECK(has(refusal(plan, long_inverter("1u", "1u")), "reaches past the cell edge of 3 sites"));
+    plan.sites = 4;
+    CHECK_EQ(drawn_gate_width(plan, long_inverter("1u", "1u")), Coord{1000});
 }

@@ -185,17 +185,19 @@ TEST_CASE("one rule off by a grid step") {
 // -----------------------------------------------------------------------------
 // Template numbers
 // -----------------------------------------------------------------------------
-TEST_CASE("pitch is set by a pin beside a contact stub") {
+TEST_CASE("least step is set by the contact to gate rule") {
     for (const Template* frame : kTemplates) {
         const Coord contact_to_gate = rule::Cnt_a / 2 + rule::Cnt_f + rule::Gat_a / 2;
-        const Coord pad_to_contact = rule::Cnt_a / 2 + rule::Cnt_d + rule::Cnt_f + rule::Cnt_a / 2;
-        const Coord pin_to_stub = frame->pin_width / 2 + rule::M1_b + rule::M1_a / 2;
-        CHECK_EQ(frame->pitch, round_up(std::max({contact_to_gate, pad_to_contact, pin_to_stub})));
-        CHECK_EQ(frame->pitch, 365);
-        CHECK(pin_to_stub > contact_to_gate && pin_to_stub > pad_to_contact);
+        CHECK_EQ(frame->least_step(rule::Gat_a), round_up(contact_to_gate));
+        CHECK_EQ(frame->least_step(rule::Gat_a), 255);
+        CHECK_EQ(frame->least_step(500), 440);
 
-        const Coord tighter = frame->pitch - rule::grid;
-        CHECK(tighter - frame->pin_width / 2 - rule::M1_a / 2 < rule::M1_b);
+        // one grid step tighter leaves the contact under Cnt.f from the gate
+        const Coord tighter = frame->least_step(rule::Gat_a) - rule::grid;
+        CHECK(tighter - rule::Gat_a / 2 - rule::Cnt_a / 2 < rule::Cnt_f);
+        CHECK_EQ(frame->metal_space, rule::M1_b);
+        CHECK_EQ(frame->poly_to_contact, rule::Cnt_f);
+        CHECK_EQ(frame->poly_to_activ, rule::Gat_d);
     }
 }
 

@@ -61,7 +61,7 @@ The following table gives the numbers that both templates share, in local y of a
 
 | Figure | Value | Set by |
 |---|---|---|
-| slot to gate pitch | 0.365 um | a Via1 pin beside a contact stub (M1.b) |
+| slot to gate step, least | 0.255 um for a 0.13 um gate | contact to gate (Cnt.f); the engine widens a step to 0.34 or 0.365 um where metal or a poly pad of the gate column meets the next slot (M1.b, Cnt.f) |
 | NMOS row | bottom 0.72 um, top at most 1.44 um | NW.d below the kit's NWell edge |
 | PMOS row | top 3.18 um, bottom at least 2.06 um | NW.c above the kit's NWell edge |
 | contact tracks | n_low 0.87, n_high 1.29, p_low 2.21, p_mid 2.62, p_high 3.03 um | a contact stub beside a wire on the next track |
