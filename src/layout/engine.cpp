@@ -301,20 +301,21 @@ private:
     }
 
     // ---- column steps --------------------------------------------------------
-    // What may stand on a grid index, in global y: metal, a contact or a pad.
+    // Metal1 that may stand on a grid index, in global y
     struct Reach {
         int index;
         Coord low;
         Coord high;
         Coord half;  // half its width along x
         std::string net;
-        enum class What { metal, contact, pad } what;
     };
 
     // Each step between neighbouring grid indices is the least step of its
-    // gate, widened wherever two shapes of the indices would come closer than
-    // their rule. Contacts are foreseen on the tracks that add_contacts() will
-    // use: inside the diffusion and crossed by no other net's path.
+    // gate, widened wherever Metal1 of two nets on the two indices would come
+    // closer than M1.b. Contact stubs are foreseen on the tracks that
+    // add_contacts() will use: inside the diffusion and crossed by no other
+    // net's path. A poly pad needs no step of its own, because Cnt.e already
+    // keeps it from every diffusion contact by more than Cnt.f.
     void space_columns() {
         std::vector<Reach> reaches;
         reach_contacts(reaches);
@@ -337,17 +338,8 @@ private:
     }
 
     Coord clearance(const Reach& one, const Reach& other) const {
-        using What = Reach::What;
         const Coord apart = std::max(one.low, other.low) - std::min(one.high, other.high);
-        const bool metal = one.what == What::metal && other.what == What::metal;
-        if (metal && one.net != other.net && apart < frame_.metal_space) {
-            return one.half + frame_.metal_space + other.half;
-        }
-        const bool pad_by_contact = (one.what == What::pad && other.what == What::contact) ||
-                                    (one.what == What::contact && other.what == What::pad);
-        if (pad_by_contact && apart < frame_.poly_to_contact) {
-            return frame_.poly_pad_half + frame_.poly_to_contact + frame_.contact_size / 2;
-        }
+        if (one.net != other.net && apart < frame_.metal_space) return one.half + frame_.metal_space + other.half;
         return 0;
     }
 
@@ -368,11 +360,8 @@ private:
                 high = std::max(high, y);
             }
             if (high < low) continue;
-            const Coord contact = frame_.contact_size / 2;
             reaches.push_back(Reach{region.centre(), low - frame_.stub_half, high + frame_.stub_half,
-                                    frame_.wire_width / 2, region.net, Reach::What::metal});
-            reaches.push_back(Reach{region.centre(), low - contact, high + contact, contact, region.net,
-                                    Reach::What::contact});
+                                    frame_.wire_width / 2, region.net});
         }
     }
 
@@ -411,9 +400,7 @@ private:
                 const Coord y = global_y(path.half, frame_.track(point.track));
                 if (point.index % 2 == 1 && frame_.poly_contact_track(point.track)) {
                     reaches.push_back(Reach{point.index, y - frame_.stub_half, y + frame_.stub_half,
-                                            frame_.wire_width / 2, path.net, Reach::What::metal});
-                    reaches.push_back(Reach{point.index, y - frame_.poly_pad_half, y + frame_.poly_pad_half,
-                                            frame_.poly_pad_half, path.net, Reach::What::pad});
+                                            frame_.wire_width / 2, path.net});
                 }
                 if (number == 0) continue;
                 const Point& before = path.points[number - 1];
@@ -421,10 +408,10 @@ private:
                 const Coord y_before = global_y(path.half, frame_.track(before.track));
                 if (before.index == point.index) {
                     reaches.push_back(Reach{point.index, std::min(y, y_before) - along, std::max(y, y_before) + along,
-                                            pin ? across : along, path.net, Reach::What::metal});
+                                            pin ? across : along, path.net});
                 } else {
                     for (int end : {before.index, point.index}) {
-                        reaches.push_back(Reach{end, y - across, y + across, along, path.net, Reach::What::metal});
+                        reaches.push_back(Reach{end, y - across, y + across, along, path.net});
                     }
                 }
             }

@@ -61,7 +61,6 @@ Template derive(const std::string& name, const Site& site, int halves) {
     frame.poly_pad_half = rule::Cnt_a / 2 + rule::Cnt_d;
     frame.contact_to_gate = rule::Cnt_a / 2 + rule::Cnt_f;
     frame.metal_space     = rule::M1_b;
-    frame.poly_to_contact = rule::Cnt_f;
     frame.poly_to_activ   = rule::Gat_d;
     frame.gate_end      = rule::Gat_c;
     frame.poly_space    = rule::Gat_b;
@@ -79,6 +78,8 @@ Template derive(const std::string& name, const Site& site, int halves) {
     // column; these are the least steps, with nothing beside the gate.
     require(2 * frame.least_step(rule::Gat_a) - 2 * frame.poly_pad_half >= rule::Gat_b, "Gat.b between poly pads");
     require(frame.least_step(rule::Gat_a) - rule::Gat_a / 2 + frame.activ_end >= rule::Act_c, "Act.c at a row end");
+    require(frame.poly_contact_clearance - frame.poly_pad_half + rule::Cnt_c >= rule::Cnt_f,
+            "Cnt.f between a poly pad and a diffusion contact, held by Cnt.e");
 
     // ---- rows and wells --------------------------------------------------------
     frame.nwell_low = kit::nwell_low;

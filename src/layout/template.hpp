@@ -45,7 +45,6 @@ struct Template {
     Coord gate_length = 0;      // least, and the length of every join
     Coord contact_to_gate = 0;  // contact centre to gate edge
     Coord metal_space = 0;      // Metal1 to Metal1
-    Coord poly_to_contact = 0;  // GatPoly to a contact on Activ
     Coord poly_to_activ = 0;    // field GatPoly to Activ
     Coord contact_size = 0;
     Coord activ_end = 0;        // slot centre to the end of its Activ

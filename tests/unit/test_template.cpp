@@ -196,7 +196,6 @@ TEST_CASE("least step is set by the contact to gate rule") {
         const Coord tighter = frame->least_step(rule::Gat_a) - rule::grid;
         CHECK(tighter - rule::Gat_a / 2 - rule::Cnt_a / 2 < rule::Cnt_f);
         CHECK_EQ(frame->metal_space, rule::M1_b);
-        CHECK_EQ(frame->poly_to_contact, rule::Cnt_f);
         CHECK_EQ(frame->poly_to_activ, rule::Gat_d);
     }
 }
