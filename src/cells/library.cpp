@@ -11,6 +11,7 @@ const std::vector<Entry>& library() {
     static const std::vector<Entry> entries = {
         {"zr_d2ra_andnand2_1", d2ra_andnand2_1, true},
         {"zr_maj3_1", maj3_1, false},
+        {"zr_filter_short_1", filter_short_1, false},
         {"zr_nand2_1", nand2_1, false},
     };
     return entries;

@@ -36,8 +36,8 @@ struct Piece {
     Polarity polarity = Polarity::n;
     int first_column = 0;  // inclusive
     int last_column = 0;
-    Coord finger_width = 0;
-    Box box;
+    Coord widest = 0;      // finger; devices of other widths leave a notch
+    Box box;               // bounding
 };
 
 // diffusion slots joined by empty columns
@@ -48,6 +48,7 @@ struct Region {
     std::string net;
     std::string where;
     bool contacted = false;
+    Coord width = 0;  // its devices' widest finger, or a contact's least row
     int node = -1;
     int centre() const { return (first_slot + last_slot) / 2; }
 };
@@ -238,8 +239,6 @@ private:
             }
 
             const Band band = row.polarity == Polarity::n ? frame_.nmos : frame_.pmos;
-            const Entry* first_device = nullptr;
-            int first_at = 0;
             for (int inside = piece.first_column; inside <= piece.last_column; ++inside) {
                 const Entry& entry = entries[static_cast<std::size_t>(inside)];
                 if (entry.kind != Entry::Kind::device) continue;
@@ -255,16 +254,7 @@ private:
                            " nm wide a finger, the template's " + polarity_name(row.polarity) + " row holds " +
                            std::to_string(frame_.least_row_width) + " to " + std::to_string(band.width()) + " nm");
                 }
-                if (first_device == nullptr) {
-                    first_device = &entry;
-                    first_at = inside;
-                    piece.finger_width = finger;
-                } else if (finger != piece.finger_width) {
-                    refuse(first_device->device->name + " (" + column_text(first_at) + ") and " + device.name + " (" +
-                           column_text(inside) + ") share a diffusion piece but are " +
-                           std::to_string(piece.finger_width) + " and " + std::to_string(finger) +
-                           " nm wide a finger");
-                }
+                piece.widest = std::max(piece.widest, finger);
             }
             pieces_.push_back(piece);
             column = piece.last_column + 1;
@@ -295,10 +285,15 @@ private:
         return length != 0 ? length : frame_.gate_length;
     }
 
-    Band band_of(const Piece& piece) const {
-        return piece.polarity == Polarity::n ? Band{frame_.nmos.low, frame_.nmos.low + piece.finger_width}
-                                             : Band{frame_.pmos.high - piece.finger_width, frame_.pmos.high};
+    // a row kept at its outer edge: NMOS at the bottom, PMOS at the top
+    Band band_of(const Piece& piece, Coord width) const {
+        return piece.polarity == Polarity::n ? Band{frame_.nmos.low, frame_.nmos.low + width}
+                                             : Band{frame_.pmos.high - width, frame_.pmos.high};
     }
+
+    Band band_of(const Piece& piece) const { return band_of(piece, piece.widest); }
+
+    static Coord finger_of(const Entry& entry) { return entry.device->width_nm / entry.device->fingers; }
 
     // ---- column steps --------------------------------------------------------
     // Metal1 that may stand on a grid index, in global y
@@ -335,6 +330,25 @@ private:
             }
             steps_[static_cast<std::size_t>(index)] = ceil_to_grid(step);
         }
+        keep_notches_from_gates();
+    }
+
+    // A slot wider than the device beside it leaves a notch in the Activ, and
+    // the gate's poly beyond the narrow device must keep Gat.d from it.
+    void keep_notches_from_gates() {
+        for (const auto& region : regions_) {
+            const Piece& piece = pieces_[region.piece];
+            const auto& entries = entries_[piece.row];
+            const std::pair<int, int> sides[] = {{region.first_slot / 2 - 1, region.first_slot - 1},
+                                                 {region.last_slot / 2, region.last_slot}};
+            for (const auto& [column, step] : sides) {
+                if (column < piece.first_column || column > piece.last_column) continue;
+                const Entry& entry = entries[static_cast<std::size_t>(column)];
+                if (entry.kind != Entry::Kind::device || finger_of(entry) >= region.width) continue;
+                auto& size = steps_[static_cast<std::size_t>(step)];
+                size = std::max(size, ceil_to_grid(frame_.activ_end + frame_.poly_to_activ + length_of(column) / 2));
+            }
+        }
     }
 
     Coord clearance(const Reach& one, const Reach& other) const {
@@ -347,7 +361,7 @@ private:
         for (const auto& region : regions_) {
             if (!region.contacted) continue;
             const Piece& piece = pieces_[region.piece];
-            const Band band = band_of(piece);
+            const Band band = band_of(piece, region.width);
             Coord low = 0;
             Coord high = -1;
             for (const auto& track : frame_.contact_tracks(piece.polarity)) {
@@ -488,6 +502,14 @@ private:
         for (auto& region : regions_) {
             region.contacted = regions_of_net[region.net] > 1 || schematic_.is_port(region.net) || is_gate(region.net);
             region.node = nodes_.add();
+            const Piece& piece = pieces_[region.piece];
+            const auto& entries = entries_[piece.row];
+            for (int column : {region.first_slot / 2 - 1, region.last_slot / 2}) {
+                if (column < piece.first_column || column > piece.last_column) continue;
+                const Entry& entry = entries[static_cast<std::size_t>(column)];
+                if (entry.kind == Entry::Kind::device) region.width = std::max(region.width, finger_of(entry));
+            }
+            if (region.contacted) region.width = std::max(region.width, 2 * frame_.activ_end);
         }
     }
 
@@ -820,7 +842,9 @@ private:
             std::vector<std::vector<Coord>> groups(1);
             for (const auto& track : frame_.contact_tracks(piece.polarity)) {
                 const Coord cy = global_y(piece.half, frame_.track(track));
-                const bool inside = cy - frame_.activ_end >= piece.box.y0 && cy + frame_.activ_end <= piece.box.y1;
+                const Band band = band_of(piece, region.width);
+                const Coord local_y = frame_.track(track);
+                const bool inside = local_y - frame_.activ_end >= band.low && local_y + frame_.activ_end <= band.high;
                 const Box stub = Box::centred(cx, cy, frame_.wire_width, 2 * frame_.stub_half);
                 const bool blocked = std::any_of(metal_.begin(), metal_.end(), [&](const Shape& shape) {
                     return shape.net != region.net && shape.box.touches(stub);
@@ -931,9 +955,10 @@ private:
         result_.site = frame_.site;
         result_.frame = frame_.name;
 
-        for (const auto& piece : pieces_) {
-            cell.add_box(layer::Activ, piece.box);
-            result_.diffusion.push_back({piece.half, piece.polarity, piece.box});
+        for (const auto& box : activ_boxes()) {
+            const Piece& piece = pieces_[box.first];
+            cell.add_box(layer::Activ, box.second);
+            result_.diffusion.push_back({piece.half, piece.polarity, box.second});
         }
         for (const auto& shape : poly_) cell.add_box(layer::GatPoly, shape.box);
         for (const auto& contact : contacts_) {
@@ -954,6 +979,43 @@ private:
             }
         }
         draw_frame();
+    }
+
+    // Each slot region at its own width with Activ past its ends, and each
+    // device from slot centre to slot centre at its finger width. A piece of
+    // one width is drawn as one box.
+    std::vector<std::pair<std::size_t, Box>> activ_boxes() const {
+        std::vector<std::vector<Box>> by_piece(pieces_.size());
+        for (const auto& region : regions_) {
+            const Piece& piece = pieces_[region.piece];
+            const Band band = band_of(piece, region.width);
+            by_piece[region.piece].push_back(local(piece.half, x(region.first_slot) - frame_.activ_end, band.low,
+                                                   x(region.last_slot) + frame_.activ_end, band.high));
+        }
+        for (std::size_t index = 0; index < pieces_.size(); ++index) {
+            const Piece& piece = pieces_[index];
+            const auto& entries = entries_[piece.row];
+            for (int column = piece.first_column; column <= piece.last_column; ++column) {
+                const Entry& entry = entries[static_cast<std::size_t>(column)];
+                if (entry.kind != Entry::Kind::device) continue;
+                const Band band = band_of(piece, finger_of(entry));
+                by_piece[index].push_back(local(piece.half, x(slot(column)), band.low, x(slot(column + 1)), band.high));
+            }
+        }
+
+        std::vector<std::pair<std::size_t, Box>> boxes;
+        for (std::size_t index = 0; index < pieces_.size(); ++index) {
+            const auto& list = by_piece[index];
+            const bool even = std::all_of(list.begin(), list.end(), [&](const Box& box) {
+                return box.y0 == list.front().y0 && box.y1 == list.front().y1;
+            });
+            if (even) {
+                boxes.emplace_back(index, pieces_[index].box);
+            } else {
+                for (const auto& box : list) boxes.emplace_back(index, box);
+            }
+        }
+        return boxes;
     }
 
     void add_pin(const std::string& net, const Box& box, bool output, bool supply) {

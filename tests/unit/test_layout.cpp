@@ -388,6 +388,7 @@ TEST_CASE("single-height cells: size and devices") {
     const std::map<std::string, std::pair<Coord, int>> expected = {
         {"zr_nand2_1", {1920, 4}},
         {"zr_maj3_1", {4320, 14}},
+        {"zr_filter_short_1", {6240, 16}},
     };
     for (const auto& [name, size] : expected) {
         const Layout layout = drawn_cell(name);

@@ -355,16 +355,39 @@ TEST_CASE("builds: devices in rows of their own polarity") {
     CHECK_EQ(refusal(inverter_plan(), inverter()), std::string());
 }
 
-TEST_CASE("refused: two widths in one diffusion piece") {
-    const Plan plan = nand2_plan();
-    const std::string message = refusal(plan, nand2("0.42u"));
-    CHECK(refused(message, plan));
-    CHECK(has(message, "XN1 (column 0) and XN2 (column 1)"));
-    CHECK(has(message, "720 and 420"));
+// XN2 at 420 nm beside the 720 nm series slot of XN1 leaves a notch, so the
+// step from that slot to XN2's gate grows from 255 to 150 + 70 + 65 = 285 nm
+// (Activ past a contact, Gat.d, half the gate) and the NMOS row by 30 nm.
+// XN2 and the VSS slot beyond it are drawn 420 nm wide.
+TEST_CASE("builds: two widths in one diffusion piece, with a notch step") {
+    const Template& frame = zurad::layout::single_row();
+    auto nmos_extent = [](const zurad::layout::Layout& layout) {
+        Coord low = 1000000;
+        Coord high = -1000000;
+        for (const auto& piece : layout.diffusion) {
+            if (piece.polarity != Polarity::n) continue;
+            low = std::min(low, piece.box.x0);
+            high = std::max(high, piece.box.x1);
+        }
+        return high - low;
+    };
+    const auto even = zurad::layout::build(nand2_plan(), nand2("0.72u"));
+    const auto notched = zurad::layout::build(nand2_plan(), nand2("0.42u"));
+    const Coord notch_step = frame.activ_end + frame.poly_to_activ + frame.gate_length / 2;
+    CHECK_EQ(notch_step, Coord{285});
+    CHECK_EQ(nmos_extent(notched) - nmos_extent(even), notch_step - frame.least_step(frame.gate_length));
+
+    std::size_t narrow = 0;
+    for (const auto& piece : notched.diffusion) {
+        if (piece.polarity == Polarity::n && piece.box.height() == 420) ++narrow;
+    }
+    CHECK_EQ(narrow, std::size_t{2});
 }
 
 TEST_CASE("builds: one width in one diffusion piece") {
     CHECK_EQ(refusal(nand2_plan(), nand2("0.72u")), std::string());
+    const auto even = zurad::layout::build(nand2_plan(), nand2("0.72u"));
+    CHECK_EQ(even.diffusion.size(), std::size_t{2});
 }
 
 // -----------------------------------------------------------------------------

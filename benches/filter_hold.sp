@@ -1,0 +1,42 @@
+filter_hold : output droop of the filter cells while the guard gate holds
+* =============================================================================
+* filter_hold.sp : output droop while the guard gate holds
+* =============================================================================
+
+* ---- stimulus ---------------------------------------------------------------
+* A steps once at 1 ns, with the kit's fastest 18.6 ps ramp, and the delayed
+* net of each cell is held at the old level of A for the whole run. The guard
+* gate then sees disagreeing inputs from 1 ns to 101 ns, and only the keeper
+* holds X. ngspice joins a top-level node named xcell.net to that inner net
+* of the flattened instance, so each source below drives the delay node itself.
+.param edge  = 18.6p
+.param load  = 23.4f
+
+Vdd        vdd          0  {vdd}
+Vhigh      in_high      0  pulse({vdd} 0      1n {edge} {edge} 1u 2u)
+Vlow       in_low       0  pulse(0     {vdd}  1n {edge} {edge} 1u 2u)
+Vhold_high xhigh.delay  0  {vdd}
+Vhold_low  xlow.delay   0  0
+
+* ---- zr_filter_short_1 ------------------------------------------------------
+Xhigh  in_high  out_high  vdd 0  zr_filter_short_1
+Xlow   in_low   out_low   vdd 0  zr_filter_short_1
+Chigh  out_high 0  {load}
+Clow   out_low  0  {load}
+
+.control
+set num_threads=1
+tran 10p 101n
+
+* ---- droop from the rail ----------------------------------------------------
+meas tran high_floor min v(out_high) from=1n to=101n
+meas tran low_peak   max v(out_low)  from=1n to=101n
+let supply = v(vdd)[0]
+let droop_high = (supply - high_floor)/supply*100
+let droop_low  = low_peak/supply*100
+echo "short_droop_pct = $&droop_high"
+echo "short_droop_pct = $&droop_low"
+quit
+.endc
+
+.end

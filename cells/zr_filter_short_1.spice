@@ -1,0 +1,37 @@
+* zr_filter_short_1 : delay-and-guard-gate filter, short delay, drive 1
+*
+* X = A at steady state. The guard gate is a static C-element on A and its
+* delayed copy, so a pulse on A shorter than the chain delay leaves X alone,
+* and a weak keeper holds guard while the two inputs disagree. The long,
+* narrow first stage sets the rejection width. Its output delay_b carries
+* only a few fF, so each fF of wiring there adds about 19 ps of rejection at
+* typ. The guard gate is two stacks in parallel, each with its own inner
+* node. The filter_hold bench drives the inner net delay by name.
+
+.subckt zr_filter_short_1 A X VDD VSS
+
+* ---- delay chain ------------------------------------------------------------
+XMDN1  delay_b   A        VSS       VSS  sg13_lv_nmos w=0.15u l=0.30u ng=1 m=1
+XMDP1  delay_b   A        VDD       VDD  sg13_lv_pmos w=0.50u l=0.30u ng=1 m=1
+XMDN2  delay     delay_b  VSS       VSS  sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+XMDP2  delay     delay_b  VDD       VDD  sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+
+* ---- guard gate -------------------------------------------------------------
+XMGN1  stack_n1  A        VSS       VSS  sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+XMGN2  guard     delay    stack_n1  VSS  sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+XMGN3  stack_n2  A        VSS       VSS  sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+XMGN4  guard     delay    stack_n2  VSS  sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+XMGP1  stack_p1  A        VDD       VDD  sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XMGP2  guard     delay    stack_p1  VDD  sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XMGP3  stack_p2  A        VDD       VDD  sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XMGP4  guard     delay    stack_p2  VDD  sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+
+* ---- keeper -----------------------------------------------------------------
+XMKN   guard     X        VSS       VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1 m=1
+XMKP   guard     X        VDD       VDD  sg13_lv_pmos w=0.15u l=0.50u ng=1 m=1
+
+* ---- output -----------------------------------------------------------------
+XMON   X         guard    VSS       VSS  sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
+XMOP   X         guard    VDD       VDD  sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+
+.ends zr_filter_short_1
