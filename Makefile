@@ -7,10 +7,10 @@ ZURAD     := $(CMAKE_DIR)/zurad
 PYTHON    ?= python3
 JOBS      ?= $(shell nproc)
 
-.PHONY: all deps tools views cases test unit readback signoff update-views clean
+.PHONY: all deps tools views cases test unit readback block signoff update-views clean
 
 # ---- entry points ---------------------------------------------------------------
-all: deps views test
+all: deps views block test
 	@echo "study table: pending (signoff/pending)"
 
 deps:
@@ -46,6 +46,20 @@ unit: tools
 
 readback: views cases
 	ZURAD_BUILD=$(BUILD) $(PYTHON) -m pytest -q tests/readback
+
+# ---- routed block -----------------------------------------------------------------
+# Magic is given the kit's rc file, so an empty HOME still loads the technology.
+block: views
+	mkdir -p $(BUILD)/block/zr_block
+	rm -f $(BUILD)/block/zr_block/final.*
+	BUILD=$(BUILD) JOBS=$(JOBS) openroad -exit -no_init flow/zr_block.tcl \
+	  > $(BUILD)/block/zr_block/openroad.log 2>&1 \
+	  || { tail -n 20 $(BUILD)/block/zr_block/openroad.log; exit 1; }
+	BUILD=$(BUILD) magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  flow/zr_block_gds.tcl < /dev/null > $(BUILD)/block/zr_block/magic.log 2>&1
+	@test -s $(BUILD)/block/zr_block/final.gds \
+	  || { tail -n 20 $(BUILD)/block/zr_block/magic.log; exit 1; }
 
 # ---- sign-off -------------------------------------------------------------------------
 signoff: views

@@ -8,9 +8,11 @@ fixed without easing any requirement, and the architecture document holds the
 fixed version. Each fault below keeps the row that must cover it. The status
 of rows 1 to 12 is given at the landing of the first central cell,
 zr_d2ra_andnand2_1 (issue 2), and that of rows 13 to 16 at the landing of the
-cell plans that name the schematic's devices (issue 8). Steps of the order of
-work that have no issue yet are named by their step number (the architecture
-document, Section 13).
+cell plans that name the schematic's devices (issue 8). Rows 8 and 9 and
+the first case of the second review are brought up to the landing of the
+central cells of the rivals and the first routed block (issue 3). Steps of
+the order of work that have no issue yet are named by their step number (the
+architecture document, Section 13).
 
 
 1. Design review of the plan
@@ -122,8 +124,12 @@ fix and what covers it at this landing.
      - ``signoff/zurad.toml`` names sg13g2_nand2_1, sg13g2_inv_1 and
        sg13g2_fill_1 in ``library.abuts``. ``signoff abutment`` passes on
        rows of 7.56 µm that hold zr_d2ra_andnand2_1 with itself and with
-       those kit cells, in every flip. NWell and pSD of the cell end at the
-       kit heights at its sides.
+       those kit cells, in every flip, and on rows of 3.78 µm that hold
+       zr_nand2_1, zr_maj3_1 and zr_filter_short_1 with each other and with
+       kit cells. NWell and pSD of the cell end at the kit heights at its
+       sides. In the routed block (``make block``) the kit's single-height
+       fill closes every gap beside the double-height cell in both of its
+       orientations, and ``signoff routed`` finds no DRC violation.
    * - 9
      - The TMR and filter rows had only the NAND output, while the kit row
        counted NAND2 and AND2. A tree of NAND-only gates computes
@@ -133,7 +139,9 @@ fix and what covers it at this landing.
        in area, energy and strikes, and the trees use it (the architecture
        document, Sections 8 and 9).
      - Pending, the study (step 4, not yet filed) and the routed trees
-       (step 6, not yet filed).
+       (step 6, not yet filed). Until zr_inv3_1 is drawn, the routed block
+       of ``flow/zr_block.v`` takes the true outputs of its TMR and filter
+       groups through a kit sg13g2_inv_1.
    * - 10
      - The study stimulus hid the input load. A D2RA input pair switches
        about 17 fF of gate against 5 fF for the kit, and an ideal ramp
@@ -190,7 +198,9 @@ when it is built.
        a ``set_dont_touch`` script for their instances. A test must show that
        ``remove_buffers`` and ``repair_timing`` leave every filter instance
        of a routed tree unchanged.
-     - Not built yet. Pending rows in ``signoff/pending``.
+     - zr_filter_short_1 is drawn, and the routed block places it without
+       any optimisation step. It has no Liberty yet, so neither ``dont_use``
+       nor the script exists. Pending row in ``signoff/pending``.
    * - 2
      - The planned unit test holds the Liberty energies of one A edge to the
        supply integral within 5%, so the tables would include the load

@@ -1,0 +1,188 @@
+==================================
+ZURAD cells: drawn views and limits
+==================================
+
+The library holds the D2RA AND-NAND2 and the central single-height cells of
+the two rival topologies: the NAND2 and majority voter of the TMR triplet and
+the short delay-and-guard-gate filter. Every cell is drawn by ``zurad cells``
+from a plan that names the devices of its schematic, and every figure below
+comes from ``signoff run signoff/zurad.toml`` on commit 267648b (8 cores),
+on the netlists that ``signoff`` extracts from the drawn layout.
+
+
+1. Cells
+========
+
+The following table gives the size of each drawn cell, its device count and
+the wiring capacitance that ``signoff pex`` extracts. Every cell passes drc,
+lvs, pex, lef, original and abutment.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 14 10 8 8
+
+   * - Cell
+     - Function
+     - Site
+     - Size (µm)
+     - Area (µm²)
+     - Devices
+     - Wiring (fF)
+   * - zr_d2ra_andnand2_1
+     - D2RA AND-NAND2, Y = !(A·C), Z = A·C
+     - zr_dh_site
+     - 4.80 × 7.56
+     - 36.288
+     - 22
+     - 6.19
+   * - zr_nand2_1
+     - Y = !(A·B)
+     - CoreSite
+     - 1.92 × 3.78
+     - 7.258
+     - 4
+     - 1.23
+   * - zr_maj3_1
+     - X = A·B + A·C + B·C
+     - CoreSite
+     - 4.32 × 3.78
+     - 16.330
+     - 14
+     - 3.29
+   * - zr_filter_short_1
+     - X = A, pulses under the rejection width removed
+     - CoreSite
+     - 6.24 × 3.78
+     - 23.587
+     - 16
+     - 5.20
+
+The kit's sg13g2_nand2_1 is also 1.92 µm wide. The majority voter is an
+inverting majority of three two-high stacks, drawn in NMOS and PMOS alike
+because the function is self-dual, followed by an inverter.
+
+
+2. Pins
+=======
+
+The single-height cells use the kit's pin names, with X for a
+non-inverting output. Every pin is Metal1 and holds a Via1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 20 32
+
+   * - Cell
+     - Inputs
+     - Output
+     - Supplies
+   * - zr_nand2_1
+     - A, B
+     - Y
+     - VDD, VSS
+   * - zr_maj3_1
+     - A, B, C
+     - X
+     - VDD, VSS
+   * - zr_filter_short_1
+     - A
+     - X
+     - VDD, VSS
+
+
+3. Short filter
+===============
+
+3.1 Circuit
+-----------
+
+A feeds a two-stage delay chain and a guard gate. The guard gate is a static
+C-element on A and the delayed copy (net ``delay``), so its output ``guard``
+follows A only when both agree, and a weak keeper holds ``guard`` while they
+disagree. An inverter drives X, so the cell is a buffer at steady state. A
+pulse shorter than the chain delay never reaches both inputs at once and
+leaves X alone. The following table gives the devices of the schematic
+(``cells/zr_filter_short_1.spice``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 24 18 18 20
+
+   * - Stage
+     - Devices
+     - NMOS W/L (µm)
+     - PMOS W/L (µm)
+     - Output net
+   * - delay, first
+     - XMDN1, XMDP1
+     - 0.15 / 0.30
+     - 0.50 / 0.30
+     - delay_b
+   * - delay, second
+     - XMDN2, XMDP2
+     - 0.72 / 0.13
+     - 1.12 / 0.13
+     - delay
+   * - guard gate
+     - two stacks, XMGN1 to XMGN4, XMGP1 to XMGP4
+     - 0.72 / 0.13
+     - 1.12 / 0.13
+     - guard
+   * - keeper
+     - XMKN, XMKP
+     - 0.15 / 0.50
+     - 0.15 / 0.50
+     - guard
+   * - output
+     - XMON, XMOP
+     - 0.72 / 0.13
+     - 1.12 / 0.13
+     - X
+
+The narrow, long first stage sets the rejection width. Its output carries only
+a few fF, so wiring on ``delay_b`` moves the rejection by about 19 ps a fF at
+the typical corner. Two guard stacks in parallel keep the 400 ps pulse close
+to its width at the slow corner, where the pulse overlaps its delayed copy
+for only about 90 ps.
+
+3.2 Stated limits
+-----------------
+
+The benches ``benches/filter_short.sp`` and ``benches/filter_hold.sp`` drive
+the cell from ideal ramps of 18.6 ps into a 0.0234 pF load, in both senses: a
+high-going pulse from a low steady state and a low-going pulse from a high
+one. The rejection width is found by bisection to 1.4 ps and errs low. The
+hold bench holds the net ``delay`` at the old level of A for 100 ns after A
+steps. The following table gives the figures at both corners (typ: tt,
+1.2 V, 25 °C; slow: ss, 1.08 V, 125 °C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 12 12 12 12
+
+   * - Figure
+     - Limit
+     - typ, high
+     - typ, low
+     - slow, high
+     - slow, low
+   * - widest rejected pulse (ps)
+     - at least 150
+     - 185.4
+     - 203.1
+     - 308.4
+     - 312.5
+   * - width of a 400 ps pulse at X (ps)
+     - 320 to 480
+     - 407.2
+     - 392.0
+     - 382.6
+     - 395.8
+   * - drift of X from its rail over 100 ns (%)
+     - at most 10
+     - 0.35
+     - 0.33
+     - 0.37
+     - 0.35
+
+In the hold row, high and low name the rail at which X is held.

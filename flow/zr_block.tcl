@@ -1,0 +1,89 @@
+# =============================================================================
+# zr_block.tcl : place and route of the ZURAD block
+# =============================================================================
+set kit      $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
+set build    [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : "build"}]
+set out      $build/block/zr_block
+
+if {[info exists ::env(JOBS)] && $::env(JOBS) ne ""} {
+  set threads $::env(JOBS)
+} else {
+  set threads [exec nproc]
+}
+set_thread_count $threads
+file mkdir $out
+
+# =============================================================================
+# Libraries and netlist
+# =============================================================================
+# The LEF just built beside the GDS that Magic streams is read, so the two
+# views cannot drift apart. The site LEF is read ahead of the cells that name
+# it. Our cells have no Liberty yet, so they link as LEF masters with warning
+# ORD-2011.
+read_lef     $kit/lef/sg13g2_tech.lef
+read_lef     $kit/lef/sg13g2_stdcell.lef
+read_lef     $build/lef/zr_dh_site.lef
+foreach lef [lsort [glob $build/lef/zr_*.lef]] {
+  if {$lef ne "$build/lef/zr_dh_site.lef"} {
+    read_lef $lef
+  }
+}
+read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+read_verilog flow/zr_block.v
+link_design  zr_block
+
+# =============================================================================
+# Floorplan
+# =============================================================================
+initialize_floorplan -site CoreSite -additional_sites zr_dh_site \
+  -utilization 35 -aspect_ratio 1 -core_space {3.78 3.78 3.84 3.84}
+source $platform/make_tracks.tcl
+
+place_pins -hor_layers Metal3 -ver_layers Metal2 -corner_avoidance 2
+
+# =============================================================================
+# Power grid
+# =============================================================================
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+
+set_voltage_domain -name CORE -power VDD -ground VSS
+define_pdn_grid -name grid -voltage_domains CORE -pins TopMetal1
+add_pdn_stripe  -grid grid -layer Metal1    -width 0.44 -followpins
+add_pdn_stripe  -grid grid -layer TopMetal1 -width 2.20 -pitch 15.12 -offset 3.78
+add_pdn_connect -grid grid -layers {Metal1 TopMetal1}
+pdngen
+
+# =============================================================================
+# Placement
+# =============================================================================
+# improve_placement fails with DPL-0400 on multi-height cells, so the legal
+# result of detailed_placement is kept as it is.
+global_placement -density 0.5
+detailed_placement
+check_placement -verbose
+
+# Decap cells are left out of the fill because they break M1.b.
+filler_placement {sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1}
+check_placement -verbose
+
+# =============================================================================
+# Routing
+# =============================================================================
+set_routing_layers -signal Metal2-Metal5
+set_global_routing_layer_adjustment Metal2-Metal5 0.05
+global_route -guide_file $out/route.guide
+
+detailed_route -or_seed 42 -output_drc $out/route_drc.rpt
+if {[file exists $out/route_drc.rpt] && [file size $out/route_drc.rpt] > 0} {
+  error "detailed routing left violations in $out/route_drc.rpt"
+}
+
+# =============================================================================
+# Outputs
+# =============================================================================
+write_db  $out/final.odb
+write_def $out/final.def

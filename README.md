@@ -12,6 +12,7 @@ The following commands are given on a fresh machine with the kit in `$PDK_ROOT`.
 |---|---|
 | `make` | installs what is missing, builds the toolchain and the views, and runs the tests |
 | `make test` | unit tests (ctest) and the GDS readback tests (pytest) |
+| `make block` | places and routes the block of `flow/` with OpenROAD and streams its GDS with Magic |
 
 Further targets are `make views` (GDS, LEF and layout reports under `build/`), `make cases` (the test plans of `tests/cases` under `build/cases/`), `make update-views` (copies the built LEF into `lef/`) and `make signoff`. The strike sweep and the study table, which `make` will also run and print, are not built yet and stand in `signoff/pending`.
 
@@ -36,9 +37,9 @@ The following table gives the state of the cells of the first release.
 | Cell | Function | Height | State |
 |---|---|---|---|
 | zr_d2ra_andnand2_1 | D2RA AND-NAND2 (OR-NOR2 by pin exchange) | double | drawn, passes drc, lvs, pex, lef, original, abutment |
-| zr_maj3_1 | majority of three, drive 1 | single | pending |
-| zr_filter_short_1 | delay-and-guard-gate filter, short delay | single | pending |
-| zr_nand2_1 | NAND2 for the TMR triplet | single | pending |
+| zr_maj3_1 | majority of three, drive 1 | single | drawn, passes drc, lvs, pex, lef, original, abutment |
+| zr_filter_short_1 | delay-and-guard-gate filter, short delay | single | drawn, passes drc, lvs, pex, lef, original, abutment, and its stated limits at typ and slow |
+| zr_nand2_1 | NAND2 for the TMR triplet | single | drawn, passes drc, lvs, pex, lef, original, abutment |
 | zr_maj3_2 | majority of three, drive 2 | single | pending |
 | zr_filter_long_1 | delay-and-guard-gate filter, long delay | single | pending |
 | zr_d2ra_xorxnor2_1 | D2RA XOR-XNOR2 | double | pending |
@@ -61,11 +62,13 @@ The following table gives the numbers that both templates share, in local y of a
 
 | Figure | Value | Set by |
 |---|---|---|
-| slot to gate step, least | 0.255 um for a 0.13 um gate | contact to gate (Cnt.f); the engine widens a step to 0.34 or 0.365 um where metal or a poly pad of the gate column meets the next slot (M1.b, Cnt.f) |
+| slot to gate step, least | 0.255 um for a 0.13 um gate, 0.19 um plus half the gate for a longer one | contact to gate (Cnt.f) |
 | NMOS row | bottom 0.72 um, top at most 1.44 um | NW.d below the kit's NWell edge |
 | PMOS row | top 3.18 um, bottom at least 2.06 um | NW.c above the kit's NWell edge |
 | contact tracks | n_low 0.87, n_high 1.29, p_low 2.21, p_mid 2.62, p_high 3.03 um | a contact stub beside a wire on the next track |
 | poly contact tracks | gap_low 1.51, gap 1.75, gap_high 1.99 um | Cnt.e and Gat.b |
+
+The engine widens a step where Metal1 of two nets on neighbouring columns would come within M1.b (0.34 um for two wires, 0.365 um for a pin beside a wire), and where a device is narrower than the slot beside it, so that the notch in the Activ keeps Gat.d from its gate. A row may therefore hold devices of several widths, and each column draws the gate length of its devices.
 
 A plan names the devices of `cells/CELL.spice` column by column, one finger a column, with a flip mark, and the engine gives every slot its net and every column its gate net from the schematic. It puts a contact on every track of a slot whose net reaches beyond the slot, unless another net's metal crosses there. Poly joins, cuts, Metal1 routes and pins are written on grid indices and named tracks. A row narrower than the template keeps its outer edge, so a cut column with narrow devices has room for a poly contact on each part. Before anything is written, the engine refuses a plan whose devices disagree on a slot's net, whose gate nets differ along an unbroken poly line, whose joins, pins or routes meet another net, whose net lies in pieces with no route between them, which names a device, width or finger count that the schematic does not hold, or which reaches past the cell edge.
 
@@ -73,19 +76,28 @@ The test plans of `tests/cases` are not library cells: an inverter on CoreSite (
 
 ## 5. Layout figures
 
-The following figures were made by `zurad cells` (`build/layout/zr_d2ra_andnand2_1.json`) and read back by the readback tests.
+The following figures were made by `zurad cells` (`build/layout/CELL.json`) and read back by the readback tests. `doc/cells.rst` gives every drawn cell with its devices, wiring and the short filter's stated limits.
 
 | Cell | Size | Area | Half spacing, any | Half spacing, opposite polarity |
 |---|---|---|---|---|
-| zr_d2ra_andnand2_1 | 5.76 um x 7.56 um | 43.55 um² | 1.20 um | 2.94 um |
+| zr_d2ra_andnand2_1 | 4.80 um x 7.56 um | 36.29 um² | 1.20 um | 2.94 um |
+| zr_nand2_1 | 1.92 um x 3.78 um | 7.26 um² | | |
+| zr_maj3_1 | 4.32 um x 3.78 um | 16.33 um² | | |
+| zr_filter_short_1 | 6.24 um x 3.78 um | 23.59 um² | | |
 
-## 6. Folders
+## 6. Routed block
+
+`make block` places and routes `flow/zr_block.v`, a block that uses every drawn row cell beside kit cells, and writes `build/block/zr_block/final.odb`, `final.def` and `final.gds`. `signoff routed` judges it with the kit's DRC and LVS.
+
+## 7. Folders
 
 | Folder | Contents |
 |---|---|
 | src/, tools/ | the C++ library and the `zurad` command |
 | cells/ | schematics written directly in SPICE |
+| benches/ | SPICE benches of the stated limits (filter_short, filter_hold) |
+| flow/ | the routed block: structural Verilog, OpenROAD Tcl, Magic Tcl |
 | lef/ | committed LEF views, generated by `zurad cells` and compared with the rebuilt ones |
 | signoff/ | `zurad.toml` and the pending list |
 | tests/ | unit tests, readback tests, test plans (`tests/cases/`), fault patches (`tests/faults/`) |
-| doc/ | the design review table |
+| doc/ | the cell datasheet and the design review table |
