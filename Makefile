@@ -7,7 +7,7 @@ ZURAD     := $(CMAKE_DIR)/zurad
 PYTHON    ?= python3
 JOBS      ?= $(shell nproc)
 
-.PHONY: all deps tools views cases test unit readback block signoff update-views clean
+.PHONY: all deps tools views cases test unit readback bench-tests block signoff update-views clean
 
 # ---- entry points ---------------------------------------------------------------
 all: deps views block test
@@ -38,7 +38,7 @@ update-views: views
 	cp $(BUILD)/lef/*.lef lef/
 
 # ---- tests --------------------------------------------------------------------------
-test: unit readback
+test: unit readback bench-tests
 
 unit: tools
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target unit_tests
@@ -46,6 +46,10 @@ unit: tools
 
 readback: views cases
 	ZURAD_BUILD=$(BUILD) $(PYTHON) -m pytest -q tests/readback
+
+# the benches of benches/ on ideal stand-in cells of tests/cases
+bench-tests:
+	$(PYTHON) -m pytest -q tests/benches
 
 # ---- routed block -----------------------------------------------------------------
 # Magic is given the kit's rc file, so an empty HOME still loads the technology.

@@ -28,10 +28,24 @@ Clow   out_low  0  {load}
 set num_threads=1
 tran 10p 101n
 
+* ---- start on the rails ----------------------------------------------------
+* A cell that never reached its starting rail would read a droop from the
+* wrong level, so the run stops instead.
+let supply = v(vdd)[0]
+meas tran high_start find v(out_high) at=0.9n
+meas tran low_start  find v(out_low)  at=0.9n
+if high_start < 0.9*supply
+  echo "error: the output held high starts at $&high_start V, under 90% of VDD"
+  quit 1
+end
+if low_start > 0.1*supply
+  echo "error: the output held low starts at $&low_start V, over 10% of VDD"
+  quit 1
+end
+
 * ---- droop from the rail ----------------------------------------------------
 meas tran high_floor min v(out_high) from=1n to=101n
 meas tran low_peak   max v(out_low)  from=1n to=101n
-let supply = v(vdd)[0]
 let droop_high = (supply - high_floor)/supply*100
 let droop_low  = low_peak/supply*100
 echo "short_droop_pct = $&droop_high"

@@ -608,3 +608,43 @@ TEST_CASE("builds: a long gate at its own length and steps") {
     plan.sites = 4;
     CHECK_EQ(drawn_gate_width(plan, long_inverter("1u", "1u")), Coord{1000});
 }
+
+// -----------------------------------------------------------------------------
+// Metal1 steps
+// -----------------------------------------------------------------------------
+// Pin A runs on gap from G0 to slot 1, and its poly contact's Metal1 on G0
+// reaches 130 nm below gap. The VSS stub of slot 1 ends 130 nm above n_high.
+// With gap moved so that the two are M1.b (180 nm) apart, the step from G0 to
+// slot 1 is the least step; 5 nm closer, it widens to a pad stub beside a
+// contact stub (80 + 180 + 80 nm).
+namespace {
+
+Coord step_beside_pad(Coord apart) {
+    Template frame = zurad::layout::single_row();
+    const Coord stub_top = frame.track("n_high") + frame.stub_half;
+    for (auto& [name, place] : frame.tracks) {
+        if (name == "gap") place = stub_top + apart + frame.stub_half;
+    }
+    Plan plan = inverter_plan();
+    plan.sites = 4;
+    plan.pins[0].points = {{gate(0), "gap"}, {slot(1), "gap"}};
+    const auto layout = zurad::layout::build(plan, frame, inverter());
+
+    Coord gate_x = 0;
+    for (const auto& poly : layout.cell.boxes_on(zurad::tech::layer::GatPoly)) {
+        if (poly.height() > 2000) gate_x = (poly.x0 + poly.x1) / 2;
+    }
+    Coord slot_x = 0;
+    for (const auto& contact : layout.contacts) {
+        if (contact.net == "VSS" && contact.box.y0 > 500) slot_x = (contact.box.x0 + contact.box.x1) / 2;
+    }
+    return slot_x - gate_x;
+}
+
+}  // namespace
+
+TEST_CASE("builds: a pad M1.b above a contact stub keeps the least step") {
+    const Template& frame = zurad::layout::single_row();
+    CHECK_EQ(step_beside_pad(frame.metal_space), frame.least_step(frame.gate_length));
+    CHECK_EQ(step_beside_pad(frame.metal_space - 5), frame.wire_width + frame.metal_space);
+}

@@ -1,0 +1,1 @@
+* no_cell.sp : a stand-in file that defines no cell
