@@ -1,5 +1,5 @@
 # =============================================================================
-# test_frame.py : single-row frame against the kit's sg13g2_inv_1
+# test_frame.py : single-row frames against kit cells of equal width
 # =============================================================================
 import os
 from pathlib import Path
@@ -48,25 +48,39 @@ def on_rails(boxes):
     return [b for b in boxes if abs(b[1] + b[3]) < 1e-6 or abs((b[1] + b[3]) / 2 - ROW_UM) < TIE_HALF_UM]
 
 
-@pytest.fixture
-def inverters(build):
-    ours = build / "cases" / "gds" / "zr_case_inv_1.gds"
+# ---- cells beside kit cells of their width ---------------------------------
+# The test inverter of tests/cases is held to sg13g2_inv_1, and each
+# single-height library cell to a kit cell of its width. sg13g2_buf_8 is 6.24 um
+# wide too, but its pSD runs 0.24 um past its sides where most kit cells stop
+# at 0.07 um, so the filter is held to einvn_4.
+TWINS = [
+    ("cases", "zr_case_inv_1", "sg13g2_inv_1"),
+    (".", "zr_nand2_1", "sg13g2_nand2_1"),
+    (".", "zr_maj3_1", "sg13g2_dlygate4sd3_1"),
+    (".", "zr_filter_short_1", "sg13g2_einvn_4"),
+]
+
+
+@pytest.fixture(params=TWINS, ids=[ours for _, ours, _ in TWINS])
+def twins(request, build):
+    folder, ours_name, kit_name = request.param
+    ours = build / folder / "gds" / f"{ours_name}.gds"
     if not ours.is_file():
-        pytest.fail(f"{ours} is missing (make cases)")
-    return shapes(kit_gds(), "sg13g2_inv_1"), shapes(ours, "zr_case_inv_1")
+        pytest.fail(f"{ours} is missing (make views, make cases)")
+    return shapes(kit_gds(), kit_name), shapes(ours, ours_name)
 
 
 @pytest.mark.parametrize("layer", [NWELL, PSD, PRBOUNDARY], ids=["NWell", "pSD", "prBoundary"])
-def test_wells_and_implants_match_the_kit(inverters, layer):
-    kit, ours = inverters
+def test_wells_and_implants_match_the_kit(twins, layer):
+    kit, ours = twins
     assert ours(layer) == kit(layer), f"{layer}: ours {ours(layer)}, kit {kit(layer)}"
 
 
 @pytest.mark.parametrize("layer", [ACTIV, CONT, METAL1_PIN], ids=["Activ", "Cont", "Metal1 pin"])
-def test_ties_and_rails_match_the_kit(inverters, layer):
-    kit, ours = inverters
+def test_ties_and_rails_match_the_kit(twins, layer):
+    kit, ours = twins
     kit_rails = on_rails(kit(layer))
-    assert kit_rails, f"{layer}: the kit's inverter has no shape on its rails"
+    assert kit_rails, f"{layer}: the kit cell has no shape on its rails"
     assert on_rails(ours(layer)) == kit_rails, f"{layer}: ours {on_rails(ours(layer))}, kit {kit_rails}"
 
 
@@ -74,36 +88,3 @@ def test_missing_kit_fails(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nonexistent/nokit")
     with pytest.raises(pytest.fail.Exception, match="cell library is missing"):
         kit_gds()
-
-
-# ---- library cells beside kit cells of their width ---------------------------
-# sg13g2_buf_8 is 6.24 um wide too, but its pSD runs 0.24 um past its sides
-# where most kit cells stop at 0.07 um, so the filter is held to einvn_4.
-TWINS = [
-    ("zr_nand2_1", "sg13g2_nand2_1"),
-    ("zr_maj3_1", "sg13g2_dlygate4sd3_1"),
-    ("zr_filter_short_1", "sg13g2_einvn_4"),
-]
-
-
-@pytest.fixture(params=TWINS, ids=[ours for ours, _ in TWINS])
-def twins(request, build):
-    ours_name, kit_name = request.param
-    ours = build / "gds" / f"{ours_name}.gds"
-    if not ours.is_file():
-        pytest.fail(f"{ours} is missing (make views)")
-    return shapes(kit_gds(), kit_name), shapes(ours, ours_name)
-
-
-@pytest.mark.parametrize("layer", [NWELL, PSD, PRBOUNDARY], ids=["NWell", "pSD", "prBoundary"])
-def test_library_frame_matches_a_kit_cell_of_its_width(twins, layer):
-    kit, ours = twins
-    assert ours(layer) == kit(layer), f"{layer}: ours {ours(layer)}, kit {kit(layer)}"
-
-
-@pytest.mark.parametrize("layer", [ACTIV, CONT, METAL1_PIN], ids=["Activ", "Cont", "Metal1 pin"])
-def test_library_ties_match_a_kit_cell_of_its_width(twins, layer):
-    kit, ours = twins
-    kit_rails = on_rails(kit(layer))
-    assert kit_rails, f"{layer}: the kit cell has no shape on its rails"
-    assert on_rails(ours(layer)) == kit_rails, f"{layer}: ours {on_rails(ours(layer))}, kit {kit_rails}"
