@@ -839,11 +839,11 @@ private:
             const Piece& piece = pieces_[region.piece];
             const Coord cx = x(region.centre());
 
+            const Band band = band_of(piece, region.width);
             std::vector<std::vector<Coord>> groups(1);
             for (const auto& track : frame_.contact_tracks(piece.polarity)) {
-                const Coord cy = global_y(piece.half, frame_.track(track));
-                const Band band = band_of(piece, region.width);
                 const Coord local_y = frame_.track(track);
+                const Coord cy = global_y(piece.half, local_y);
                 const bool inside = local_y - frame_.activ_end >= band.low && local_y + frame_.activ_end <= band.high;
                 const Box stub = Box::centred(cx, cy, frame_.wire_width, 2 * frame_.stub_half);
                 const bool blocked = std::any_of(metal_.begin(), metal_.end(), [&](const Shape& shape) {

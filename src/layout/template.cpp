@@ -74,8 +74,8 @@ Template derive(const std::string& name, const Site& site, int halves) {
     frame.psd_side = kit::psd_side;
 
     // ---- column steps ----------------------------------------------------------
-    // The engine widens a step wherever metal or a poly pad meets the next
-    // column; these are the least steps, with nothing beside the gate.
+    // The engine widens a step wherever Metal1 meets the next column or a
+    // notch in the Activ lies beside the gate; these are the least steps.
     require(2 * frame.least_step(rule::Gat_a) - 2 * frame.poly_pad_half >= rule::Gat_b, "Gat.b between poly pads");
     require(frame.least_step(rule::Gat_a) - rule::Gat_a / 2 + frame.activ_end >= rule::Act_c, "Act.c at a row end");
     require(frame.poly_contact_clearance - frame.poly_pad_half + rule::Cnt_c >= rule::Cnt_f,
