@@ -6,7 +6,7 @@ The library holds the D2RA AND-NAND2 and the central single-height cells of
 the two rival topologies: the NAND2 and majority voter of the TMR triplet and
 the short delay-and-guard-gate filter. Every cell is drawn by ``zurad cells``
 from a plan that names the devices of its schematic, and every figure below
-comes from ``signoff run signoff/zurad.toml`` on commit 267648b (8 cores),
+comes from ``signoff run signoff/zurad.toml`` on commit 310dfda (8 cores),
 on the netlists that ``signoff`` extracts from the drawn layout.
 
 
