@@ -26,12 +26,15 @@ std::ofstream open_text(const fs::path& path) {
 
 }  // namespace
 
+spice::Subcircuit schematic_of(const Entry& entry, const fs::path& schematics) {
+    return spice::read_subcircuit((schematics / (entry.name + ".spice")).string(), entry.name);
+}
+
 void write_views(const std::vector<const Entry*>& entries, const fs::path& schematics, const fs::path& out,
                  std::ostream& log) {
     std::vector<layout::Layout> drawn;
     for (const Entry* entry : entries) {
-        const auto schematic = spice::read_subcircuit((schematics / (entry->name + ".spice")).string(), entry->name);
-        drawn.push_back(layout::build(entry->plan(), schematic));
+        drawn.push_back(layout::build(entry->plan(), schematic_of(*entry, schematics)));
     }
 
     for (const char* folder : {"gds", "lef", "layout"}) fs::create_directories(out / folder);

@@ -8,8 +8,12 @@
 #include <vector>
 
 #include "cells/cells.hpp"
+#include "spice/netlist.hpp"
 
 namespace zurad::cells {
+
+// The entry's schematic, schematics/NAME.spice
+spice::Subcircuit schematic_of(const Entry& entry, const std::filesystem::path& schematics);
 
 // Draws every entry from its plan and schematics/NAME.spice, and only then
 // writes out/gds, out/lef and out/layout, so a refused plan writes nothing.

@@ -379,9 +379,19 @@ private:
         }
     }
 
+    // every route and pin of the plan with its Metal1 width
+    std::vector<std::pair<Pin, Coord>> plan_paths() const {
+        std::vector<std::pair<Pin, Coord>> paths;
+        for (const auto& route : plan_.routes) paths.emplace_back(Pin{route.half, route.net, route.points}, frame_.wire_width);
+        for (const auto& pin : plan_.pins) paths.emplace_back(pin, frame_.pin_width);
+        return paths;
+    }
+
     // whether a path of another net covers a grid index between two heights
     bool crossed(int index, Coord low, Coord high, const std::string& net) const {
-        auto covers = [&](const Pin& path, Coord width) {
+        const auto paths = plan_paths();
+        return std::any_of(paths.begin(), paths.end(), [&](const auto& entry) {
+            const auto& [path, width] = entry;
             if (path.net == net) return false;
             for (std::size_t number = 1; number < path.points.size(); ++number) {
                 const Point& one = path.points[number - 1];
@@ -395,17 +405,13 @@ private:
                 if (across && meets) return true;
             }
             return false;
-        };
-        return std::any_of(plan_.routes.begin(), plan_.routes.end(),
-                           [&](const Route& route) { return covers(Pin{route.half, route.net, route.points}, frame_.wire_width); }) ||
-               std::any_of(plan_.pins.begin(), plan_.pins.end(),
-                           [&](const Pin& pin) { return covers(pin, frame_.pin_width); });
+        });
     }
 
     // Vertical pieces stand on their index; a horizontal piece only meets the
     // next index with its ends.
     void reach_paths(std::vector<Reach>& reaches) const {
-        auto add = [&](const Pin& path, Coord width, bool pin) {
+        for (const auto& [path, width] : plan_paths()) {
             const Coord across = width / 2;
             const Coord along = frame_.wire_width / 2;
             for (std::size_t number = 0; number < path.points.size(); ++number) {
@@ -422,16 +428,14 @@ private:
                 const Coord y_before = global_y(path.half, frame_.track(before.track));
                 if (before.index == point.index) {
                     reaches.push_back(Reach{point.index, std::min(y, y_before) - along, std::max(y, y_before) + along,
-                                            pin ? across : along, path.net});
+                                            across, path.net});
                 } else {
                     for (int end : {before.index, point.index}) {
                         reaches.push_back(Reach{end, y - across, y + across, along, path.net});
                     }
                 }
             }
-        };
-        for (const auto& route : plan_.routes) add(Pin{route.half, route.net, route.points}, frame_.wire_width, false);
-        for (const auto& pin : plan_.pins) add(pin, frame_.pin_width, true);
+        }
     }
 
     // ---- coordinates ---------------------------------------------------------

@@ -14,9 +14,9 @@
 #include <vector>
 
 #include "cells/cells.hpp"
+#include "cells/views.hpp"
 #include "gds/gds_writer.hpp"
 #include "layout/engine.hpp"
-#include "spice/netlist.hpp"
 #include "tech/sg13g2.hpp"
 
 using zurad::geom::Box;
@@ -68,6 +68,20 @@ Diffusion piece(Half half, Polarity polarity, Coord low, Coord high) {
     return Diffusion{half, polarity, Box{0, low, 1000, high}};
 }
 
+// poly that runs right across a device row is a transistor
+std::vector<Box> gates_across_rows(const Layout& layout) {
+    std::vector<Box> gates;
+    for (const auto& poly : layout.cell.boxes_on(layer::GatPoly)) {
+        for (const auto& row : layout.diffusion) {
+            const Box& active = row.box;
+            if (poly.x0 > active.x0 && poly.x1 < active.x1 && poly.y0 < active.y0 && poly.y1 > active.y1) {
+                gates.push_back(poly);
+            }
+        }
+    }
+    return gates;
+}
+
 std::string gds_bytes(const Layout& layout) {
     std::ostringstream out;
     zurad::gds::write_library(out, layout.cell.name(), {&layout.cell});
@@ -106,20 +120,10 @@ TEST_CASE("and-nand2 boxes on the 5 nm grid") {
     CHECK(count > 0);
 }
 
-// poly that runs right across a device row is a transistor
 TEST_CASE("and-nand2 has 22 transistors") {
-    const Layout layout = drawn();
-    int crossings = 0;
-    for (const auto& poly : layout.cell.boxes_on(layer::GatPoly)) {
-        for (const auto& row : layout.diffusion) {
-            const Box& active = row.box;
-            if (poly.x0 > active.x0 && poly.x1 < active.x1 && poly.y0 < active.y0 && poly.y1 > active.y1) {
-                CHECK_EQ(poly.width(), rule::Gat_a);
-                ++crossings;
-            }
-        }
-    }
-    CHECK_EQ(crossings, 22);
+    const auto gates = gates_across_rows(drawn());
+    for (const auto& poly : gates) CHECK_EQ(poly.width(), rule::Gat_a);
+    CHECK_EQ(gates.size(), std::size_t{22});
 }
 
 // Every slot whose net leaves it takes a contact on each free track of its
@@ -229,8 +233,8 @@ TEST_CASE("tie piece off the site grid takes a centred contact") {
     }
 }
 
-// Between G5 and G6 the tie piece is 2 x pitch - 270 nm long and 300 nm tall.
-// A 340 nm pitch gives 410 nm (123000 nm2, kept) and a 335 nm pitch gives
+// Between G5 and G6 the tie piece is 2 x step - 270 nm long and 300 nm tall.
+// A 340 nm least step gives 410 nm (123000 nm2, kept) and a 335 nm one gives
 // 400 nm (120000 nm2, under Act.d, left out).
 TEST_CASE("tie piece just over Act.d is kept") {
     const auto pieces = middle_ties(drawn_at_least_step(340));
@@ -352,20 +356,7 @@ Layout drawn_cell(const std::string& name, int sites_less = 0) {
     const auto& entry = zurad::cells::find(name);
     Plan plan = entry.plan();
     plan.sites -= sites_less;
-    const auto schematic =
-        zurad::spice::read_subcircuit(std::string(ZURAD_SOURCE_DIR "/cells/") + name + ".spice", name);
-    return zurad::layout::build(plan, schematic);
-}
-
-int transistors(const Layout& layout) {
-    int crossings = 0;
-    for (const auto& poly : layout.cell.boxes_on(layer::GatPoly)) {
-        for (const auto& row : layout.diffusion) {
-            const Box& active = row.box;
-            if (poly.x0 > active.x0 && poly.x1 < active.x1 && poly.y0 < active.y0 && poly.y1 > active.y1) ++crossings;
-        }
-    }
-    return crossings;
+    return zurad::layout::build(plan, zurad::cells::schematic_of(entry, ZURAD_SOURCE_DIR "/cells"));
 }
 
 }  // namespace
@@ -395,7 +386,7 @@ TEST_CASE("single-height cells: size and devices") {
         CHECK_EQ(layout.width, size.first);
         CHECK_EQ(layout.height, Coord{3780});
         CHECK_EQ(layout.site.name, std::string("CoreSite"));
-        CHECK_EQ(transistors(layout), size.second);
+        CHECK_EQ(gates_across_rows(layout).size(), static_cast<std::size_t>(size.second));
     }
 }
 
