@@ -18,7 +18,14 @@ foreach layout [lsort [glob $build/gds/*.gds]] {
 lef read $kit/lef/sg13g2_tech.lef
 def read $out/final.def
 
+# Magic reports a failed read only in its log and exits 0, so the loaded
+# block is checked for placed cells before anything is written.
 load zr_block
+set placed [cellname list children zr_block]
+if {[llength $placed] == 0} {
+  puts stderr "error: zr_block holds no cells after def read of $out/final.def"
+  exit 1
+}
 select top cell
 gds write $out/final.gds
 

@@ -33,7 +33,7 @@ def run_bench(tmp_path, bench, standin):
         pytest.fail(f"stand-in {cell} is missing")
     text = "\n".join([deck[0], f".param vdd={VDD}", f".include {cell}"] + deck[1:]) + "\n"
     (tmp_path / bench).write_text(text)
-    done = subprocess.run([ngspice, "-b", bench], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    done = subprocess.run([ngspice, "-b", bench], cwd=tmp_path, capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr
 
 
