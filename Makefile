@@ -7,10 +7,14 @@ ZURAD     := $(CMAKE_DIR)/zurad
 PYTHON    ?= python3
 JOBS      ?= $(shell nproc)
 
-.PHONY: all deps tools views cases test unit readback bench-tests block signoff update-views clean
+CELLS     := zr_d2ra_andnand2_1 zr_maj3_1 zr_filter_short_1 zr_nand2_1
+KIT_CELLS := sg13g2_nand2_1
+
+.PHONY: all deps tools views cases extract char truth check test unit readback bench-tests char-tests flow-tests \
+        block signoff update-views clean
 
 # ---- entry points ---------------------------------------------------------------
-all: deps views block test
+all: deps views char truth block test
 	@echo "study table: pending (signoff/pending)"
 
 deps:
@@ -34,11 +38,28 @@ cases: tools
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target draw_cases
 	$(CMAKE_DIR)/draw_cases tests/cases $(BUILD)/cases
 
-update-views: views
+# ---- extraction, characterisation, truth tables ---------------------------------
+# signoff extract writes the very netlists that its own checks simulate.
+extract: views
+	signoff extract signoff/zurad.toml $(CELLS) $(KIT_CELLS)
+
+char: tools extract
+	$(ZURAD) char --out $(BUILD) --jobs $(JOBS)
+
+truth: tools extract
+	$(ZURAD) truth --out $(BUILD) --jobs $(JOBS)
+
+# the checker on every D2RA schematic, before any layout
+check: tools
+	$(ZURAD) check
+
+update-views: views char
 	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(BUILD)/verilog/*.v verilog/
 
 # ---- tests --------------------------------------------------------------------------
-test: unit readback bench-tests
+test: unit check readback bench-tests char-tests flow-tests
 
 unit: tools
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target unit_tests
@@ -50,6 +71,18 @@ readback: views cases
 # the benches of benches/ on ideal stand-in cells of tests/cases
 bench-tests:
 	$(PYTHON) -m pytest -q tests/benches
+
+# second sources and the energy booking, on the built Liberty; a fresh clone
+# characterises first, and `make char` renews it
+$(BUILD)/lib/zurad_typ_1p20V_25C.lib:
+	$(MAKE) char
+
+char-tests: $(BUILD)/lib/zurad_typ_1p20V_25C.lib
+	ZURAD_BUILD=$(BUILD) $(PYTHON) -m pytest -q tests/char
+
+# filters kept by flow/zurad_dont_touch.tcl through OpenROAD optimisation
+flow-tests:
+	$(PYTHON) -m pytest -q tests/flow
 
 # ---- routed block -----------------------------------------------------------------
 # Magic is given the kit's rc file, so an empty HOME still loads the technology.

@@ -186,3 +186,143 @@ steps. The following table gives the figures at both corners (typ: tt,
      - 0.35
 
 In the hold row, high and low name the rail at which X is held.
+
+
+4. Characterisation
+===================
+
+``zurad char`` characterises every drawn cell on its extracted netlist, and
+``signoff liberty``, ``logic`` and ``arcs`` pass on the Liberty and Verilog
+views at both corners. The following table gives the figures of the Liberty
+at the study point of the topology comparison, an input transition of
+0.0966 ns and a load of 0.0234 pF. Delay is the slowest arc of the cell,
+energy is the internal energy of one rise and one fall of the named input
+(the supply integral less leakage and less ½·C·V² for each switching
+output), and leakage is the mean over the steady input states. The figures
+come from ``zurad char`` on commit COMMIT (8 cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 12 14 14 16 14
+
+   * - Cell
+     - Corner
+     - Input cap. (fF)
+     - Rise delay (ps)
+     - Fall delay (ps)
+     - Energy (fJ)
+     - Leakage (pW)
+   * - zr_d2ra_andnand2_1
+     - typ
+     - 7.21 (C)
+     - 200.0 (A to Z)
+     - 160.2 (A to Z)
+     - 13.71 (A pair)
+     - 321
+   * - zr_maj3_1
+     - typ
+     - 5.98 (A)
+     - 192.9 (B to X)
+     - 207.0 (B to X)
+     - 20.65 (C)
+     - 231
+   * - zr_filter_short_1
+     - typ
+     - 7.15 (A)
+     - 297.8
+     - 312.8
+     - 50.59
+     - 309
+   * - zr_nand2_1
+     - typ
+     - 3.08 (A)
+     - 120.5 (B to Y)
+     - 156.4 (B to Y)
+     - 5.79 (B)
+     - 73
+   * - zr_d2ra_andnand2_1
+     - slow
+     - 6.90 (C)
+     - 299.0 (A to Z)
+     - 242.8 (A to Z)
+     - 11.46 (A pair)
+     - 1412
+   * - zr_maj3_1
+     - slow
+     - 5.78 (A)
+     - 290.0 (B to X)
+     - 316.4 (C to X)
+     - 16.88 (C)
+     - 1025
+   * - zr_filter_short_1
+     - slow
+     - 6.88 (A)
+     - 471.1
+     - 473.5
+     - 40.24
+     - 1212
+   * - zr_nand2_1
+     - slow
+     - 2.97 (A)
+     - 167.2 (B to Y)
+     - 238.8 (B to Y)
+     - 4.87 (B)
+     - 309
+
+The D2RA pins switch in pairs, so the energy of an A edge includes the
+charge of pin B and both outputs, and it is booked on the arc from A to Y
+alone. The input capacitance of the pair A and B is 11.8 fF at the typical
+corner, against 3.1 fF for an input of zr_nand2_1.
+
+Two second sources hold the figures that ``signoff`` does not simulate
+again. ``zurad char`` on the kit's extracted sg13g2_nand2_1 gives an A to Y
+delay at 0.0186 ns and 0.3 pF of 846 ps rising and 1244 ps falling, each
+within 0.6% of the kit's typical Liberty (851 and 1252 ps). The energy of one
+A edge of zr_d2ra_andnand2_1 plus its two load terms is within 0.2% of the
+supply integral of a separate ngspice deck, and the rise energy of zr_nand2_1
+grows by ½·C·V² within 0.4% from 0.001 to 0.3 pF. A run of ``zurad char
+--kit sg13g2_nand2_1 --corner slow`` on the same commit gives 1321 ps rising
+and 2063 ps falling at that point, within 0.5% of the kit's slow Liberty, and
+the test holds the typical corner only.
+
+
+5. D2RA truth table
+===================
+
+``zurad truth`` drives all 16 input points of zr_d2ra_andnand2_1 on its
+extracted netlist, once after every input was low and once after every input
+was high, and reads both outputs 5 ns later. At both corners every output
+ends within 10% of the rail of the model, and the checker finds nothing. The
+following table gives the model, which the schematic gives at switch level
+and the Verilog view states. Points are written ABCD, and correct points have
+B = !A and D = !C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20 20
+
+   * - Points
+     - Class
+     - Y
+     - Z
+   * - 0101, 0110, 1001
+     - correct, A·C = 0
+     - 1
+     - 0
+   * - 1010
+     - correct, A·C = 1
+     - 0
+     - 1
+   * - 0000, 0001, 0010, 0011, 0100, 1000, 1100
+     - gravity point 0000 and faulty points above no correct point
+     - 1
+     - 1
+   * - 0111, 1011, 1101, 1110, 1111
+     - gravity point 1111 and faulty points above a correct point
+     - 0
+     - 0
+
+The thesis gives Z Y = 0 0 at input 1000 in Table 3.1 (after synthesis),
+while its Equations (3.1a) and (3.2a) and the schematic give 1 1. Both are
+equal pairs, so the checker accepts either, and a unit case with the thesis
+row in ``tests/fixtures`` records the difference.

@@ -10,7 +10,10 @@ of rows 1 to 12 is given at the landing of the first central cell,
 zr_d2ra_andnand2_1 (issue 2), and that of rows 13 to 16 at the landing of the
 cell plans that name the schematic's devices (issue 8). Rows 8 and 9 and
 the first case of the second review are brought up to the landing of the
-central cells of the rivals and the first routed block (issue 3). Steps of
+central cells of the rivals and the first routed block (issue 3). Rows 2,
+3, 7, 11, 12 and 13 and both cases of the second review are brought up to
+the landing of characterisation, the truth tables and the checker (issue 4).
+Steps of
 the order of work that have no issue yet are named by their step number (the
 architecture document, Section 13).
 
@@ -53,7 +56,12 @@ fix and what covers it at this landing.
      - One deck per arc and input transition holds the seven loads, and a
        D2RA cell gets one deck per pair edge (the architecture document,
        Section 4.3).
-     - Pending, issue 4.
+     - ``zurad char`` runs one deck per input group and input transition,
+       with the seven loads and every side state as instances, plus one
+       pin-capacitance and one leakage deck a cell: 64 decks a corner for
+       the four drawn cells, 128 in all. The largest step is a fifth of the
+       input ramp, between 2 and 20 ps. ``.ci/run`` prints the minutes and
+       run count of its characterisation stage.
    * - 3
      - D2RA switching energy was booked twice. A legal A edge switches Y and
        Z in one event, and one run per arc put the whole event on both the A
@@ -62,9 +70,13 @@ fix and what covers it at this landing.
      - high
      - Each pair edge is booked once, on the arc from the leading pin to Y
        (the architecture document, Section 7).
-     - Pending, issue 4 (the unit test and ``signoff arcs`` on
-       zr_d2ra_andnand2_1). Case 2 of Section 2 changes the energy
-       definition that the unit test uses.
+     - The unit case "decode: one A edge of the and-nand sums to one supply
+       integral" books a known supply integral and finds one energy group
+       for pins A and B. ``tests/char`` holds the Liberty of one A edge plus
+       ½·C·V² for Y and Z against a separate ngspice deck on the extracted
+       cell within 5%, and shows that booking the edge on A to Z as well
+       misses by 17%. ``signoff arcs`` passes the energy of
+       zr_d2ra_andnand2_1 at both corners.
    * - 4
      - No input could reach both halves of the AND-NAND cell. Metal1 cannot
        cross the continuous middle VDD rail, and GatPoly over a full-width
@@ -110,9 +122,11 @@ fix and what covers it at this landing.
        (n sense) or 0.5 V (p sense). The kit delay is compared at 0.0186 ns
        and 0.3 pF, where rise and fall differ by 47% (the architecture
        document, Sections 5 and 7).
-     - Pending. The capacitor test of strike sense comes with the strike
-       sweep (not yet filed). The kit NAND2 delay against the kit Liberty is
-       issue 4.
+     - ``tests/char`` runs ``zurad char`` on the extracted sg13g2_nand2_1
+       and holds its A to Y delay at 0.0186 ns and 0.3 pF within 10% of the
+       kit's typical Liberty, rise and fall each, and asserts that the kit's
+       rise and fall there lie more than 20% apart. The capacitor test of
+       strike sense comes with the strike sweep (step 5, not yet filed).
    * - 8
      - Double-height cells were never abutted with kit cells. ``signoff``
        adds kit cells to abutment rows only on the kit site, and the kit
@@ -159,8 +173,10 @@ fix and what covers it at this landing.
        with the first layout, and the truth-table halves with the truth-table
        bench (the architecture document, Sections 10 and 13).
      - The wrong-unit fault and the LVS halves of swapped_pair and
-       cut_inner_node are ``[[fault]]`` entries from this first layout on.
-       Their truth-table halves come with the truth-table bench in issue 4.
+       cut_inner_node are ``[[fault]]`` entries from the first layout on.
+       Their truth-table halves (swapped_pair_truth, cut_inner_node_truth)
+       and the checker fault complementary_faulty_point came with the truth
+       bench and the checker, and ``signoff faults`` catches all six.
    * - 12
      - The plan gave 24 devices for adding A·B and C·D to the networks. The
        second pair, Y = A·(B + C) + C·D and Z = (A + C)·(B + D) + B·D, also
@@ -168,7 +184,9 @@ fix and what covers it at this landing.
      - low
      - The count is corrected, and the thesis pair is built because the
        mission asks for it (the architecture document, Section 2.2).
-     - Pending, issue 4 (a checker case for the second pair).
+     - The unit case of the second pair in ``tests/unit/test_logic.cpp``
+       passes the checker over all 16 points and finds 00 at 0011 and
+       1100.
 
 
 2. Second review
@@ -198,9 +216,13 @@ when it is built.
        a ``set_dont_touch`` script for their instances. A test must show that
        ``remove_buffers`` and ``repair_timing`` leave every filter instance
        of a routed tree unchanged.
-     - zr_filter_short_1 is drawn, and the routed block places it without
-       any optimisation step. It has no Liberty yet, so neither ``dont_use``
-       nor the script exists. Pending row in ``signoff/pending``.
+     - zr_filter_short_1 is ``dont_use`` in Liberty, and
+       ``flow/zurad_dont_touch.tcl`` marks every filter instance
+       ``set_dont_touch``. ``tests/flow`` places two filters on a path that
+       misses a 0.2 ns clock: with the script, ``remove_buffers`` and
+       ``repair_timing`` leave both filters in place, and without it
+       ``remove_buffers`` deletes them. The routed trees are not built yet,
+       so the test uses a placed chain in place of a routed tree.
    * - 2
      - The planned unit test holds the Liberty energies of one A edge to the
        supply integral within 5%, so the tables would include the load
@@ -212,7 +234,11 @@ when it is built.
        integral less leakage and less ½·C·V² for each switching output load.
        The unit test compares the Liberty energy plus those load terms with
        the supply integral within 5%.
-     - Not built yet. Pending row.
+     - ``zurad char`` books the supply integral less the leakage of the two
+       steady states and less ½·C·V² for each switching output. The unit
+       case and the ``tests/char`` case of row 3 hold that sum, and a
+       rising load still short of its rail at the end of the window is
+       charged in full.
 
 
 3. Review of the cell plans
@@ -247,8 +273,8 @@ gives each one with what covers it at this landing.
        has been checked with it. ``signoff faults`` judges both against lvs
        in the run of ``signoff/zurad.toml``. Each refusal has a unit case in
        ``tests/unit/test_refusals.cpp``, among them the AND-NAND plan with
-       the nz_cd route removed. The truth-table halves of both faults are
-       pending (issue 4).
+       the nz_cd route removed. The truth-table halves of both faults fail
+       ``spec:truth`` (2 and 4 points off their rail).
    * - 14
      - A contact only where a slot's net left its row would have left ny_or,
        py_mid, nz_cd and pz_mid bare, so the clean cell would fail LVS with

@@ -19,8 +19,7 @@ file mkdir $out
 # =============================================================================
 # The LEF just built beside the GDS that Magic streams is read, so the two
 # views cannot drift apart. The site LEF is read ahead of the cells that name
-# it. Our cells have no Liberty yet, so they link as LEF masters with warning
-# ORD-2011.
+# it.
 read_lef     $kit/lef/sg13g2_tech.lef
 read_lef     $kit/lef/sg13g2_stdcell.lef
 read_lef     $build/lef/zr_dh_site.lef
@@ -30,9 +29,11 @@ foreach lef [lsort [glob $build/lef/zr_*.lef]] {
   }
 }
 read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+read_liberty lib/zurad_typ_1p20V_25C.lib
 
 read_verilog flow/zr_block.v
 link_design  zr_block
+source       flow/zurad_dont_touch.tcl
 
 # =============================================================================
 # Floorplan

@@ -1,14 +1,24 @@
 // =============================================================================
 // zurad.cpp : the zurad command
 // =============================================================================
+#include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <iostream>
+#include <map>
+#include <set>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "cells/cells.hpp"
 #include "cells/views.hpp"
+#include "char/characterise.hpp"
+#include "char/views.hpp"
+#include "logic/d2ra.hpp"
+#include "logic/truth.hpp"
+#include "spice/corner.hpp"
+#include "spice/runner.hpp"
 
 namespace fs = std::filesystem;
 
@@ -18,23 +28,68 @@ const char* const kUsage =
     "usage: zurad cells [--out DIR] [--cells DIR] [CELL ...]\n"
     "  cells   draw the cells (default: all) from their plans and the schematics in\n"
     "          --cells DIR (default: cells) into DIR/gds, DIR/lef and DIR/layout\n"
-    "          (--out DIR, default: build)\n";
+    "          (--out DIR, default: build)\n"
+    "usage: zurad char [--out DIR] [--cells DIR] [--extracted DIR] [--limits FILE]\n"
+    "                  [--corner NAME] [--jobs N] [--kit] [CELL ...]\n"
+    "  char    characterise the cells (default: all) on their extracted netlists\n"
+    "          (--extracted DIR, default: build/extracted) at the corners of\n"
+    "          --limits FILE (default: signoff/zurad.limits.toml), and write\n"
+    "          DIR/lib/LIBRARY.lib for each corner and DIR/verilog/CELL.v;\n"
+    "          --kit takes kit cells (sg13g2_nand2_1) and writes Liberty only\n"
+    "usage: zurad truth [--out DIR] [--extracted DIR] [--limits FILE] [--jobs N] [CELL ...]\n"
+    "       zurad truth --signoff CELL\n"
+    "  truth   every input point of the D2RA cells (default: all) on their extracted\n"
+    "          netlists at every corner, read by the checker, into\n"
+    "          DIR/truth/CELL_CORNER.csv; --signoff runs one corner as a signoff\n"
+    "          bench command and prints points_off_rail and checker_findings\n"
+    "usage: zurad check [--cells DIR] [CELL ...]\n"
+    "  check   the checker on the switch-level table of every D2RA schematic\n"
+    "          (default: all), and that table against the cell's model\n";
 
-int cells_command(const std::vector<std::string>& args) {
-    fs::path out_dir = "build";
-    fs::path schematics = "cells";
+// ---- command line ----------------------------------------------------------------
+struct Arguments {
+    std::map<std::string, std::string> values;  // --option value
+    std::set<std::string> flags;                // --flag
     std::vector<std::string> names;
+
+    std::string value(const std::string& option, const std::string& fallback) const {
+        const auto found = values.find(option);
+        return found == values.end() ? fallback : found->second;
+    }
+
+    int count(const std::string& option, int fallback) const {
+        const auto found = values.find(option);
+        if (found == values.end()) return fallback;
+        const int result = std::atoi(found->second.c_str());
+        if (result < 1) throw std::invalid_argument(option + " takes a count");
+        return result;
+    }
+};
+
+Arguments parse_arguments(const std::vector<std::string>& args, const std::set<std::string>& valued,
+                          const std::set<std::string>& flags = {}) {
+    Arguments parsed;
     for (std::size_t i = 0; i < args.size(); ++i) {
-        if (args[i] == "--out" || args[i] == "--cells") {
-            if (i + 1 >= args.size()) throw std::invalid_argument(args[i] + " needs a folder");
-            (args[i] == "--out" ? out_dir : schematics) = args[i + 1];
-            ++i;
-        } else if (!args[i].empty() && args[i][0] == '-') {
-            throw std::invalid_argument("unknown option " + args[i]);
+        const std::string& arg = args[i];
+        if (valued.count(arg)) {
+            if (i + 1 >= args.size()) throw std::invalid_argument(arg + " needs a value");
+            parsed.values[arg] = args[++i];
+        } else if (flags.count(arg)) {
+            parsed.flags.insert(arg);
+        } else if (!arg.empty() && arg[0] == '-') {
+            throw std::invalid_argument("unknown option " + arg);
         } else {
-            names.push_back(args[i]);
+            parsed.names.push_back(arg);
         }
     }
+    return parsed;
+}
+
+int cells_command(const std::vector<std::string>& args) {
+    const Arguments parsed = parse_arguments(args, {"--out", "--cells"});
+    const fs::path out_dir = parsed.value("--out", "build");
+    const fs::path schematics = parsed.value("--cells", "cells");
+    std::vector<std::string> names = parsed.names;
     if (names.empty()) {
         for (const auto& entry : zurad::cells::library()) names.push_back(entry.name);
     }
@@ -43,6 +98,165 @@ int cells_command(const std::vector<std::string>& args) {
     for (const auto& name : names) entries.push_back(&zurad::cells::find(name));
     zurad::cells::write_views(entries, schematics, out_dir, std::cout);
     return 0;
+}
+
+std::ofstream open_text(const fs::path& path) {
+    std::ofstream out(path);
+    if (!out) throw std::runtime_error("cannot write " + path.string());
+    return out;
+}
+
+int char_command(const std::vector<std::string>& args) {
+    namespace ch = zurad::characteriser;
+    const Arguments parsed =
+        parse_arguments(args, {"--out", "--cells", "--extracted", "--limits", "--corner", "--jobs"}, {"--kit"});
+    const fs::path out_dir = parsed.value("--out", "build");
+    const fs::path schematics = parsed.value("--cells", "cells");
+    const fs::path extracted = parsed.value("--extracted", "build/extracted");
+    const std::string limits = parsed.value("--limits", "signoff/zurad.limits.toml");
+    const std::string only_corner = parsed.value("--corner", "");
+    const int workers = parsed.count("--jobs", zurad::spice::default_workers());
+    const bool kit = parsed.flags.count("--kit") != 0;
+    std::vector<std::string> names = parsed.names;
+    if (kit && names.empty()) throw std::invalid_argument("--kit needs the kit cells named");
+    if (names.empty()) {
+        for (const auto& entry : zurad::cells::library()) names.push_back(entry.name);
+    }
+
+    ch::Plan plan;
+    for (const auto& corner : zurad::spice::read_corners(limits)) {
+        if (only_corner.empty() || corner.name == only_corner) plan.corners.push_back(corner);
+    }
+    if (plan.corners.empty()) throw std::invalid_argument("no corner named " + only_corner + " in " + limits);
+    for (const auto& name : names) {
+        plan.cells.push_back(kit ? ch::kit_cell(name, extracted / (name + ".spice")) : ch::library_cell(name, schematics));
+    }
+    plan.extracted = extracted;
+    plan.runs = out_dir / "runs";
+    plan.workers = workers;
+
+    const auto data = ch::characterise(plan, std::cout);
+
+    fs::create_directories(out_dir / "lib");
+    for (std::size_t corner = 0; corner < plan.corners.size(); ++corner) {
+        const fs::path path = out_dir / "lib" / (zurad::spice::library_name(plan.corners[corner]) + ".lib");
+        open_text(path) << ch::liberty(data[corner], plan.corners[corner]);
+        std::cout << "wrote " << path.string() << "\n";
+    }
+    if (!kit) {
+        fs::create_directories(out_dir / "verilog");
+        for (const auto& cell : data.front()) {
+            const fs::path path = out_dir / "verilog" / (cell.cell.name + ".v");
+            open_text(path) << ch::verilog(cell, plan.corners.front().name);
+            std::cout << "wrote " << path.string() << "\n";
+        }
+    }
+    return 0;
+}
+
+std::vector<std::string> d2ra_cells(const std::vector<std::string>& names) {
+    if (!names.empty()) return names;
+    std::vector<std::string> result;
+    for (const auto& entry : zurad::cells::library()) {
+        if (entry.d2ra) result.push_back(entry.name);
+    }
+    return result;
+}
+
+void print_findings(const std::string& cell, const std::vector<zurad::logic::Finding>& findings) {
+    for (const auto& finding : findings) std::cout << cell << ": " << finding.point << ": " << finding.problem << "\n";
+}
+
+std::string environment(const char* name) {
+    const char* value = std::getenv(name);
+    if (value == nullptr || *value == '\0') throw std::runtime_error(std::string(name) + " is not set");
+    return value;
+}
+
+// ---- truth, as a signoff bench command ------------------------------------------
+int truth_signoff(const std::string& name) {
+    namespace lg = zurad::logic;
+    const lg::TruthCell cell = lg::truth_cell(name, "cells");
+    const fs::path dir = environment("SIGNOFF_DIR");
+    const double vdd = std::stod(environment("SIGNOFF_VDD"));
+    const auto job = lg::truth_job(cell, fs::absolute(environment("SIGNOFF_HEADER")).string(),
+                                   fs::absolute(environment("SIGNOFF_NETLIST")).string(), vdd, "truth_" + name);
+    const auto results = zurad::spice::run_jobs({job}, dir, 1);
+    const lg::Truth truth = lg::read_truth(cell, results.front(), vdd);
+    open_text(dir / (name + "_truth.csv")) << lg::truth_csv(truth, cell);
+    print_findings(name, truth.findings);
+    std::cout << "points_off_rail = " << truth.points_off_rail << "\n";
+    std::cout << "checker_findings = " << truth.findings.size() << "\n";
+    return 0;
+}
+
+int truth_command(const std::vector<std::string>& args) {
+    namespace lg = zurad::logic;
+    const Arguments parsed = parse_arguments(args, {"--out", "--extracted", "--limits", "--jobs", "--signoff"});
+    if (parsed.values.count("--signoff")) {
+        if (args.size() != 2) throw std::invalid_argument("--signoff takes one cell and nothing else");
+        return truth_signoff(parsed.values.at("--signoff"));
+    }
+    const fs::path out_dir = parsed.value("--out", "build");
+    const fs::path extracted = parsed.value("--extracted", "build/extracted");
+    const std::string limits = parsed.value("--limits", "signoff/zurad.limits.toml");
+    const int workers = parsed.count("--jobs", zurad::spice::default_workers());
+    const std::vector<std::string>& names = parsed.names;
+
+    const auto corners = zurad::spice::read_corners(limits);
+    fs::create_directories(out_dir / "truth");
+    std::vector<lg::TruthCell> cells;
+    std::vector<zurad::spice::Job> jobs;
+    std::vector<std::pair<const lg::TruthCell*, const zurad::spice::Corner*>> keys;
+    for (const auto& name : d2ra_cells(names)) cells.push_back(lg::truth_cell(name, "cells"));
+    for (const auto& corner : corners) {
+        const fs::path header = out_dir / "truth" / (corner.name + "_models.spice");
+        open_text(header) << zurad::spice::model_header(corner);
+        for (const auto& cell : cells) {
+            const fs::path netlist = extracted / (cell.name + ".spice");
+            if (!fs::exists(netlist)) throw std::runtime_error("no extracted netlist " + netlist.string() + " (signoff extract)");
+            jobs.push_back(lg::truth_job(cell, fs::absolute(header).string(), fs::absolute(netlist).string(), corner.vdd,
+                                         "truth_" + cell.name + "_" + corner.name));
+            keys.emplace_back(&cell, &corner);
+        }
+    }
+    const auto results = zurad::spice::run_jobs(jobs, out_dir / "runs", workers);
+
+    int failed = 0;
+    for (std::size_t i = 0; i < results.size(); ++i) {
+        const auto& [cell, corner] = keys[i];
+        const lg::Truth truth = lg::read_truth(*cell, results[i], corner->vdd);
+        const fs::path path = out_dir / "truth" / (cell->name + "_" + corner->name + ".csv");
+        open_text(path) << lg::truth_csv(truth, *cell);
+        print_findings(cell->name + " at " + corner->name, truth.findings);
+        std::cout << cell->name << " at " << corner->name << ": " << truth.rows.size() << " points, "
+                  << truth.points_off_rail << " off their rail, " << truth.findings.size() << " checker findings ("
+                  << path.string() << ")\n";
+        if (truth.points_off_rail != 0 || !truth.findings.empty()) ++failed;
+    }
+    return failed == 0 ? 0 : 1;
+}
+
+// ---- checker on the schematics ---------------------------------------------------
+int check_command(const std::vector<std::string>& args) {
+    namespace lg = zurad::logic;
+    const Arguments parsed = parse_arguments(args, {"--cells"});
+    const fs::path schematics = parsed.value("--cells", "cells");
+    const std::vector<std::string>& names = parsed.names;
+    int failed = 0;
+    for (const auto& name : d2ra_cells(names)) {
+        const lg::TruthCell cell = lg::truth_cell(name, schematics.string());
+        const auto schematic = zurad::cells::schematic_of(zurad::cells::find(name), schematics);
+        const lg::Table table = lg::switch_table(schematic, cell.inputs);
+        const auto findings = lg::check(table, lg::correct_function(cell));
+        const auto unlike = lg::differing_points(table, lg::model_table(cell));
+        print_findings(name, findings);
+        for (const auto& point : unlike) std::cout << name << ": " << point << ": schematic differs from the model\n";
+        std::cout << name << ": " << table.rows.size() << " points, " << findings.size() << " checker findings, "
+                  << unlike.size() << " points unlike the model\n";
+        if (!findings.empty() || !unlike.empty()) ++failed;
+    }
+    return failed == 0 ? 0 : 1;
 }
 
 }  // namespace
@@ -57,6 +271,9 @@ int main(int argc, char** argv) {
         const std::string command = args[0];
         args.erase(args.begin());
         if (command == "cells") return cells_command(args);
+        if (command == "char") return char_command(args);
+        if (command == "truth") return truth_command(args);
+        if (command == "check") return check_command(args);
         std::cerr << "zurad: unknown command '" << command << "'\n" << kUsage;
         return 2;
     } catch (const std::exception& error) {

@@ -10,10 +10,21 @@
 
 namespace zurad::cells {
 
+// Output and its function at every input, faulty points included, as
+// Liberty writes it
+struct Output {
+    std::string pin;
+    std::string function;
+};
+
 struct Entry {
     std::string name;
     layout::Plan (*plan)();
     bool d2ra;  // double-rail: the half spacing is reported
+    std::vector<Output> outputs;
+    bool dont_use = false;  // a buffer by function that optimisation must keep
+    std::string description;
+    std::string correct;    // D2RA: Z at correct points, over the leading pins
 };
 
 const std::vector<Entry>& library();

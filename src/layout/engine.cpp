@@ -542,6 +542,12 @@ private:
                            [&](const spice::Device& device) { return device.gate == net; });
     }
 
+    // An output may also drive gates (a keeper), so it is told by its diffusion.
+    bool is_diffusion(const std::string& net) const {
+        return std::any_of(schematic_.devices.begin(), schematic_.devices.end(),
+                           [&](const spice::Device& device) { return device.drain == net || device.source == net; });
+    }
+
     // ---- poly lines ----------------------------------------------------------
     // Places along a column, bottom to top: lower NMOS, lower PMOS, upper PMOS,
     // upper NMOS. A cut between places k and k + 1 has the number k.
@@ -972,7 +978,7 @@ private:
         for (const auto& shape : metal_) {
             cell.add_box(layer::Metal1, shape.box);
             result_.metal1.push_back({shape.net, shape.box});
-            if (shape.kind == Kind::pin) add_pin(shape.net, shape.box, !is_gate(shape.net), false);
+            if (shape.kind == Kind::pin) add_pin(shape.net, shape.box, is_diffusion(shape.net), false);
             if (shape.kind == Kind::rail) add_pin(shape.net, shape.box, false, true);
         }
 

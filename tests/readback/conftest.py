@@ -2,26 +2,15 @@
 # conftest.py : cell cases from the build folder
 # =============================================================================
 import json
-import os
+import sys
 from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from build_folder import build_dir  # noqa: E402
+
 REPO = Path(__file__).resolve().parents[2]
-
-
-# -----------------------------------------------------------------------------
-# Build folder
-# -----------------------------------------------------------------------------
-def build_dir():
-    # A relative ZURAD_BUILD is looked up in the current folder first and then at
-    # the repository root, so a run from the root and one from elsewhere agree.
-    name = os.environ.get("ZURAD_BUILD", "build") or "build"
-    path = Path(name)
-    if path.is_absolute():
-        return path
-    here = Path.cwd() / path
-    return here if here.exists() else REPO / path
 
 
 def discover(build):

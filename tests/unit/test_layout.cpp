@@ -394,3 +394,15 @@ TEST_CASE("single-height cells: size and devices") {
 TEST_CASE("nand2 on four sites, as the kit's") {
     CHECK_EQ(drawn_cell("zr_nand2_1").width, Coord{4 * zurad::tech::frame::site_width});
 }
+
+// X of the filter also drives the keeper's gates
+TEST_CASE("filter output that drives a gate is still an output") {
+    const Layout layout = drawn_cell("zr_filter_short_1");
+    int outputs = 0;
+    for (const auto& pin : layout.pins) {
+        if (pin.supply) continue;
+        CHECK_EQ(pin.output, pin.net == "X");
+        if (pin.output) ++outputs;
+    }
+    CHECK_EQ(outputs, 1);
+}

@@ -1,0 +1,137 @@
+// =============================================================================
+// characterise.cpp : cell specs, the deck pool and its reading
+// =============================================================================
+#include "char/characterise.hpp"
+
+#include <chrono>
+#include <cstdlib>
+#include <fstream>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+
+#include "cells/cells.hpp"
+#include "cells/views.hpp"
+#include "layout/engine.hpp"
+#include "spice/runner.hpp"
+
+namespace zurad::characteriser {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+CellSpec spec_from_ports(const std::string& name, const std::vector<std::string>& ports,
+                         const std::vector<cells::Output>& outputs) {
+    CellSpec cell;
+    cell.name = name;
+    cell.ports = ports;
+    for (const auto& output : outputs) cell.outputs.push_back({output.pin, Function(output.function)});
+    for (const auto& port : ports) {
+        if (port == "VDD" || port == "VSS") continue;
+        bool is_output = false;
+        for (const auto& output : outputs) is_output = is_output || output.pin == port;
+        if (!is_output) cell.inputs.push_back(port);
+    }
+    for (const auto& output : cell.outputs) {
+        bool found = false;
+        for (const auto& port : ports) found = found || port == output.name;
+        if (!found) throw std::invalid_argument(name + ": output " + output.name + " is no port");
+        for (const auto& pin : output.function.pins()) {
+            bool known = false;
+            for (const auto& input : cell.inputs) known = known || input == pin;
+            if (!known) throw std::invalid_argument(name + ": function of " + output.name + " names " + pin + ", no input");
+        }
+    }
+    return cell;
+}
+
+}  // namespace
+
+std::vector<std::string> subcircuit_ports(const fs::path& netlist, const std::string& cell) {
+    std::ifstream file(netlist);
+    if (!file) throw std::runtime_error("cannot read " + netlist.string());
+    std::string line;
+    while (std::getline(file, line)) {
+        std::istringstream words(line);
+        std::string keyword, name;
+        words >> keyword >> name;
+        for (auto& c : keyword) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+        if (keyword != ".subckt" || name != cell) continue;
+        std::vector<std::string> ports;
+        for (std::string port; words >> port;) {
+            if (port.find('=') != std::string::npos) break;
+            ports.push_back(port);
+        }
+        return ports;
+    }
+    throw std::invalid_argument(netlist.string() + ": no .subckt " + cell);
+}
+
+CellSpec library_cell(const std::string& name, const fs::path& schematics) {
+    const cells::Entry& entry = cells::find(name);
+    const spice::Subcircuit schematic = cells::schematic_of(entry, schematics);
+    CellSpec cell = spec_from_ports(name, schematic.ports, entry.outputs);
+    cell.description = entry.description;
+    cell.dont_use = entry.dont_use;
+    if (entry.d2ra) {
+        if (cell.inputs.size() % 2 != 0) throw std::invalid_argument(name + ": a D2RA cell takes input pairs");
+        for (std::size_t i = 0; i < cell.inputs.size(); i += 2) cell.pairs.emplace_back(cell.inputs[i], cell.inputs[i + 1]);
+    }
+    const layout::Layout drawn = layout::build(entry.plan(), schematic);
+    cell.area_um2 = static_cast<double>(drawn.width) * static_cast<double>(drawn.height) * 1e-6;
+    return cell;
+}
+
+CellSpec kit_cell(const std::string& name, const fs::path& netlist) {
+    if (name != "sg13g2_nand2_1") throw std::invalid_argument("no function known for kit cell " + name);
+    CellSpec cell = spec_from_ports(name, subcircuit_ports(netlist, name), {{"Y", "!(A&B)"}});
+    cell.description = "kit 2-input NAND";
+
+    const char* root = std::getenv("PDK_ROOT");
+    if (root == nullptr) throw std::runtime_error("PDK_ROOT is not set");
+    const fs::path lef = fs::path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
+    std::ifstream file(lef);
+    if (!file) throw std::runtime_error("cannot read " + lef.string());
+    std::ostringstream text;
+    text << file.rdbuf();
+    const std::regex size("MACRO " + name + "\\b[\\s\\S]*?SIZE\\s+([0-9.]+)\\s+BY\\s+([0-9.]+)");
+    std::smatch match;
+    const std::string all = text.str();
+    if (!std::regex_search(all, match, size)) throw std::runtime_error(lef.string() + ": no SIZE of " + name);
+    cell.area_um2 = std::stod(match[1].str()) * std::stod(match[2].str());
+    return cell;
+}
+
+std::vector<std::vector<CellData>> characterise(const Plan& plan, std::ostream& log) {
+    std::vector<spice::Job> all;
+    std::vector<std::pair<std::size_t, std::size_t>> spans;  // first job, count, by corner then cell
+    for (const auto& corner : plan.corners) {
+        for (const auto& cell : plan.cells) {
+            const fs::path netlist = plan.extracted / (cell.name + ".spice");
+            if (!fs::exists(netlist)) throw std::runtime_error("no extracted netlist " + netlist.string() + " (signoff extract)");
+            auto decks = jobs(cell, corner, fs::absolute(netlist).string());
+            spans.emplace_back(all.size(), decks.size());
+            all.insert(all.end(), decks.begin(), decks.end());
+        }
+    }
+
+    const auto start = std::chrono::steady_clock::now();
+    const auto results = spice::run_jobs(all, plan.runs, plan.workers);
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    log << "zurad char: " << all.size() << " ngspice runs on " << plan.workers << " workers in " << seconds << " s\n";
+
+    std::vector<std::vector<CellData>> data(plan.corners.size());
+    std::size_t span = 0;
+    for (std::size_t corner = 0; corner < plan.corners.size(); ++corner) {
+        for (const auto& cell : plan.cells) {
+            const auto [first, count] = spans[span++];
+            const std::vector<spice::Result> part(results.begin() + static_cast<std::ptrdiff_t>(first),
+                                                  results.begin() + static_cast<std::ptrdiff_t>(first + count));
+            data[corner].push_back(decode(cell, plan.corners[corner], part));
+        }
+    }
+    return data;
+}
+
+}  // namespace zurad::characteriser

@@ -1,0 +1,428 @@
+// =============================================================================
+// decks.cpp : NLDM, capacitance and leakage decks, and their reading
+// =============================================================================
+#include "char/decks.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <iomanip>
+#include <limits>
+#include <sstream>
+#include <stdexcept>
+
+namespace zurad::characteriser {
+
+namespace {
+
+constexpr double kCapacitanceSlew = 0.0966;  // ns
+constexpr double kCapacitanceLoad = 0.0234;  // pF
+constexpr double kSettledShare = 0.02;       // of vdd, at the end of a window
+constexpr int kMostSteps = 40000;            // stop / step of one deck
+
+std::string lower(std::string text) {
+    for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+std::string ns(double value) {
+    std::ostringstream out;
+    out << std::setprecision(9) << value << "n";
+    return out.str();
+}
+
+std::string volts(double value) {
+    std::ostringstream out;
+    out << std::setprecision(9) << value;
+    return out.str();
+}
+
+std::string job_name(const CellSpec& cell, const spice::Corner& corner, const std::string& what) {
+    return cell.name + "_" + corner.name + "_" + what;
+}
+
+// rises at start, falls at the end of the first window
+std::string pwl(const Window& window, bool rising_first, double vdd) {
+    const double first = rising_first ? 0 : vdd;
+    const double second = rising_first ? vdd : 0;
+    std::ostringstream out;
+    out << "pwl(0 " << volts(first) << " " << ns(window.start_ns) << " " << volts(first) << " "
+        << ns(window.start_ns + window.ramp_ns) << " " << volts(second) << " " << ns(window.rise_end_ns()) << " "
+        << volts(second) << " " << ns(window.rise_end_ns() + window.ramp_ns) << " " << volts(first) << ")";
+    return out.str();
+}
+
+// One instance, its pins given as nodes; supplies VDD and VSS
+std::string instance(const CellSpec& cell, const std::string& name, const std::map<std::string, std::string>& nodes) {
+    std::ostringstream out;
+    out << "x" << name;
+    for (const auto& port : cell.ports) {
+        const auto found = nodes.find(port);
+        if (found == nodes.end()) throw std::invalid_argument(cell.name + ": port " + port + " has no node in the deck");
+        out << " " << found->second;
+    }
+    out << " " << cell.name << "\n";
+    return out.str();
+}
+
+std::string deck_head(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist, const std::string& what) {
+    std::ostringstream out;
+    out << "* zurad char: " << cell.name << " " << what << " at " << corner.name << "\n"
+        << spice::model_header(corner) << ".include " << netlist << "\n";
+    return out.str();
+}
+
+std::string tran(const Window& window) {
+    const double steps = window.stop_ns() / window.step_ns;
+    if (steps > kMostSteps) throw std::invalid_argument("a deck of " + std::to_string(static_cast<long>(steps)) + " steps is too long");
+    std::ostringstream out;
+    out << ".tran " << ns(window.step_ns) << " " << ns(window.stop_ns()) << " 0 " << ns(window.step_ns) << "\n";
+    return out.str();
+}
+
+// figure names of the arc decks
+std::string key(const std::string& kind, std::size_t instance_index, const std::string& output, int edge) {
+    std::string name = kind + "_" + std::to_string(instance_index);
+    if (!output.empty()) name += "_" + lower(output);
+    if (edge > 0) name += "_" + std::to_string(edge);
+    return name;
+}
+
+struct Edge {
+    int number;       // 1: leading pin rises, 2: it falls
+    double from_ns;
+    double to_ns;
+};
+
+std::array<Edge, 2> edges(const Window& window) {
+    return {Edge{1, window.start_ns, window.rise_end_ns()}, Edge{2, window.rise_end_ns(), window.stop_ns()}};
+}
+
+double figure(const spice::Result& result, const std::string& name) {
+    const auto found = result.figures.find(name);
+    if (found == result.figures.end()) throw std::runtime_error(result.name + ": figure " + name + " is missing");
+    if (!std::isfinite(found->second)) throw std::runtime_error(result.name + ": figure " + name + " is not finite");
+    return found->second;
+}
+
+// ---- arc deck --------------------------------------------------------------------
+spice::Job arc_job(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist, const Group& group,
+                   std::size_t slew_index) {
+    const Window window = window_of(kSlews[slew_index]);
+    const double vdd = corner.vdd;
+    spice::Job job;
+    job.name = job_name(cell, corner, group.leading + "_" + std::to_string(slew_index));
+
+    std::ostringstream deck;
+    deck << deck_head(cell, corner, netlist, "arcs of " + group.leading + ", slew " + volts(kSlews[slew_index]) + " ns");
+    deck << "vhi hi 0 " << volts(vdd) << "\n";
+    deck << "vlead lead 0 " << pwl(window, true, vdd) << "\n";
+    if (!group.partner.empty()) deck << "vpartner partner 0 " << pwl(window, false, vdd) << "\n";
+
+    std::ostringstream measures;
+    for (std::size_t side_index = 0; side_index < group.sides.size(); ++side_index) {
+        const Levels& side = group.sides[side_index];
+        for (std::size_t load_index = 0; load_index < kLoads.size(); ++load_index) {
+            const std::size_t k = side_index * kLoads.size() + load_index;
+            const std::string supply = "sup" + std::to_string(k);
+            std::map<std::string, std::string> nodes{{"VDD", supply}, {"VSS", "0"}};
+            for (const auto& [pin, level] : side) nodes[pin] = level ? "hi" : "0";
+            nodes[group.leading] = "lead";
+            if (!group.partner.empty()) nodes[group.partner] = "partner";
+            for (const auto& output : cell.outputs) {
+                const std::string node = "out" + std::to_string(k) + "_" + lower(output.name);
+                nodes[output.name] = node;
+                deck << "c" << k << "_" << lower(output.name) << " " << node << " 0 " << volts(kLoads[load_index]) << "p\n";
+            }
+            deck << "v" << supply << " " << supply << " 0 " << volts(vdd) << "\n";
+            deck << instance(cell, std::to_string(k), nodes);
+
+            for (const auto& output : cell.outputs) {
+                bool rises_with_leading = false;
+                if (!toggles(cell, group, side, output, &rises_with_leading)) continue;
+                const std::string node = "v(out" + std::to_string(k) + "_" + lower(output.name) + ")";
+                for (const Edge& edge : edges(window)) {
+                    const bool rises = (edge.number == 1) == rises_with_leading;
+                    const std::string sense = rises ? "rise=1" : "fall=1";
+                    const std::string input_sense = edge.number == 1 ? "rise=1" : "fall=1";
+                    const std::string td = " td=" + ns(edge.from_ns) + " ";
+                    const std::string d = key("d", k, output.name, edge.number);
+                    const std::string t = key("t", k, output.name, edge.number);
+                    const std::string v = key("v", k, output.name, edge.number);
+                    measures << ".meas tran " << d << " trig v(lead) val=" << volts(vdd / 2) << td << input_sense
+                             << " targ " << node << " val=" << volts(vdd / 2) << td << sense << "\n";
+                    measures << ".meas tran " << t << " trig " << node << " val=" << volts((rises ? 0.2 : 0.8) * vdd) << td << sense
+                             << " targ " << node << " val=" << volts((rises ? 0.8 : 0.2) * vdd) << td << sense << "\n";
+                    measures << ".meas tran " << v << " find " << node << " at=" << ns(edge.to_ns - 0.01) << "\n";
+                    job.wanted.insert(job.wanted.end(), {d, t, v});
+                }
+            }
+            const std::string current = "i(v" + supply + ")";
+            for (const Edge& edge : edges(window)) {
+                const std::string q = key("q", k, "", edge.number);
+                measures << ".meas tran " << q << " integ " << current << " from=" << ns(edge.from_ns) << " to=" << ns(edge.to_ns) << "\n";
+                job.wanted.push_back(q);
+            }
+        }
+    }
+    deck << tran(window) << measures.str() << ".end\n";
+    job.deck = deck.str();
+    return job;
+}
+
+// ---- pin capacitance deck ---------------------------------------------------------
+spice::Job capacitance_job(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist,
+                           const std::vector<Group>& all) {
+    const Window window = window_of(kCapacitanceSlew);
+    const double vdd = corner.vdd;
+    spice::Job job;
+    job.name = job_name(cell, corner, "pins");
+
+    std::ostringstream deck;
+    deck << deck_head(cell, corner, netlist, "pin capacitance");
+    deck << "vhi hi 0 " << volts(vdd) << "\n";
+    std::ostringstream measures;
+    for (std::size_t k = 0; k < all.size(); ++k) {
+        const Group& group = all[k];
+        std::map<std::string, std::string> nodes{{"VDD", "hi"}, {"VSS", "0"}};
+        for (const auto& [pin, level] : group.sides.front()) nodes[pin] = level ? "hi" : "0";
+        for (const auto& output : cell.outputs) {
+            const std::string node = "out" + std::to_string(k) + "_" + lower(output.name);
+            nodes[output.name] = node;
+            deck << "c" << k << "_" << lower(output.name) << " " << node << " 0 " << volts(kCapacitanceLoad) << "p\n";
+        }
+        for (const std::string& pin : {group.leading, group.partner}) {
+            if (pin.empty()) continue;
+            const bool leading = pin == group.leading;
+            const std::string node = "in_" + lower(pin);
+            nodes[pin] = node;
+            deck << "vp_" << lower(pin) << " " << node << " 0 " << pwl(window, leading, vdd) << "\n";
+            const Edge rise = leading ? edges(window)[0] : edges(window)[1];
+            const Edge fall = leading ? edges(window)[1] : edges(window)[0];
+            const std::string current = "i(vp_" + lower(pin) + ")";
+            measures << ".meas tran qr_" << lower(pin) << " integ " << current << " from=" << ns(rise.from_ns) << " to=" << ns(rise.to_ns) << "\n";
+            measures << ".meas tran qf_" << lower(pin) << " integ " << current << " from=" << ns(fall.from_ns) << " to=" << ns(fall.to_ns) << "\n";
+            job.wanted.push_back("qr_" + lower(pin));
+            job.wanted.push_back("qf_" + lower(pin));
+        }
+        deck << instance(cell, "p" + std::to_string(k), nodes);
+    }
+    deck << tran(window) << measures.str() << ".end\n";
+    job.deck = deck.str();
+    return job;
+}
+
+// ---- leakage deck ---------------------------------------------------------------------
+spice::Job leakage_job(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist) {
+    spice::Job job;
+    job.name = job_name(cell, corner, "leakage");
+    std::ostringstream deck;
+    deck << deck_head(cell, corner, netlist, "leakage");
+    std::ostringstream measures;
+    const auto states = steady_states(cell);
+    for (std::size_t k = 0; k < states.size(); ++k) {
+        // high inputs have their own source, so gate leakage is counted too
+        const std::string supply = "sl" + std::to_string(k);
+        const std::string high = "hl" + std::to_string(k);
+        std::map<std::string, std::string> nodes{{"VDD", supply}, {"VSS", "0"}};
+        for (const auto& [pin, level] : states[k]) nodes[pin] = level ? high : "0";
+        for (const auto& output : cell.outputs) nodes[output.name] = "o" + std::to_string(k) + "_" + lower(output.name);
+        deck << "v" << supply << " " << supply << " 0 " << volts(corner.vdd) << "\n";
+        deck << "v" << high << " " << high << " 0 " << volts(corner.vdd) << "\n";
+        deck << instance(cell, "l" + std::to_string(k), nodes);
+        measures << ".meas tran l_" << k << " find i(v" << supply << ") at=2n\n";
+        measures << ".meas tran g_" << k << " find i(v" << high << ") at=2n\n";
+        job.wanted.push_back("l_" + std::to_string(k));
+        job.wanted.push_back("g_" + std::to_string(k));
+    }
+    deck << ".tran 10p 2n\n" << measures.str() << ".end\n";
+    job.deck = deck.str();
+    return job;
+}
+
+void keep_worst(Table& table, std::size_t slew, std::size_t load, double value) {
+    table[slew][load] = std::max(table[slew][load], value);
+}
+
+constexpr double kUnset = -std::numeric_limits<double>::infinity();
+
+Table unset_table() {
+    Table table;
+    for (auto& row : table) row.fill(kUnset);
+    return table;
+}
+
+}  // namespace
+
+Window window_of(double slew_ns) {
+    Window window{};
+    window.start_ns = 1.0;
+    window.ramp_ns = slew_ns / 0.6;
+    window.settle_ns = 10.0;
+    // the fastest edge sets the step: the input ramp, or an output at the least load
+    window.step_ns = std::clamp(window.ramp_ns / 5, 0.002, 0.02);
+    return window;
+}
+
+std::vector<spice::Job> jobs(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist) {
+    std::vector<spice::Job> result;
+    const auto all = groups(cell);
+    for (const auto& group : all) {
+        for (std::size_t slew = 0; slew < kSlews.size(); ++slew) result.push_back(arc_job(cell, corner, netlist, group, slew));
+    }
+    result.push_back(capacitance_job(cell, corner, netlist, all));
+    result.push_back(leakage_job(cell, corner, netlist));
+    return result;
+}
+
+CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::vector<spice::Result>& results) {
+    const auto all = groups(cell);
+    if (results.size() != all.size() * kSlews.size() + 2) throw std::runtime_error(cell.name + ": the results do not match the decks");
+    const double vdd = corner.vdd;
+
+    CellData data;
+    data.cell = cell;
+
+    // timing arcs in pin order, each output in turn
+    for (const auto& input : cell.inputs) {
+        for (const auto& output : cell.outputs) {
+            for (const auto& group : all) {
+                if (input != group.leading && input != group.partner) continue;
+                bool any = false;
+                for (const auto& side : group.sides) any = any || toggles(cell, group, side, output, nullptr);
+                if (!any) continue;
+                TimingArc arc;
+                arc.pin = input;
+                arc.output = output.name;
+                arc.sense = sense(cell, group, input, output);
+                arc.cell_rise = arc.rise_transition = arc.cell_fall = arc.fall_transition = unset_table();
+                data.timing.push_back(arc);
+            }
+        }
+    }
+
+    // The VDD current of the steady states before and after an edge stands for
+    // its leakage. Currents read at the end of a window still hold the tail of
+    // a 0.3 pF load settling, so they are not used.
+    const spice::Result& leakage_run = results.back();
+    const auto states = steady_states(cell);
+    std::map<std::string, double> supply_leakage;
+    for (std::size_t k = 0; k < states.size(); ++k) {
+        supply_leakage[when_of(cell, states[k])] = figure(leakage_run, "l_" + std::to_string(k));
+    }
+
+    std::map<std::pair<std::string, std::string>, std::array<Table, 4>> energy;  // rise sum, rise count, fall sum, fall count
+    std::size_t at = 0;
+    for (const auto& group : all) {
+        for (std::size_t slew = 0; slew < kSlews.size(); ++slew) {
+            const spice::Result& result = results[at++];
+            const Window window = window_of(kSlews[slew]);
+            for (std::size_t side_index = 0; side_index < group.sides.size(); ++side_index) {
+                const Levels& side = group.sides[side_index];
+                for (std::size_t load = 0; load < kLoads.size(); ++load) {
+                    const std::size_t k = side_index * kLoads.size() + load;
+                    for (const Edge& edge : edges(window)) {
+                        int switched = 0;
+                        double unsettled = 0;  // charge VDD still owes the rising loads, C
+                        std::string booked;
+                        bool booked_rises = false;
+                        for (const auto& output : cell.outputs) {
+                            bool rises_with_leading = false;
+                            if (!toggles(cell, group, side, output, &rises_with_leading)) continue;
+                            const bool rises = (edge.number == 1) == rises_with_leading;
+                            const double settled = figure(result, key("v", k, output.name, edge.number));
+                            if (rises ? settled < (1 - kSettledShare) * vdd : settled > kSettledShare * vdd) {
+                                throw std::runtime_error(result.name + ": " + output.name + " did not settle within 2% of its rail (" +
+                                                         volts(settled) + " V)");
+                            }
+                            if (rises) unsettled += kLoads[load] * 1e-12 * (vdd - settled);
+                            const double delay = figure(result, key("d", k, output.name, edge.number)) * 1e9;
+                            const double transition = figure(result, key("t", k, output.name, edge.number)) * 1e9;
+                            for (auto& arc : data.timing) {
+                                if (arc.output != output.name || (arc.pin != group.leading && arc.pin != group.partner)) continue;
+                                if (rises) {
+                                    arc.has_rise = true;
+                                    keep_worst(arc.cell_rise, slew, load, delay);
+                                    keep_worst(arc.rise_transition, slew, load, transition);
+                                } else {
+                                    arc.has_fall = true;
+                                    keep_worst(arc.cell_fall, slew, load, delay);
+                                    keep_worst(arc.fall_transition, slew, load, transition);
+                                }
+                            }
+                            ++switched;
+                            // a D2RA pair edge is booked on Y, the first output, once
+                            if (booked.empty() && (!cell.d2ra() || &output == &cell.outputs.front())) {
+                                booked = output.name;
+                                booked_rises = rises;
+                            }
+                        }
+                        if (booked.empty()) continue;
+
+                        const double charge = figure(result, key("q", k, "", edge.number));
+                        const bool rising = edge.number == 1;
+                        const double before = supply_leakage.at(when_of(cell, point(cell, group, side, !rising)));
+                        const double after = supply_leakage.at(when_of(cell, point(cell, group, side, rising)));
+                        const double seconds = (edge.to_ns - edge.from_ns) * 1e-9;
+                        // A 0.3 pF load at the slow corner is still 1% short of its
+                        // rail at the end of the window, which is several fJ.
+                        const double supply = -vdd * charge + vdd * unsettled;
+                        const double leakage = -vdd * 0.5 * (before + after) * seconds;
+                        const double loads = 0.5 * kLoads[load] * 1e-12 * vdd * vdd * switched;
+                        auto& sums = energy[{group.leading, booked}];
+                        const std::size_t offset = booked_rises ? 0 : 2;
+                        sums[offset][slew][load] += (supply - leakage - loads) * 1e12;
+                        sums[offset + 1][slew][load] += 1;
+                    }
+                }
+            }
+        }
+    }
+
+    for (auto& arc : data.timing) {
+        for (const Table* table : {&arc.cell_rise, &arc.cell_fall}) {
+            const bool wanted = table == &arc.cell_rise ? arc.has_rise : arc.has_fall;
+            if (!wanted) continue;
+            for (const auto& row : *table) {
+                for (double value : row) {
+                    if (value == kUnset) throw std::runtime_error(cell.name + ": arc " + arc.pin + " to " + arc.output + " misses a grid point");
+                }
+            }
+        }
+    }
+
+    for (const auto& [arc, sums] : energy) {
+        PowerArc power{arc.first, arc.second, {}, {}};
+        for (std::size_t slew = 0; slew < kSlews.size(); ++slew) {
+            for (std::size_t load = 0; load < kLoads.size(); ++load) {
+                if (sums[1][slew][load] == 0 || sums[3][slew][load] == 0) {
+                    throw std::runtime_error(cell.name + ": the energy of " + arc.first + " misses an edge");
+                }
+                power.rise_power[slew][load] = sums[0][slew][load] / sums[1][slew][load];
+                power.fall_power[slew][load] = sums[2][slew][load] / sums[3][slew][load];
+            }
+        }
+        data.power.push_back(power);
+    }
+
+    // pin capacitance
+    const spice::Result& pins = results[at++];
+    for (const auto& input : cell.inputs) {
+        PinCapacitance capacitance{input, 0, 0};
+        capacitance.rise_pf = -figure(pins, "qr_" + lower(input)) / vdd * 1e12;
+        capacitance.fall_pf = figure(pins, "qf_" + lower(input)) / vdd * 1e12;
+        data.capacitance.push_back(capacitance);
+    }
+
+    // leakage, high inputs included
+    const spice::Result& leakage = results[at++];
+    for (std::size_t k = 0; k < states.size(); ++k) {
+        const double current = figure(leakage, "l_" + std::to_string(k)) + figure(leakage, "g_" + std::to_string(k));
+        const double power = -current * vdd * 1e12;
+        if (power <= 0) throw std::runtime_error(cell.name + ": no leakage drawn from VDD in state " + when_of(cell, states[k]));
+        data.leakage.push_back({states[k], power});
+    }
+    return data;
+}
+
+}  // namespace zurad::characteriser

@@ -1,0 +1,24 @@
+// =============================================================================
+// views.hpp : Liberty and Verilog writers
+// =============================================================================
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "char/decks.hpp"
+#include "spice/corner.hpp"
+
+namespace zurad::characteriser {
+
+// One library for one corner, cells in the order given
+std::string liberty(const std::vector<CellData>& cells, const spice::Corner& corner);
+
+// The cell's model: its functions at every input, and specify delays from
+// the tables of `data` at the study point (0.0966 ns, 0.0234 pF)
+std::string verilog(const CellData& data, const std::string& corner_name);
+
+// Liberty function text in Verilog operators
+std::string verilog_expression(const std::string& function);
+
+}  // namespace zurad::characteriser

@@ -1,0 +1,142 @@
+// =============================================================================
+// runner.cpp : ngspice worker pool and measurement reader
+// =============================================================================
+#include "spice/runner.hpp"
+
+#include <spawn.h>
+#include <sys/wait.h>
+#include <fcntl.h>
+
+#include <atomic>
+#include <cstdlib>
+#include <fstream>
+#include <mutex>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+#include <thread>
+
+extern char** environ;
+
+namespace zurad::spice {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+// PSP is loaded from the kit's OSDI files, which ngspice reads from a
+// .spiceinit in the folder it starts in.
+std::string spiceinit() {
+    const char* root = std::getenv("PDK_ROOT");
+    if (root == nullptr || *root == '\0') throw std::runtime_error("PDK_ROOT is not set");
+    const std::string osdi = std::string(root) + "/ihp-sg13g2/libs.tech/ngspice/osdi/";
+    for (const char* name : {"psp103.osdi", "psp103_nqs.osdi"}) {
+        if (!fs::exists(osdi + name)) throw std::runtime_error("missing " + osdi + name);
+    }
+    return "* written by zurad\nset num_threads=1\nosdi " + osdi + "psp103.osdi\nosdi " + osdi + "psp103_nqs.osdi\n";
+}
+
+std::string read_text(const fs::path& path) {
+    std::ifstream file(path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+// ngspice -b deck.sp in the job's folder, output to run.log; returns the exit status
+int run_ngspice(const fs::path& folder) {
+    posix_spawn_file_actions_t actions;
+    posix_spawn_file_actions_init(&actions);
+    posix_spawn_file_actions_addchdir_np(&actions, folder.c_str());
+    posix_spawn_file_actions_addopen(&actions, 1, "run.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    posix_spawn_file_actions_adddup2(&actions, 1, 2);
+    posix_spawn_file_actions_addopen(&actions, 0, "/dev/null", O_RDONLY, 0);
+
+    char program[] = "ngspice";
+    char batch[] = "-b";
+    char deck[] = "deck.sp";
+    char* argv[] = {program, batch, deck, nullptr};
+    pid_t pid = 0;
+    const int spawned = posix_spawnp(&pid, program, &actions, nullptr, argv, environ);
+    posix_spawn_file_actions_destroy(&actions);
+    if (spawned != 0) return -1;
+
+    int status = 0;
+    if (waitpid(pid, &status, 0) < 0) return -1;
+    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+bool has_error(const std::string& log) {
+    static const std::regex error(R"((^|\n)\s*(Error|ERROR|error:)|Simulation interrupted|doAnalyses:|Timestep too small|timestep too small)");
+    return std::regex_search(log, error);
+}
+
+}  // namespace
+
+std::map<std::string, double> read_figures(const std::string& output) {
+    static const std::regex line(R"(^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$))");
+    std::map<std::string, double> figures;
+    std::istringstream lines(output);
+    std::string text;
+    while (std::getline(lines, text)) {
+        std::smatch match;
+        if (std::regex_search(text, match, line)) figures[match[1].str()] = std::stod(match[2].str());
+    }
+    return figures;
+}
+
+int default_workers() {
+    if (const char* jobs = std::getenv("ZURAD_JOBS"); jobs != nullptr && *jobs != '\0') {
+        const int value = std::atoi(jobs);
+        if (value < 1) throw std::invalid_argument(std::string("ZURAD_JOBS is not a count: ") + jobs);
+        return value;
+    }
+    const unsigned cores = std::thread::hardware_concurrency();
+    return cores == 0 ? 1 : static_cast<int>(cores);
+}
+
+std::vector<Result> run_jobs(const std::vector<Job>& jobs, const fs::path& runs, int workers) {
+    if (workers < 1) throw std::invalid_argument("at least one worker is needed");
+    const std::string init = spiceinit();
+    std::vector<Result> results(jobs.size());
+    std::vector<std::string> failures(jobs.size());
+    std::atomic<std::size_t> next{0};
+
+    auto work = [&]() {
+        for (std::size_t index = next++; index < jobs.size(); index = next++) {
+            const Job& job = jobs[index];
+            const fs::path folder = runs / job.name;
+            try {
+                fs::remove_all(folder);
+                fs::create_directories(folder);
+                std::ofstream(folder / ".spiceinit") << init;
+                std::ofstream(folder / "deck.sp") << job.deck;
+
+                const int status = run_ngspice(folder);
+                const std::string log = read_text(folder / "run.log");
+                if (status != 0) throw std::runtime_error("ngspice ended with status " + std::to_string(status));
+                if (has_error(log)) throw std::runtime_error("ngspice reported an error");
+
+                results[index].name = job.name;
+                results[index].figures = read_figures(log);
+                for (const auto& figure : job.wanted) {
+                    if (!results[index].figures.count(figure)) throw std::runtime_error("figure '" + figure + "' was not printed");
+                }
+            } catch (const std::exception& error) {
+                failures[index] = job.name + ": " + error.what() + " (" + (folder / "run.log").string() + ")";
+            }
+        }
+    };
+
+    std::vector<std::thread> pool;
+    const std::size_t count = std::min<std::size_t>(static_cast<std::size_t>(workers), jobs.size());
+    for (std::size_t i = 0; i < count; ++i) pool.emplace_back(work);
+    for (auto& thread : pool) thread.join();
+
+    for (const auto& failure : failures) {
+        if (!failure.empty()) throw std::runtime_error(failure);
+    }
+    return results;
+}
+
+}  // namespace zurad::spice

@@ -1,0 +1,37 @@
+// =============================================================================
+// runner.hpp : ngspice runs in their own folders, side by side
+// =============================================================================
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace zurad::spice {
+
+struct Job {
+    std::string name;                 // folder under the runs folder
+    std::string deck;                 // whole deck text, title line first
+    std::vector<std::string> wanted;  // figures the deck must print
+};
+
+struct Result {
+    std::string name;
+    std::map<std::string, double> figures;
+};
+
+// "name = number" lines as ngspice's meas and echo print them. A figure
+// printed twice keeps its last value.
+std::map<std::string, double> read_figures(const std::string& output);
+
+// Runs every job in runs/NAME with one thread each, on up to `workers`
+// processes at a time, and returns the results in the order of the jobs.
+// Throws std::runtime_error naming the job and its log when ngspice is
+// missing or fails, prints an error, or leaves a wanted figure unread.
+std::vector<Result> run_jobs(const std::vector<Job>& jobs, const std::filesystem::path& runs, int workers);
+
+// The number of workers: ZURAD_JOBS when set, else the number of cores
+int default_workers();
+
+}  // namespace zurad::spice

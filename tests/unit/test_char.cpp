@@ -1,0 +1,433 @@
+// =============================================================================
+// test_char.cpp : characteriser, corners, runner and truth reading
+// =============================================================================
+#include "check.hpp"
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <set>
+
+#include "char/cell.hpp"
+#include "char/characterise.hpp"
+#include "char/decks.hpp"
+#include "char/function.hpp"
+#include "char/views.hpp"
+#include "logic/truth.hpp"
+#include "spice/corner.hpp"
+#include "spice/runner.hpp"
+
+#ifndef ZURAD_SOURCE_DIR
+#error "ZURAD_SOURCE_DIR must name the source folder as a string literal"
+#endif
+
+namespace ch = zurad::characteriser;
+namespace fs = std::filesystem;
+using zurad::spice::Corner;
+using zurad::spice::Result;
+
+namespace {
+
+const Corner kTyp{"typ", "tt", 1.2, 25, "lib/zurad_typ_1p20V_25C.lib"};
+
+ch::CellSpec andnand() {
+    ch::CellSpec cell;
+    cell.name = "zr_d2ra_andnand2_1";
+    cell.ports = {"A", "B", "C", "D", "Y", "Z", "VDD", "VSS"};
+    cell.inputs = {"A", "B", "C", "D"};
+    cell.outputs = {{"Y", ch::Function("!((A&C)|(B&D&(A|C)))")}, {"Z", ch::Function("!((B&(C|D))|(A&D))")}};
+    cell.pairs = {{"A", "B"}, {"C", "D"}};
+    return cell;
+}
+
+ch::CellSpec majority() {
+    ch::CellSpec cell;
+    cell.name = "zr_maj3_1";
+    cell.ports = {"A", "B", "C", "X", "VDD", "VSS"};
+    cell.inputs = {"A", "B", "C"};
+    cell.outputs = {{"X", ch::Function("(A&B)|(A&C)|(B&C)")}};
+    return cell;
+}
+
+// Every wanted figure of every deck, outputs settled on the rail they head for
+std::vector<Result> settled_results(const ch::CellSpec& cell, const Corner& corner) {
+    const auto jobs = ch::jobs(cell, corner, "/dev/null");
+    const auto all = ch::groups(cell);
+    std::vector<Result> results;
+    std::size_t at = 0;
+    for (const auto& job : jobs) {
+        Result result{job.name, {}};
+        for (const auto& name : job.wanted) {
+            double value = 0;
+            switch (name[0]) {
+            case 'd': value = 50e-12; break;
+            case 't': value = 40e-12; break;
+            case 'q': value = name[1] == 'r' ? -3e-15 : (name[1] == 'f' ? 3e-15 : -1e-14 / corner.vdd); break;
+            case 'l': value = -1e-10; break;
+            case 'g': value = 0; break;
+            case 'v': {
+                // v_K_OUT_EDGE
+                const auto first = name.find('_', 2);
+                const std::size_t k = std::stoul(name.substr(2, first - 2));
+                const auto second = name.rfind('_');
+                const std::string output = name.substr(first + 1, second - first - 1);
+                const int edge = std::stoi(name.substr(second + 1));
+                const ch::Group& group = all[at / ch::kSlews.size()];
+                for (const auto& pin : cell.outputs) {
+                    std::string lower = pin.name;
+                    for (auto& c : lower) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+                    if (lower != output) continue;
+                    bool rises_with_leading = false;
+                    ch::toggles(cell, group, group.sides[k / ch::kLoads.size()], pin, &rises_with_leading);
+                    value = ((edge == 1) == rises_with_leading) ? corner.vdd : 0;
+                }
+                break;
+            }
+            default: break;
+            }
+            result.figures[name] = value;
+        }
+        results.push_back(result);
+        ++at;
+    }
+    return results;
+}
+
+const ch::TimingArc& arc_of(const ch::CellData& data, const std::string& pin, const std::string& output) {
+    for (const auto& arc : data.timing) {
+        if (arc.pin == pin && arc.output == output) return arc;
+    }
+    throw std::runtime_error("no arc " + pin + " to " + output);
+}
+
+}  // namespace
+
+// -----------------------------------------------------------------------------
+// Liberty functions
+// -----------------------------------------------------------------------------
+TEST_CASE("liberty function: and-nand at every point") {
+    const ch::Function y("!((A&C)|(B&D&(A|C)))");
+    CHECK(y({{"A", false}, {"B", false}, {"C", false}, {"D", false}}));
+    CHECK(!y({{"A", true}, {"B", false}, {"C", true}, {"D", false}}));
+    CHECK(!y({{"A", true}, {"B", true}, {"C", false}, {"D", true}}));
+    CHECK(y({{"A", true}, {"B", false}, {"C", false}, {"D", false}}));
+    CHECK_EQ(y.pins().size(), std::size_t{4});
+}
+
+TEST_CASE("liberty function: other operators") {
+    const ch::Function same("A*B+C' ");
+    const ch::Function spaced("A B | !C");
+    const ch::Function exclusive("A^B");
+    for (int code = 0; code < 8; ++code) {
+        const ch::Levels levels{{"A", (code & 4) != 0}, {"B", (code & 2) != 0}, {"C", (code & 1) != 0}};
+        CHECK_EQ(same(levels), spaced(levels));
+        CHECK_EQ(exclusive(levels), levels.at("A") != levels.at("B"));
+    }
+}
+
+TEST_CASE("liberty function: garbled text and missing levels fail") {
+    for (const char* text : {"", "A &", "(A", "A)", "A $ B", "!", "A||B"}) CHECK_THROWS(ch::Function(text));
+    const ch::Function y("A&B");
+    CHECK_THROWS(y({{"A", true}}));
+}
+
+// -----------------------------------------------------------------------------
+// Corners
+// -----------------------------------------------------------------------------
+TEST_CASE("corners from the locked limits file") {
+    const auto corners = zurad::spice::read_corners(ZURAD_SOURCE_DIR "/signoff/zurad.limits.toml");
+    CHECK_EQ(corners.size(), std::size_t{2});
+    CHECK_EQ(corners[0].name, std::string("typ"));
+    CHECK_EQ(corners[1].process, std::string("ss"));
+    CHECK_NEAR(corners[1].vdd, 1.08, 1e-12);
+    CHECK_NEAR(corners[1].temp, 125, 1e-12);
+    CHECK_EQ(zurad::spice::library_name(corners[1]), std::string("zurad_slow_1p08V_125C"));
+}
+
+TEST_CASE("corners: a missing key, an unknown key or a garbled value fails") {
+    const std::string whole = "[[corner]]\nname = \"typ\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 25\nlib = [\"lib/a.lib\"]\n";
+    CHECK_EQ(zurad::spice::parse_corners(whole, "t").size(), std::size_t{1});
+    CHECK_THROWS(zurad::spice::parse_corners("[[corner]]\nname = \"typ\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 25\n", "t"));
+    CHECK_THROWS(zurad::spice::parse_corners(whole + "res = \"high\"\n", "t"));
+    CHECK_THROWS(zurad::spice::parse_corners("[[corner]]\nname = \"typ\"\nprocess = \"tt\"\nvdd = 1.2V\ntemp = 25\nlib = [\"a\"]\n", "t"));
+    CHECK_THROWS(zurad::spice::parse_corners("[[corner]]\nname = typ\n", "t"));
+    CHECK_THROWS(zurad::spice::parse_corners("kind = \"cells\"\n", "t"));
+    CHECK_THROWS(zurad::spice::read_corners(ZURAD_SOURCE_DIR "/signoff/nokit.limits.toml"));
+}
+
+TEST_CASE("model header: the corner's sections, and no other process") {
+    const std::string header = zurad::spice::model_header(kTyp);
+    CHECK(header.find("cornerMOSlv.lib mos_tt") != std::string::npos);
+    CHECK(header.find(".param vdd=1.2") != std::string::npos);
+    Corner fast = kTyp;
+    fast.process = "nokit";
+    CHECK_THROWS(zurad::spice::model_header(fast));
+}
+
+// -----------------------------------------------------------------------------
+// Runner
+// -----------------------------------------------------------------------------
+TEST_CASE("figures as ngspice prints them") {
+    const auto figures = zurad::spice::read_figures(
+        "d_0_y_1             =  2.826132e-11 targ=  1.03e-09 trig=  1.0e-09\n"
+        "l_3 = -4.5e-10\n"
+        "Circuit: * title\n"
+        "short_droop_pct = 0.35\n"
+        "short_droop_pct = 0.37\n"
+        "garbled = 1.0.0\n");
+    CHECK_EQ(figures.size(), std::size_t{3});
+    CHECK_NEAR(figures.at("d_0_y_1"), 2.826132e-11, 1e-20);
+    CHECK_NEAR(figures.at("l_3"), -4.5e-10, 1e-20);
+    CHECK_NEAR(figures.at("short_droop_pct"), 0.37, 1e-12);
+}
+
+TEST_CASE("runner: an RC step, a missing figure and a broken deck") {
+    if (std::getenv("PDK_ROOT") == nullptr) throw zurad::test::Failure("PDK_ROOT is not set");
+    const fs::path runs = fs::temp_directory_path() / "zurad_runner_test";
+    const std::string rc =
+        "* rc step\nv1 a 0 pwl(0 0 1n 0 1.001n 1)\nr1 a b 1k\nc1 b 0 1p\n.tran 10p 5n\n"
+        ".meas tran tau trig v(a) val=0.5 rise=1 targ v(b) val=0.632 rise=1\n.end\n";
+    const auto results = zurad::spice::run_jobs({{"rc", rc, {"tau"}}}, runs, 1);
+    CHECK_NEAR(results.front().figures.at("tau"), 1e-9, 0.02e-9);
+
+    CHECK_THROWS(zurad::spice::run_jobs({{"rc", rc, {"tau", "nothing"}}}, runs, 1));
+    CHECK_THROWS(zurad::spice::run_jobs({{"broken", "* broken\nr1 a\n.tran 1p 1n\n.end\n", {}}}, runs, 1));
+    CHECK_THROWS(zurad::spice::run_jobs({{"rc", rc, {"tau"}}}, runs, 0));
+    fs::remove_all(runs);
+}
+
+// -----------------------------------------------------------------------------
+// Groups and senses
+// -----------------------------------------------------------------------------
+TEST_CASE("groups: a pair switches together, with one side state") {
+    const auto cell = andnand();
+    const auto all = ch::groups(cell);
+    CHECK_EQ(all.size(), std::size_t{2});
+    CHECK_EQ(all[0].leading, std::string("A"));
+    CHECK_EQ(all[0].partner, std::string("B"));
+    CHECK_EQ(all[0].sides.size(), std::size_t{1});
+    CHECK(all[0].sides[0].at("C") && !all[0].sides[0].at("D"));
+    CHECK_EQ(std::string(ch::sense_name(ch::sense(cell, all[0], "A", cell.outputs[0]))), std::string("negative_unate"));
+    CHECK_EQ(std::string(ch::sense_name(ch::sense(cell, all[0], "B", cell.outputs[0]))), std::string("positive_unate"));
+    CHECK_EQ(std::string(ch::sense_name(ch::sense(cell, all[0], "A", cell.outputs[1]))), std::string("positive_unate"));
+    CHECK_EQ(ch::steady_states(cell).size(), std::size_t{4});
+}
+
+TEST_CASE("groups: majority has two side states an input") {
+    const auto all = ch::groups(majority());
+    CHECK_EQ(all.size(), std::size_t{3});
+    for (const auto& group : all) CHECK_EQ(group.sides.size(), std::size_t{2});
+    CHECK_EQ(ch::steady_states(majority()).size(), std::size_t{8});
+}
+
+TEST_CASE("groups: an input that no output follows fails") {
+    ch::CellSpec cell = majority();
+    cell.outputs = {{"X", ch::Function("A&B")}};
+    CHECK_THROWS(ch::groups(cell));
+}
+
+// -----------------------------------------------------------------------------
+// Tables from the runs
+// -----------------------------------------------------------------------------
+TEST_CASE("decks: one per group and slew, then pins and leakage") {
+    const auto jobs = ch::jobs(majority(), kTyp, "/dev/null");
+    CHECK_EQ(jobs.size(), std::size_t{3 * 7 + 2});
+    CHECK(jobs.front().deck.find("xmaj") == std::string::npos);
+    CHECK(jobs.front().deck.find(".include /dev/null") != std::string::npos);
+    CHECK_THROWS(ch::jobs(majority(), Corner{"fast", "nokit", 1.2, 25, "x.lib"}, "/dev/null"));
+}
+
+TEST_CASE("decks: the largest step follows the fastest edge, bounded by count") {
+    const ch::Window fast = ch::window_of(ch::kSlews.front());
+    const ch::Window slow = ch::window_of(ch::kSlews.back());
+    CHECK_NEAR(fast.step_ns, 0.0186 / 0.6 / 5, 1e-12);
+    CHECK_NEAR(slow.step_ns, 0.02, 1e-12);
+    CHECK(fast.stop_ns() / fast.step_ns < 40000);
+}
+
+// unequal side states, in both orders
+TEST_CASE("decode: the slower side state sets the delay") {
+    const auto cell = majority();
+    for (int order = 0; order < 2; ++order) {
+        auto results = settled_results(cell, kTyp);
+        // group A, slew 0: instance 0 is side 0 at the least load, instance 7 side 1
+        results[0].figures["d_0_x_1"] = order == 0 ? 10e-12 : 30e-12;
+        results[0].figures["d_7_x_1"] = order == 0 ? 30e-12 : 10e-12;
+        const auto data = ch::decode(cell, kTyp, results);
+        CHECK_NEAR(arc_of(data, "A", "X").cell_rise[0][0], 0.030, 1e-12);
+        CHECK_NEAR(arc_of(data, "A", "X").cell_fall[0][0], 0.050, 1e-12);
+    }
+}
+
+TEST_CASE("decode: an output that did not settle, or a missing figure, fails") {
+    const auto cell = majority();
+    auto unsettled = settled_results(cell, kTyp);
+    unsettled[0].figures["v_0_x_1"] = 0.97 * kTyp.vdd;
+    CHECK_THROWS(ch::decode(cell, kTyp, unsettled));
+
+    auto settled = settled_results(cell, kTyp);
+    settled[0].figures["v_0_x_1"] = 0.985 * kTyp.vdd;
+    ch::decode(cell, kTyp, settled);
+
+    auto missing = settled_results(cell, kTyp);
+    missing[0].figures.erase("q_0_1");
+    CHECK_THROWS(ch::decode(cell, kTyp, missing));
+
+    auto short_list = settled_results(cell, kTyp);
+    short_list.pop_back();
+    CHECK_THROWS(ch::decode(cell, kTyp, short_list));
+}
+
+// a pair edge switches Y and Z once, so its energy is booked once
+TEST_CASE("decode: one A edge of the and-nand sums to one supply integral") {
+    const auto cell = andnand();
+    auto results = settled_results(cell, kTyp);
+    const double vdd = kTyp.vdd;
+    const double supply = 30e-15;     // J drawn while A rises, at slew 1 and load 1
+    const double before = 2e-9;       // VDD leakage in 0110, A
+    const double after = 4e-9;        // in 1010
+    const ch::Window window = ch::window_of(ch::kSlews[1]);
+    const double seconds = (window.rise_end_ns() - window.start_ns) * 1e-9;
+    Result& deck = results[1];
+    deck.figures["q_1_1"] = -(supply + 0.5 * (before + after) * vdd * seconds) / vdd;
+    results.back().figures["l_1"] = -before;
+    results.back().figures["l_3"] = -after;
+    const auto data = ch::decode(cell, kTyp, results);
+
+    double booked = 0;
+    int groups = 0;
+    for (const auto& power : data.power) {
+        if (power.pin != "A" && power.pin != "B") continue;
+        ++groups;
+        // A rises, so Y falls
+        booked += power.fall_power[1][1] * 1e-12;
+    }
+    CHECK_EQ(groups, 1);
+    CHECK_EQ(data.power.size(), std::size_t{2});
+    const double loads = 2 * 0.5 * ch::kLoads[1] * 1e-12 * vdd * vdd;
+    CHECK(std::abs(booked + loads - supply) <= 0.05 * supply);
+    CHECK(std::abs(booked + loads - supply) <= 1e-20);
+}
+
+// 1% short of the rail at 0.3 pF is 4.3 fJ at 1.2 V
+TEST_CASE("decode: a rising load short of its rail is charged in full") {
+    const auto cell = majority();
+    auto results = settled_results(cell, kTyp);
+    const double settled = ch::decode(cell, kTyp, results).power.front().rise_power[0][6];
+    // group A, slew 0: instance 6 is side 0 at 0.3 pF, where A rising makes X rise
+    results[0].figures["v_6_x_1"] = 0.99 * kTyp.vdd;
+    const double short_of_rail = ch::decode(cell, kTyp, results).power.front().rise_power[0][6];
+    const double owed = 0.3e-12 * kTyp.vdd * 0.01 * kTyp.vdd * 1e12;
+    CHECK_NEAR(short_of_rail - settled, owed / 2, 1e-9);
+}
+
+TEST_CASE("decode: leakage counts the supply and the high inputs") {
+    const auto cell = majority();
+    auto results = settled_results(cell, kTyp);
+    results.back().figures["l_7"] = -100e-12;
+    results.back().figures["g_7"] = -50e-12;
+    const auto data = ch::decode(cell, kTyp, results);
+    CHECK_NEAR(data.leakage[7].power_pw, 150 * 1.2, 1e-6);
+    CHECK_EQ(ch::when_of(cell, data.leakage[7].state), std::string("A&B&C"));
+
+    results.back().figures["l_0"] = 0;
+    CHECK_THROWS(ch::decode(cell, kTyp, results));
+}
+
+// -----------------------------------------------------------------------------
+// Views
+// -----------------------------------------------------------------------------
+TEST_CASE("liberty: energy on Y only, dont_use on the filter") {
+    auto cell = andnand();
+    const auto data = ch::decode(cell, kTyp, settled_results(cell, kTyp));
+    const std::string text = ch::liberty({data}, kTyp);
+    CHECK(text.find("library (zurad_typ_1p20V_25C)") != std::string::npos);
+    CHECK(text.find("dont_use") == std::string::npos);
+    const auto z_pin = text.find("pin (Z)");
+    const auto a_pin = text.find("pin (A)");
+    CHECK(text.find("internal_power", z_pin) > a_pin);
+
+    auto filter = majority();
+    filter.dont_use = true;
+    CHECK(ch::liberty({ch::decode(filter, kTyp, settled_results(filter, kTyp))}, kTyp).find("dont_use : true") != std::string::npos);
+}
+
+TEST_CASE("verilog: exact function and one path an arc") {
+    auto cell = andnand();
+    const auto data = ch::decode(cell, kTyp, settled_results(cell, kTyp));
+    const std::string text = ch::verilog(data, "typ");
+    CHECK(text.find("assign Y = !((A & C) | (B & D & (A | C)));") != std::string::npos);
+    std::size_t paths = 0;
+    for (auto at = text.find(" => "); at != std::string::npos; at = text.find(" => ", at + 1)) ++paths;
+    CHECK_EQ(paths, std::size_t{8});
+    CHECK_THROWS(ch::verilog_expression("A'"));
+}
+
+TEST_CASE("library cell: ports, pairs and area from the drawn layout") {
+    const auto cell = ch::library_cell("zr_d2ra_andnand2_1", ZURAD_SOURCE_DIR "/cells");
+    CHECK_EQ(cell.pairs.size(), std::size_t{2});
+    CHECK_NEAR(cell.area_um2, 36.288, 1e-9);
+    CHECK(!cell.dont_use);
+    CHECK(ch::library_cell("zr_filter_short_1", ZURAD_SOURCE_DIR "/cells").dont_use);
+    CHECK_THROWS(ch::library_cell("nokit_cell", ZURAD_SOURCE_DIR "/cells"));
+    CHECK_THROWS(ch::kit_cell("sg13g2_nor2_1", "/dev/null"));
+}
+
+// -----------------------------------------------------------------------------
+// Truth tables
+// -----------------------------------------------------------------------------
+namespace {
+
+Result truth_result(const zurad::logic::TruthCell& cell, double vdd) {
+    const auto model = zurad::logic::model_table(cell);
+    Result result{"truth", {}};
+    std::size_t j = 0;
+    for (const auto& [point, outputs] : model.rows) {
+        for (int start = 0; start < 2; ++start) {
+            const std::string k = std::to_string(2 * j + static_cast<std::size_t>(start));
+            result.figures["y_" + k] = outputs.y == '1' ? vdd : 0;
+            result.figures["z_" + k] = outputs.z == '1' ? vdd : 0;
+        }
+        ++j;
+    }
+    return result;
+}
+
+}  // namespace
+
+TEST_CASE("truth: model rails read clean, one point past 10% does not") {
+    const auto cell = zurad::logic::truth_cell("zr_d2ra_andnand2_1", ZURAD_SOURCE_DIR "/cells");
+    const double vdd = 1.08;
+    auto clean = truth_result(cell, vdd);
+    auto truth = zurad::logic::read_truth(cell, clean, vdd);
+    CHECK_EQ(truth.points_off_rail, 0);
+    CHECK(truth.findings.empty());
+
+    // point 0101 (index 5) gives Y = 1, Z = 0; its Z after the high start sits just inside and just past 10%
+    clean.figures["z_11"] = 0.0999 * vdd;
+    CHECK_EQ(zurad::logic::read_truth(cell, clean, vdd).points_off_rail, 0);
+    clean.figures["z_11"] = 0.1001 * vdd;
+    truth = zurad::logic::read_truth(cell, clean, vdd);
+    CHECK_EQ(truth.points_off_rail, 1);
+    CHECK_EQ(truth.findings.size(), std::size_t{1});
+    CHECK_EQ(truth.findings.front().point, std::string("0101"));
+
+    auto missing = truth_result(cell, vdd);
+    missing.figures.erase("y_0");
+    CHECK_THROWS(zurad::logic::read_truth(cell, missing, vdd));
+}
+
+TEST_CASE("truth: a swapped pair reads complementary and wrong") {
+    const auto cell = zurad::logic::truth_cell("zr_d2ra_andnand2_1", ZURAD_SOURCE_DIR "/cells");
+    const double vdd = 1.2;
+    auto swapped = truth_result(cell, vdd);
+    // 1010 (index 10) is Y Z = 0 1; the labels exchanged give it 0110's 1 0
+    for (const char* k : {"20", "21"}) {
+        swapped.figures[std::string("y_") + k] = vdd;
+        swapped.figures[std::string("z_") + k] = 0;
+    }
+    const auto truth = zurad::logic::read_truth(cell, swapped, vdd);
+    CHECK_EQ(truth.points_off_rail, 1);
+    CHECK(!truth.findings.empty());
+    CHECK_THROWS(zurad::logic::truth_cell("zr_maj3_1", ZURAD_SOURCE_DIR "/cells"));
+}

@@ -10,11 +10,11 @@ The following commands are given on a fresh machine with the kit in `$PDK_ROOT`.
 
 | Command | Effect |
 |---|---|
-| `make` | installs what is missing, builds the toolchain and the views, and runs the tests |
-| `make test` | unit tests (ctest), the GDS readback tests and the bench tests on ideal stand-in cells (pytest) |
+| `make` | installs what is missing, builds the toolchain and the views, characterises the cells, and runs the tests |
+| `make test` | unit tests (ctest), the checker on the D2RA schematics, the GDS readback tests, the bench tests on ideal stand-in cells and the second sources of the Liberty (pytest) |
 | `make block` | places and routes the block of `flow/` with OpenROAD and streams its GDS with Magic |
 
-Further targets are `make views` (GDS, LEF and layout reports under `build/`), `make cases` (the test plans of `tests/cases` under `build/cases/`), `make update-views` (copies the built LEF into `lef/`) and `make signoff`. The strike sweep and the study table, which `make` will also run and print, are not built yet and stand in `signoff/pending`.
+Further targets are `make views` (GDS, LEF and layout reports under `build/`), `make extract` (`signoff extract` of every drawn cell and the kit's sg13g2_nand2_1 into `build/extracted/`), `make char` (Liberty and Verilog), `make truth` (the extracted D2RA truth tables), `make check` (the checker on the D2RA schematics), `make cases` (the test plans of `tests/cases` under `build/cases/`), `make update-views` (copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`) and `make signoff`. The strike sweep and the study table, which `make` will also run and print, are not built yet and stand in `signoff/pending`.
 
 ## 2. Required tools
 
@@ -25,8 +25,9 @@ The project needs the following tools. `tools/install-deps` installs the Debian 
 | `signoff` | sign-off of every view, `signoff run signoff/zurad.toml` |
 | IHP SG13G2 kit (`ihp-sg13g2` in `$PDK_ROOT`) | layers, rules, devices, DRC and LVS decks |
 | CMake and g++ 12 | the `zurad` command |
-| Magic, Netgen, KLayout, ngspice | called by `signoff` |
-| KLayout Python module, gdstk, pytest | independent GDS readers of the readback tests |
+| ngspice | characterisation and truth tables (`zurad char`, `zurad truth`), and called by `signoff` |
+| Magic, Netgen, KLayout | called by `signoff` |
+| KLayout Python module, gdstk, pytest | independent GDS readers of the readback tests, and the bench and Liberty tests |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints, and no release is cut while that list holds a row.
 
@@ -36,10 +37,10 @@ The following table gives the state of the cells of the first release.
 
 | Cell | Function | Height | State |
 |---|---|---|---|
-| zr_d2ra_andnand2_1 | D2RA AND-NAND2 (OR-NOR2 by pin exchange) | double | drawn, passes drc, lvs, pex, lef, original, abutment |
-| zr_maj3_1 | majority of three, drive 1 | single | drawn, passes drc, lvs, pex, lef, original, abutment |
-| zr_filter_short_1 | delay-and-guard-gate filter, short delay | single | drawn, passes drc, lvs, pex, lef, original, abutment, and its stated limits at typ and slow |
-| zr_nand2_1 | NAND2 for the TMR triplet | single | drawn, passes drc, lvs, pex, lef, original, abutment |
+| zr_d2ra_andnand2_1 | D2RA AND-NAND2 (OR-NOR2 by pin exchange) | double | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, and its extracted truth table at typ and slow |
+| zr_maj3_1 | majority of three, drive 1 | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty, arcs |
+| zr_filter_short_1 | delay-and-guard-gate filter, short delay | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, and its stated limits at typ and slow |
+| zr_nand2_1 | NAND2 for the TMR triplet | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty, arcs |
 | zr_maj3_2 | majority of three, drive 2 | single | pending |
 | zr_filter_long_1 | delay-and-guard-gate filter, long delay | single | pending |
 | zr_d2ra_xorxnor2_1 | D2RA XOR-XNOR2 | double | pending |
@@ -85,11 +86,28 @@ The following figures were made by `zurad cells` (`build/layout/CELL.json`) and 
 | zr_maj3_1 | 4.32 um x 3.78 um | 16.33 um² | | |
 | zr_filter_short_1 | 6.24 um x 3.78 um | 23.59 um² | | |
 
-## 6. Routed block
+## 6. Characterisation
+
+`zurad char` characterises every drawn cell on the netlist that `signoff extract` writes, at the corners of the specification, and writes one Liberty file a corner (`lib/zurad_typ_1p20V_25C.lib`, `lib/zurad_slow_1p08V_125C.lib`) and one Verilog model a cell (`verilog/CELL.v`). The following table gives the corners.
+
+| Corner | Models | VDD | Temperature |
+|---|---|---|---|
+| typ | mos_tt | 1.2 V | 25 °C |
+| slow | mos_ss | 1.08 V | 125 °C |
+
+The tables follow the kit's conventions: the 7 by 7 grid of input transition (0.0186 to 2.5074 ns) and load (0.001 to 0.3 pF), delay at 50%, transition at 20% and 80%, and a straight input ramp. Each arc and input transition is one ngspice deck holding the seven loads and every side state that makes the output follow, and a delay table keeps the slowest side state. A D2RA input pair switches together in one deck. Pin capacitance is charge over swing at 0.0966 ns into 0.0234 pF, and leakage is read in every steady input state (the legal ones of a D2RA cell), the gate current of high inputs included.
+
+Liberty energy is the supply integral of an input event less the leakage of its two states and less ½·C·V² for each output that switches, because power tools add ½·C·V² for every output transition. A rising output therefore books about +½·C·V² and a falling one about −½·C·V² beside the internal energy, and their sum over a cycle is the internal energy. The event of a D2RA input pair switches Y and Z at once and is booked once, on the arc from the leading pin (A or C) to Y. The filter cells are `dont_use`, because their function is the buffer's.
+
+The Verilog models give each output as the transistor-level function of every input, faulty points of the D2RA cells included, and their `specify` delays are the typical tables at 0.0966 ns and 0.0234 pF. Both views are generated and committed, and `signoff rebuilt` compares them with the rebuilt ones.
+
+`zurad truth` drives every input point of each D2RA cell twice, once after all inputs low and once after all inputs high, so that an output left floating keeps a wrong level. Each output must end within 10% of the rail that the model gives, and the checker reads the table: correct points give the complementary function, 0000 gives 11, 1111 gives 00 and every other faulty point an equal pair. `zurad check` runs the same checker on the switch-level table of every D2RA schematic.
+
+## 7. Routed block
 
 `make block` places and routes `flow/zr_block.v`, a block that uses every drawn row cell beside kit cells, and writes `build/block/zr_block/final.odb`, `final.def` and `final.gds`. `signoff routed` judges it with the kit's DRC and LVS.
 
-## 7. Folders
+## 8. Folders
 
 | Folder | Contents |
 |---|---|
@@ -98,6 +116,7 @@ The following figures were made by `zurad cells` (`build/layout/CELL.json`) and 
 | benches/ | SPICE benches of the stated limits (filter_short, filter_hold) |
 | flow/ | the routed block: structural Verilog, OpenROAD Tcl, Magic Tcl |
 | lef/ | committed LEF views, generated by `zurad cells` and compared with the rebuilt ones |
+| lib/, verilog/ | committed Liberty and Verilog views, generated by `zurad char` and compared with the rebuilt ones |
 | signoff/ | `zurad.toml` and the pending list |
-| tests/ | unit tests, readback tests, bench tests (`tests/benches/`), test plans and stand-in cells (`tests/cases/`), fault patches (`tests/faults/`) |
+| tests/ | unit tests, readback tests, bench tests (`tests/benches/`), Liberty second sources (`tests/char/`), test plans and stand-in cells (`tests/cases/`), Table 3.1 of the thesis (`tests/fixtures/`), fault patches (`tests/faults/`) |
 | doc/ | the cell datasheet and the design review table |
