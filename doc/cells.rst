@@ -1,13 +1,14 @@
-==================================
-ZURAD cells: drawn views and limits
-==================================
+=====================================
+ZURAD cells: views, timing and limits
+=====================================
 
 The library holds the D2RA AND-NAND2 and the central single-height cells of
 the two rival topologies: the NAND2 and majority voter of the TMR triplet and
 the short delay-and-guard-gate filter. Every cell is drawn by ``zurad cells``
-from a plan that names the devices of its schematic, and every figure below
-comes from ``signoff run signoff/zurad.toml`` on commit 310dfda (8 cores),
-on the netlists that ``signoff`` extracts from the drawn layout.
+from a plan that names the devices of its schematic. The figures of
+Sections 1 to 3 come from ``signoff run signoff/zurad.toml`` on commit
+310dfda (8 cores), on the netlists that ``signoff`` extracts from the drawn
+layout, and Sections 4 and 5 name their own runs.
 
 
 1. Cells
@@ -199,7 +200,7 @@ at the study point of the topology comparison, an input transition of
 energy is the internal energy of one rise and one fall of the named input
 (the supply integral less leakage and less ½·C·V² for each switching
 output), and leakage is the mean over the steady input states. The figures
-come from ``zurad char`` on commit COMMIT (8 cores).
+come from ``zurad char`` on commit 70a3471 (6 workers on an 8-core machine).
 
 .. list-table::
    :header-rows: 1
@@ -289,8 +290,8 @@ the test holds the typical corner only.
 5. D2RA truth table
 ===================
 
-``zurad truth`` drives all 16 input points of zr_d2ra_andnand2_1 on its
-extracted netlist, once after every input was low and once after every input
+``zurad truth`` (commit 70a3471) drives all 16 input points of
+zr_d2ra_andnand2_1 on its extracted netlist, once after every input was low and once after every input
 was high, and reads both outputs 5 ns later. At both corners every output
 ends within 10% of the rail of the model, and the checker finds nothing. The
 following table gives the model, which the schematic gives at switch level

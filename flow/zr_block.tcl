@@ -33,7 +33,6 @@ read_liberty lib/zurad_typ_1p20V_25C.lib
 
 read_verilog flow/zr_block.v
 link_design  zr_block
-source       flow/zurad_dont_touch.tcl
 
 # =============================================================================
 # Floorplan
@@ -57,6 +56,9 @@ add_pdn_stripe  -grid grid -layer Metal1    -width 0.44 -followpins
 add_pdn_stripe  -grid grid -layer TopMetal1 -width 2.20 -pitch 15.12 -offset 3.78
 add_pdn_connect -grid grid -layers {Metal1 TopMetal1}
 pdngen
+
+# global_connect skips dont_touch instances, so the filters are kept only now
+source flow/zurad_dont_touch.tcl
 
 # =============================================================================
 # Placement

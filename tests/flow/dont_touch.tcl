@@ -16,6 +16,9 @@ proc report_filters {step} {
   }
 }
 
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
 if {$::env(DONT_TOUCH) eq "1"} {
   source flow/zurad_dont_touch.tcl
 }
