@@ -275,13 +275,14 @@ charge of pin B and both outputs, and it is booked on the arc from A to Y
 alone. The input capacitance of the pair A and B is 11.8 fF at the typical
 corner, against 3.1 fF for an input of zr_nand2_1.
 
-Two second sources hold the figures that ``signoff`` does not simulate
-again. ``zurad char`` on the kit's extracted sg13g2_nand2_1 gives an A to Y
-delay at 0.0186 ns and 0.3 pF of 846 ps rising and 1244 ps falling, each
+The tests of ``tests/char`` compare the characteriser with second sources,
+and the following figures come from their run in ``make test`` on commit
+36918d3. ``zurad char`` on the kit's extracted sg13g2_nand2_1 gives an A to
+Y delay at 0.0186 ns and 0.3 pF of 846 ps rising and 1244 ps falling, each
 within 0.6% of the kit's typical Liberty (851 and 1252 ps). The energy of one
-A edge of zr_d2ra_andnand2_1 plus its two load terms is within 0.2% of the
+A edge of zr_d2ra_andnand2_1 plus its two load terms is within 0.12% of the
 supply integral of a separate ngspice deck, and the rise energy of zr_nand2_1
-grows by ½·C·V² within 0.4% from 0.001 to 0.3 pF. A run of ``zurad char
+grows by ½·C·V² within 0.2% from 0.001 to 0.3 pF. A run of ``zurad char
 --kit sg13g2_nand2_1 --corner slow`` on the same commit gives 1321 ps rising
 and 2063 ps falling at that point, within 0.5% of the kit's slow Liberty, and
 the test holds the typical corner only.

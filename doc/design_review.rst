@@ -60,8 +60,10 @@ fix and what covers it at this landing.
        with the seven loads and every side state as instances, plus one
        pin-capacitance and one leakage deck a cell: 64 decks a corner for
        the four drawn cells, 128 in all. The largest step is a fifth of the
-       input ramp, between 2 and 20 ps. ``.ci/run`` prints the minutes and
-       run count of its characterisation stage.
+       input ramp, between 2 and 20 ps. In ``.ci/run`` on a clean clone of
+       commit 36918d3, pinned to two cores, the characterisation stage
+       (``zurad char`` and ``zurad truth``) took 5.4 minutes for 130 ngspice
+       runs, and the whole run 17.2 minutes.
    * - 3
      - D2RA switching energy was booked twice. A legal A edge switches Y and
        Z in one event, and one run per arc put the whole event on both the A
@@ -74,9 +76,10 @@ fix and what covers it at this landing.
        integral" books a known supply integral and finds one energy group
        for pins A and B. ``tests/char`` holds the Liberty of one A edge plus
        ½·C·V² for Y and Z against a separate ngspice deck on the extracted
-       cell within 5%, and shows that booking the edge on A to Z as well
-       misses by 17%. ``signoff arcs`` passes the energy of
-       zr_d2ra_andnand2_1 at both corners.
+       cell within 5% (0.12% off in ``make test`` on commit 36918d3), and
+       shows that booking the edge on A to Z as well would miss by 16.5%. ``signoff arcs`` passes the energy of
+       zr_d2ra_andnand2_1 at both corners in ``signoff run`` on commit
+       36918d3.
    * - 4
      - No input could reach both halves of the AND-NAND cell. Metal1 cannot
        cross the continuous middle VDD rail, and GatPoly over a full-width
@@ -176,7 +179,8 @@ fix and what covers it at this landing.
        cut_inner_node are ``[[fault]]`` entries from the first layout on.
        Their truth-table halves (swapped_pair_truth, cut_inner_node_truth)
        and the checker fault complementary_faulty_point came with the truth
-       bench and the checker, and ``signoff faults`` catches all six.
+       bench and the checker. ``signoff faults`` caught all six in
+       ``signoff run`` on commit 36918d3.
    * - 12
      - The plan gave 24 devices for adding A·B and C·D to the networks. The
        second pair, Y = A·(B + C) + C·D and Z = (A + C)·(B + D) + B·D, also
@@ -274,7 +278,8 @@ gives each one with what covers it at this landing.
        in the run of ``signoff/zurad.toml``. Each refusal has a unit case in
        ``tests/unit/test_refusals.cpp``, among them the AND-NAND plan with
        the nz_cd route removed. The truth-table halves of both faults fail
-       ``spec:truth`` (2 and 4 points off their rail).
+       ``spec:truth`` in ``signoff run`` on commit 36918d3, with 2 and 4
+       points off their rail.
    * - 14
      - A contact only where a slot's net left its row would have left ny_or,
        py_mid, nz_cd and pz_mid bare, so the clean cell would fail LVS with
