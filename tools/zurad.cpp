@@ -21,6 +21,7 @@
 #include "spice/runner.hpp"
 
 namespace fs = std::filesystem;
+using zurad::cells::open_text;
 
 namespace {
 
@@ -100,12 +101,6 @@ int cells_command(const std::vector<std::string>& args) {
     return 0;
 }
 
-std::ofstream open_text(const fs::path& path) {
-    std::ofstream out(path);
-    if (!out) throw std::runtime_error("cannot write " + path.string());
-    return out;
-}
-
 int char_command(const std::vector<std::string>& args) {
     namespace ch = zurad::characteriser;
     const Arguments parsed =
@@ -160,6 +155,7 @@ std::vector<std::string> d2ra_cells(const std::vector<std::string>& names) {
     for (const auto& entry : zurad::cells::library()) {
         if (entry.d2ra) result.push_back(entry.name);
     }
+    if (result.empty()) throw std::runtime_error("the library holds no D2RA cell");
     return result;
 }
 

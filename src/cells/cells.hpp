@@ -23,7 +23,6 @@ struct Entry {
     bool d2ra;  // double-rail: the half spacing is reported
     std::vector<Output> outputs;
     bool dont_use = false;  // a buffer by function that optimisation must keep
-    std::string description;
     std::string correct;    // D2RA: Z at correct points, over the leading pins
 };
 

@@ -11,16 +11,16 @@ const std::vector<Entry>& library() {
     static const std::vector<Entry> entries = {
         {"zr_d2ra_andnand2_1", d2ra_andnand2_1, true,
          {{"Y", "!((A&C)|(B&D&(A|C)))"}, {"Z", "!((B&(C|D))|(A&D))"}},
-         false, "D2RA AND-NAND2", "A&C"},
+         false, "A&C"},
         {"zr_maj3_1", maj3_1, false,
          {{"X", "(A&B)|(A&C)|(B&C)"}},
-         false, "majority of three", ""},
+         false, ""},
         {"zr_filter_short_1", filter_short_1, false,
          {{"X", "A"}},
-         true, "delay-and-guard-gate filter, short delay", ""},
+         true, ""},
         {"zr_nand2_1", nand2_1, false,
          {{"Y", "!(A&B)"}},
-         false, "2-input NAND", ""},
+         false, ""},
     };
     return entries;
 }

@@ -16,15 +16,11 @@ namespace zurad::cells {
 
 namespace fs = std::filesystem;
 
-namespace {
-
 std::ofstream open_text(const fs::path& path) {
     std::ofstream out(path);
     if (!out) throw std::runtime_error("cannot write " + path.string());
     return out;
 }
-
-}  // namespace
 
 spice::Subcircuit schematic_of(const Entry& entry, const fs::path& schematics) {
     return spice::read_subcircuit((schematics / (entry.name + ".spice")).string(), entry.name);

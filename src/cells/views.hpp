@@ -4,6 +4,7 @@
 #pragma once
 
 #include <filesystem>
+#include <fstream>
 #include <ostream>
 #include <vector>
 
@@ -11,6 +12,9 @@
 #include "spice/netlist.hpp"
 
 namespace zurad::cells {
+
+// Opens a file for writing, or throws std::runtime_error naming it
+std::ofstream open_text(const std::filesystem::path& path);
 
 // The entry's schematic, schematics/NAME.spice
 spice::Subcircuit schematic_of(const Entry& entry, const std::filesystem::path& schematics);

@@ -26,7 +26,6 @@ struct OutputPin {
 
 struct CellSpec {
     std::string name;
-    std::string description;
     std::vector<std::string> ports;   // netlist order, supplies included
     std::vector<std::string> inputs;  // in port order
     std::vector<OutputPin> outputs;

@@ -72,7 +72,6 @@ CellSpec library_cell(const std::string& name, const fs::path& schematics) {
     const cells::Entry& entry = cells::find(name);
     const spice::Subcircuit schematic = cells::schematic_of(entry, schematics);
     CellSpec cell = spec_from_ports(name, schematic.ports, entry.outputs);
-    cell.description = entry.description;
     cell.dont_use = entry.dont_use;
     if (entry.d2ra) {
         if (cell.inputs.size() % 2 != 0) throw std::invalid_argument(name + ": a D2RA cell takes input pairs");
@@ -86,7 +85,6 @@ CellSpec library_cell(const std::string& name, const fs::path& schematics) {
 CellSpec kit_cell(const std::string& name, const fs::path& netlist) {
     if (name != "sg13g2_nand2_1") throw std::invalid_argument("no function known for kit cell " + name);
     CellSpec cell = spec_from_ports(name, subcircuit_ports(netlist, name), {{"Y", "!(A&B)"}});
-    cell.description = "kit 2-input NAND";
 
     const char* root = std::getenv("PDK_ROOT");
     if (root == nullptr) throw std::runtime_error("PDK_ROOT is not set");

@@ -4,26 +4,24 @@
 #include "char/decks.hpp"
 
 #include <algorithm>
-#include <cctype>
 #include <cmath>
 #include <iomanip>
 #include <limits>
 #include <sstream>
 #include <stdexcept>
 
+#include "spice/netlist.hpp"
+
 namespace zurad::characteriser {
 
 namespace {
+
+using spice::lower;
 
 constexpr double kCapacitanceSlew = 0.0966;  // ns
 constexpr double kCapacitanceLoad = 0.0234;  // pF
 constexpr double kSettledShare = 0.02;       // of vdd, at the end of a window
 constexpr int kMostSteps = 40000;            // stop / step of one deck
-
-std::string lower(std::string text) {
-    for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
 
 std::string ns(double value) {
     std::ostringstream out;

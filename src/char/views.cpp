@@ -4,7 +4,6 @@
 #include "char/views.hpp"
 
 #include <cstdio>
-#include <numeric>
 #include <sstream>
 #include <stdexcept>
 

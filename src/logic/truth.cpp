@@ -3,7 +3,6 @@
 // =============================================================================
 #include "logic/truth.hpp"
 
-#include <cctype>
 #include <iomanip>
 #include <sstream>
 #include <stdexcept>
@@ -11,10 +10,13 @@
 #include "cells/cells.hpp"
 #include "cells/views.hpp"
 #include "char/function.hpp"
+#include "spice/netlist.hpp"
 
 namespace zurad::logic {
 
 namespace {
+
+using spice::lower;
 
 constexpr double kRailShare = 0.10;  // of vdd
 constexpr double kSwitchNs = 1.0;
@@ -34,11 +36,6 @@ char level_of(double low_start, double high_start, double vdd) {
     };
     const char first = rail(low_start);
     return first == rail(high_start) ? first : 'x';
-}
-
-std::string lower(std::string text) {
-    for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
 }
 
 }  // namespace

@@ -30,12 +30,6 @@ struct Statement {
     throw std::invalid_argument(source + ":" + std::to_string(line) + ": " + message);
 }
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
-
 // -----------------------------------------------------------------------------
 // Lines, comments and continuations
 // -----------------------------------------------------------------------------
@@ -259,6 +253,12 @@ Subcircuit read_subcircuit(const std::string& path, const std::string& cell) {
     std::ostringstream text;
     text << file.rdbuf();
     return parse_subcircuit(text.str(), cell, path);
+}
+
+std::string lower(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(),
+                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+    return text;
 }
 
 }  // namespace zurad::spice

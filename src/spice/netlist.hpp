@@ -44,4 +44,7 @@ Subcircuit parse_subcircuit(const std::string& text, const std::string& cell, co
 // file is missing and std::invalid_argument when it is garbled.
 Subcircuit read_subcircuit(const std::string& path, const std::string& cell);
 
+// SPICE names are case-blind, and ngspice prints them in lower case
+std::string lower(std::string text);
+
 }  // namespace zurad::spice

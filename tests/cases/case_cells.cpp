@@ -80,8 +80,8 @@ Plan cut_poly_1() {
 
 const std::vector<cells::Entry>& library() {
     static const std::vector<cells::Entry> entries = {
-        {"zr_case_inv_1", inv_1, false, {{"Y", "!A"}}, false, "test inverter", ""},
-        {"zr_case_cut_poly_1", cut_poly_1, false, {}, false, "test transmission gate on a cut column", ""},
+        {"zr_case_inv_1", inv_1, false, {{"Y", "!A"}}, false, ""},
+        {"zr_case_cut_poly_1", cut_poly_1, false, {}, false, ""},
     };
     return entries;
 }

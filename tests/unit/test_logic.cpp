@@ -229,40 +229,27 @@ TEST_CASE("and-nand3: thesis Section 3.3.2 synthesised and checked over 64 point
 // -----------------------------------------------------------------------------
 // Checker
 // -----------------------------------------------------------------------------
-TEST_CASE("checker: complementary pair at a faulty point") {
-    Table table = synthesise(kPairs, and2);
-    table.rows["0111"] = {'0', '1'};
-    const auto findings = check(table, and2);
-    CHECK_EQ(findings.size(), 1u);
-    CHECK_EQ(findings[0].point, std::string("0111"));
-    CHECK(has(findings[0].problem, "complementary pair at a faulty point"));
-}
-
-TEST_CASE("checker: correct point with wrong outputs") {
-    Table table = synthesise(kPairs, and2);
-    table.rows["1010"] = {'1', '0'};
-    const auto findings = check(table, and2);
-    CHECK_EQ(findings.size(), 1u);
-    CHECK_EQ(findings[0].point, std::string("1010"));
-    CHECK(has(findings[0].problem, "wrong"));
-}
-
-TEST_CASE("checker: correct point not complementary") {
-    Table table = synthesise(kPairs, and2);
-    table.rows["0101"] = {'0', '0'};
-    const auto findings = check(table, and2);
-    CHECK_EQ(findings.size(), 1u);
-    CHECK_EQ(findings[0].point, std::string("0101"));
-    CHECK(has(findings[0].problem, "not complementary"));
-}
-
-TEST_CASE("checker: output off rail") {
-    Table table = synthesise(kPairs, and2);
-    table.rows["0110"] = {'x', '1'};
-    const auto findings = check(table, and2);
-    CHECK_EQ(findings.size(), 1u);
-    CHECK_EQ(findings[0].point, std::string("0110"));
-    CHECK(has(findings[0].problem, "off rail"));
+// one changed row, and the one finding that names it
+TEST_CASE("checker: one bad row gives one finding") {
+    struct Bad {
+        const char* point;
+        Outputs outputs;
+        const char* problem;
+    };
+    const Bad cases[] = {
+        {"0111", {'0', '1'}, "complementary pair at a faulty point"},
+        {"1010", {'1', '0'}, "wrong"},
+        {"0101", {'0', '0'}, "not complementary"},
+        {"0110", {'x', '1'}, "off rail"},
+    };
+    for (const auto& bad : cases) {
+        Table table = synthesise(kPairs, and2);
+        table.rows[bad.point] = bad.outputs;
+        const auto findings = check(table, and2);
+        CHECK_EQ(findings.size(), 1u);
+        CHECK_EQ(findings[0].point, std::string(bad.point));
+        CHECK(has(findings[0].problem, bad.problem));
+    }
 }
 
 TEST_CASE("checker: missing and stray points") {
