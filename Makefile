@@ -8,14 +8,14 @@ PYTHON    ?= python3
 JOBS      ?= $(shell nproc)
 
 CELLS     := zr_d2ra_andnand2_1 zr_maj3_1 zr_filter_short_1 zr_nand2_1
-KIT_CELLS := sg13g2_nand2_1
+KIT_CELLS := sg13g2_nand2_1 sg13g2_and2_1 sg13g2_inv_1
 
-.PHONY: all deps tools views cases extract char truth check test unit readback bench-tests char-tests flow-tests \
-        block signoff update-views clean
+.PHONY: all deps tools views cases extract char truth check study test unit readback bench-tests char-tests \
+        study-tests flow-tests block signoff update-views update-study clean
 
 # ---- entry points ---------------------------------------------------------------
-all: deps views char truth block test
-	@echo "study table: pending (signoff/pending)"
+all: deps views char truth study block test
+	@cat $(BUILD)/study/study.txt
 
 deps:
 	tools/install-deps
@@ -49,6 +49,10 @@ char: tools extract
 truth: tools extract
 	$(ZURAD) truth --out $(BUILD) --jobs $(JOBS)
 
+# the study extracts every cell of its rows itself
+study: tools views
+	$(ZURAD) study --out $(BUILD) --jobs $(JOBS)
+
 # the checker on every D2RA schematic, before any layout
 check: tools
 	$(ZURAD) check
@@ -58,8 +62,11 @@ update-views: views char
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
 
+update-study: study
+	cp $(BUILD)/study/study.rst doc/study.rst
+
 # ---- tests --------------------------------------------------------------------------
-test: unit check readback bench-tests char-tests flow-tests
+test: unit check readback bench-tests char-tests study-tests flow-tests
 
 unit: tools
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target unit_tests
@@ -79,6 +86,16 @@ $(BUILD)/lib/zurad_typ_1p20V_25C.lib:
 
 char-tests: $(BUILD)/lib/zurad_typ_1p20V_25C.lib
 	ZURAD_BUILD=$(BUILD) $(PYTHON) -m pytest -q tests/char
+
+# the study's energy on a plain capacitor, and its table against OpenSTA, LEF
+# and kit data; a fresh clone runs the study first
+$(BUILD)/study/study.csv:
+	$(MAKE) study
+
+study-tests: $(BUILD)/study/study.csv
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target study_tests
+	ZURAD_BUILD=$(BUILD) $(CMAKE_DIR)/study_tests
+	ZURAD_BUILD=$(BUILD) $(PYTHON) -m pytest -q tests/study
 
 # filters kept by flow/zurad_dont_touch.tcl through OpenROAD optimisation
 flow-tests:

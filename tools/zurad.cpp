@@ -1,15 +1,21 @@
 // =============================================================================
 // zurad.cpp : the zurad command
 // =============================================================================
+#include <chrono>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iomanip>
 #include <iostream>
+#include <sstream>
 #include <map>
 #include <set>
 #include <stdexcept>
 #include <string>
+#include <thread>
 #include <vector>
+#include <algorithm>
 
 #include "cells/cells.hpp"
 #include "cells/views.hpp"
@@ -19,6 +25,7 @@
 #include "logic/truth.hpp"
 #include "spice/corner.hpp"
 #include "spice/runner.hpp"
+#include "study/study.hpp"
 
 namespace fs = std::filesystem;
 using zurad::cells::open_text;
@@ -45,7 +52,14 @@ const char* const kUsage =
     "          bench command and prints points_off_rail and checker_findings\n"
     "usage: zurad check [--cells DIR] [CELL ...]\n"
     "  check   the checker on the switch-level table of every D2RA schematic\n"
-    "          (default: all), and that table against the cell's model\n";
+    "          (default: all), and that table against the cell's model\n"
+    "usage: zurad study [--out DIR] [--config FILE] [--extracted DIR] [--limits FILE]\n"
+    "                   [--corner NAME] [--jobs N] [ROW ...]\n"
+    "  study   extract every cell of the rows (default: all; the kit row always)\n"
+    "          with signoff extract on --config FILE (default: signoff/zurad.toml),\n"
+    "          or take the netlists of --extracted DIR, run the study decks at the\n"
+    "          corners of --limits FILE and write DIR/study/study.csv, delays.csv,\n"
+    "          study.rst and study.txt; rows: kit d2ra tmr filter_short filter_long\n";
 
 // ---- command line ----------------------------------------------------------------
 struct Arguments {
@@ -255,6 +269,83 @@ int check_command(const std::vector<std::string>& args) {
     return failed == 0 ? 0 : 1;
 }
 
+// ---- study of the topologies ------------------------------------------------------
+std::string commit() {
+    std::string text;
+    if (FILE* pipe = popen("git describe --always --dirty 2>/dev/null", "r")) {
+        char buffer[128];
+        while (fgets(buffer, sizeof buffer, pipe) != nullptr) text += buffer;
+        if (pclose(pipe) != 0) text.clear();
+    }
+    while (!text.empty() && (text.back() == '\n' || text.back() == ' ')) text.pop_back();
+    return text.empty() ? "unknown (git describe failed)" : text;
+}
+
+int study_command(const std::vector<std::string>& args) {
+    namespace st = zurad::study;
+    const Arguments parsed = parse_arguments(args, {"--out", "--config", "--extracted", "--limits", "--corner", "--jobs"});
+    const fs::path out_dir = parsed.value("--out", "build");
+    const std::string config = parsed.value("--config", "signoff/zurad.toml");
+    const std::string limits = parsed.value("--limits", "signoff/zurad.limits.toml");
+    const std::string only_corner = parsed.value("--corner", "");
+    const int workers = parsed.count("--jobs", zurad::spice::default_workers());
+
+    st::Plan plan;
+    plan.rows.push_back(&st::find_row("kit"));
+    for (const auto& name : parsed.names.empty() ? std::vector<std::string>{"d2ra", "tmr", "filter_short", "filter_long"}
+                                                 : parsed.names) {
+        const st::Row* row = &st::find_row(name);
+        if (std::find(plan.rows.begin(), plan.rows.end(), row) == plan.rows.end()) plan.rows.push_back(row);
+    }
+    for (const auto& corner : zurad::spice::read_corners(limits)) {
+        if (only_corner.empty() || corner.name == only_corner) plan.corners.push_back(corner);
+    }
+    if (plan.corners.empty()) throw std::invalid_argument("no corner named " + only_corner + " in " + limits);
+
+    if (parsed.values.count("--extracted")) {
+        plan.extracted = parsed.values.at("--extracted");
+    } else {
+        std::string command = "signoff extract " + config;
+        for (const auto& cell : st::cells_of(plan.rows)) command += " " + cell;
+        std::cout << command << "\n" << std::flush;
+        if (std::system(command.c_str()) != 0) throw std::runtime_error("signoff extract failed");
+        plan.extracted = "build/extracted";
+    }
+    plan.lef = out_dir / "lef";
+    plan.kit_lef = fs::path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
+    plan.runs = out_dir / "runs";
+    plan.workers = workers;
+
+    const auto start = std::chrono::steady_clock::now();
+    int ngspice_runs = 0;
+    const auto tables = st::run(plan, &ngspice_runs);
+    const double minutes = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count() / 60;
+
+    st::Run run;
+    run.command = "zurad study";
+    for (const auto& arg : args) run.command += " " + arg;
+    run.commit = commit();
+    run.ngspice_runs = ngspice_runs;
+    run.minutes = minutes;
+    run.workers = workers;
+    run.cores = std::thread::hardware_concurrency();
+
+    const fs::path dir = out_dir / "study";
+    fs::create_directories(dir);
+    open_text(dir / "study.csv") << st::table_csv(tables);
+    open_text(dir / "delays.csv") << st::delays_csv(tables);
+    open_text(dir / "study.rst") << st::table_rst(tables, run);
+    std::ostringstream text;
+    for (const auto& table : tables) text << "\n" << st::table_text(table);
+    text << "\ncritical charge: pending, the strike sweep is not built yet (signoff/pending)\n"
+         << "zurad study: " << ngspice_runs << " ngspice runs in " << std::fixed << std::setprecision(1) << minutes
+         << " min on " << workers << " workers, " << run.cores << " cores\n";
+    open_text(dir / "study.txt") << text.str();
+    std::cout << text.str() << "wrote " << (dir / "study.csv").string() << ", " << (dir / "delays.csv").string()
+              << ", " << (dir / "study.rst").string() << ", " << (dir / "study.txt").string() << "\n";
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -270,6 +361,7 @@ int main(int argc, char** argv) {
         if (command == "char") return char_command(args);
         if (command == "truth") return truth_command(args);
         if (command == "check") return check_command(args);
+        if (command == "study") return study_command(args);
         std::cerr << "zurad: unknown command '" << command << "'\n" << kUsage;
         return 2;
     } catch (const std::exception& error) {

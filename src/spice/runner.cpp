@@ -66,9 +66,26 @@ int run_ngspice(const fs::path& folder) {
     return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
 }
 
-bool has_error(const std::string& log) {
-    static const std::regex error(R"((^|\n)\s*(Error|ERROR|error:)|Simulation interrupted|doAnalyses:|Timestep too small|timestep too small)");
-    return std::regex_search(log, error);
+// the first line that reports an error, or an empty string
+std::string error_line(const std::string& log) {
+    static const std::regex error(R"(^\s*(Error|ERROR|error:)|Simulation interrupted|doAnalyses:|Timestep too small|timestep too small)");
+    std::istringstream lines(log);
+    for (std::string line; std::getline(lines, line);) {
+        if (std::regex_search(line, error)) return line;
+    }
+    return "";
+}
+
+// why a wanted figure is missing: never printed, or printed in a form not read
+std::string missing_reason(const std::string& log, const std::string& figure) {
+    std::istringstream lines(log);
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::string first;
+        words >> first;
+        if (first == figure) return "figure '" + figure + "' is unreadable: " + line;
+    }
+    return "figure '" + figure + "' was not printed";
 }
 
 }  // namespace
@@ -80,7 +97,8 @@ std::map<std::string, double> read_figures(const std::string& output) {
     std::string text;
     while (std::getline(lines, text)) {
         std::smatch match;
-        if (std::regex_search(text, match, line)) figures[match[1].str()] = std::stod(match[2].str());
+        // strtod, because stod throws on a denormal such as a level of 3e-312 V
+        if (std::regex_search(text, match, line)) figures[match[1].str()] = std::strtod(match[2].str().c_str(), nullptr);
     }
     return figures;
 }
@@ -115,12 +133,14 @@ std::vector<Result> run_jobs(const std::vector<Job>& jobs, const fs::path& runs,
                 const int status = run_ngspice(folder);
                 const std::string log = read_text(folder / "run.log");
                 if (status != 0) throw std::runtime_error("ngspice ended with status " + std::to_string(status));
-                if (has_error(log)) throw std::runtime_error("ngspice reported an error");
+                if (const std::string line = error_line(log); !line.empty()) {
+                    throw std::runtime_error("ngspice reported an error: " + line);
+                }
 
                 results[index].name = job.name;
                 results[index].figures = read_figures(log);
                 for (const auto& figure : job.wanted) {
-                    if (!results[index].figures.count(figure)) throw std::runtime_error("figure '" + figure + "' was not printed");
+                    if (!results[index].figures.count(figure)) throw std::runtime_error(missing_reason(log, figure));
                 }
             } catch (const std::exception& error) {
                 failures[index] = job.name + ": " + error.what() + " (" + (folder / "run.log").string() + ")";

@@ -1,5 +1,5 @@
 # =============================================================================
-# liberty_reader.py : Liberty groups and tables for the char tests
+# liberty_reader.py : Liberty groups and tables for the Python tests
 # =============================================================================
 import re
 from pathlib import Path
