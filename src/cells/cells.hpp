@@ -31,6 +31,7 @@ const Entry& find(const std::string& name);
 
 layout::Plan d2ra_andnand2_1();
 layout::Plan filter_short_1();
+layout::Plan inv3_1();
 layout::Plan maj3_1();
 layout::Plan nand2_1();
 

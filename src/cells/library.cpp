@@ -21,6 +21,9 @@ const std::vector<Entry>& library() {
         {"zr_nand2_1", nand2_1, false,
          {{"Y", "!(A&B)"}},
          false, ""},
+        {"zr_inv3_1", inv3_1, false,
+         {{"Y", "!A"}},
+         false, ""},
     };
     return entries;
 }

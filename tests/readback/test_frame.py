@@ -58,6 +58,7 @@ TWINS = [
     (".", "zr_nand2_1", "sg13g2_nand2_1"),
     (".", "zr_maj3_1", "sg13g2_dlygate4sd3_1"),
     (".", "zr_filter_short_1", "sg13g2_einvn_4"),
+    (".", "zr_inv3_1", "sg13g2_nand3_1"),
 ]
 
 

@@ -380,6 +380,7 @@ TEST_CASE("single-height cells: size and devices") {
         {"zr_nand2_1", {1920, 4}},
         {"zr_maj3_1", {4320, 14}},
         {"zr_filter_short_1", {6240, 16}},
+        {"zr_inv3_1", {2400, 6}},
     };
     for (const auto& [name, size] : expected) {
         const Layout layout = drawn_cell(name);
@@ -393,6 +394,24 @@ TEST_CASE("single-height cells: size and devices") {
 // the kit's sg13g2_nand2_1 is 1.92 um wide too
 TEST_CASE("nand2 on four sites, as the kit's") {
     CHECK_EQ(drawn_cell("zr_nand2_1").width, Coord{4 * zurad::tech::frame::site_width});
+}
+
+// The kit's sg13g2_inv_2 takes four sites and sg13g2_inv_4 six. Three shared
+// fingers take 1.83 um of Activ and half of Act.b at each side, 2.04 um, which
+// is more than four sites hold.
+TEST_CASE("inv3 on five sites, between the kit's inv_2 and inv_4") {
+    CHECK_EQ(drawn_cell("zr_inv3_1").width, Coord{5 * zurad::tech::frame::site_width});
+}
+
+// Y takes every free track on slots 1 and 3, and the middle supply slot gives
+// up the track that Y runs along. Each tie holds 5 contacts.
+TEST_CASE("inv3 contacts by net") {
+    std::map<std::string, int> count;
+    for (const auto& contact : drawn_cell("zr_inv3_1").contacts) ++count[contact.net];
+
+    const std::map<std::string, int> expected = {{"A", 2}, {"Y", 10}, {"VSS", 3 + 5}, {"VDD", 5 + 5}};
+    for (const auto& [net, number] : expected) CHECK_EQ(count[net], number);
+    CHECK_EQ(count.size(), expected.size());
 }
 
 // X of the filter also drives the keeper's gates

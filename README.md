@@ -45,7 +45,7 @@ The following table gives the state of the cells of the first release.
 | zr_filter_long_1 | delay-and-guard-gate filter, long delay | single | pending |
 | zr_d2ra_xorxnor2_1 | D2RA XOR-XNOR2 | double | pending |
 | zr_d2ra_mux2_1 | D2RA MUX2 | double | pending |
-| zr_inv3_1 | triple-parallel inverter | single | pending |
+| zr_inv3_1 | triple-parallel inverter | single | drawn, passes lvs, pex, original, and waits for its committed LEF for drc, abutment and lef |
 | zr_fill_dh_1 | double-height fill | double | pending |
 
 Double-height cells sit on the site `zr_dh_site` (0.48 um by 7.56 um, symmetry X Y, `lef/zr_dh_site.lef`), with VSS on both outer rails and VDD on the shared middle rail. The Y half is placed in the lower row and the Z half, mirrored, in the upper row.
