@@ -616,7 +616,7 @@ std::string table_rst(const std::vector<CornerTable>& tables, const Run& run) {
                          {"um2/device", "area over devices"},
                          {"input cap", "largest charge into one row input over VDD, mean of its rise and fall"},
                          {"delay", "worst 50% to 50% delay from a driver's ramp to Y or Z"},
-                         {"energy", "drawn from VDD, drivers included, over one rise and one fall of both outputs, less leakage; worst input"},
+                         {"energy", "drawn from VDD over one rise and one fall of both outputs, drivers included, less leakage, for the input that draws most"},
                          {"leakage", "row cells at VDD, mean of the four input states"},
                          {"critical charge", "least unmasked and least undetected charge, undetected count"}})
         << "\n";
@@ -625,7 +625,7 @@ std::string table_rst(const std::vector<CornerTable>& tables, const Run& run) {
     for (const auto& table : tables) {
         require_kit_first(table);
         const std::string title = std::to_string(section++) + ". " + table.corner.name + " corner (" + table.corner.process +
-                                  ", " + number(table.corner.vdd) + " V, " + number(table.corner.temp) + " C)";
+                                  ", " + number(table.corner.vdd) + " V, " + number(table.corner.temp) + " °C)";
         out << title << "\n" << std::string(title.size(), '=') << "\n\n"
             << "The following table gives the figures at the " << table.corner.name << " corner.\n\n"
             << simple_table(table_cells(table)) << "\n";
@@ -633,9 +633,10 @@ std::string table_rst(const std::vector<CornerTable>& tables, const Run& run) {
 
     const std::string title = std::to_string(section) + ". Run";
     out << title << "\n" << std::string(title.size(), '=') << "\n\n"
-        << "The critical charge columns wait for the strike sweep, which is not built yet and stands in signoff/pending. "
-        << "This run took " << run.ngspice_runs << " ngspice runs in " << fixed(run.minutes, 1) << " min on " << run.workers
-        << " workers of a " << run.cores << "-core machine.\n";
+        << "The tables were made by ``" << run.command << "`` at commit " << run.commit << ", in " << run.ngspice_runs
+        << " ngspice runs that took " << fixed(run.minutes, 1) << " min on " << run.workers << " workers (" << run.cores
+        << " cores). The critical charge columns wait for the strike sweep, which is not built yet and stands in "
+        << "signoff/pending.\n";
     return out.str();
 }
 
