@@ -30,6 +30,7 @@ const std::vector<Entry>& library();
 const Entry& find(const std::string& name);
 
 layout::Plan d2ra_andnand2_1();
+layout::Plan filter_long_1();
 layout::Plan filter_short_1();
 layout::Plan maj3_1();
 layout::Plan nand2_1();

@@ -13,25 +13,30 @@ BENCHES = ROOT / "benches"
 STANDINS = ROOT / "tests" / "cases" / "filter_standins"
 VDD = 1.2
 
-# The bisection of filter_short stops 1.4 ps from the edge and prints the
-# widest width it saw rejected, so a rejection figure errs low by that much.
+# The bisections of filter_short and filter_long stop 1.4 ps and 1.7 ps from
+# the edge and print the widest width they saw rejected, so a rejection figure
+# errs low by that much.
 SEARCH_STEP_PS = 1.4
+LONG_SEARCH_STEP_PS = 1.7
 # The bench's 2 ps time step, Rout and the 23.4 fF load place each output
 # edge of a stand-in within 2 ps.
 EDGE_PS = 2.0
 
 
-def run_bench(tmp_path, bench, standin):
-    """Runs a bench deck in ngspice with a stand-in cell, as signoff would
-    give it the supply and the cell, and returns (exit code, output)."""
+def run_bench(tmp_path, bench, *standins):
+    """Runs a bench deck in ngspice with stand-in cells, as signoff would
+    give it the supply and the cells, and returns (exit code, output)."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
     deck = (BENCHES / bench).read_text().splitlines()
-    cell = STANDINS / standin
-    if not cell.is_file():
-        pytest.fail(f"stand-in {cell} is missing")
-    text = "\n".join([deck[0], f".param vdd={VDD}", f".include {cell}"] + deck[1:]) + "\n"
+    includes = []
+    for standin in standins:
+        cell = STANDINS / standin
+        if not cell.is_file():
+            pytest.fail(f"stand-in {cell} is missing")
+        includes.append(f".include {cell}")
+    text = "\n".join([deck[0], f".param vdd={VDD}"] + includes + deck[1:]) + "\n"
     (tmp_path / bench).write_text(text)
     done = subprocess.run([ngspice, "-b", bench], cwd=tmp_path, capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr
@@ -81,19 +86,75 @@ def test_filter_short_fails_on_a_dead_output(tmp_path):
     assert "pass_width_ps =" not in output
 
 
-@pytest.mark.parametrize("bench", ["filter_short.sp", "filter_hold.sp"])
-@pytest.mark.parametrize("standin", ["no_cell.sp", "garbled.sp"], ids=["missing cell", "garbled cell"])
-def test_bench_fails_on_a_bad_cell(tmp_path, bench, standin):
-    code, output = run_bench(tmp_path, bench, standin)
+# ---- filter_long ----------------------------------------------------------------
+# Printed in the order high-going, then low-going.
+@pytest.mark.parametrize("standin, reject, passed", [
+    ("long_delay_and.sp", (600, 400), (800, 1200)),
+    ("long_delay_or.sp", (400, 600), (1200, 800)),
+], ids=["late rise", "late fall"])
+def test_filter_long_reads_both_senses(tmp_path, standin, reject, passed):
+    code, output = run_bench(tmp_path, "filter_long.sp", standin)
+    assert code == 0, output[-2000:]
+    for measured, expected in zip(figures(output, "reject_ps"), reject):
+        assert expected - LONG_SEARCH_STEP_PS - EDGE_PS <= measured <= expected + EDGE_PS
+    for measured, expected in zip(figures(output, "pass_width_ps"), passed):
+        assert abs(measured - expected) <= EDGE_PS
+    assert len(figures(output, "reject_ps")) == 2
+    assert len(figures(output, "pass_width_ps")) == 2
+
+
+def test_filter_long_just_over_its_floor(tmp_path):
+    code, output = run_bench(tmp_path, "filter_long.sp", "long_delay_130.sp")
+    assert code == 0, output[-2000:]
+    for measured in figures(output, "reject_ps"):
+        assert 130 - LONG_SEARCH_STEP_PS - EDGE_PS <= measured <= 130 + EDGE_PS
+
+
+def test_filter_long_fails_under_its_floor(tmp_path):
+    code, output = run_bench(tmp_path, "filter_long.sp", "long_delay_120.sp")
+    assert code != 0
+    assert "a 125 ps pulse from low already moves the output" in output
+    assert "reject_ps =" not in output
+
+
+def test_filter_long_fails_on_a_dead_output(tmp_path):
+    code, output = run_bench(tmp_path, "filter_long.sp", "long_stuck_low.sp")
+    assert code != 0
+    assert "never reached the output" in output
+    assert "pass_width_ps =" not in output
+
+
+# ---- bad cells --------------------------------------------------------------------
+# The hold bench holds both filters, so each of its cases gives it one good cell
+# beside the bad one.
+@pytest.mark.parametrize("bench, standins", [
+    ("filter_short.sp", ["no_cell.sp"]),
+    ("filter_short.sp", ["garbled.sp"]),
+    ("filter_long.sp", ["no_cell.sp"]),
+    ("filter_long.sp", ["long_garbled.sp"]),
+    ("filter_hold.sp", ["long_hold_mix.sp"]),
+    ("filter_hold.sp", ["garbled.sp", "long_hold_mix.sp"]),
+    ("filter_hold.sp", ["hold_mix.sp"]),
+    ("filter_hold.sp", ["hold_mix.sp", "long_garbled.sp"]),
+], ids=[
+    "short, missing cell", "short, garbled cell", "long, missing cell", "long, garbled cell",
+    "hold, short missing", "hold, short garbled", "hold, long missing", "hold, long garbled",
+])
+def test_bench_fails_on_a_bad_cell(tmp_path, bench, standins):
+    code, output = run_bench(tmp_path, bench, *standins)
     assert code != 0, output[-2000:]
     assert "_ps =" not in output and "_pct =" not in output
 
 
 # ---- filter_hold ------------------------------------------------------------------
-# X held high sits 10% under VDD and X held low 30% over VSS.
+# The short filter's X held high sits 10% under VDD and held low 30% over VSS,
+# the long filter's 20% and 25%.
 def test_filter_hold_reads_both_rails(tmp_path):
-    code, output = run_bench(tmp_path, "filter_hold.sp", "hold_mix.sp")
+    code, output = run_bench(tmp_path, "filter_hold.sp", "hold_mix.sp", "long_hold_mix.sp")
     assert code == 0, output[-2000:]
     high, low = figures(output, "short_droop_pct")
     assert abs(high - 10.0) < 0.01
     assert abs(low - 30.0) < 0.01
+    high, low = figures(output, "long_droop_pct")
+    assert abs(high - 20.0) < 0.01
+    assert abs(low - 25.0) < 0.01

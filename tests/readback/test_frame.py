@@ -52,7 +52,8 @@ def on_rails(boxes):
 # The test inverter of tests/cases is held to sg13g2_inv_1, and each
 # single-height library cell to a kit cell of its width. sg13g2_buf_8 is 6.24 um
 # wide too, but its pSD runs 0.24 um past its sides where most kit cells stop
-# at 0.07 um, so the filter is held to einvn_4.
+# at 0.07 um, so the filter is held to einvn_4. No kit cell is 6.72 um wide, so
+# zr_filter_long_1 has no twin.
 TWINS = [
     ("cases", "zr_case_inv_1", "sg13g2_inv_1"),
     (".", "zr_nand2_1", "sg13g2_nand2_1"),

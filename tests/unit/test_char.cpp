@@ -369,6 +369,7 @@ TEST_CASE("library cell: ports, pairs and area from the drawn layout") {
     CHECK_NEAR(cell.area_um2, 36.288, 1e-9);
     CHECK(!cell.dont_use);
     CHECK(ch::library_cell("zr_filter_short_1", ZURAD_SOURCE_DIR "/cells").dont_use);
+    CHECK(ch::library_cell("zr_filter_long_1", ZURAD_SOURCE_DIR "/cells").dont_use);
     CHECK_THROWS(ch::library_cell("nokit_cell", ZURAD_SOURCE_DIR "/cells"));
     CHECK_THROWS(ch::kit_cell("sg13g2_nor2_1", "/dev/null"));
 }

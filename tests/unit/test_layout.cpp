@@ -380,6 +380,7 @@ TEST_CASE("single-height cells: size and devices") {
         {"zr_nand2_1", {1920, 4}},
         {"zr_maj3_1", {4320, 14}},
         {"zr_filter_short_1", {6240, 16}},
+        {"zr_filter_long_1", {6720, 16}},
     };
     for (const auto& [name, size] : expected) {
         const Layout layout = drawn_cell(name);
@@ -395,14 +396,16 @@ TEST_CASE("nand2 on four sites, as the kit's") {
     CHECK_EQ(drawn_cell("zr_nand2_1").width, Coord{4 * zurad::tech::frame::site_width});
 }
 
-// X of the filter also drives the keeper's gates
+// X of each filter also drives the keeper's gates
 TEST_CASE("filter output that drives a gate is still an output") {
-    const Layout layout = drawn_cell("zr_filter_short_1");
-    int outputs = 0;
-    for (const auto& pin : layout.pins) {
-        if (pin.supply) continue;
-        CHECK_EQ(pin.output, pin.net == "X");
-        if (pin.output) ++outputs;
+    for (const char* name : {"zr_filter_short_1", "zr_filter_long_1"}) {
+        const Layout layout = drawn_cell(name);
+        int outputs = 0;
+        for (const auto& pin : layout.pins) {
+            if (pin.supply) continue;
+            CHECK_EQ(pin.output, pin.net == "X");
+            if (pin.output) ++outputs;
+        }
+        CHECK_EQ(outputs, 1);
     }
-    CHECK_EQ(outputs, 1);
 }
