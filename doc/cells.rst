@@ -2,13 +2,16 @@
 ZURAD cells: views, timing and limits
 =====================================
 
-The library holds the D2RA AND-NAND2 and the central single-height cells of
-the two rival topologies: the NAND2 and majority voter of the TMR triplet and
-the short delay-and-guard-gate filter. Every cell is drawn by ``zurad cells``
-from a plan that names the devices of its schematic. The figures of
-Sections 1 to 3 come from ``signoff run signoff/zurad.toml`` on commit
-310dfda (8 cores), on the netlists that ``signoff`` extracts from the drawn
-layout, and Sections 4 and 5 name their own runs.
+The library holds the D2RA AND-NAND2 and the single-height cells of the two
+rival topologies: the NAND2 and majority voter of the TMR triplet, the short
+and the long delay-and-guard-gate filter, and the triple-parallel inverter
+that gives the rivals their true output. Every cell is drawn by ``zurad
+cells`` from a plan that names the devices of its schematic. The figures of
+Sections 1 to 3 come from ``signoff run signoff/zurad.toml`` on the netlists
+that ``signoff`` extracts from the drawn layout (commit 310dfda, 8 cores, for
+the first four cells, and the run named in Section 3.2 for zr_inv3_1 and
+zr_filter_long_1), and Sections 4 and 5 name their own runs. The topology
+comparison is the study report, ``doc/study.rst``.
 
 
 1. Cells
@@ -57,10 +60,29 @@ lvs, pex, lef, original and abutment.
      - 23.587
      - 16
      - 5.20
+   * - zr_filter_long_1
+     - X = A, pulses under the rejection width removed
+     - CoreSite
+     - 6.72 × 3.78
+     - 25.402
+     - 16
+     - 5.43
+   * - zr_inv3_1
+     - Y = !A, three inverters in parallel
+     - CoreSite
+     - 2.40 × 3.78
+     - 9.072
+     - 6
+     - 1.54
 
 The kit's sg13g2_nand2_1 is also 1.92 µm wide. The majority voter is an
 inverting majority of three two-high stacks, drawn in NMOS and PMOS alike
-because the function is self-dual, followed by an inverter.
+because the function is self-dual, followed by an inverter. zr_inv3_1 is the
+inverter of the thesis, Section 4.3.3: three inverters share the input and
+the output, so a strike on one of them meets the drive of the other two. Its
+three fingers share diffusion (VSS, Y, VSS, Y), and five sites is the least
+that the rules allow, between the kit's sg13g2_inv_2 (four) and
+sg13g2_inv_4 (six).
 
 
 2. Pins
@@ -89,21 +111,30 @@ non-inverting output. Every pin is Metal1 and holds a Via1.
      - A
      - X
      - VDD, VSS
+   * - zr_filter_long_1
+     - A
+     - X
+     - VDD, VSS
+   * - zr_inv3_1
+     - A
+     - Y
+     - VDD, VSS
 
 
-3. Short filter
-===============
+3. Filters
+==========
 
 3.1 Circuit
 -----------
 
-A feeds a two-stage delay chain and a guard gate. The guard gate is a static
+Both filters have the same circuit. A feeds a two-stage delay chain and a guard gate. The guard gate is a static
 C-element on A and the delayed copy (net ``delay``), so its output ``guard``
 follows A only when both agree, and a weak keeper holds ``guard`` while they
 disagree. An inverter drives X, so the cell is a buffer at steady state. A
 pulse shorter than the chain delay never reaches both inputs at once and
-leaves X alone. The following table gives the devices of the schematic
-(``cells/zr_filter_short_1.spice``).
+leaves X alone. The following table gives the devices of the schematics
+(``cells/zr_filter_short_1.spice`` and ``cells/zr_filter_long_1.spice``), with
+the long filter's sizes in the second line where they differ.
 
 .. list-table::
    :header-rows: 1
@@ -116,13 +147,13 @@ leaves X alone. The following table gives the devices of the schematic
      - Output net
    * - delay, first
      - XMDN1, XMDP1
-     - 0.15 / 0.30
-     - 0.50 / 0.30
+     - 0.15 / 0.30, long 0.15 / 0.60
+     - 0.50 / 0.30, long 0.40 / 0.60
      - delay_b
    * - delay, second
      - XMDN2, XMDP2
-     - 0.72 / 0.13
-     - 1.12 / 0.13
+     - 0.72 / 0.13, long 0.72 / 0.40
+     - 1.12 / 0.13, long 1.12 / 0.40
      - delay
    * - guard gate
      - two stacks, XMGN1 to XMGN4, XMGP1 to XMGP4
@@ -144,7 +175,11 @@ The narrow, long first stage sets the rejection width. Its output carries only
 a few fF, so wiring on ``delay_b`` moves the rejection by about 19 ps a fF at
 the typical corner. Two guard stacks in parallel keep the 400 ps pulse close
 to its width at the slow corner, where the pulse overlaps its delayed copy
-for only about 90 ps.
+for only about 90 ps. The long filter lengthens the gates of both chain
+stages, because a longer first stage that charges the larger gate of a
+longer second stage gives more delay per µm of cell width than further
+stages. Its first-stage PMOS is narrower, to even the two senses at the slow
+corner. The long filter takes 14 sites against 13 for the short one.
 
 3.2 Stated limits
 -----------------
@@ -200,7 +235,9 @@ at the study point of the topology comparison, an input transition of
 energy is the internal energy of one rise and one fall of the named input
 (the supply integral less leakage and less ½·C·V² for each switching
 output), and leakage is the mean over the steady input states. The figures
-come from ``zurad char`` on commit 70a3471 (6 workers on an 8-core machine).
+come from ``zurad char`` with a largest step of 6 ps, on the work tree of
+commit d62fe9d (164 decks on 8 workers of an 8-core machine, 142 s), whose
+Liberty was committed as it stands.
 
 .. list-table::
    :header-rows: 1
@@ -215,65 +252,96 @@ come from ``zurad char`` on commit 70a3471 (6 workers on an 8-core machine).
      - Leakage (pW)
    * - zr_d2ra_andnand2_1
      - typ
-     - 7.21 (C)
-     - 200.0 (A to Z)
-     - 160.2 (A to Z)
-     - 13.71 (A pair)
+     - 7.23 (C)
+     - 199.9 (A to Z)
+     - 160.6 (A to Z)
+     - 13.79 (A pair)
      - 321
    * - zr_maj3_1
      - typ
-     - 5.98 (A)
-     - 192.9 (B to X)
-     - 207.0 (B to X)
-     - 20.65 (C)
+     - 6.00 (A)
+     - 192.5 (B to X)
+     - 206.9 (B to X)
+     - 20.52 (C)
      - 231
    * - zr_filter_short_1
      - typ
-     - 7.15 (A)
-     - 297.8
-     - 312.8
-     - 50.59
+     - 7.20 (A)
+     - 296.9
+     - 312.2
+     - 50.69
      - 309
    * - zr_nand2_1
      - typ
-     - 3.08 (A)
-     - 120.5 (B to Y)
-     - 156.4 (B to Y)
-     - 5.79 (B)
+     - 3.09 (A)
+     - 120.7 (B to Y)
+     - 156.5 (B to Y)
+     - 5.92 (B)
      - 73
+   * - zr_filter_long_1
+     - typ
+     - 8.70 (A)
+     - 600.6
+     - 628.1
+     - 59.64
+     - 488
+   * - zr_inv3_1
+     - typ
+     - 8.78 (A)
+     - 69.8
+     - 66.4
+     - 8.23
+     - 172
    * - zr_d2ra_andnand2_1
      - slow
-     - 6.90 (C)
-     - 299.0 (A to Z)
-     - 242.8 (A to Z)
-     - 11.46 (A pair)
+     - 6.91 (C)
+     - 299.2 (A to Z)
+     - 243.2 (A to Z)
+     - 11.52 (A pair)
      - 1412
    * - zr_maj3_1
      - slow
      - 5.78 (A)
-     - 290.0 (B to X)
+     - 290.1 (B to X)
      - 316.4 (C to X)
-     - 16.88 (C)
+     - 16.90 (C)
      - 1025
    * - zr_filter_short_1
      - slow
-     - 6.88 (A)
-     - 471.1
-     - 473.5
-     - 40.24
+     - 6.90 (A)
+     - 470.8
+     - 473.4
+     - 40.22
      - 1212
    * - zr_nand2_1
      - slow
      - 2.97 (A)
-     - 167.2 (B to Y)
-     - 238.8 (B to Y)
-     - 4.87 (B)
+     - 167.5 (B to Y)
+     - 238.9 (B to Y)
+     - 4.95 (B)
      - 309
+   * - zr_filter_long_1
+     - slow
+     - 8.29 (A)
+     - 982.7
+     - 979.6
+     - 46.85
+     - 2069
+   * - zr_inv3_1
+     - slow
+     - 8.43 (A)
+     - 89.8
+     - 85.9
+     - 6.91
+     - 903
 
 The D2RA pins switch in pairs, so the energy of an A edge includes the
 charge of pin B and both outputs, and it is booked on the arc from A to Y
 alone. The input capacitance of the pair A and B is 11.8 fF at the typical
-corner, against 3.1 fF for an input of zr_nand2_1.
+corner, against 3.1 fF for an input of zr_nand2_1. zr_inv3_1 drives three
+times the current of one inverter, so its output at 1 fF switches in about
+20 ps whatever the input transition, and the largest step of 6 ps is chosen
+for that edge.
 
 The tests of ``tests/char`` compare the characteriser with second sources,
 and the following figures come from their run in ``make test`` on commit

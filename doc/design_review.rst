@@ -3,19 +3,21 @@ ZURAD design review of the plan
 ==================================
 
 The design review of the ZURAD plan found twelve faults, each shown by a
-failing case, and a review of the cell plans found four more. The plan was
-fixed without easing any requirement, and the architecture document holds the
-fixed version. Each fault below keeps the row that must cover it. The status
-of rows 1 to 12 is given at the landing of the first central cell,
-zr_d2ra_andnand2_1 (issue 2), and that of rows 13 to 16 at the landing of the
-cell plans that name the schematic's devices (issue 8). Rows 8 and 9 and
-the first case of the second review are brought up to the landing of the
-central cells of the rivals and the first routed block (issue 3). Rows 2,
-3, 7, 11, 12 and 13 and both cases of the second review are brought up to
-the landing of characterisation, the truth tables and the checker (issue 4).
-Steps of
-the order of work that have no issue yet are named by their step number (the
-architecture document, Section 13).
+failing case, a review of the cell plans found four more, and a review of
+the routed trees four more. The plan was fixed without easing any
+requirement, and the architecture document holds the fixed version. Each
+fault below keeps the row that must cover it. The status of rows 1 to 12 is
+given at the landing of the first central cell, zr_d2ra_andnand2_1
+(issue 2), and that of rows 13 to 16 at the landing of the cell plans that
+name the schematic's devices (issue 8). Rows 8 and 9 and the first case of
+the second review are brought up to the landing of the central cells of the
+rivals and the first routed block (issue 3). Rows 2, 3, 7, 11, 12 and 13 and
+both cases of the second review are brought up to the landing of
+characterisation, the truth tables and the checker (issue 4). Rows 1, 6, 7,
+9, 10 and 17 to 20 and the first case of the second review are brought up to
+the landing of zr_inv3_1, zr_filter_long_1 and the study table (issue 9).
+Parts that are not built yet are named by what they are (the strike sweep,
+the routed trees).
 
 
 1. Design review of the plan
@@ -44,9 +46,10 @@ fix and what covers it at this landing.
        CI runs a fixed smoke set, and 10 minutes are kept as margin (the
        architecture document, Sections 4.3, 4.4, 6.4 and 11).
      - ``.ci/run`` prints the minutes and the ngspice run count of every
-       stage from this landing on, together with the core count of the
-       machine. The strike sweep, its smoke set and its measurement on two
-       cores are pending (step 5, not yet filed).
+       stage, together with the core count of the machine. The study stage
+       runs ``make study`` whole at both corners, 10 ngspice runs
+       (STUDY_CI). The strike sweep, its smoke set and its measurement on
+       two cores are pending (the strike sweep, not built yet).
    * - 2
      - Characterisation overran its 12 minutes. About 130 decks for two
        corners at 49 instances each, run until the 2.5 ns and 0.3 pF point
@@ -58,12 +61,14 @@ fix and what covers it at this landing.
        Section 4.3).
      - ``zurad char`` runs one deck per input group and input transition,
        with the seven loads and every side state as instances, plus one
-       pin-capacitance and one leakage deck a cell: 64 decks a corner for
-       the four drawn cells, 128 in all. The largest step is a fifth of the
-       input ramp, between 2 and 20 ps. In ``.ci/run`` on a clean clone of
-       commit 36918d3, pinned to two cores, the characterisation stage
-       (``zurad char`` and ``zurad truth``) took 5.4 minutes for 130 ngspice
-       runs, and the whole run 17.2 minutes.
+       pin-capacitance and one leakage deck a cell: 82 decks a corner for
+       the six drawn cells, 164 in all. The largest step is a fifth of the
+       input ramp, between 2 and 6 ps. The ceiling was 20 ps until
+       zr_inv3_1, whose output at 1 fF switches in about 20 ps, made
+       ``signoff arcs`` find its transitions up to 7 ps slow. In ``.ci/run``
+       on a clean clone of commit CI_COMMIT, pinned to two cores, the
+       characterisation stage (``zurad char`` and ``zurad truth``) took
+       CI_CHAR, and the whole run CI_TOTAL.
    * - 3
      - D2RA switching energy was booked twice. A legal A edge switches Y and
        Z in one event, and one run per arc put the whole event on both the A
@@ -114,7 +119,9 @@ fix and what covers it at this landing.
      - Each topology reports its least unmasked charge, its least undetected
        charge and its count of undetected cases (the architecture document,
        Section 6.4).
-     - Pending, strike sweep (step 5, not yet filed).
+     - Pending, the strike sweep (not built yet). The study prints its
+       critical charge columns as pending, and ``signoff/pending`` holds a
+       row for them.
    * - 7
      - The second-source checks could not catch a swapped strike sense or a
        swapped edge. A current source written the other way round integrates
@@ -128,8 +135,12 @@ fix and what covers it at this landing.
      - ``tests/char`` runs ``zurad char`` on the extracted sg13g2_nand2_1
        and holds its A to Y delay at 0.0186 ns and 0.3 pF within 10% of the
        kit's typical Liberty, rise and fall each, and asserts that the kit's
-       rise and fall there lie more than 20% apart. The capacitor test of
-       strike sense comes with the strike sweep (step 5, not yet filed).
+       rise and fall there lie more than 20% apart. ``tests/study`` holds
+       each of the study's eight kit-row delays, from a driver's ramp
+       through sg13g2_inv_1 to Y or Z, to OpenSTA on the kit's Liberty at the
+       same transition and load within 10% at both corners (STUDY_STA). The
+       capacitor test of strike sense comes with the strike sweep (not built
+       yet).
    * - 8
      - Double-height cells were never abutted with kit cells. ``signoff``
        adds kit cells to abutment rows only on the kit site, and the kit
@@ -155,10 +166,11 @@ fix and what covers it at this landing.
      - The rival rows take their true output through zr_inv3_1, which counts
        in area, energy and strikes, and the trees use it (the architecture
        document, Sections 8 and 9).
-     - Pending, the study (step 4, not yet filed) and the routed trees
-       (step 6, not yet filed). Until zr_inv3_1 is drawn, the routed block
-       of ``flow/zr_block.v`` takes the true outputs of its TMR and filter
-       groups through a kit sg13g2_inv_1.
+     - zr_inv3_1 is drawn (five sites) and passes every cell check. In
+       ``zurad study`` the TMR, filter short and filter long rows take Z from
+       zr_inv3_1, whose area, devices, delay and energy count in the row, and
+       the routed block of ``flow/zr_block.v`` uses it in its TMR and both
+       filter groups. The routed trees are pending (not built yet).
    * - 10
      - The study stimulus hid the input load. A D2RA input pair switches
        about 17 fF of gate against 5 fF for the kit, and an ideal ramp
@@ -167,7 +179,15 @@ fix and what covers it at this landing.
      - Every input is driven by a kit sg13g2_inv_1 from the ramp, whose
        delay and energy count, and the table gives the input capacitance
        (the architecture document, Section 8).
-     - Pending, the study (step 4, not yet filed).
+     - ``zurad study`` drives every row input through a kit sg13g2_inv_1
+       from a 0.0966 ns ramp, on its own supply that the energy counts, and
+       measures the charge into each row input through a zero-volt source.
+       The input capacitance column is compared with two hand checks in
+       ``tests/study``: the kit row against the sum of the kit's Liberty pin
+       capacitances of its NAND2 and AND2 within 10% (STUDY_CAP), and the
+       charge of a plain 0.2 pF capacitor within 1%. At the typical corner a
+       D2RA input takes 6.97 fF against 5.55 fF for a kit input, which feeds
+       two gates (run STUDY_RUN).
    * - 11
      - The named faults arrived two steps after the parts they test, so CI
        would have passed two landings without them.
@@ -220,13 +240,14 @@ when it is built.
        a ``set_dont_touch`` script for their instances. A test must show that
        ``remove_buffers`` and ``repair_timing`` leave every filter instance
        of a routed tree unchanged.
-     - zr_filter_short_1 is ``dont_use`` in Liberty, and
-       ``flow/zurad_dont_touch.tcl`` marks every filter instance
-       ``set_dont_touch``. ``tests/flow`` places two filters on a path that
-       misses a 0.2 ns clock: with the script, ``remove_buffers`` and
-       ``repair_timing`` leave both filters in place, and without it
-       ``remove_buffers`` deletes them. The routed trees are not built yet,
-       so the test uses a placed chain in place of a routed tree.
+     - zr_filter_short_1 and zr_filter_long_1 are ``dont_use`` in Liberty,
+       and ``flow/zurad_dont_touch.tcl`` marks every filter instance
+       ``set_dont_touch``. ``tests/flow`` places a small block that holds
+       one filter of each kind on a path that misses a 0.2 ns clock: with
+       the script, ``remove_buffers`` and ``repair_timing`` leave both
+       filters in place, and without it ``remove_buffers`` deletes them.
+       The routed trees will be placed by the same script when they are
+       built.
    * - 2
      - The planned unit test holds the Liberty energies of one A edge to the
        supply integral within 5%, so the tables would include the load
@@ -317,3 +338,58 @@ gives each one with what covers it at this landing.
        ``tests/readback/test_spacing.py`` measures them on the GDS with a
        KLayout separation check.
 
+
+
+4. Review of the routed trees
+=============================
+
+The routed trees of the architecture document (Section 9) were reviewed
+after the plan was written. The following table gives the four faults found,
+with what covers each at this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 36 6 27 28
+
+   * - No.
+     - Fault and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The study was to run whole in CI within 6 minutes, but its critical
+       charge columns need the full strike sweep of about 330 decks, which
+       only ``make`` runs.
+     - high
+     - CI runs the study's area, delay, energy and tree tables and prints
+       the critical charge columns as not run.
+     - The study stage of ``.ci/run`` runs the area, delay, energy and
+       leakage tables at both corners and prints its minutes and ngspice
+       runs (STUDY_CI). The critical charge columns read pending in the
+       table, the report and ``signoff/pending``. The tree tables are
+       pending (the routed trees, not built yet).
+   * - 18
+     - Tree figures taken from one shared block are dominated by port
+       wiring, and move whenever a cell is added to the block.
+     - medium
+     - Each tree is placed and routed alone, with its pins placed again
+       after global placement, and only nets between its own cells count.
+     - Pending, the routed trees (not built yet).
+   * - 19
+     - Tree delays timed from ideal port ramps hide each row's leaf input
+       load.
+     - low
+     - Every tree port is driven inside the netlist by a kit sg13g2_inv_1.
+     - Pending, the routed trees (not built yet). The study cells are
+       already driven this way (row 10).
+   * - 20
+     - The kit tree would be timed on IHP's Liberty and every rival on the
+       project's own, so each ratio would divide the figures of two
+       characterisers.
+     - low
+     - ``zurad char`` also characterises the kit's and2_1, nand2_1 and inv_1
+       into a reference Liberty that the tree STA reads.
+     - Pending, the routed trees (not built yet). The study reads every
+       row, the kit's included, from its own ngspice decks on the
+       netlists of ``signoff extract``, so its ratios come from one
+       measurement.

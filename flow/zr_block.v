@@ -8,6 +8,8 @@ module zr_block (
   output tmr_and,
   output filter_nand,
   output filter_and,
+  output filter_long_nand,
+  output filter_long_and,
   output d2ra_nand,
   output d2ra_and,
   output kit_nand,
@@ -24,12 +26,12 @@ module zr_block (
   zr_nand2_1 tmr_nand_1 (.A(tmr_a), .B(tmr_b), .Y(tmr_nand1));
   zr_nand2_1 tmr_nand_2 (.A(tmr_a), .B(tmr_b), .Y(tmr_nand2));
   zr_maj3_1  tmr_vote   (.A(tmr_nand0), .B(tmr_nand1), .C(tmr_nand2), .X(tmr_voted));
-  sg13g2_inv_1 tmr_inv  (.A(tmr_voted), .Y(tmr_inverted));
+  zr_inv3_1  tmr_inv    (.A(tmr_voted), .Y(tmr_inverted));
 
   sg13g2_buf_1 tmr_out_nand (.A(tmr_voted),    .X(tmr_nand));
   sg13g2_buf_1 tmr_out_and  (.A(tmr_inverted), .X(tmr_and));
 
-  // ---- filtered NAND ----------------------------------------------------------
+  // ---- NAND through the short filter ------------------------------------------
   wire filter_a, filter_b, filter_raw, filter_clean, filter_inverted;
 
   sg13g2_buf_1 filter_buf_a (.A(a), .X(filter_a));
@@ -37,10 +39,23 @@ module zr_block (
 
   zr_nand2_1        filter_gate  (.A(filter_a), .B(filter_b), .Y(filter_raw));
   zr_filter_short_1 filter_delay (.A(filter_raw), .X(filter_clean));
-  sg13g2_inv_1      filter_inv   (.A(filter_clean), .Y(filter_inverted));
+  zr_inv3_1         filter_inv   (.A(filter_clean), .Y(filter_inverted));
 
   sg13g2_buf_1 filter_out_nand (.A(filter_clean),    .X(filter_nand));
   sg13g2_buf_1 filter_out_and  (.A(filter_inverted), .X(filter_and));
+
+  // ---- NAND through the long filter -------------------------------------------
+  wire long_a, long_b, long_raw, long_clean, long_inverted;
+
+  sg13g2_buf_1 long_buf_a (.A(a), .X(long_a));
+  sg13g2_buf_1 long_buf_b (.A(b), .X(long_b));
+
+  zr_nand2_1       long_gate  (.A(long_a), .B(long_b), .Y(long_raw));
+  zr_filter_long_1 long_delay (.A(long_raw), .X(long_clean));
+  zr_inv3_1        long_inv   (.A(long_clean), .Y(long_inverted));
+
+  sg13g2_buf_1 long_out_nand (.A(long_clean),    .X(filter_long_nand));
+  sg13g2_buf_1 long_out_and  (.A(long_inverted), .X(filter_long_and));
 
   // ---- D2RA AND-NAND ----------------------------------------------------------
   wire d2ra_a, d2ra_a_n, d2ra_c, d2ra_c_n, d2ra_y, d2ra_z;

@@ -8,7 +8,7 @@ module zr_filter_short_1 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.297799, 0.312832);
+    (A => X) = (0.29685, 0.312199);
   endspecify
 endmodule
 `endcelldefine

@@ -9,8 +9,8 @@ module zr_nand2_1 (A, B, Y);
   assign Y = !(A & B);
 
   specify
-    (A => Y) = (0.117645, 0.153751);
-    (B => Y) = (0.120505, 0.156384);
+    (A => Y) = (0.117755, 0.154007);
+    (B => Y) = (0.120656, 0.156486);
   endspecify
 endmodule
 `endcelldefine

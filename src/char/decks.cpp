@@ -257,8 +257,10 @@ Window window_of(double slew_ns) {
     window.start_ns = 1.0;
     window.ramp_ns = slew_ns / 0.6;
     window.settle_ns = 10.0;
-    // the fastest edge sets the step: the input ramp, or an output at the least load
-    window.step_ns = std::clamp(window.ramp_ns / 5, 0.002, 0.02);
+    // The fastest edge sets the step: the input ramp, or an output at the
+    // least load, which takes about 20 ps on zr_inv3_1 at 1 fF whatever the
+    // input. A 20 ps ceiling read that edge 7 ps slow.
+    window.step_ns = std::clamp(window.ramp_ns / 5, 0.002, 0.006);
     return window;
 }
 

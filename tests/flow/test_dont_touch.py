@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
-FILTERS = {"f0": "zr_filter_short_1", "f1": "zr_filter_short_1"}
+FILTERS = {"f0": "zr_filter_short_1", "f1": "zr_filter_long_1"}
 
 
 def optimise(step, dont_touch):

@@ -240,8 +240,10 @@ TEST_CASE("decks: one per group and slew, then pins and leakage") {
 TEST_CASE("decks: the largest step follows the fastest edge, bounded by count") {
     const ch::Window fast = ch::window_of(ch::kSlews.front());
     const ch::Window slow = ch::window_of(ch::kSlews.back());
-    CHECK_NEAR(fast.step_ns, 0.0186 / 0.6 / 5, 1e-12);
-    CHECK_NEAR(slow.step_ns, 0.02, 1e-12);
+    CHECK_NEAR(fast.step_ns, 0.006, 1e-12);
+    CHECK_NEAR(slow.step_ns, 0.006, 1e-12);
+    CHECK_NEAR(ch::window_of(0.009).step_ns, 0.009 / 0.6 / 5, 1e-12);
+    CHECK_NEAR(ch::window_of(0.003).step_ns, 0.002, 1e-12);
     CHECK(fast.stop_ns() / fast.step_ns < 40000);
 }
 

@@ -10,11 +10,12 @@ The following commands are given on a fresh machine with the kit in `$PDK_ROOT`.
 
 | Command | Effect |
 |---|---|
-| `make` | installs what is missing, builds the toolchain and the views, characterises the cells, and runs the tests |
-| `make test` | unit tests (ctest), the checker on the D2RA schematics, the GDS readback tests, the bench tests on ideal stand-in cells and the second sources of the Liberty (pytest) |
+| `make` | installs what is missing, builds the toolchain and the views, characterises the cells, runs the study at both corners, routes the block, runs the tests and prints the study table |
+| `make test` | unit tests (ctest), the checker on the D2RA schematics, the GDS readback tests, the bench tests on ideal stand-in cells, and the second sources of the Liberty and of the study (pytest) |
+| `make study` | `zurad study`: extracts every cell of the study's rows and writes the topology table at both corners to `build/study/` |
 | `make block` | places and routes the block of `flow/` with OpenROAD and streams its GDS with Magic |
 
-Further targets are `make views` (GDS, LEF and layout reports under `build/`), `make extract` (`signoff extract` of every drawn cell and the kit's sg13g2_nand2_1 into `build/extracted/`), `make char` (Liberty and Verilog), `make truth` (the extracted D2RA truth tables), `make check` (the checker on the D2RA schematics), `make cases` (the test plans of `tests/cases` under `build/cases/`), `make update-views` (copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`) and `make signoff`. The strike sweep and the study table, which `make` will also run and print, are not built yet and stand in `signoff/pending`.
+Further targets are `make views` (GDS, LEF and layout reports under `build/`), `make extract` (`signoff extract` of every drawn cell and the kit's sg13g2_nand2_1 into `build/extracted/`), `make char` (Liberty and Verilog), `make truth` (the extracted D2RA truth tables), `make check` (the checker on the D2RA schematics), `make cases` (the test plans of `tests/cases` under `build/cases/`), `make update-views` (copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`), `make update-study` (copies the study report into `doc/study.rst`) and `make signoff`. The strike sweep, which `make` will also run, is not built yet and stands in `signoff/pending`, so the study prints its critical charge columns as pending.
 
 ## 2. Required tools
 
@@ -25,7 +26,8 @@ The project needs the following tools. `tools/install-deps` installs the Debian 
 | `signoff` | sign-off of every view, `signoff run signoff/zurad.toml` |
 | IHP SG13G2 kit (`ihp-sg13g2` in `$PDK_ROOT`) | layers, rules, devices, DRC and LVS decks |
 | CMake and g++ 12 | the `zurad` command |
-| ngspice | characterisation and truth tables (`zurad char`, `zurad truth`), and called by `signoff` |
+| ngspice | characterisation, truth tables and the study (`zurad char`, `zurad truth`, `zurad study`), and called by `signoff` |
+| OpenSTA (`sta`), OpenROAD | second source of the study's kit delays, the routed block and the dont_touch test |
 | Magic, Netgen, KLayout | called by `signoff` |
 | KLayout Python module, gdstk, pytest | independent GDS readers of the readback tests, and the bench and Liberty tests |
 
@@ -42,10 +44,10 @@ The following table gives the state of the cells of the first release.
 | zr_filter_short_1 | delay-and-guard-gate filter, short delay | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, and its stated limits at typ and slow |
 | zr_nand2_1 | NAND2 for the TMR triplet | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty, arcs |
 | zr_maj3_2 | majority of three, drive 2 | single | pending |
-| zr_filter_long_1 | delay-and-guard-gate filter, long delay | single | drawn, passes drc, lvs, pex, lef, original, abutment, and its stated limits at typ and slow |
+| zr_filter_long_1 | delay-and-guard-gate filter, long delay | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, and its stated limits at typ and slow |
 | zr_d2ra_xorxnor2_1 | D2RA XOR-XNOR2 | double | pending |
 | zr_d2ra_mux2_1 | D2RA MUX2 | double | pending |
-| zr_inv3_1 | triple-parallel inverter | single | drawn, passes lvs, pex, original, and waits for its committed LEF for drc, abutment and lef |
+| zr_inv3_1 | triple-parallel inverter | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty, arcs |
 | zr_fill_dh_1 | double-height fill | double | pending |
 
 Double-height cells sit on the site `zr_dh_site` (0.48 um by 7.56 um, symmetry X Y, `lef/zr_dh_site.lef`), with VSS on both outer rails and VDD on the shared middle rail. The Y half is placed in the lower row and the Z half, mirrored, in the upper row.
@@ -86,6 +88,7 @@ The following figures were made by `zurad cells` (`build/layout/CELL.json`) and 
 | zr_maj3_1 | 4.32 um x 3.78 um | 16.33 um² | | |
 | zr_filter_short_1 | 6.24 um x 3.78 um | 23.59 um² | | |
 | zr_filter_long_1 | 6.72 um x 3.78 um | 25.40 um² | | |
+| zr_inv3_1 | 2.40 um x 3.78 um | 9.07 um² | | |
 
 ## 6. Characterisation
 
@@ -106,9 +109,25 @@ The Verilog models give each output as the transistor-level function of every in
 
 ## 7. Routed block
 
-`make block` places and routes `flow/zr_block.v`, a block that uses every drawn row cell beside kit cells, and writes `build/block/zr_block/final.odb`, `final.def` and `final.gds`. `signoff routed` judges it with the kit's DRC and LVS.
+`make block` places and routes `flow/zr_block.v`, a block that uses every drawn row cell beside kit cells, and writes `build/block/zr_block/final.odb`, `final.def` and `final.gds`. Its TMR and filter groups take their true output through zr_inv3_1, as the study's rows do. `signoff routed` judges it with the kit's DRC and LVS.
 
-## 8. Folders
+Both filters are buffers by function, so their Liberty marks them `dont_use`, and `flow/zurad_dont_touch.tcl` marks every filter instance `set_dont_touch`. The script must be sourced after `global_connect`, which skips the supply pins of dont_touch instances. `tests/flow` places a short and a long filter on a path that misses a 0.2 ns clock and shows that `remove_buffers` and `repair_timing` keep both with the script, while `remove_buffers` deletes them without it.
+
+## 8. Study
+
+`zurad study` answers the project's question for every topology: what an AND-NAND that gives NAND (Y) and AND (Z) costs beside the kit's sg13g2_nand2_1 and sg13g2_and2_1. It extracts every cell of every row with `signoff extract`, drives each input through a kit sg13g2_inv_1 from a 0.0966 ns ramp, loads each output with 0.0234 pF and runs one ngspice deck a row and corner. The following table gives the rows.
+
+| Row | Cells |
+|---|---|
+| kit | sg13g2_nand2_1, sg13g2_and2_1 |
+| D2RA | zr_d2ra_andnand2_1 |
+| TMR | three zr_nand2_1, zr_maj3_1, zr_inv3_1 |
+| filter short | zr_nand2_1, zr_filter_short_1, zr_inv3_1 |
+| filter long | zr_nand2_1, zr_filter_long_1, zr_inv3_1 |
+
+Each deck switches a and c through six events, so each input makes the outputs rise and fall once and all four input states are held. Delays run from the middle of a driver's ramp to the crossing of VDD/2 inside that event's 4 ns window, energy is the charge from both supplies less the leakage of the states held, input capacitance is the charge through a zero-volt source at each row input over VDD, and leakage is read on four static copies of the row. `build/study/` holds `study.csv` (the table with ratios to the kit row), `delays.csv` (every delay) and `study.rst`, which `make update-study` copies to `doc/study.rst`. The tests of `tests/study` hold the kit row's delays to OpenSTA on the kit's Liberty within 10%, rise and fall, its input capacitance to the kit's Liberty within 10%, the area to the LEF sizes and the devices to the schematics, and the energy of a plain 0.2 pF capacitor to C·V² within 5%.
+
+## 9. Folders
 
 | Folder | Contents |
 |---|---|
@@ -119,5 +138,5 @@ The Verilog models give each output as the transistor-level function of every in
 | lef/ | committed LEF views, generated by `zurad cells` and compared with the rebuilt ones |
 | lib/, verilog/ | committed Liberty and Verilog views, generated by `zurad char` and compared with the rebuilt ones |
 | signoff/ | `zurad.toml` and the pending list |
-| tests/ | unit tests, readback tests, bench tests (`tests/benches/`), Liberty second sources (`tests/char/`), test plans and stand-in cells (`tests/cases/`), Table 3.1 of the thesis (`tests/fixtures/`), fault patches (`tests/faults/`) |
-| doc/ | the cell datasheet and the design review table |
+| tests/ | unit tests, readback tests, bench tests (`tests/benches/`), Liberty second sources (`tests/char/`), study second sources (`tests/study/`), the dont_touch test (`tests/flow/`), test plans and stand-in cells (`tests/cases/`), Table 3.1 of the thesis (`tests/fixtures/`), fault patches (`tests/faults/`) |
+| doc/ | the cell datasheet, the study report (generated by `zurad study`) and the design review table |
