@@ -184,13 +184,16 @@ corner. The long filter takes 14 sites against 13 for the short one.
 3.2 Stated limits
 -----------------
 
-The benches ``benches/filter_short.sp`` and ``benches/filter_hold.sp`` drive
-the cell from ideal ramps of 18.6 ps into a 0.0234 pF load, in both senses: a
+The benches ``benches/filter_short.sp``, ``benches/filter_long.sp`` and
+``benches/filter_hold.sp`` drive each cell from ideal ramps of 18.6 ps into a
+0.0234 pF load, in both senses: a
 high-going pulse from a low steady state and a low-going pulse from a high
-one. The rejection width is found by bisection to 1.4 ps and errs low. The
-hold bench holds the net ``delay`` at the old level of A for 100 ns after A
-steps. The following table gives the figures at both corners (typ: tt,
-1.2 V, 25 °C; slow: ss, 1.08 V, 125 °C).
+one. The short bench finds the rejection width by bisection to 1.4 ps, and
+the long bench to 1.7 ps, and both err low. The hold bench holds the net
+``delay`` at the old level of A for 100 ns after A steps. The following
+table gives the figures at both corners (typ: tt, 1.2 V, 25 °C; slow: ss,
+1.08 V, 125 °C) from ``signoff run signoff/zurad.toml --only spec`` on
+commit d8e0fed.
 
 .. list-table::
    :header-rows: 1
@@ -202,26 +205,46 @@ steps. The following table gives the figures at both corners (typ: tt,
      - typ, low
      - slow, high
      - slow, low
-   * - widest rejected pulse (ps)
+   * - short, widest rejected pulse (ps)
      - at least 150
      - 185.4
      - 203.1
      - 308.4
      - 312.5
-   * - width of a 400 ps pulse at X (ps)
+   * - short, width of a 400 ps pulse at X (ps)
      - 320 to 480
      - 407.2
      - 392.0
      - 382.6
      - 395.8
-   * - drift of X from its rail over 100 ns (%)
+   * - short, drift of X from its rail over 100 ns (%)
+     - at most 10
+     - 0.35
+     - 0.33
+     - 0.37
+     - 0.35
+   * - long, widest rejected pulse (ps)
+     - at least 400
+     - 483.9
+     - 524.9
+     - 808.6
+     - 820.6
+   * - long, width of a 1000 ps pulse at X (ps)
+     - 800 to 1200
+     - 1021.9
+     - 974.5
+     - 929.8
+     - 947.2
+   * - long, drift of X from its rail over 100 ns (%)
      - at most 10
      - 0.35
      - 0.33
      - 0.37
      - 0.35
 
-In the hold row, high and low name the rail at which X is held.
+In the hold rows, high and low name the rail at which X is held. The hold
+bench drives ``delay`` directly, so both cells hold through the same keeper
+and output stage, and their drifts agree.
 
 
 4. Characterisation

@@ -13,11 +13,6 @@ BENCHES = ROOT / "benches"
 STANDINS = ROOT / "tests" / "cases" / "filter_standins"
 VDD = 1.2
 
-# The bisections of filter_short and filter_long stop 1.4 ps and 1.7 ps from
-# the edge and print the widest width they saw rejected, so a rejection figure
-# errs low by that much.
-SEARCH_STEP_PS = 1.4
-LONG_SEARCH_STEP_PS = 1.7
 # The bench's 2 ps time step, Rout and the 23.4 fF load place each output
 # edge of a stand-in within 2 ps.
 EDGE_PS = 2.0
@@ -48,77 +43,69 @@ def figures(output, name):
     return values
 
 
-# ---- filter_short ---------------------------------------------------------------
-# Printed in the order high-going, then low-going.
-@pytest.mark.parametrize("standin, reject, passed", [
-    ("delay_and.sp", (250, 150), (300, 500)),
-    ("delay_or.sp", (150, 250), (500, 300)),
-], ids=["late rise", "late fall"])
-def test_filter_short_reads_both_senses(tmp_path, standin, reject, passed):
-    code, output = run_bench(tmp_path, "filter_short.sp", standin)
+# ---- rejection and pass width ---------------------------------------------------
+# Each bisection stops `step` ps from the edge and prints the widest width it
+# saw rejected, so a rejection figure errs low by that much. Its first trial
+# is the floor.
+class Bench:
+    def __init__(self, deck, step, floor, senses, over, under, dead):
+        self.deck = deck
+        self.step = step
+        self.floor = floor
+        self.senses = senses  # (stand-in, reject, pass), high-going first
+        self.over = over      # (stand-in, its delay in ps)
+        self.under = under
+        self.dead = dead
+
+
+PULSE_BENCHES = {
+    "short": Bench("filter_short.sp", 1.4, 50,
+                   [("delay_and.sp", (250, 150), (300, 500)), ("delay_or.sp", (150, 250), (500, 300))],
+                   ("delay_55.sp", 55), "delay_45.sp", "stuck_low.sp"),
+    "long": Bench("filter_long.sp", 1.7, 125,
+                  [("long_delay_and.sp", (600, 400), (800, 1200)), ("long_delay_or.sp", (400, 600), (1200, 800))],
+                  ("long_delay_130.sp", 130), "long_delay_120.sp", "long_stuck_low.sp"),
+}
+
+
+@pytest.mark.parametrize("name", PULSE_BENCHES)
+@pytest.mark.parametrize("sense", [0, 1], ids=["late rise", "late fall"])
+def test_bench_reads_both_senses(tmp_path, name, sense):
+    bench = PULSE_BENCHES[name]
+    standin, reject, passed = bench.senses[sense]
+    code, output = run_bench(tmp_path, bench.deck, standin)
     assert code == 0, output[-2000:]
     for measured, expected in zip(figures(output, "reject_ps"), reject):
-        assert expected - SEARCH_STEP_PS - EDGE_PS <= measured <= expected + EDGE_PS
+        assert expected - bench.step - EDGE_PS <= measured <= expected + EDGE_PS
     for measured, expected in zip(figures(output, "pass_width_ps"), passed):
         assert abs(measured - expected) <= EDGE_PS
     assert len(figures(output, "reject_ps")) == 2
     assert len(figures(output, "pass_width_ps")) == 2
 
 
-def test_filter_short_just_over_its_floor(tmp_path):
-    code, output = run_bench(tmp_path, "filter_short.sp", "delay_55.sp")
+@pytest.mark.parametrize("name", PULSE_BENCHES)
+def test_bench_just_over_its_floor(tmp_path, name):
+    bench = PULSE_BENCHES[name]
+    standin, delay = bench.over
+    code, output = run_bench(tmp_path, bench.deck, standin)
     assert code == 0, output[-2000:]
     for measured in figures(output, "reject_ps"):
-        assert 55 - SEARCH_STEP_PS - EDGE_PS <= measured <= 55 + EDGE_PS
+        assert delay - bench.step - EDGE_PS <= measured <= delay + EDGE_PS
 
 
-def test_filter_short_fails_under_its_floor(tmp_path):
-    code, output = run_bench(tmp_path, "filter_short.sp", "delay_45.sp")
+@pytest.mark.parametrize("name", PULSE_BENCHES)
+def test_bench_fails_under_its_floor(tmp_path, name):
+    bench = PULSE_BENCHES[name]
+    code, output = run_bench(tmp_path, bench.deck, bench.under)
     assert code != 0
-    assert "a 50 ps pulse from low already moves the output" in output
+    assert f"a {bench.floor} ps pulse from low already moves the output" in output
     assert "reject_ps =" not in output
 
 
-def test_filter_short_fails_on_a_dead_output(tmp_path):
-    code, output = run_bench(tmp_path, "filter_short.sp", "stuck_low.sp")
-    assert code != 0
-    assert "never reached the output" in output
-    assert "pass_width_ps =" not in output
-
-
-# ---- filter_long ----------------------------------------------------------------
-# Printed in the order high-going, then low-going.
-@pytest.mark.parametrize("standin, reject, passed", [
-    ("long_delay_and.sp", (600, 400), (800, 1200)),
-    ("long_delay_or.sp", (400, 600), (1200, 800)),
-], ids=["late rise", "late fall"])
-def test_filter_long_reads_both_senses(tmp_path, standin, reject, passed):
-    code, output = run_bench(tmp_path, "filter_long.sp", standin)
-    assert code == 0, output[-2000:]
-    for measured, expected in zip(figures(output, "reject_ps"), reject):
-        assert expected - LONG_SEARCH_STEP_PS - EDGE_PS <= measured <= expected + EDGE_PS
-    for measured, expected in zip(figures(output, "pass_width_ps"), passed):
-        assert abs(measured - expected) <= EDGE_PS
-    assert len(figures(output, "reject_ps")) == 2
-    assert len(figures(output, "pass_width_ps")) == 2
-
-
-def test_filter_long_just_over_its_floor(tmp_path):
-    code, output = run_bench(tmp_path, "filter_long.sp", "long_delay_130.sp")
-    assert code == 0, output[-2000:]
-    for measured in figures(output, "reject_ps"):
-        assert 130 - LONG_SEARCH_STEP_PS - EDGE_PS <= measured <= 130 + EDGE_PS
-
-
-def test_filter_long_fails_under_its_floor(tmp_path):
-    code, output = run_bench(tmp_path, "filter_long.sp", "long_delay_120.sp")
-    assert code != 0
-    assert "a 125 ps pulse from low already moves the output" in output
-    assert "reject_ps =" not in output
-
-
-def test_filter_long_fails_on_a_dead_output(tmp_path):
-    code, output = run_bench(tmp_path, "filter_long.sp", "long_stuck_low.sp")
+@pytest.mark.parametrize("name", PULSE_BENCHES)
+def test_bench_fails_on_a_dead_output(tmp_path, name):
+    bench = PULSE_BENCHES[name]
+    code, output = run_bench(tmp_path, bench.deck, bench.dead)
     assert code != 0
     assert "never reached the output" in output
     assert "pass_width_ps =" not in output

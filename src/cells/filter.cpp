@@ -1,5 +1,5 @@
 // =============================================================================
-// filter_long.cpp : delay-and-guard-gate filter, long delay, single height
+// filter.cpp : delay-and-guard-gate filters, single height
 // =============================================================================
 #include "cells/cells.hpp"
 
@@ -12,24 +12,27 @@ using layout::Plan;
 using layout::Polarity;
 using layout::slot;
 
-// The plan is the short filter's, with the chain columns G0 and G1 drawn at the
-// schematic's longer gates. The chain takes the first diffusion piece, and the
-// guard gate, keeper and output inverter share the second. Both guard stacks
-// end on guard, which is joined along n_high and p_low, and delay runs on the
-// gap track to G3 and G6. The narrow first stage and the keeper leave notches
-// in the Activ beside their gates. 13 sites do not hold the 1.0 um of gate
-// length that the chain needs.
+// The delay chain has a diffusion piece of its own, and the guard gate, its
+// keeper and the output inverter share the second one. The guard gate's two
+// stacks meet on their A columns, so guard lies on both ends of them and is
+// joined along n_high and p_low. delay runs on the gap track to both of its
+// columns; delay_b and guard reach their gates along n_high, X reaches the
+// keeper along p_low. The narrow first stage and keeper leave notches beside
+// their gates. Both filters share the plan, and the long one needs a site
+// more for the longer gates of its chain.
 //
 //   column   G0  G1       G2  G3     G4  G5  G6     G7  G8
 //   gate     A   delay_b  .   delay  A   A   delay  X   guard
 //   slots    delay_b, VSS, delay | guard, stack 1, VSS, stack 2, guard, VSS, X
-Plan filter_long_1() {
+namespace {
+
+Plan filter_plan(const std::string& name, int sites) {
     constexpr Half row = Half::lower;
 
     Plan plan;
-    plan.name = "zr_filter_long_1";
+    plan.name = name;
     plan.frame = layout::TemplateName::single_row;
-    plan.sites = 14;
+    plan.sites = sites;
     plan.rows = {
         {row, Polarity::n, "XMDN1  ~XMDN2  .  XMGN2  XMGN1  ~XMGN3  ~XMGN4  XMKN  ~XMON"},
         {row, Polarity::p, "XMDP1  ~XMDP2  .  XMGP2  XMGP1  ~XMGP3  ~XMGP4  XMKP  ~XMOP"},
@@ -60,5 +63,11 @@ Plan filter_long_1() {
     };
     return plan;
 }
+
+}  // namespace
+
+Plan filter_short_1() { return filter_plan("zr_filter_short_1", 13); }
+
+Plan filter_long_1() { return filter_plan("zr_filter_long_1", 14); }
 
 }  // namespace zurad::cells
