@@ -399,9 +399,12 @@ spice::Job row_job(const Row& row, const spice::Corner& corner, const std::map<s
             const std::string prefix = "l" + std::to_string(state_index(a, c));
             deck << "vcell_" << prefix << " cell_" << prefix << " 0 " << number(vdd) << "\n";
             deck << "vdriver_" << prefix << " driver_" << prefix << " 0 " << number(vdd) << "\n";
+            // a high input's gate current comes from its driver, so it is sensed
             for (const auto& pin : inputs_of(row)) {
                 const std::string in = level(pin, a, c) ? "0" : "high";
-                deck << driver_line("driver_" + prefix + "_" + pin, netlists, in, prefixed(prefix, pin), "driver_" + prefix);
+                const std::string out = "drive_" + prefix + "_" + pin;
+                deck << driver_line("driver_" + prefix + "_" + pin, netlists, in, out, "driver_" + prefix);
+                deck << "vsense_" << prefix << "_" << pin << " " << out << " " << prefixed(prefix, pin) << " 0\n";
             }
             deck << row_copy(row, netlists, prefix, "cell_" + prefix);
         }
@@ -435,9 +438,14 @@ spice::Job row_job(const Row& row, const spice::Corner& corner, const std::map<s
         }
     }
     for (int state = 0; state < 4; ++state) {
+        const std::string prefix = "l" + std::to_string(state);
         for (const auto& supply : {"cell", "driver"}) {
-            want(leak_key(supply, state),
-                 std::string("find i(v") + supply + "_l" + std::to_string(state) + ") at=" + ns(stop_ns()));
+            want(leak_key(supply, state), std::string("find i(v") + supply + "_" + prefix + ") at=" + ns(stop_ns()));
+        }
+        for (const auto& pin : inputs_of(row)) {
+            if (level(pin, state / 2, state % 2)) {
+                want(leak_key("pin_" + pin, state), "find i(vsense_" + prefix + "_" + pin + ") at=" + ns(stop_ns()));
+            }
         }
     }
     deck << ".end\n";
@@ -476,14 +484,17 @@ Figures decode(const Row& row, const spice::Corner& corner, const spice::Result&
         }
     }
 
-    // leakage of the four states, W
-    std::map<int, double> cell_power;
+    // leakage of the four states, W: the row's own, with the gate current of
+    // its high inputs, and the whole deck's for the energy
     std::map<int, double> total_power;
     double leakage_sum = 0;
     for (int state = 0; state < 4; ++state) {
-        cell_power[state] = -vdd * get(leak_key("cell", state));
-        total_power[state] = cell_power[state] - vdd * get(leak_key("driver", state));
-        leakage_sum += cell_power[state];
+        double row_power = -vdd * get(leak_key("cell", state));
+        for (const auto& pin : inputs_of(row)) {
+            if (level(pin, state / 2, state % 2)) row_power += vdd * get(leak_key("pin_" + pin, state));
+        }
+        total_power[state] = -vdd * (get(leak_key("cell", state)) + get(leak_key("driver", state)));
+        leakage_sum += row_power;
     }
     figures.leakage_pw = leakage_sum / 4 * 1e12;
 
@@ -617,7 +628,7 @@ std::string table_rst(const std::vector<CornerTable>& tables, const Run& run) {
                          {"input cap", "largest charge into one row input over VDD, mean of its rise and fall"},
                          {"delay", "worst 50% to 50% delay from a driver's ramp to Y or Z"},
                          {"energy", "drawn from VDD over one rise and one fall of both outputs, drivers included, less leakage, for the input that draws most"},
-                         {"leakage", "row cells at VDD, mean of the four input states"},
+                         {"leakage", "row cells at VDD with the gate current of their high inputs, mean of the four input states"},
                          {"critical charge", "least unmasked and least undetected charge, undetected count"}})
         << "\n";
 

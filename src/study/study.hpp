@@ -91,7 +91,7 @@ struct Figures {
     double energy_fj_worst = 0;
     std::map<std::string, double> capacitance_ff; // by row input pin
     double capacitance_ff_largest = 0;
-    double leakage_pw = 0;                        // row cells, mean of the four states
+    double leakage_pw = 0;                        // row cells and high inputs, mean of four states
 };
 
 // Throws std::runtime_error, naming the row, corner and figure, on a missing

@@ -118,6 +118,7 @@ def test_devices_are_those_of_the_schematics(table, pdk_root):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_kit_input_capacitance_against_the_kit_liberty(table, pdk_root, corner):
     library = read_library(pdk_root / KIT / "lib" / f"sg13g2_stdcell_{CORNERS[corner]}.lib")
+    assert library.complex.get("capacitive_load_unit").replace(" ", "") == "1,pf"
     largest = 0.0
     for pin in ("A", "B"):
         total = sum(float(cell(library, name).only("pin", pin).attributes["capacitance"])
@@ -125,6 +126,22 @@ def test_kit_input_capacitance_against_the_kit_liberty(table, pdk_root, corner):
         largest = max(largest, total * 1e3)
     measured = [float(line["input_cap_ff"]) for line in table if line["corner"] == corner and line["row"] == "kit"]
     assert measured == [pytest.approx(largest, rel=0.10)]
+
+
+# ---- leakage --------------------------------------------------------------------
+# The kit's Liberty gives each cell's leakage in every input state, and the
+# study reads the mean over the four states of both cells.
+@pytest.mark.parametrize("corner", CORNERS)
+def test_kit_leakage_against_the_kit_liberty(table, pdk_root, corner):
+    library = read_library(pdk_root / KIT / "lib" / f"sg13g2_stdcell_{CORNERS[corner]}.lib")
+    assert library.attributes.get("leakage_power_unit") == "1pW"
+    expected = 0.0
+    for name in ("sg13g2_nand2_1", "sg13g2_and2_1"):
+        states = [float(group.attributes["value"]) for group in cell(library, name).groups("leakage_power")]
+        assert len(states) == 4, name
+        expected += sum(states) / len(states)
+    measured = [float(line["leakage_pw"]) for line in table if line["corner"] == corner and line["row"] == "kit"]
+    assert measured == [pytest.approx(expected, rel=0.20)]
 
 
 # ---- delay ----------------------------------------------------------------------

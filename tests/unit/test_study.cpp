@@ -44,7 +44,7 @@ bool rising_pin(const std::string& pin, std::size_t k) {
 // output crosses `delay_ps` after the ramp's middle, every event draws 10 fC
 // from the cells and 5 fC from the drivers, pin a takes 6 fC rising and
 // 4.8 fC falling, every other pin 2.4 fC, and leakage is 1 nA (cells) and
-// 0.5 nA (drivers) in every state.
+// 0.5 nA (drivers) in every state, with 0.1 nA into every high input.
 zurad::spice::Result clean_result(const zurad::spice::Job& job, double delay_ps = 100) {
     zurad::spice::Result result;
     result.name = job.name;
@@ -74,6 +74,8 @@ zurad::spice::Result clean_result(const zurad::spice::Job& job, double delay_ps 
             value = -1e-9;
         } else if (name.rfind("leak_driver_", 0) == 0) {
             value = -0.5e-9;
+        } else if (name.rfind("leak_pin_", 0) == 0) {
+            value = 0.1e-9;
         } else {
             throw std::runtime_error("no value for figure " + name);
         }
@@ -193,7 +195,13 @@ TEST_CASE("study reads a clean run by hand") {
     const double expected = 2 * (1.2 * 15 - 1.2 * 1.5e-9 * 4e-9 * 1e15);
     CHECK_NEAR(figures.energy_fj.at("a"), expected, 1e-9);
     CHECK_NEAR(figures.energy_fj.at("c"), expected, 1e-9);
-    CHECK_NEAR(figures.leakage_pw, 1200.0, 1e-6);
+    // 1.2 nW a state, and four high inputs over the four states
+    CHECK_NEAR(figures.leakage_pw, 1200.0 + 1.2 * 0.1e3 * 4 / 4, 1e-6);
+
+    // a D2RA state holds two high inputs
+    const auto& d2ra = st::find_row("d2ra");
+    const auto pairs = st::decode(d2ra, kTyp, clean_result(st::row_job(d2ra, kTyp, stand_in_netlists())));
+    CHECK_NEAR(pairs.leakage_pw, 1200.0 + 1.2 * 0.1e3 * 2, 1e-6);
 
     // (6 fC / 1.2 V + 4.8 fC / 1.2 V) / 2
     CHECK_NEAR(figures.capacitance_ff.at("a"), 4.5, 1e-9);
