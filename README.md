@@ -125,7 +125,7 @@ Both filters are buffers by function, so their Liberty marks them `dont_use`, an
 | filter short | zr_nand2_1, zr_filter_short_1, zr_inv3_1 |
 | filter long | zr_nand2_1, zr_filter_long_1, zr_inv3_1 |
 
-Each deck switches a and c through six events, so each input makes the outputs rise and fall once and all four input states are held. Delays run from the middle of a driver's ramp to the crossing of VDD/2 inside that event's 4 ns window, energy is the charge from both supplies less the leakage of the states held, input capacitance is the charge through a zero-volt source at each row input over VDD, and leakage is read on four static copies of the row. `build/study/` holds `study.csv` (the table with ratios to the kit row), `delays.csv` (every delay) and `study.rst`, which `make update-study` copies to `doc/study.rst`. The tests of `tests/study` hold the kit row's delays to OpenSTA on the kit's Liberty within 10%, rise and fall, its input capacitance to the kit's Liberty within 10%, the area to the LEF sizes and the devices to the schematics, and the energy of a plain 0.2 pF capacitor to C·V² within 5%.
+Each deck switches a and c through six events, so each input makes the outputs rise and fall once and all four input states are held. Delays run from the middle of a driver's ramp to the crossing of VDD/2 inside that event's 4 ns window, energy is the charge from both supplies less the leakage of the states held, input capacitance is the charge through a zero-volt source at each row input over VDD, and leakage is read on four static copies of the row, with the gate current of high inputs as Liberty books it. `build/study/` holds `study.csv` (the table with ratios to the kit row), `delays.csv` (every delay) and `study.rst`, which `make update-study` copies to `doc/study.rst`. The tests of `tests/study` hold the kit row's delays to OpenSTA on the kit's Liberty within 10%, rise and fall, its input capacitance to the kit's Liberty within 10% and its leakage within 20%, the area to the LEF sizes and the devices to the schematics, and the energy of a plain 0.2 pF capacitor to C·V² within 5%.
 
 ## 9. Folders
 
