@@ -343,9 +343,9 @@ gives each one with what covers it at this landing.
 4. Review of the routed trees
 =============================
 
-The routed trees of the architecture document (Section 9) were reviewed
-after the plan was written. The following table gives the four faults found,
-with what covers each at this landing.
+The design review document gives four faults of the routed trees of the
+architecture document (Section 9). The following table gives each one with
+what covers it at this landing.
 
 .. list-table::
    :header-rows: 1

@@ -4,12 +4,10 @@
 #include "study/study.hpp"
 
 #include <algorithm>
-#include <chrono>
 #include <cmath>
 #include <fstream>
 #include <iomanip>
 #include <regex>
-#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -128,9 +126,7 @@ std::string driver_line(const std::string& name, const std::map<std::string, Net
 
 // ramp source of one driver input, the inverse of its row input
 std::string pwl(const std::string& pin, double vdd) {
-    int a = kFirstA;
-    int c = kFirstC;
-    double now = 1 - level(pin, a, c);
+    double now = 1 - level(pin, kFirstA, kFirstC);
     std::ostringstream out;
     out << "pwl(0 " << number(now * vdd);
     for (std::size_t k = 0; k < events().size(); ++k) {

@@ -185,7 +185,7 @@ TEST_CASE("study deck refuses a cell port that the row leaves open") {
 }
 
 // ---- reading: delays ---------------------------------------------------------------------------
-TEST_CASE("study reads a clean run by hand") {
+TEST_CASE("study reads a clean run, each figure worked out beside it") {
     const auto job = st::row_job(st::find_row("kit"), kTyp, stand_in_netlists());
     const auto figures = st::decode(st::find_row("kit"), kTyp, clean_result(job, 100));
     CHECK_EQ(figures.delays.size(), std::size_t{8});
