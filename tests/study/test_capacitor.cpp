@@ -55,7 +55,8 @@ TEST_CASE("study energy of a plain capacitor is C V^2, and its charge is C V") {
         const auto results = zurad::spice::run_jobs({job}, build_folder() / "runs", 1);
         const auto figures = st::decode(row, corner, results.front());
 
-        // one rise and one fall of a draw C V^2 from VDD, within 5%
+        // one rise and one fall of a draw C V^2 from VDD, within 5%, and C V
+        // flows through the sense source each way, within 1%
         const double expected_fj = kPlainPf * 1e3 * corner.vdd * corner.vdd;
         CHECK(std::abs(figures.energy_fj.at("a") / expected_fj - 1) < 0.05);
         CHECK(std::abs(figures.capacitance_ff.at("a") / (kPlainPf * 1e3) - 1) < 0.01);
