@@ -9,8 +9,9 @@ that gives the rivals their true output. Every cell is drawn by ``zurad
 cells`` from a plan that names the devices of its schematic. The figures of
 Sections 1 to 3 come from ``signoff run signoff/zurad.toml`` on the netlists
 that ``signoff`` extracts from the drawn layout (commit 310dfda, 8 cores, for
-the first four cells, and the run named in Section 3.2 for zr_inv3_1 and
-zr_filter_long_1), and Sections 4 and 5 name their own runs. The topology
+the first four cells, and the signoff stage of ``.ci/run`` on commit 3699608
+for zr_inv3_1 and zr_filter_long_1), and Sections 3.2, 4 and 5 name their
+own runs. The topology
 comparison is the study report, ``doc/study.rst``.
 
 
@@ -376,7 +377,11 @@ supply integral of a separate ngspice deck, and the rise energy of zr_nand2_1
 grows by ½·C·V² within 0.2% from 0.001 to 0.3 pF. A run of ``zurad char
 --kit sg13g2_nand2_1 --corner slow`` on the same commit gives 1321 ps rising
 and 2063 ps falling at that point, within 0.5% of the kit's slow Liberty, and
-the test holds the typical corner only.
+the test holds the typical corner only. Those runs used the earlier 20 ps
+step. With the 6 ps step, ``zurad char --kit sg13g2_nand2_1`` on commit
+d8e0fed gives the same kit delays to 0.1 ps (846.2 and 1244.2 ps at typ,
+1321.3 and 2062.6 ps at slow), and every test of ``tests/char`` passes in
+``.ci/run`` on commit 3699608.
 
 
 5. D2RA truth table

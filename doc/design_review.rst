@@ -47,8 +47,9 @@ fix and what covers it at this landing.
        architecture document, Sections 4.3, 4.4, 6.4 and 11).
      - ``.ci/run`` prints the minutes and the ngspice run count of every
        stage, together with the core count of the machine. The study stage
-       runs ``make study`` whole at both corners, 10 ngspice runs
-       (STUDY_CI). The strike sweep, its smoke set and its measurement on
+       runs ``make study`` whole at both corners, 10 ngspice runs in
+       0.6 minutes in ``.ci/run`` on a clean clone of commit 3699608,
+       pinned to two cores. The strike sweep, its smoke set and its measurement on
        two cores are pending (the strike sweep, not built yet).
    * - 2
      - Characterisation overran its 12 minutes. About 130 decks for two
@@ -66,9 +67,9 @@ fix and what covers it at this landing.
        input ramp, between 2 and 6 ps. The ceiling was 20 ps until
        zr_inv3_1, whose output at 1 fF switches in about 20 ps, made
        ``signoff arcs`` find its transitions up to 7 ps slow. In ``.ci/run``
-       on a clean clone of commit CI_COMMIT, pinned to two cores, the
+       on a clean clone of commit 3699608, pinned to two cores, the
        characterisation stage (``zurad char`` and ``zurad truth``) took
-       CI_CHAR, and the whole run CI_TOTAL.
+       8.3 minutes for 166 ngspice runs, and the whole run 17.5 minutes.
    * - 3
      - D2RA switching energy was booked twice. A legal A edge switches Y and
        Z in one event, and one run per arc put the whole event on both the A
@@ -138,7 +139,8 @@ fix and what covers it at this landing.
        rise and fall there lie more than 20% apart. ``tests/study`` holds
        each of the study's eight kit-row delays, from a driver's ramp
        through sg13g2_inv_1 to Y or Z, to OpenSTA on the kit's Liberty at the
-       same transition and load within 10% at both corners (STUDY_STA). The
+       same transition and load within 10% at both corners. On commit
+       3699608 the study read them 2.6% to 7.1% faster than OpenSTA. The
        capacitor test of strike sense comes with the strike sweep (not built
        yet).
    * - 8
@@ -184,10 +186,11 @@ fix and what covers it at this landing.
        measures the charge into each row input through a zero-volt source.
        The input capacitance column is compared with two hand checks in
        ``tests/study``: the kit row against the sum of the kit's Liberty pin
-       capacitances of its NAND2 and AND2 within 10% (STUDY_CAP), and the
+       capacitances of its NAND2 and AND2 within 10% (0.7% over at typ and
+       3.3% over at slow on commit 3699608), and the
        charge of a plain 0.2 pF capacitor within 1%. At the typical corner a
        D2RA input takes 6.97 fF against 5.55 fF for a kit input, which feeds
-       two gates (run STUDY_RUN).
+       two gates (``doc/study.rst``, made at commit a75664c).
    * - 11
      - The named faults arrived two steps after the parts they test, so CI
        would have passed two landings without them.
@@ -365,7 +368,8 @@ what covers it at this landing.
        the critical charge columns as not run.
      - The study stage of ``.ci/run`` runs the area, delay, energy and
        leakage tables at both corners and prints its minutes and ngspice
-       runs (STUDY_CI). The critical charge columns read pending in the
+       runs (0.6 minutes for 10 runs on two cores, commit 3699608). The
+       critical charge columns read pending in the
        table, the report and ``signoff/pending``. The tree tables are
        pending (the routed trees, not built yet).
    * - 18
