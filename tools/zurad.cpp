@@ -1,6 +1,7 @@
 // =============================================================================
 // zurad.cpp : the zurad command
 // =============================================================================
+#include <algorithm>
 #include <chrono>
 #include <cstdio>
 #include <cstdlib>
@@ -15,7 +16,6 @@
 #include <string>
 #include <thread>
 #include <vector>
-#include <algorithm>
 
 #include "cells/cells.hpp"
 #include "cells/views.hpp"
