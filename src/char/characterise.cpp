@@ -5,14 +5,13 @@
 
 #include <chrono>
 #include <cstdlib>
-#include <fstream>
-#include <regex>
-#include <sstream>
 #include <stdexcept>
 
 #include "cells/cells.hpp"
 #include "cells/views.hpp"
 #include "layout/engine.hpp"
+#include "lef/lef_reader.hpp"
+#include "spice/netlist.hpp"
 #include "spice/runner.hpp"
 
 namespace zurad::characteriser {
@@ -48,26 +47,6 @@ CellSpec spec_from_ports(const std::string& name, const std::vector<std::string>
 
 }  // namespace
 
-std::vector<std::string> subcircuit_ports(const fs::path& netlist, const std::string& cell) {
-    std::ifstream file(netlist);
-    if (!file) throw std::runtime_error("cannot read " + netlist.string());
-    std::string line;
-    while (std::getline(file, line)) {
-        std::istringstream words(line);
-        std::string keyword, name;
-        words >> keyword >> name;
-        for (auto& c : keyword) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-        if (keyword != ".subckt" || name != cell) continue;
-        std::vector<std::string> ports;
-        for (std::string port; words >> port;) {
-            if (port.find('=') != std::string::npos) break;
-            ports.push_back(port);
-        }
-        return ports;
-    }
-    throw std::invalid_argument(netlist.string() + ": no .subckt " + cell);
-}
-
 CellSpec library_cell(const std::string& name, const fs::path& schematics) {
     const cells::Entry& entry = cells::find(name);
     const spice::Subcircuit schematic = cells::schematic_of(entry, schematics);
@@ -84,20 +63,11 @@ CellSpec library_cell(const std::string& name, const fs::path& schematics) {
 
 CellSpec kit_cell(const std::string& name, const fs::path& netlist) {
     if (name != "sg13g2_nand2_1") throw std::invalid_argument("no function known for kit cell " + name);
-    CellSpec cell = spec_from_ports(name, subcircuit_ports(netlist, name), {{"Y", "!(A&B)"}});
+    CellSpec cell = spec_from_ports(name, spice::subcircuit_ports(netlist, name), {{"Y", "!(A&B)"}});
 
     const char* root = std::getenv("PDK_ROOT");
     if (root == nullptr) throw std::runtime_error("PDK_ROOT is not set");
-    const fs::path lef = fs::path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
-    std::ifstream file(lef);
-    if (!file) throw std::runtime_error("cannot read " + lef.string());
-    std::ostringstream text;
-    text << file.rdbuf();
-    const std::regex size("MACRO " + name + "\\b[\\s\\S]*?SIZE\\s+([0-9.]+)\\s+BY\\s+([0-9.]+)");
-    std::smatch match;
-    const std::string all = text.str();
-    if (!std::regex_search(all, match, size)) throw std::runtime_error(lef.string() + ": no SIZE of " + name);
-    cell.area_um2 = std::stod(match[1].str()) * std::stod(match[2].str());
+    cell.area_um2 = lef::macro_area(fs::path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef", name);
     return cell;
 }
 

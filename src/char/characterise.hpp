@@ -22,9 +22,6 @@ CellSpec library_cell(const std::string& name, const std::filesystem::path& sche
 // netlist, area from the kit's LEF. Only sg13g2_nand2_1 is known.
 CellSpec kit_cell(const std::string& name, const std::filesystem::path& netlist);
 
-// Ports of the .subckt of `cell` in a netlist file
-std::vector<std::string> subcircuit_ports(const std::filesystem::path& netlist, const std::string& cell);
-
 struct Plan {
     std::vector<CellSpec> cells;
     std::vector<spice::Corner> corners;

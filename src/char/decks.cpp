@@ -5,7 +5,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <iomanip>
 #include <limits>
 #include <sstream>
 #include <stdexcept>
@@ -23,17 +22,8 @@ constexpr double kCapacitanceLoad = 0.0234;  // pF
 constexpr double kSettledShare = 0.02;       // of vdd, at the end of a window
 constexpr int kMostSteps = 40000;            // stop / step of one deck
 
-std::string ns(double value) {
-    std::ostringstream out;
-    out << std::setprecision(9) << value << "n";
-    return out.str();
-}
-
-std::string volts(double value) {
-    std::ostringstream out;
-    out << std::setprecision(9) << value;
-    return out.str();
-}
+using spice::nanoseconds;
+using spice::number;
 
 std::string job_name(const CellSpec& cell, const spice::Corner& corner, const std::string& what) {
     return cell.name + "_" + corner.name + "_" + what;
@@ -44,9 +34,9 @@ std::string pwl(const Window& window, bool rising_first, double vdd) {
     const double first = rising_first ? 0 : vdd;
     const double second = rising_first ? vdd : 0;
     std::ostringstream out;
-    out << "pwl(0 " << volts(first) << " " << ns(window.start_ns) << " " << volts(first) << " "
-        << ns(window.start_ns + window.ramp_ns) << " " << volts(second) << " " << ns(window.rise_end_ns()) << " "
-        << volts(second) << " " << ns(window.rise_end_ns() + window.ramp_ns) << " " << volts(first) << ")";
+    out << "pwl(0 " << number(first) << " " << nanoseconds(window.start_ns) << " " << number(first) << " "
+        << nanoseconds(window.start_ns + window.ramp_ns) << " " << number(second) << " " << nanoseconds(window.rise_end_ns()) << " "
+        << number(second) << " " << nanoseconds(window.rise_end_ns() + window.ramp_ns) << " " << number(first) << ")";
     return out.str();
 }
 
@@ -74,7 +64,7 @@ std::string tran(const Window& window) {
     const double steps = window.stop_ns() / window.step_ns;
     if (steps > kMostSteps) throw std::invalid_argument("a deck of " + std::to_string(static_cast<long>(steps)) + " steps is too long");
     std::ostringstream out;
-    out << ".tran " << ns(window.step_ns) << " " << ns(window.stop_ns()) << " 0 " << ns(window.step_ns) << "\n";
+    out << ".tran " << nanoseconds(window.step_ns) << " " << nanoseconds(window.stop_ns()) << " 0 " << nanoseconds(window.step_ns) << "\n";
     return out.str();
 }
 
@@ -112,8 +102,8 @@ spice::Job arc_job(const CellSpec& cell, const spice::Corner& corner, const std:
     job.name = job_name(cell, corner, group.leading + "_" + std::to_string(slew_index));
 
     std::ostringstream deck;
-    deck << deck_head(cell, corner, netlist, "arcs of " + group.leading + ", slew " + volts(kSlews[slew_index]) + " ns");
-    deck << "vhi hi 0 " << volts(vdd) << "\n";
+    deck << deck_head(cell, corner, netlist, "arcs of " + group.leading + ", slew " + number(kSlews[slew_index]) + " ns");
+    deck << "vhi hi 0 " << number(vdd) << "\n";
     deck << "vlead lead 0 " << pwl(window, true, vdd) << "\n";
     if (!group.partner.empty()) deck << "vpartner partner 0 " << pwl(window, false, vdd) << "\n";
 
@@ -130,9 +120,9 @@ spice::Job arc_job(const CellSpec& cell, const spice::Corner& corner, const std:
             for (const auto& output : cell.outputs) {
                 const std::string node = "out" + std::to_string(k) + "_" + lower(output.name);
                 nodes[output.name] = node;
-                deck << "c" << k << "_" << lower(output.name) << " " << node << " 0 " << volts(kLoads[load_index]) << "p\n";
+                deck << "c" << k << "_" << lower(output.name) << " " << node << " 0 " << number(kLoads[load_index]) << "p\n";
             }
-            deck << "v" << supply << " " << supply << " 0 " << volts(vdd) << "\n";
+            deck << "v" << supply << " " << supply << " 0 " << number(vdd) << "\n";
             deck << instance(cell, std::to_string(k), nodes);
 
             for (const auto& output : cell.outputs) {
@@ -143,22 +133,22 @@ spice::Job arc_job(const CellSpec& cell, const spice::Corner& corner, const std:
                     const bool rises = (edge.number == 1) == rises_with_leading;
                     const std::string sense = rises ? "rise=1" : "fall=1";
                     const std::string input_sense = edge.number == 1 ? "rise=1" : "fall=1";
-                    const std::string td = " td=" + ns(edge.from_ns) + " ";
+                    const std::string td = " td=" + nanoseconds(edge.from_ns) + " ";
                     const std::string d = key("d", k, output.name, edge.number);
                     const std::string t = key("t", k, output.name, edge.number);
                     const std::string v = key("v", k, output.name, edge.number);
-                    measures << ".meas tran " << d << " trig v(lead) val=" << volts(vdd / 2) << td << input_sense
-                             << " targ " << node << " val=" << volts(vdd / 2) << td << sense << "\n";
-                    measures << ".meas tran " << t << " trig " << node << " val=" << volts((rises ? 0.2 : 0.8) * vdd) << td << sense
-                             << " targ " << node << " val=" << volts((rises ? 0.8 : 0.2) * vdd) << td << sense << "\n";
-                    measures << ".meas tran " << v << " find " << node << " at=" << ns(edge.to_ns - 0.01) << "\n";
+                    measures << ".meas tran " << d << " trig v(lead) val=" << number(vdd / 2) << td << input_sense
+                             << " targ " << node << " val=" << number(vdd / 2) << td << sense << "\n";
+                    measures << ".meas tran " << t << " trig " << node << " val=" << number((rises ? 0.2 : 0.8) * vdd) << td << sense
+                             << " targ " << node << " val=" << number((rises ? 0.8 : 0.2) * vdd) << td << sense << "\n";
+                    measures << ".meas tran " << v << " find " << node << " at=" << nanoseconds(edge.to_ns - 0.01) << "\n";
                     job.wanted.insert(job.wanted.end(), {d, t, v});
                 }
             }
             const std::string current = "i(v" + supply + ")";
             for (const Edge& edge : edges(window)) {
                 const std::string q = key("q", k, "", edge.number);
-                measures << ".meas tran " << q << " integ " << current << " from=" << ns(edge.from_ns) << " to=" << ns(edge.to_ns) << "\n";
+                measures << ".meas tran " << q << " integ " << current << " from=" << nanoseconds(edge.from_ns) << " to=" << nanoseconds(edge.to_ns) << "\n";
                 job.wanted.push_back(q);
             }
         }
@@ -178,7 +168,7 @@ spice::Job capacitance_job(const CellSpec& cell, const spice::Corner& corner, co
 
     std::ostringstream deck;
     deck << deck_head(cell, corner, netlist, "pin capacitance");
-    deck << "vhi hi 0 " << volts(vdd) << "\n";
+    deck << "vhi hi 0 " << number(vdd) << "\n";
     std::ostringstream measures;
     for (std::size_t k = 0; k < all.size(); ++k) {
         const Group& group = all[k];
@@ -187,7 +177,7 @@ spice::Job capacitance_job(const CellSpec& cell, const spice::Corner& corner, co
         for (const auto& output : cell.outputs) {
             const std::string node = "out" + std::to_string(k) + "_" + lower(output.name);
             nodes[output.name] = node;
-            deck << "c" << k << "_" << lower(output.name) << " " << node << " 0 " << volts(kCapacitanceLoad) << "p\n";
+            deck << "c" << k << "_" << lower(output.name) << " " << node << " 0 " << number(kCapacitanceLoad) << "p\n";
         }
         for (const std::string& pin : {group.leading, group.partner}) {
             if (pin.empty()) continue;
@@ -198,8 +188,8 @@ spice::Job capacitance_job(const CellSpec& cell, const spice::Corner& corner, co
             const Edge rise = leading ? edges(window)[0] : edges(window)[1];
             const Edge fall = leading ? edges(window)[1] : edges(window)[0];
             const std::string current = "i(vp_" + lower(pin) + ")";
-            measures << ".meas tran qr_" << lower(pin) << " integ " << current << " from=" << ns(rise.from_ns) << " to=" << ns(rise.to_ns) << "\n";
-            measures << ".meas tran qf_" << lower(pin) << " integ " << current << " from=" << ns(fall.from_ns) << " to=" << ns(fall.to_ns) << "\n";
+            measures << ".meas tran qr_" << lower(pin) << " integ " << current << " from=" << nanoseconds(rise.from_ns) << " to=" << nanoseconds(rise.to_ns) << "\n";
+            measures << ".meas tran qf_" << lower(pin) << " integ " << current << " from=" << nanoseconds(fall.from_ns) << " to=" << nanoseconds(fall.to_ns) << "\n";
             job.wanted.push_back("qr_" + lower(pin));
             job.wanted.push_back("qf_" + lower(pin));
         }
@@ -225,8 +215,8 @@ spice::Job leakage_job(const CellSpec& cell, const spice::Corner& corner, const 
         std::map<std::string, std::string> nodes{{"VDD", supply}, {"VSS", "0"}};
         for (const auto& [pin, level] : states[k]) nodes[pin] = level ? high : "0";
         for (const auto& output : cell.outputs) nodes[output.name] = "o" + std::to_string(k) + "_" + lower(output.name);
-        deck << "v" << supply << " " << supply << " 0 " << volts(corner.vdd) << "\n";
-        deck << "v" << high << " " << high << " 0 " << volts(corner.vdd) << "\n";
+        deck << "v" << supply << " " << supply << " 0 " << number(corner.vdd) << "\n";
+        deck << "v" << high << " " << high << " 0 " << number(corner.vdd) << "\n";
         deck << instance(cell, "l" + std::to_string(k), nodes);
         measures << ".meas tran l_" << k << " find i(v" << supply << ") at=2n\n";
         measures << ".meas tran g_" << k << " find i(v" << high << ") at=2n\n";
@@ -333,7 +323,7 @@ CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::ve
                             const double settled = figure(result, key("v", k, output.name, edge.number));
                             if (rises ? settled < (1 - kSettledShare) * vdd : settled > kSettledShare * vdd) {
                                 throw std::runtime_error(result.name + ": " + output.name + " did not settle within 2% of its rail (" +
-                                                         volts(settled) + " V)");
+                                                         number(settled) + " V)");
                             }
                             if (rises) unsettled += kLoads[load] * 1e-12 * (vdd - settled);
                             const double delay = figure(result, key("d", k, output.name, edge.number)) * 1e9;

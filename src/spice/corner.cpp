@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iomanip>
 #include <sstream>
 #include <stdexcept>
 
@@ -151,5 +152,13 @@ std::string model_header(const Corner& corner) {
 std::string library_name(const Corner& corner) {
     return std::filesystem::path(corner.lib).stem().string();
 }
+
+std::string number(double value) {
+    std::ostringstream out;
+    out << std::setprecision(9) << value;
+    return out.str();
+}
+
+std::string nanoseconds(double value) { return number(value) + "n"; }
 
 }  // namespace zurad::spice

@@ -29,6 +29,10 @@ std::vector<Corner> parse_corners(const std::string& text, const std::string& so
 // know.
 std::string model_header(const Corner& corner);
 
+// Numbers as decks write them, nine digits, and times with an n suffix
+std::string number(double value);
+std::string nanoseconds(double value);
+
 // Library name of a corner, the stem of its lib path (zurad_typ_1p20V_25C)
 std::string library_name(const Corner& corner);
 

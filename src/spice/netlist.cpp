@@ -261,4 +261,23 @@ std::string lower(std::string text) {
     return text;
 }
 
+std::vector<std::string> subcircuit_ports(const std::filesystem::path& netlist, const std::string& cell) {
+    std::ifstream file(netlist);
+    if (!file) throw std::runtime_error("cannot read " + netlist.string());
+    std::string line;
+    while (std::getline(file, line)) {
+        std::istringstream words(line);
+        std::string keyword, name;
+        words >> keyword >> name;
+        if (lower(keyword) != ".subckt" || name != cell) continue;
+        std::vector<std::string> ports;
+        for (std::string port; words >> port;) {
+            if (port.find('=') != std::string::npos) break;
+            ports.push_back(port);
+        }
+        return ports;
+    }
+    throw std::invalid_argument(netlist.string() + ": no .subckt " + cell);
+}
+
 }  // namespace zurad::spice

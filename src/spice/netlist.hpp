@@ -3,6 +3,7 @@
 // =============================================================================
 #pragma once
 
+#include <filesystem>
 #include <string>
 #include <vector>
 
@@ -43,6 +44,11 @@ Subcircuit parse_subcircuit(const std::string& text, const std::string& cell, co
 // Reads cells/CELL.spice or any other file. Throws std::runtime_error when the
 // file is missing and std::invalid_argument when it is garbled.
 Subcircuit read_subcircuit(const std::string& path, const std::string& cell);
+
+// Ports of the .subckt of `cell` in any netlist file, extracted ones
+// included. Throws std::runtime_error when the file is missing and
+// std::invalid_argument when it holds no such subcircuit.
+std::vector<std::string> subcircuit_ports(const std::filesystem::path& netlist, const std::string& cell);
 
 // SPICE names are case-blind, and ngspice prints them in lower case
 std::string lower(std::string text);

@@ -11,6 +11,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "lef/lef_reader.hpp"
 #include "spice/netlist.hpp"
 
 namespace zurad::study {
@@ -30,17 +31,8 @@ Row filter_row(const std::string& id, const std::string& title, const std::strin
     return {id, title, false, {nand("nand", "n"), {"filter", cell, {{"A", "n"}, {"X", "y"}}}, inverter()}, {}};
 }
 
-std::string ns(double value) {
-    std::ostringstream out;
-    out << std::setprecision(9) << value << "n";
-    return out.str();
-}
-
-std::string number(double value) {
-    std::ostringstream out;
-    out << std::setprecision(9) << value;
-    return out.str();
-}
+using spice::nanoseconds;
+using spice::number;
 
 std::string read_text(const fs::path& path) {
     std::ifstream file(path);
@@ -133,7 +125,7 @@ std::string pwl(const std::string& pin, double vdd) {
         const Event& event = events()[k];
         const double next = 1 - level(pin, event.a, event.c);
         if (moves(pin, event)) {
-            out << " " << ns(event_ns(k)) << " " << number(now * vdd) << " " << ns(event_ns(k) + ramp_ns()) << " "
+            out << " " << nanoseconds(event_ns(k)) << " " << number(now * vdd) << " " << nanoseconds(event_ns(k) + ramp_ns()) << " "
                 << number(next * vdd);
         }
         now = next;
@@ -162,6 +154,18 @@ double figure(const Row& row, const spice::Corner& corner, const spice::Result& 
     if (found == result.figures.end()) throw std::runtime_error(where + "figure " + name + " is missing (" + result.name + ")");
     if (!std::isfinite(found->second)) throw std::runtime_error(where + "figure " + name + " is not finite (" + result.name + ")");
     return found->second;
+}
+
+// The greatest value, which a row must give above zero: every row charges its
+// loads and input gates, so anything else is a broken run.
+double greatest(const std::map<std::string, double>& values, const std::string& what) {
+    if (values.empty()) throw std::runtime_error(what + ": no value");
+    auto most = values.begin();
+    for (auto entry = values.begin(); entry != values.end(); ++entry) {
+        if (entry->second > most->second) most = entry;
+    }
+    if (!(most->second > 0)) throw std::runtime_error(what + " is not above zero (" + most->first + ")");
+    return most->second;
 }
 
 std::string fixed(double value, int digits) {
@@ -325,44 +329,24 @@ double stop_ns() { return event_ns(events().size()); }
 // ---- netlists -----------------------------------------------------------------------
 Netlist read_netlist(const fs::path& path, const std::string& cell) {
     if (!fs::exists(path)) throw std::runtime_error("no extracted netlist " + path.string() + " (signoff extract)");
-    std::istringstream lines(read_text(path));
     Netlist netlist;
     netlist.path = fs::absolute(path).string();
+    netlist.ports = spice::subcircuit_ports(path, cell);
+
+    static const std::regex device(R"(^[XxMm]\S*\s.*\ssg13_(lv|hv)_(nmos|pmos)\s)");
+    std::istringstream lines(read_text(path));
     bool inside = false;
-    bool found = false;
     for (std::string line; std::getline(lines, line);) {
         std::istringstream words(line);
-        std::string first;
-        words >> first;
-        const std::string keyword = lower(first);
-        if (keyword == ".subckt") {
-            std::string name;
-            words >> name;
-            inside = name == cell;
-            if (!inside) continue;
-            found = true;
-            for (std::string port; words >> port;) {
-                if (port.find('=') != std::string::npos) break;
-                netlist.ports.push_back(port);
-            }
-        } else if (keyword == ".ends") {
-            inside = false;
-        } else if (inside && !first.empty() && (first[0] == 'X' || first[0] == 'x' || first[0] == 'M' || first[0] == 'm')) {
-            if (std::regex_search(line, std::regex(R"(\ssg13_(lv|hv)_(nmos|pmos)\s)"))) ++netlist.devices;
-        }
+        std::string keyword, name;
+        words >> keyword >> name;
+        keyword = lower(keyword);
+        if (keyword == ".subckt") inside = name == cell;
+        if (keyword == ".ends") inside = false;
+        if (inside && std::regex_search(line, device)) ++netlist.devices;
     }
-    if (!found) throw std::invalid_argument(path.string() + ": no .subckt " + cell);
     if (netlist.devices == 0) throw std::invalid_argument(path.string() + ": .subckt " + cell + " holds no MOS device");
     return netlist;
-}
-
-double lef_area(const fs::path& lef, const std::string& cell) {
-    const std::string text = read_text(lef);
-    const std::regex macro(R"((^|\n)\s*MACRO\s+)" + cell + R"(\s[\s\S]*?\bSIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;[\s\S]*?\bEND\s+)" +
-                           cell + R"(\b)");
-    std::smatch match;
-    if (!std::regex_search(text, match, macro)) throw std::invalid_argument(lef.string() + ": no SIZE of MACRO " + cell);
-    return std::stod(match[2].str()) * std::stod(match[3].str());
 }
 
 // ---- deck ---------------------------------------------------------------------------
@@ -406,7 +390,7 @@ spice::Job row_job(const Row& row, const spice::Corner& corner, const std::map<s
         }
     }
 
-    deck << "\n.tran " << ns(kStepNs) << " " << ns(stop_ns()) << " 0 " << ns(kStepNs) << "\n";
+    deck << "\n.tran " << nanoseconds(kStepNs) << " " << nanoseconds(stop_ns()) << " 0 " << nanoseconds(kStepNs) << "\n";
     if (steps > 40000) throw std::invalid_argument("a study deck of " + std::to_string(static_cast<long>(steps)) + " steps");
 
     auto want = [&](const std::string& name, const std::string& measure) {
@@ -414,13 +398,13 @@ spice::Job row_job(const Row& row, const spice::Corner& corner, const std::map<s
         job.wanted.push_back(name);
     };
     for (const auto& output : {"y", "z"}) {
-        want(std::string("level_") + output + "_start", "find v(" + prefixed("t", output) + ") at=" + ns(event_ns(0) - 0.05));
+        want(std::string("level_") + output + "_start", "find v(" + prefixed("t", output) + ") at=" + nanoseconds(event_ns(0) - 0.05));
     }
     for (std::size_t k = 0; k < events().size(); ++k) {
-        const std::string from = ns(event_ns(k));
-        const std::string to = ns(event_ns(k + 1));
+        const std::string from = nanoseconds(event_ns(k));
+        const std::string to = nanoseconds(event_ns(k + 1));
         for (const auto& output : {"y", "z"}) {
-            want(level_key(output, k), "find v(" + prefixed("t", output) + ") at=" + ns(event_ns(k + 1) - 0.05));
+            want(level_key(output, k), "find v(" + prefixed("t", output) + ") at=" + nanoseconds(event_ns(k + 1) - 0.05));
             if (outputs_switch(k)) {
                 want(crossing_key(output, k),
                      "when v(" + prefixed("t", output) + ")=" + number(vdd / 2) + " cross=1 td=" + from);
@@ -436,11 +420,11 @@ spice::Job row_job(const Row& row, const spice::Corner& corner, const std::map<s
     for (int state = 0; state < 4; ++state) {
         const std::string prefix = "l" + std::to_string(state);
         for (const auto& supply : {"cell", "driver"}) {
-            want(leak_key(supply, state), std::string("find i(v") + supply + "_" + prefix + ") at=" + ns(stop_ns()));
+            want(leak_key(supply, state), std::string("find i(v") + supply + "_" + prefix + ") at=" + nanoseconds(stop_ns()));
         }
         for (const auto& pin : inputs_of(row)) {
             if (level(pin, state / 2, state % 2)) {
-                want(leak_key("pin_" + pin, state), "find i(vsense_" + prefix + "_" + pin + ") at=" + ns(stop_ns()));
+                want(leak_key("pin_" + pin, state), "find i(vsense_" + prefix + "_" + pin + ") at=" + nanoseconds(stop_ns()));
             }
         }
     }
@@ -517,7 +501,7 @@ Figures decode(const Row& row, const spice::Corner& corner, const spice::Result&
         }
     }
     figures.delay_ps = worst(figures.delays).ps;
-    for (const auto& [input, energy] : figures.energy_fj) figures.energy_fj_worst = std::max(figures.energy_fj_worst, energy);
+    figures.energy_fj_worst = greatest(figures.energy_fj, where + "energy");
 
     // pin charge through the driver's sense source, mean of rise and fall
     for (const auto& pin : inputs_of(row)) {
@@ -539,10 +523,9 @@ Figures decode(const Row& row, const spice::Corner& corner, const spice::Result&
             before_a = event.a;
             before_c = event.c;
         }
-        const double farads = (rise / rises + fall / falls) / 2 / vdd;
-        figures.capacitance_ff[pin] = farads * 1e15;
-        figures.capacitance_ff_largest = std::max(figures.capacitance_ff_largest, farads * 1e15);
+        figures.capacitance_ff[pin] = (rise / rises + fall / falls) / 2 / vdd * 1e15;
     }
+    figures.capacitance_ff_largest = greatest(figures.capacitance_ff, where + "input capacitance");
     return figures;
 }
 
@@ -656,7 +639,7 @@ std::vector<CornerTable> run(const Plan& plan, int* ngspice_runs) {
     for (const auto& cell : cells_of(plan.rows)) {
         netlists[cell] = read_netlist(plan.extracted / (cell + ".spice"), cell);
         const bool kit = cell.rfind("sg13g2_", 0) == 0;
-        areas[cell] = lef_area(kit ? plan.kit_lef : plan.lef / (cell + ".lef"), cell);
+        areas[cell] = lef::macro_area(kit ? plan.kit_lef : plan.lef / (cell + ".lef"), cell);
     }
 
     std::vector<spice::Job> jobs;

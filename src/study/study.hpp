@@ -70,9 +70,6 @@ struct Netlist {
 // subcircuit or no device.
 Netlist read_netlist(const std::filesystem::path& path, const std::string& cell);
 
-// SIZE of MACRO `cell` in a LEF file, in um2
-double lef_area(const std::filesystem::path& lef, const std::string& cell);
-
 // ---- deck and its reading -----------------------------------------------------------
 spice::Job row_job(const Row& row, const spice::Corner& corner, const std::map<std::string, Netlist>& netlists);
 

@@ -7,14 +7,20 @@
 
 #include "check.hpp"
 
+#include <unistd.h>
+
+#include <filesystem>
+#include <fstream>
 #include <sstream>
 #include <string>
 #include <vector>
 
 #include "cells/cells.hpp"
 #include "layout/engine.hpp"
+#include "lef/lef_reader.hpp"
 #include "lef/lef_writer.hpp"
 
+namespace fs = std::filesystem;
 using zurad::layout::Layout;
 
 namespace {
@@ -163,4 +169,16 @@ TEST_CASE("macro off the site width throws") {
     Layout tall = drawn();
     tall.height += 5;
     CHECK_THROWS(macro_text(tall));
+}
+
+TEST_CASE("LEF reader: SIZE of the named macro only") {
+    const fs::path folder = fs::temp_directory_path() / ("zurad_lef_reader_" + std::to_string(::getpid()));
+    fs::create_directories(folder);
+    std::ofstream(folder / "cells.lef") << "MACRO cell_10\n  SIZE 9.6 BY 3.78 ;\nEND cell_10\n"
+                                        << "MACRO cell_1\n  CLASS CORE ;\n  SIZE 1.92 BY 3.78 ;\nEND cell_1\n";
+    CHECK_NEAR(zurad::lef::macro_area(folder / "cells.lef", "cell_1"), 1.92 * 3.78, 1e-12);
+    CHECK_NEAR(zurad::lef::macro_area(folder / "cells.lef", "cell_10"), 9.6 * 3.78, 1e-12);
+    CHECK_THROWS(zurad::lef::macro_area(folder / "cells.lef", "cell_2"));
+    CHECK_THROWS(zurad::lef::macro_area(folder / "none.lef", "cell_1"));
+    fs::remove_all(folder);
 }

@@ -286,6 +286,18 @@ TEST_CASE("study energy and input capacitance take the greater input in both ord
     }
 }
 
+// A run whose every input gives back more than it draws is broken, and its
+// greatest energy must not read as zero.
+TEST_CASE("study refuses an energy that is not above zero") {
+    const auto& row = st::find_row("kit");
+    const auto job = st::row_job(row, kTyp, stand_in_netlists());
+    auto result = clean_result(job);
+    for (auto& [name, value] : result.figures) {
+        if (name.rfind("charge_", 0) == 0) value = 1e-15;
+    }
+    CHECK(error_of([&] { st::decode(row, kTyp, result); }).find("energy is not above zero") != std::string::npos);
+}
+
 // ---- reading: missing and bad figures ---------------------------------------------------------
 TEST_CASE("study refuses a missing or non-finite figure") {
     const auto& row = st::find_row("d2ra");
@@ -352,16 +364,5 @@ TEST_CASE("study reads ports and devices of a netlist, and refuses a garbled one
     CHECK_EQ(netlist.ports.front(), std::string("Y"));
     CHECK(!error_of([&] { st::read_netlist(folder / "garbled.spice", "cell"); }).empty());
     CHECK(error_of([&] { st::read_netlist(folder / "none.spice", "cell"); }).find("no extracted netlist") != std::string::npos);
-    fs::remove_all(folder);
-}
-
-TEST_CASE("study reads the SIZE of the named macro only") {
-    const fs::path folder = fs::temp_directory_path() / ("zurad_study_lef_" + std::to_string(::getpid()));
-    fs::create_directories(folder);
-    std::ofstream(folder / "cells.lef") << "MACRO cell_10\n  SIZE 9.6 BY 3.78 ;\nEND cell_10\n"
-                                        << "MACRO cell_1\n  CLASS CORE ;\n  SIZE 1.92 BY 3.78 ;\nEND cell_1\n";
-    CHECK_NEAR(st::lef_area(folder / "cells.lef", "cell_1"), 1.92 * 3.78, 1e-12);
-    CHECK_NEAR(st::lef_area(folder / "cells.lef", "cell_10"), 9.6 * 3.78, 1e-12);
-    CHECK(!error_of([&] { st::lef_area(folder / "cells.lef", "cell_2"); }).empty());
     fs::remove_all(folder);
 }
