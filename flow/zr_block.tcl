@@ -17,17 +17,12 @@ file mkdir $out
 # =============================================================================
 # Libraries and netlist
 # =============================================================================
-# The LEF just built beside the GDS that Magic streams is read, so the two
-# views cannot drift apart. The site LEF is read ahead of the cells that name
-# it.
+# The shipped library LEF is read, SITE ahead of the macros, as a user reads
+# it. The sign-off's rebuilt check holds it equal to the LEF built beside the
+# GDS that Magic streams.
 read_lef     $kit/lef/sg13g2_tech.lef
 read_lef     $kit/lef/sg13g2_stdcell.lef
-read_lef     $build/lef/zr_dh_site.lef
-foreach lef [lsort [glob $build/lef/zr_*.lef]] {
-  if {$lef ne "$build/lef/zr_dh_site.lef"} {
-    read_lef $lef
-  }
-}
+read_lef     lef/zurad.lef
 read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_liberty lib/zurad_typ_1p20V_25C.lib
 

@@ -35,7 +35,7 @@ namespace {
 const char* const kUsage =
     "usage: zurad cells [--out DIR] [--cells DIR] [CELL ...]\n"
     "  cells   draw the cells (default: all) from their plans and the schematics in\n"
-    "          --cells DIR (default: cells) into DIR/gds, DIR/lef and DIR/layout\n"
+    "          --cells DIR (default: cells) into DIR/gds, DIR/lef/zurad.lef and DIR/layout\n"
     "          (--out DIR, default: build)\n"
     "usage: zurad char [--out DIR] [--cells DIR] [--extracted DIR] [--limits FILE]\n"
     "                  [--corner NAME] [--jobs N] [--kit] [CELL ...]\n"
@@ -311,7 +311,7 @@ int study_command(const std::vector<std::string>& args) {
         if (std::system(command.c_str()) != 0) throw std::runtime_error("signoff extract failed");
         plan.extracted = "build/extracted";
     }
-    plan.lef = out_dir / "lef";
+    plan.lef = out_dir / "lef" / zurad::cells::kLibraryLef;
     plan.kit_lef = fs::path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
     plan.runs = out_dir / "runs";
     plan.workers = workers;

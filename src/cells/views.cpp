@@ -4,7 +4,6 @@
 #include "cells/views.hpp"
 
 #include <fstream>
-#include <map>
 #include <stdexcept>
 
 #include "gds/gds_writer.hpp"
@@ -34,21 +33,15 @@ void write_views(const std::vector<const Entry*>& entries, const fs::path& schem
     }
 
     for (const char* folder : {"gds", "lef", "layout"}) fs::create_directories(out / folder);
-    std::map<std::string, layout::Site> own_sites;
-    for (const auto& cell : drawn) {
-        if (cell.site.own) own_sites.emplace(cell.site.name, cell.site);
-    }
-    for (const auto& [site_name, site] : own_sites) {
-        auto lef = open_text(out / "lef" / (site_name + ".lef"));
-        lef::write_site(lef, site);
-    }
+    std::vector<const layout::Layout*> library;
+    for (const auto& cell : drawn) library.push_back(&cell);
+    auto lef = open_text(out / "lef" / kLibraryLef);
+    lef::write_library(lef, library);
 
     for (std::size_t index = 0; index < drawn.size(); ++index) {
         const auto& cell = drawn[index];
         const std::string& name = cell.cell.name();
         gds::write_file((out / "gds" / (name + ".gds")).string(), name, {&cell.cell});
-        auto lef = open_text(out / "lef" / (name + ".lef"));
-        lef::write_macro(lef, cell);
         auto report = open_text(out / "layout" / (name + ".json"));
         layout::write_report(report, cell, entries[index]->d2ra);
         log << name << ": " << cell.width / 1000.0 << " x " << cell.height / 1000.0 << " um on " << cell.site.name

@@ -8,7 +8,24 @@
 #include <map>
 #include <stdexcept>
 
+#include "layout/diffusion.hpp"
+
 namespace zurad::lef {
+
+std::string microns(geom::Coord value) {
+    const char* sign = value < 0 ? "-" : "";
+    const geom::Coord magnitude = std::llabs(value);
+    std::string text = sign + std::to_string(magnitude / 1000);
+    geom::Coord fraction = magnitude % 1000;
+    if (fraction != 0) {
+        char buffer[8];
+        std::snprintf(buffer, sizeof buffer, "%03lld", static_cast<long long>(fraction));
+        std::string digits = buffer;
+        while (digits.back() == '0') digits.pop_back();
+        text += "." + digits;
+    }
+    return text;
+}
 
 namespace {
 
@@ -31,33 +48,15 @@ std::string area_text(double value) {
     return buffer;
 }
 
-}  // namespace
-
-std::string microns(geom::Coord value) {
-    const char* sign = value < 0 ? "-" : "";
-    const geom::Coord magnitude = std::llabs(value);
-    std::string text = sign + std::to_string(magnitude / 1000);
-    geom::Coord fraction = magnitude % 1000;
-    if (fraction != 0) {
-        char buffer[8];
-        std::snprintf(buffer, sizeof buffer, "%03lld", static_cast<long long>(fraction));
-        std::string digits = buffer;
-        while (digits.back() == '0') digits.pop_back();
-        text += "." + digits;
-    }
-    return text;
-}
-
-void write_site(std::ostream& out, const layout::Site& site) {
-    header(out);
+void site_body(std::ostream& out, const layout::Site& site) {
     out << "SITE " << site.name << "\n"
         << "  CLASS CORE ;\n"
         << "  SYMMETRY " << site.symmetry << " ;\n"
         << "  SIZE " << microns(site.width) << " BY " << microns(site.height) << " ;\n"
-        << "END " << site.name << "\n\nEND LIBRARY\n";
+        << "END " << site.name << "\n\n";
 }
 
-void write_macro(std::ostream& out, const layout::Layout& layout) {
+void macro_body(std::ostream& out, const layout::Layout& layout) {
     const layout::Site& site = layout.site;
     if (layout.width % site.width != 0 || layout.height != site.height) {
         throw std::invalid_argument(layout.cell.name() + " does not fit site " + site.name);
@@ -68,8 +67,8 @@ void write_macro(std::ostream& out, const layout::Layout& layout) {
     std::map<std::string, const layout::PinShape*> pins;
     for (const auto& pin : layout.pins) pins.emplace(pin.net, &pin);
 
+    const auto diffusion = layout::diffusion_area_um2(layout);
     const std::string& name = layout.cell.name();
-    header(out);
     out << "MACRO " << name << "\n"
         << "  CLASS CORE ;\n"
         << "  ORIGIN 0 0 ;\n"
@@ -87,6 +86,11 @@ void write_macro(std::ostream& out, const layout::Layout& layout) {
         } else {
             out << "    DIRECTION " << (pin->output ? "OUTPUT" : "INPUT") << " ;\n"
                 << "    USE SIGNAL ;\n";
+            if (pin->output) {
+                auto drain = diffusion.find(net);
+                if (drain == diffusion.end()) throw std::invalid_argument(name + ": output " + net + " has no diffusion");
+                out << "    ANTENNADIFFAREA " << area_text(drain->second) << " LAYER Metal1 ;\n";
+            }
             auto area = layout.gate_area_um2.find(net);
             if (!pin->output && area != layout.gate_area_um2.end()) {
                 out << "    ANTENNAMODEL OXIDE1 ;\n"
@@ -103,7 +107,32 @@ void write_macro(std::ostream& out, const layout::Layout& layout) {
         if (pins.count(net)) continue;
         for (const auto& box : boxes) rect(out, box);
     }
-    out << "  END\nEND " << name << "\n\nEND LIBRARY\n";
+    out << "  END\nEND " << name << "\n\n";
+}
+
+}  // namespace
+
+void write_site(std::ostream& out, const layout::Site& site) {
+    header(out);
+    site_body(out, site);
+    out << "END LIBRARY\n";
+}
+
+void write_macro(std::ostream& out, const layout::Layout& layout) {
+    header(out);
+    macro_body(out, layout);
+    out << "END LIBRARY\n";
+}
+
+void write_library(std::ostream& out, const std::vector<const layout::Layout*>& layouts) {
+    std::map<std::string, layout::Site> own_sites;
+    for (const auto* layout : layouts) {
+        if (layout->site.own) own_sites.emplace(layout->site.name, layout->site);
+    }
+    header(out);
+    for (const auto& [name, site] : own_sites) site_body(out, site);
+    for (const auto* layout : layouts) macro_body(out, *layout);
+    out << "END LIBRARY\n";
 }
 
 }  // namespace zurad::lef

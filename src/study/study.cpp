@@ -639,7 +639,7 @@ std::vector<CornerTable> run(const Plan& plan, int* ngspice_runs) {
     for (const auto& cell : cells_of(plan.rows)) {
         netlists[cell] = read_netlist(plan.extracted / (cell + ".spice"), cell);
         const bool kit = cell.rfind("sg13g2_", 0) == 0;
-        areas[cell] = lef::macro_area(kit ? plan.kit_lef : plan.lef / (cell + ".lef"), cell);
+        areas[cell] = lef::macro_area(kit ? plan.kit_lef : plan.lef, cell);
     }
 
     std::vector<spice::Job> jobs;

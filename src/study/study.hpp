@@ -132,7 +132,7 @@ struct Plan {
     std::vector<const Row*> rows;  // kit first
     std::vector<spice::Corner> corners;
     std::filesystem::path extracted;  // CELL.spice
-    std::filesystem::path lef;        // CELL.lef of the library's cells
+    std::filesystem::path lef;        // the library LEF
     std::filesystem::path kit_lef;
     std::filesystem::path runs;
     int workers = 1;

@@ -4,8 +4,7 @@
 set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 read_lef     $kit/lef/sg13g2_tech.lef
 read_lef     $kit/lef/sg13g2_stdcell.lef
-read_lef     lef/zr_filter_short_1.lef
-read_lef     lef/zr_filter_long_1.lef
+read_lef     lef/zurad.lef
 read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_liberty lib/zurad_typ_1p20V_25C.lib
 read_verilog tests/cases/filter_chain.v

@@ -90,7 +90,7 @@ def test_area_is_the_sum_of_lef_sizes(table, pdk_root):
     for line in table:
         expected = 0.0
         for name in ROWS[line["row"]]:
-            lef = kit_lef if name.startswith("sg13g2_") else build_dir() / "lef" / f"{name}.lef"
+            lef = kit_lef if name.startswith("sg13g2_") else build_dir() / "lef" / "zurad.lef"
             expected += lef_size(lef, name)
         assert float(line["area_um2"]) == pytest.approx(expected, rel=1e-9, abs=0), line["row"]
 

@@ -16,7 +16,9 @@
 #include <vector>
 
 #include "cells/cells.hpp"
+#include "layout/diffusion.hpp"
 #include "layout/engine.hpp"
+#include "tech/sg13g2.hpp"
 #include "lef/lef_reader.hpp"
 #include "lef/lef_writer.hpp"
 
@@ -29,6 +31,11 @@ Layout drawn() {
     const auto schematic = zurad::spice::read_subcircuit(ZURAD_SOURCE_DIR "/cells/zr_d2ra_andnand2_1.spice",
                                                          "zr_d2ra_andnand2_1");
     return zurad::layout::build(zurad::cells::d2ra_andnand2_1(), schematic);
+}
+
+Layout nand2() {
+    const auto schematic = zurad::spice::read_subcircuit(ZURAD_SOURCE_DIR "/cells/zr_nand2_1.spice", "zr_nand2_1");
+    return zurad::layout::build(zurad::cells::nand2_1(), schematic);
 }
 
 std::string macro_text(const Layout& layout) {
@@ -144,6 +151,71 @@ TEST_CASE("macro signal directions") {
     }
     CHECK(contains(pin_block(text, "A"), "ANTENNAGATEAREA 0.7176 LAYER Metal1 ;"));
     CHECK(contains(pin_block(text, "B"), "ANTENNAGATEAREA 0.4784 LAYER Metal1 ;"));
+}
+
+// -----------------------------------------------------------------------------
+// Diffusion on output nets
+// -----------------------------------------------------------------------------
+// zr_nand2_1 by hand: Y holds the NMOS drain end (0.34 um past the gate, 0.72
+// wide) and the shared PMOS drain (0.55 um between the gates, 1.12 wide). VSS
+// adds the full tie strip (1.92 by 0.30) to its NMOS source end; n1 has no
+// contact and is left out.
+TEST_CASE("output diffusion area against a hand sum") {
+    const auto area = zurad::layout::diffusion_area_um2(nand2());
+    CHECK_NEAR(area.at("Y"), 0.34 * 0.72 + 0.55 * 1.12, 1e-9);
+    CHECK_NEAR(area.at("VDD"), 2 * 0.34 * 1.12 + 1.92 * 0.30, 1e-9);
+    CHECK_NEAR(area.at("VSS"), 0.34 * 0.72 + 1.92 * 0.30, 1e-9);
+    CHECK(area.count("n1") == 0);
+
+    const std::string text = macro_text(nand2());
+    CHECK(contains(pin_block(text, "Y"), "    USE SIGNAL ;\n    ANTENNADIFFAREA 0.8608 LAYER Metal1 ;\n"));
+    CHECK(!contains(pin_block(text, "A"), "ANTENNADIFFAREA"));
+    CHECK(contains(pin_block(text, "A"), "ANTENNAGATEAREA"));
+}
+
+TEST_CASE("output diffusion of both halves of a D2RA cell") {
+    const std::string text = macro_text(drawn());
+    for (const char* net : {"Y", "Z"}) CHECK(contains(pin_block(text, net), "ANTENNADIFFAREA "));
+    for (const char* net : {"A", "B", "C", "D", "VDD", "VSS"}) CHECK(!contains(pin_block(text, net), "ANTENNADIFFAREA"));
+}
+
+TEST_CASE("diffusion island with contacts of two nets throws") {
+    namespace layer = zurad::tech::layer;
+    Layout layout("zr_case_short");
+    layout.cell.add_box(layer::Activ, {0, 0, 1000, 500});
+    layout.contacts.push_back({"Y", {100, 170, 260, 330}});
+    CHECK_NEAR(zurad::layout::diffusion_area_um2(layout).at("Y"), 0.5, 1e-12);
+
+    layout.cell.add_box(layer::GatPoly, {400, -200, 530, 700});
+    layout.contacts.push_back({"VSS", {700, 170, 860, 330}});
+    const auto split = zurad::layout::diffusion_area_um2(layout);
+    CHECK_NEAR(split.at("Y"), 0.4 * 0.5, 1e-12);
+    CHECK_NEAR(split.at("VSS"), 0.47 * 0.5, 1e-12);
+
+    layout.contacts.push_back({"A", {200, 170, 360, 330}});
+    CHECK_THROWS(zurad::layout::diffusion_area_um2(layout));
+}
+
+TEST_CASE("output with no diffusion throws") {
+    Layout layout = nand2();
+    for (auto& contact : layout.contacts) {
+        if (contact.net == "Y") contact.net = "n2";
+    }
+    CHECK_THROWS(macro_text(layout));
+}
+
+TEST_CASE("library LEF: site ahead of every macro") {
+    const Layout single = nand2();
+    const Layout twin = drawn();
+    std::ostringstream out;
+    zurad::lef::write_library(out, {&single, &twin});
+    const std::string text = out.str();
+    CHECK_EQ(count_of(text, "\nSITE "), std::size_t{1});
+    CHECK_EQ(count_of(text, "\nMACRO "), std::size_t{2});
+    CHECK_EQ(count_of(text, "END LIBRARY"), std::size_t{1});
+    CHECK_EQ(count_of(text, "VERSION 5.8"), std::size_t{1});
+    CHECK(text.find("SITE zr_dh_site\n") < text.find("MACRO zr_nand2_1\n"));
+    CHECK(text.find("MACRO zr_nand2_1\n") < text.find("MACRO zr_d2ra_andnand2_1\n"));
 }
 
 TEST_CASE("macro obstruction holds the inner nets") {
