@@ -22,7 +22,7 @@ struct Entry {
     layout::Plan (*plan)();
     bool d2ra;  // double-rail: the half spacing is reported
     std::vector<Output> outputs;
-    bool dont_use = false;  // a buffer by function that optimisation must keep
+    bool dont_use = false;  // placed by name only, never by synthesis or the resizer
     std::string correct;    // D2RA: Z at correct points, over the leading pins
 };
 

@@ -11,10 +11,10 @@ const std::vector<Entry>& library() {
     static const std::vector<Entry> entries = {
         {"zr_d2ra_andnand2_1", d2ra_andnand2_1, true,
          {{"Y", "!((A&C)|(B&D&(A|C)))"}, {"Z", "!((B&(C|D))|(A&D))"}},
-         false, "A&C"},
+         true, "A&C"},
         {"zr_maj3_1", maj3_1, false,
          {{"X", "(A&B)|(A&C)|(B&C)"}},
-         false, ""},
+         true, ""},
         {"zr_filter_short_1", filter_short_1, false,
          {{"X", "A"}},
          true, ""},
@@ -23,10 +23,10 @@ const std::vector<Entry>& library() {
          true, ""},
         {"zr_nand2_1", nand2_1, false,
          {{"Y", "!(A&B)"}},
-         false, ""},
+         true, ""},
         {"zr_inv3_1", inv3_1, false,
          {{"Y", "!A"}},
-         false, ""},
+         true, ""},
     };
     return entries;
 }

@@ -8,6 +8,7 @@
 #include <filesystem>
 #include <set>
 
+#include "cells/cells.hpp"
 #include "char/cell.hpp"
 #include "char/characterise.hpp"
 #include "char/decks.hpp"
@@ -369,9 +370,9 @@ TEST_CASE("library cell: ports, pairs and area from the drawn layout") {
     const auto cell = ch::library_cell("zr_d2ra_andnand2_1", ZURAD_SOURCE_DIR "/cells");
     CHECK_EQ(cell.pairs.size(), std::size_t{2});
     CHECK_NEAR(cell.area_um2, 36.288, 1e-9);
-    CHECK(!cell.dont_use);
-    CHECK(ch::library_cell("zr_filter_short_1", ZURAD_SOURCE_DIR "/cells").dont_use);
-    CHECK(ch::library_cell("zr_filter_long_1", ZURAD_SOURCE_DIR "/cells").dont_use);
+    for (const auto& entry : zurad::cells::library()) {
+        CHECK(ch::library_cell(entry.name, ZURAD_SOURCE_DIR "/cells").dont_use);
+    }
     CHECK_THROWS(ch::library_cell("nokit_cell", ZURAD_SOURCE_DIR "/cells"));
     CHECK_THROWS(ch::kit_cell("sg13g2_nor2_1", "/dev/null"));
 }
