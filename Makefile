@@ -11,7 +11,7 @@ CELLS     := zr_d2ra_andnand2_1 zr_maj3_1 zr_filter_short_1 zr_nand2_1 zr_inv3_1
 KIT_CELLS := sg13g2_nand2_1 sg13g2_and2_1 sg13g2_inv_1
 
 .PHONY: all deps tools views cases extract char truth check study test unit readback bench-tests char-tests \
-        study-tests flow-tests block signoff update-views update-study clean
+        study-tests flow-tests orfs-tests block signoff update-views update-study clean
 
 # ---- entry points ---------------------------------------------------------------
 all: deps views char truth study block test
@@ -66,7 +66,7 @@ update-study: study
 	cp $(BUILD)/study/study.rst doc/study.rst
 
 # ---- tests --------------------------------------------------------------------------
-test: unit check readback bench-tests char-tests study-tests flow-tests
+test: unit check readback bench-tests char-tests study-tests flow-tests orfs-tests
 
 unit: tools
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target unit_tests
@@ -97,9 +97,15 @@ study-tests: $(BUILD)/study/study.csv
 	ZURAD_BUILD=$(BUILD) $(CMAKE_DIR)/study_tests
 	ZURAD_BUILD=$(BUILD) $(PYTHON) -m pytest -q tests/study
 
-# filters kept by flow/zurad_dont_touch.tcl through OpenROAD optimisation
+# filters kept by flow/zurad_dont_touch.tcl through OpenROAD optimisation, and
+# the library LEF read in name order
 flow-tests:
 	$(PYTHON) -m pytest -q tests/flow
+
+# the shipped views through ORFS's own Makefile to detailed placement, with the
+# drop-in of flow/orfs
+orfs-tests:
+	ZURAD_BUILD=$(BUILD) $(PYTHON) -m pytest -q tests/orfs
 
 # ---- routed block -----------------------------------------------------------------
 # Magic is given the kit's rc file, so an empty HOME still loads the technology.
