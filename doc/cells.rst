@@ -121,6 +121,48 @@ non-inverting output. Every pin is Metal1 and holds a Via1.
      - Y
      - VDD, VSS
 
+The library ships one LEF, ``lef/zurad.lef``, with the site zr_dh_site ahead
+of every macro, as the kit ships its own cells. A flow that reads LEF files
+in name order therefore meets the site before the D2RA cell that names it.
+Inputs carry the gate area on their net (ANTENNAGATEAREA) and outputs the
+source and drain diffusion on their net (ANTENNADIFFAREA), both on Metal1,
+so the router checks a net driven by a library cell with the diffusion that
+protects it. Diffusion is the drawn Activ outside GatPoly on islands that
+hold a contact of the net, and a node inside a stack has none. The
+following table gives the figures of ``lef/zurad.lef`` as ``zurad cells``
+wrote it at commit ece0e18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 46 28
+
+   * - Cell
+     - Gate area, inputs (µm²)
+     - Diffusion area, outputs (µm²)
+   * - zr_d2ra_andnand2_1
+     - A 0.7176, B 0.4784, C 0.7176, D 0.7176
+     - Y 1.3496, Z 0.8224
+   * - zr_nand2_1
+     - A 0.2392, B 0.2392
+     - Y 0.8608
+   * - zr_maj3_1
+     - A 0.4784, B 0.4784, C 0.4784
+     - X 0.8280
+   * - zr_filter_short_1
+     - A 0.6734
+     - X 0.8280
+   * - zr_filter_long_1
+     - A 0.8084
+     - X 0.8280
+   * - zr_inv3_1
+     - A 0.7176
+     - Y 1.3248
+
+The unit test of ``tests/unit/test_lef.cpp`` holds Y of zr_nand2_1 to a hand
+sum: the NMOS drain end of 0.34 µm by 0.72 µm and the shared PMOS drain of
+0.55 µm by 1.12 µm give 0.2448 + 0.6160 = 0.8608 µm², the figure written.
+The kit's sg13g2_nand2_1 gives 0.6772 µm².
+
 
 3. Filters
 ==========
@@ -424,3 +466,37 @@ The thesis gives Z Y = 0 0 at input 1000 in Table 3.1 (after synthesis),
 while its Equations (3.1a) and (3.2a) and the schematic give 1 1. Both are
 equal pairs, so the checker accepts either, and a unit case with the thesis
 row in ``tests/fixtures`` records the difference.
+
+
+6. Use in synthesis
+===================
+
+Every ZURAD cell is ``dont_use`` in Liberty, so synthesis and the resizer
+never choose one, and each is placed only where the netlist names it. The
+following table gives the reason for each cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Cell
+     - Reason
+   * - zr_d2ra_andnand2_1
+     - Correct only on complementary input pairs, and its Z half costs a
+       second row. Mapping single-rail logic onto it spends the area and
+       leaves the pair unchecked.
+   * - zr_nand2_1
+     - The gate of the TMR triplet, drive 1 with no sized sibling, so the
+       resizer could not upsize it where ABC put it. The kit's NAND2
+       family serves ordinary logic.
+   * - zr_maj3_1
+     - The voter, drive 1. ABC maps a carry onto a majority gate, so an
+       adder would be built of voters that the resizer cannot upsize, and
+       a strike on a carry would sit in a cell meant to mask one.
+   * - zr_filter_short_1, zr_filter_long_1
+     - Buffers by function, which the resizer would insert or remove as
+       plain buffers. Their instances are also kept ``dont_touch`` (Section 7
+       of the README).
+   * - zr_inv3_1
+     - The true output of the TMR and filter rows. The kit's inverters give
+       ordinary logic every drive at less area.

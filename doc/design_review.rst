@@ -3,9 +3,10 @@ ZURAD design review of the plan
 ==================================
 
 The design review of the ZURAD plan found twelve faults, each shown by a
-failing case, a review of the cell plans found four more, and a review of
-the routed trees four more. The plan was fixed without easing any
-requirement, and the architecture document holds the fixed version. Each
+failing case, a review of the cell plans found four more, a review of the
+routed trees four more, and an ORFS run of the library three more. The plan
+was fixed without easing any requirement, and the architecture document
+holds the fixed version. Each
 fault below keeps the row that must cover it. The status of rows 1 to 12 is
 given at the landing of the first central cell, zr_d2ra_andnand2_1
 (issue 2), and that of rows 13 to 16 at the landing of the cell plans that
@@ -16,6 +17,8 @@ both cases of the second review are brought up to the landing of
 characterisation, the truth tables and the checker (issue 4). Rows 1, 6, 7,
 9, 10 and 17 to 20 and the first case of the second review are brought up to
 the landing of zr_inv3_1, zr_filter_long_1 and the study table (issue 9).
+Rows 21 to 23 and the first case of the second review are brought up to
+the landing of the ORFS drop-in (issue 15).
 Parts that are not built yet are named by what they are (the strike sweep,
 the routed trees).
 
@@ -249,8 +252,9 @@ when it is built.
        one filter of each kind on a path that misses a 0.2 ns clock: with
        the script, ``remove_buffers`` and ``repair_timing`` leave both
        filters in place, and without it ``remove_buffers`` deletes them.
-       The routed trees will be placed by the same script when they are
-       built.
+       In ORFS, the hooks of ``flow/orfs/zurad.mk`` keep both filters
+       through placement (row 21). Every cell is now ``dont_use``. The
+       routed trees will be placed by the same script when they are built.
    * - 2
      - The planned unit test holds the Liberty energies of one A edge to the
        supply integral within 5%, so the tables would include the load
@@ -397,3 +401,63 @@ what covers it at this landing.
        row, the kit's included, from its own ngspice decks on the
        netlists of ``signoff extract``, so its ratios come from one
        measurement.
+
+
+5. Findings of an ORFS run
+==========================
+
+A small design of flip-flops, an adder, two D2RA cells with kit inverters on
+B and D, a TMR triplet and two short filters was run through ORFS's own
+Makefile flow on the ihp-sg13g2 platform, with the library added as a user
+adds it. The flow routed without violations, and three faults showed. The
+following table gives each one with what covers it at this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 36 6 27 28
+
+   * - No.
+     - Fault and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - ORFS deleted both filters without a warning (``RSZ-0026 Removed 2
+       buffers`` in global placement), because the Liberty gives X the
+       function of A. Neither ``dont_use`` nor a Liberty ``dont_touch``
+       stops it, and ``set_dont_touch`` before the power grid leaves the
+       filters unpowered, because ``global_connect`` skips dont_touch
+       instances (``ODB-0383``).
+     - high
+     - ``flow/orfs/zurad.mk`` adds the library's views and sets three hooks:
+       dont_touch on every filter after synthesis, lifted before the power
+       grid and set again after it.
+     - ``make orfs-tests`` runs ``tests/orfs`` through ORFS to detailed
+       placement. Every filter and D2RA instance is placed, both filters'
+       VDD and VSS are connected, no buffer is removed and
+       ``check_placement`` is clean. A control run with the hooks emptied
+       loses both filters (``RSZ-0026 Removed 2 buffers``).
+   * - 22
+     - With the LEF files read in name order, zr_d2ra_andnand2_1.lef came
+       ahead of zr_dh_site.lef (``ODB-0186`` unknown site, then
+       ``DPL-0036`` detailed placement failed).
+     - high
+     - The library ships one LEF, ``lef/zurad.lef``, with the site ahead of
+       every macro, as the kit ships its cells. The sign-off configuration,
+       the routed block and the dont_touch test read it.
+     - ``tests/flow/test_lef_order.py`` reads the LEF files in name order
+       into OpenROAD and legalises a D2RA cell with ``detailed_placement``
+       and a clean ``check_placement``. Its control cuts the shipped LEF
+       into a file a macro and shows ``ODB-0186`` and ``DPL-0036``.
+   * - 23
+     - Output pins carried no ANTENNADIFFAREA, so the router checked nets
+       driven by library cells at the ratio for nets with no diffusion.
+       Synthesis also mapped five zr_maj3_1 into the adder's carry chain,
+       where the single drive cannot be upsized.
+     - medium
+     - Output pins carry the drawn source and drain diffusion of their net.
+       Every cell is ``dont_use``, with the reason given for each in the
+       datasheet (``doc/cells.rst``, Section 6).
+     - A unit case of ``tests/unit/test_lef.cpp`` holds Y of zr_nand2_1 to a
+       hand sum (0.8608 µm²). The ORFS test requires that synthesis adds no
+       ZURAD cell to those of the netlist, over an 8-bit adder.

@@ -11,11 +11,11 @@ The following commands are given on a fresh machine with the kit in `$PDK_ROOT`.
 | Command | Effect |
 |---|---|
 | `make` | installs what is missing, builds the toolchain and the views, characterises the cells, runs the study at both corners, routes the block, runs the tests and prints the study table |
-| `make test` | unit tests (ctest), the checker on the D2RA schematics, the GDS readback tests, the bench tests on ideal stand-in cells, and the second sources of the Liberty and of the study (pytest) |
+| `make test` | unit tests (ctest), the checker on the D2RA schematics, the GDS readback tests, the bench tests on ideal stand-in cells, the second sources of the Liberty and of the study, and the library through OpenROAD and ORFS (pytest) |
 | `make study` | `zurad study`: extracts every cell of the study's rows and writes the topology table at both corners to `build/study/` |
 | `make block` | places and routes the block of `flow/` with OpenROAD and streams its GDS with Magic |
 
-Further targets are `make views` (GDS, LEF and layout reports under `build/`), `make extract` (`signoff extract` of every drawn cell and the kit's sg13g2_nand2_1 into `build/extracted/`), `make char` (Liberty and Verilog), `make truth` (the extracted D2RA truth tables), `make check` (the checker on the D2RA schematics), `make cases` (the test plans of `tests/cases` under `build/cases/`), `make update-views` (copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`), `make update-study` (copies the study report into `doc/study.rst`) and `make signoff`. The strike sweep, which `make` will also run, is not built yet and stands in `signoff/pending`, so the study prints its critical charge columns as pending.
+Further targets are `make views` (GDS, the library LEF and layout reports under `build/`), `make extract` (`signoff extract` of every drawn cell and the kit's sg13g2_nand2_1 into `build/extracted/`), `make char` (Liberty and Verilog), `make truth` (the extracted D2RA truth tables), `make check` (the checker on the D2RA schematics), `make cases` (the test plans of `tests/cases` under `build/cases/`), `make update-views` (copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`), `make update-study` (copies the study report into `doc/study.rst`) and `make signoff`. The strike sweep, which `make` will also run, is not built yet and stands in `signoff/pending`, so the study prints its critical charge columns as pending.
 
 ## 2. Required tools
 
@@ -27,7 +27,8 @@ The project needs the following tools. `tools/install-deps` installs the Debian 
 | IHP SG13G2 kit (`ihp-sg13g2` in `$PDK_ROOT`) | layers, rules, devices, DRC and LVS decks |
 | CMake and g++ 12 | the `zurad` command |
 | ngspice | characterisation, truth tables and the study (`zurad char`, `zurad truth`, `zurad study`), and called by `signoff` |
-| OpenSTA (`sta`), OpenROAD | second source of the study's kit delays, the routed block and the dont_touch test |
+| OpenSTA (`sta`), OpenROAD | second source of the study's kit delays, the routed block, the dont_touch and LEF order tests |
+| OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2), Yosys | the ORFS drop-in test of `tests/orfs` |
 | Magic, Netgen, KLayout | called by `signoff` |
 | KLayout Python module, gdstk, pytest | independent GDS readers of the readback tests, and the bench and Liberty tests |
 
@@ -50,7 +51,7 @@ The following table gives the state of the cells of the first release.
 | zr_inv3_1 | triple-parallel inverter | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty, arcs |
 | zr_fill_dh_1 | double-height fill | double | pending |
 
-Double-height cells sit on the site `zr_dh_site` (0.48 um by 7.56 um, symmetry X Y, `lef/zr_dh_site.lef`), with VSS on both outer rails and VDD on the shared middle rail. The Y half is placed in the lower row and the Z half, mirrored, in the upper row.
+Double-height cells sit on the site `zr_dh_site` (0.48 um by 7.56 um, symmetry X Y), with VSS on both outer rails and VDD on the shared middle rail. The Y half is placed in the lower row and the Z half, mirrored, in the upper row.
 
 ## 4. Templates and plans
 
@@ -101,7 +102,7 @@ The following figures were made by `zurad cells` (`build/layout/CELL.json`) and 
 
 The tables follow the kit's conventions: the 7 by 7 grid of input transition (0.0186 to 2.5074 ns) and load (0.001 to 0.3 pF), delay at 50%, transition at 20% and 80%, and a straight input ramp. Each arc and input transition is one ngspice deck holding the seven loads and every side state that makes the output follow, and a delay table keeps the slowest side state. A D2RA input pair switches together in one deck. Pin capacitance is charge over swing at 0.0966 ns into 0.0234 pF, and leakage is read in every steady input state (the legal ones of a D2RA cell), the gate current of high inputs included.
 
-Liberty energy is the supply integral of an input event less the leakage of its two states and less ½·C·V² for each output that switches, because power tools add ½·C·V² for every output transition. A rising output therefore books about +½·C·V² and a falling one about −½·C·V² beside the internal energy, and their sum over a cycle is the internal energy. The event of a D2RA input pair switches Y and Z at once and is booked once, on the arc from the leading pin (A or C) to Y. The filter cells are `dont_use`, because their function is the buffer's.
+Liberty energy is the supply integral of an input event less the leakage of its two states and less ½·C·V² for each output that switches, because power tools add ½·C·V² for every output transition. A rising output therefore books about +½·C·V² and a falling one about −½·C·V² beside the internal energy, and their sum over a cycle is the internal energy. The event of a D2RA input pair switches Y and Z at once and is booked once, on the arc from the leading pin (A or C) to Y. Every cell is `dont_use`, so synthesis and the resizer never choose one, and `doc/cells.rst` (Section 6) gives the reason for each.
 
 The Verilog models give each output as the transistor-level function of every input, faulty points of the D2RA cells included, and their `specify` delays are the typical tables at 0.0966 ns and 0.0234 pF. Both views are generated and committed, and `signoff rebuilt` compares them with the rebuilt ones.
 
@@ -111,7 +112,27 @@ The Verilog models give each output as the transistor-level function of every in
 
 `make block` places and routes `flow/zr_block.v`, a block that uses every drawn row cell beside kit cells, and writes `build/block/zr_block/final.odb`, `final.def` and `final.gds`. Its TMR and filter groups take their true output through zr_inv3_1, as the study's rows do. `signoff routed` judges it with the kit's DRC and LVS.
 
-Both filters are buffers by function, so their Liberty marks them `dont_use`, and `flow/zurad_dont_touch.tcl` marks every filter instance `set_dont_touch`. The script must be sourced after `global_connect`, which skips the supply pins of dont_touch instances. `tests/flow` places a short and a long filter on a path that misses a 0.2 ns clock and shows that `remove_buffers` and `repair_timing` keep both with the script, while `remove_buffers` deletes them without it.
+Both filters are buffers by function, so `flow/zurad_dont_touch.tcl` marks every filter instance `set_dont_touch`. The script must be sourced after `global_connect`, which skips the supply pins of dont_touch instances. `tests/flow` places a short and a long filter on a path that misses a 0.2 ns clock and shows that `remove_buffers` and `repair_timing` keep both with the script, while `remove_buffers` deletes them without it.
+
+### 7.1 Use in ORFS
+
+The library is shipped as one LEF, `lef/zurad.lef`, with the site ahead of the macros, the two Liberty files of `lib/`, and GDS that `make views` builds under `build/gds`. A design of OpenROAD-flow-scripts on the ihp-sg13g2 platform adds it with the following lines of its `config.mk`, after `PLATFORM` is set.
+
+```make
+export PLATFORM = ihp-sg13g2
+ZURAD_HOME := /path/to/zurad
+include $(ZURAD_HOME)/flow/orfs/zurad.mk
+```
+
+The fragment adds the views to `ADDITIONAL_LEFS`, `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS` and `ADDITIONAL_GDS`, and `zr_dh_site` to `ADDITIONAL_SITES`. It also sets three hooks of the flow, which keep every filter `dont_touch` from the synthesised netlist through routing while its supplies are connected. The following table gives them.
+
+| Hook | Script | Effect |
+|---|---|---|
+| `POST_SYNTH_TCL` | `flow/zurad_dont_touch.tcl` | filters dont_touch ahead of the floorplan's `remove_buffers` and timing repair |
+| `PRE_PDN_TCL` | `flow/orfs/release_filters.tcl` | dont_touch lifted, so that `global_connect` connects VDD and VSS |
+| `POST_PDN_TCL` | `flow/zurad_dont_touch.tcl` | dont_touch set again for placement, clock tree and routing |
+
+A design that sets one of these hooks itself is refused with a message, and its own script must source the named one. `make orfs-tests` runs `tests/orfs/zr_orfs_test.v` through ORFS's Makefile to detailed placement. The design holds an adder and registers beside the D2RA cell with kit inverters on B and D, the TMR triplet with its voter and zr_inv3_1, and both filters. The test requires every drawn instance in the placed netlist, no further ZURAD cell from synthesis, both filters' VDD and VSS connected, no buffer removed and a clean `check_placement`. A control run with the hooks emptied on the command line loses both filters in global placement (`RSZ-0026 Removed 2 buffers`).
 
 ## 8. Study
 
@@ -134,8 +155,8 @@ Each deck switches a and c through six events, so each input makes the outputs r
 | src/, tools/ | the C++ library and the `zurad` command |
 | cells/ | schematics written directly in SPICE |
 | benches/ | SPICE benches of the stated limits (filter_short, filter_long, filter_hold) |
-| flow/ | the routed block: structural Verilog, OpenROAD Tcl, Magic Tcl |
-| lef/ | committed LEF views, generated by `zurad cells` and compared with the rebuilt ones |
+| flow/ | the routed block (structural Verilog, OpenROAD Tcl, Magic Tcl), the dont_touch script and the ORFS drop-in of `flow/orfs` |
+| lef/ | the committed library LEF, generated by `zurad cells` and compared with the rebuilt one |
 | lib/, verilog/ | committed Liberty and Verilog views, generated by `zurad char` and compared with the rebuilt ones |
 | signoff/ | `zurad.toml` and the pending list |
 | tests/ | unit tests, readback tests, bench tests (`tests/benches/`), Liberty second sources (`tests/char/`), study second sources (`tests/study/`), the dont_touch test (`tests/flow/`), test plans and stand-in cells (`tests/cases/`), Table 3.1 of the thesis (`tests/fixtures/`), fault patches (`tests/faults/`) |
