@@ -9,6 +9,7 @@
 
 #include <algorithm>
 #include <string>
+#include <vector>
 
 #include "cells/cells.hpp"
 #include "layout/engine.hpp"
@@ -607,6 +608,71 @@ TEST_CASE("builds: a long gate at its own length and steps") {
     CHECK(has(refusal(plan, long_inverter("1u", "1u")), "reaches past the cell edge of 3 sites"));
     plan.sites = 4;
     CHECK_EQ(drawn_gate_width(plan, long_inverter("1u", "1u")), Coord{1000});
+}
+
+// -----------------------------------------------------------------------------
+// Poly join on a long gate
+// -----------------------------------------------------------------------------
+// The join of A ends on column 1, a 300 nm gate, and must end flush with that
+// gate's poly. Column 2 beside it holds a 130 nm gate of B, so an end taken
+// from the wrong column falls 85 nm short inside the gate and still connects.
+namespace {
+
+Subcircuit long_join_cell() {
+    return schematic("zr_test_long_join", "A B Y Z VDD VSS",
+                     "XN  Y A VSS VSS sg13_lv_nmos w=1.44u l=0.3u ng=2\n"
+                     "XP  Y A VDD VDD sg13_lv_pmos w=2.24u l=0.3u ng=2\n"
+                     "XN2 Z B VSS VSS sg13_lv_nmos w=0.72u l=0.13u\n"
+                     "XP2 Z B VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n");
+}
+
+Plan long_join_plan() {
+    Plan plan;
+    plan.name = "zr_test_long_join";
+    plan.sites = 7;
+    plan.rows = {
+        {lower, Polarity::n, "~XN XN ~XN2"},
+        {lower, Polarity::p, "~XP XP ~XP2"},
+    };
+    plan.joins = {{lower, gate(0), gate(1), JoinLevel::outer}};
+    plan.routes = {
+        {lower, "Y",   {{slot(1), "n_high"}, {slot(1), "p_low"}}},
+        {lower, "Z",   {{slot(3), "n_high"}, {slot(3), "p_low"}}},
+        {lower, "VSS", {{slot(0), "vss"},    {slot(0), "n_high"}}},
+        {lower, "VSS", {{slot(2), "vss"},    {slot(2), "n_high"}}},
+        {lower, "VDD", {{slot(0), "p_low"},  {slot(0), "vdd"}}},
+        {lower, "VDD", {{slot(2), "p_low"},  {slot(2), "vdd"}}},
+    };
+    plan.pins = {
+        {lower, "A", {{gate(0), "n_high"}, {gate(0), "gap"}}},
+        {lower, "B", {{gate(2), "n_high"}, {gate(2), "gap"}}},
+        {lower, "Y", {{slot(1), "p_low"},  {slot(1), "p_high"}}},
+        {lower, "Z", {{slot(3), "p_low"},  {slot(3), "p_high"}}},
+    };
+    return plan;
+}
+
+}  // namespace
+
+TEST_CASE("builds: a poly join ends at the length of its target gate") {
+    const Template& frame = zurad::layout::single_row();
+    const auto layout = zurad::layout::build(long_join_plan(), long_join_cell());
+
+    std::vector<zurad::geom::Box> gates;
+    std::vector<zurad::geom::Box> joins;
+    for (const auto& poly : layout.cell.boxes_on(zurad::tech::layer::GatPoly)) {
+        if (poly.height() > 2000) gates.push_back(poly);
+        if (poly.y0 == frame.outer_join_low && poly.y1 == frame.outer_join_low + frame.gate_length) joins.push_back(poly);
+    }
+    std::sort(gates.begin(), gates.end(), [](const auto& a, const auto& b) { return a.x0 < b.x0; });
+    CHECK_EQ(gates.size(), std::size_t{3});
+    CHECK_EQ(joins.size(), std::size_t{1});
+    CHECK_EQ(gates[1].width(), Coord{300});
+    CHECK_EQ(gates[2].width(), Coord{130});
+
+    const zurad::geom::Box& join = joins.front();
+    CHECK_EQ(join.x0, gates[0].x0);
+    CHECK_EQ(join.x1, gates[1].x1);
 }
 
 // -----------------------------------------------------------------------------
