@@ -627,28 +627,14 @@ Subcircuit long_join_cell() {
 }
 
 Plan long_join_plan() {
-    Plan plan;
+    Plan plan = inverter_two_fingers_plan();
     plan.name = "zr_test_long_join";
     plan.sites = 7;
-    plan.rows = {
-        {lower, Polarity::n, "~XN XN ~XN2"},
-        {lower, Polarity::p, "~XP XP ~XP2"},
-    };
-    plan.joins = {{lower, gate(0), gate(1), JoinLevel::outer}};
-    plan.routes = {
-        {lower, "Y",   {{slot(1), "n_high"}, {slot(1), "p_low"}}},
-        {lower, "Z",   {{slot(3), "n_high"}, {slot(3), "p_low"}}},
-        {lower, "VSS", {{slot(0), "vss"},    {slot(0), "n_high"}}},
-        {lower, "VSS", {{slot(2), "vss"},    {slot(2), "n_high"}}},
-        {lower, "VDD", {{slot(0), "p_low"},  {slot(0), "vdd"}}},
-        {lower, "VDD", {{slot(2), "p_low"},  {slot(2), "vdd"}}},
-    };
-    plan.pins = {
-        {lower, "A", {{gate(0), "n_high"}, {gate(0), "gap"}}},
-        {lower, "B", {{gate(2), "n_high"}, {gate(2), "gap"}}},
-        {lower, "Y", {{slot(1), "p_low"},  {slot(1), "p_high"}}},
-        {lower, "Z", {{slot(3), "p_low"},  {slot(3), "p_high"}}},
-    };
+    plan.rows[0].columns += " ~XN2";
+    plan.rows[1].columns += " ~XP2";
+    plan.routes.push_back({lower, "Z", {{slot(3), "n_high"}, {slot(3), "p_low"}}});
+    plan.pins.push_back({lower, "B", {{gate(2), "n_high"}, {gate(2), "gap"}}});
+    plan.pins.push_back({lower, "Z", {{slot(3), "p_low"}, {slot(3), "p_high"}}});
     return plan;
 }
 

@@ -15,7 +15,7 @@ The following commands are given on a fresh machine with the kit in `$PDK_ROOT`.
 | `make study` | `zurad study`: extracts every cell of the study's rows and writes the topology table at both corners to `build/study/` |
 | `make block` | places and routes the block of `flow/` with OpenROAD and streams its GDS with Magic |
 
-Further targets are `make views` (GDS, the library LEF and layout reports under `build/`), `make extract` (`signoff extract` of every drawn cell and the kit's sg13g2_nand2_1 into `build/extracted/`), `make char` (Liberty and Verilog), `make truth` (the extracted D2RA truth tables), `make check` (the checker on the D2RA schematics), `make cases` (the test plans of `tests/cases` under `build/cases/`), `make update-views` (copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`), `make update-study` (copies the study report into `doc/study.rst`) and `make signoff`. The strike sweep, which `make` will also run, is not built yet and stands in `signoff/pending`, so the study prints its critical charge columns as pending.
+Further targets are `make views` (GDS, the library LEF and layout reports under `build/`), `make extract` (`signoff extract` of every drawn cell and the kit's sg13g2_nand2_1 into `build/extracted/`), `make char` (Liberty and Verilog), `make truth` (the extracted D2RA truth tables), `make check` (the checker on the D2RA schematics), `make cases` (the test plans of `tests/cases` under `build/cases/`), `make update-views` (copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`), `make update-study` (copies the study report into `doc/study.rst`), `make flow-tests` (the dont_touch and LEF order tests in OpenROAD), `make orfs-tests` (the ORFS drop-in test) and `make signoff`. The strike sweep, which `make` will also run, is not built yet and stands in `signoff/pending`, so the study prints its critical charge columns as pending.
 
 ## 2. Required tools
 
