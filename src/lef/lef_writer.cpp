@@ -112,18 +112,6 @@ void macro_body(std::ostream& out, const layout::Layout& layout) {
 
 }  // namespace
 
-void write_site(std::ostream& out, const layout::Site& site) {
-    header(out);
-    site_body(out, site);
-    out << "END LIBRARY\n";
-}
-
-void write_macro(std::ostream& out, const layout::Layout& layout) {
-    header(out);
-    macro_body(out, layout);
-    out << "END LIBRARY\n";
-}
-
 void write_library(std::ostream& out, const std::vector<const layout::Layout*>& layouts) {
     std::map<std::string, layout::Site> own_sites;
     for (const auto* layout : layouts) {

@@ -11,13 +11,8 @@
 
 namespace zurad::lef {
 
-void write_site(std::ostream& out, const layout::Site& site);
-
-// on the site of the layout's own template
-void write_macro(std::ostream& out, const layout::Layout& layout);
-
-// the shipped library: the own sites ahead of every macro, so that a reader
-// meets a site before the first macro on it
+// Each macro on the site of its layout's own template. The own sites come
+// ahead of every macro, so that a reader meets a site before its first macro.
 void write_library(std::ostream& out, const std::vector<const layout::Layout*>& layouts);
 
 // nanometres as LEF microns, exactly

@@ -82,8 +82,9 @@ TEST_CASE("inverter has two transistors and no upper half") {
 }
 
 TEST_CASE("inverter LEF sits on CoreSite") {
+    const auto layout = inverter();
     std::ostringstream out;
-    zurad::lef::write_macro(out, inverter());
+    zurad::lef::write_library(out, {&layout});
     const std::string text = out.str();
     CHECK(text.find("  SITE CoreSite ;\n") != std::string::npos);
     CHECK(text.find("  SIZE 1.44 BY 3.78 ;\n") != std::string::npos);

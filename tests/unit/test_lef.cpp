@@ -40,7 +40,7 @@ Layout nand2() {
 
 std::string macro_text(const Layout& layout) {
     std::ostringstream out;
-    zurad::lef::write_macro(out, layout);
+    zurad::lef::write_library(out, {&layout});
     return out.str();
 }
 
@@ -88,16 +88,16 @@ TEST_CASE("double-height site") {
     const auto& site = zurad::layout::double_row().site;
     CHECK(site.own);
     CHECK(!zurad::layout::single_row().site.own);
-    std::ostringstream out;
-    zurad::lef::write_site(out, site);
-    const std::string text = out.str();
+    const std::string library = macro_text(drawn());
+    const auto start = library.find("\nSITE " + site.name + "\n");
+    const auto end = library.find("\nEND " + site.name + "\n");
+    CHECK(start != std::string::npos && end != std::string::npos && start < end);
+    const std::string text = library.substr(start, end + 1 - start);
 
-    CHECK(contains(text, "SITE " + site.name + "\n"));
     CHECK(contains(text, "  CLASS CORE ;\n"));
     CHECK(contains(text, "  SIZE 0.48 BY 7.56 ;\n"));
     CHECK(contains(text, "  SYMMETRY X Y ;\n"));
-    CHECK(contains(text, "END " + site.name + "\n"));
-    CHECK(contains(text, "END LIBRARY"));
+    CHECK(contains(library, "END LIBRARY"));
 }
 
 // -----------------------------------------------------------------------------
