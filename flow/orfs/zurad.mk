@@ -20,6 +20,9 @@ export ADDITIONAL_TYP_LIBS  += $(ZURAD_HOME)/lib/zurad_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS += $(ZURAD_HOME)/lib/zurad_slow_1p08V_125C.lib
 export ADDITIONAL_GDS       += $(wildcard $(ZURAD_HOME)/build/gds/zr_*.gds)
 export ADDITIONAL_SITES     += zr_dh_site
+ifeq ($(wildcard $(ZURAD_HOME)/build/gds/zr_*.gds),)
+  $(warning zurad.mk: no GDS under $(ZURAD_HOME)/build/gds, so the final GDS will lack the ZURAD cells; run make views there first)
+endif
 
 # ---- filters kept through optimisation ----------------------------------------
 # The filters are buffers by function, so the floorplan's remove_buffers and

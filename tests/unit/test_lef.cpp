@@ -156,10 +156,10 @@ TEST_CASE("macro signal directions") {
 // -----------------------------------------------------------------------------
 // Diffusion on output nets
 // -----------------------------------------------------------------------------
-// zr_nand2_1 by hand: Y holds the NMOS drain end (0.34 um past the gate, 0.72
-// wide) and the shared PMOS drain (0.55 um between the gates, 1.12 wide). VSS
-// adds the full tie strip (1.92 by 0.30) to its NMOS source end; n1 has no
-// contact and is left out.
+// zr_nand2_1, summed from its drawn boxes. Y holds the NMOS drain end (0.34 um
+// past the gate, 0.72 wide) and the shared PMOS drain (0.55 um between the
+// gates, 1.12 wide). VSS adds the full tie strip (1.92 by 0.30) to its NMOS
+// source end, and n1 has no contact, so it is left out.
 TEST_CASE("output diffusion area against a hand sum") {
     const auto area = zurad::layout::diffusion_area_um2(nand2());
     CHECK_NEAR(area.at("Y"), 0.34 * 0.72 + 0.55 * 1.12, 1e-9);
