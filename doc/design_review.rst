@@ -436,7 +436,8 @@ following table gives each one with what covers it at this landing.
        placement. Every filter and D2RA instance is placed, both filters'
        VDD and VSS are connected, no buffer is removed and
        ``check_placement`` is clean. A control run with the hooks emptied
-       loses both filters (``RSZ-0026 Removed 2 buffers``).
+       loses both filters (``RSZ-0026 Removed 2 buffers`` in ``.ci/run`` on
+       a clean clone of commit 10e87d0).
    * - 22
      - With the LEF files read in name order, zr_d2ra_andnand2_1.lef came
        ahead of zr_dh_site.lef (``ODB-0186`` unknown site, then

@@ -132,7 +132,7 @@ The fragment adds the views to `ADDITIONAL_LEFS`, `ADDITIONAL_TYP_LIBS`, `ADDITI
 | `PRE_PDN_TCL` | `flow/orfs/release_filters.tcl` | dont_touch lifted, so that `global_connect` connects VDD and VSS |
 | `POST_PDN_TCL` | `flow/zurad_dont_touch.tcl` | dont_touch set again for placement, clock tree and routing |
 
-A design that sets one of these hooks itself is refused with a message, and its own script must source the named one. `make orfs-tests` runs `tests/orfs/zr_orfs_test.v` through ORFS's Makefile to detailed placement. The design holds an adder and registers beside the D2RA cell with kit inverters on B and D, the TMR triplet with its voter and zr_inv3_1, and both filters. The test requires every drawn instance in the placed netlist, no further ZURAD cell from synthesis, both filters' VDD and VSS connected, no buffer removed and a clean `check_placement`. A control run with the hooks emptied on the command line loses both filters in global placement (`RSZ-0026 Removed 2 buffers`).
+A design that sets one of these hooks itself is refused with a message, and its own script must source the named one. `make orfs-tests` runs `tests/orfs/zr_orfs_test.v` through ORFS's Makefile to detailed placement. The design holds an adder and registers beside the D2RA cell with kit inverters on B and D, the TMR triplet with its voter and zr_inv3_1, and both filters. The test requires every drawn instance in the placed netlist, no further ZURAD cell from synthesis, both filters' VDD and VSS connected, no buffer removed and a clean `check_placement`. A control run with the hooks emptied on the command line loses both filters in global placement (`RSZ-0026 Removed 2 buffers` in the tests stage of `.ci/run` on a clean clone of commit 10e87d0).
 
 ## 8. Study
 
