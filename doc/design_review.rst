@@ -446,10 +446,16 @@ following table gives each one with what covers it at this landing.
      - The library ships one LEF, ``lef/zurad.lef``, with the site ahead of
        every macro, as the kit ships its cells. The sign-off configuration,
        the routed block and the dont_touch test read it.
-     - ``tests/flow/test_lef_order.py`` reads the LEF files in name order
-       into OpenROAD and legalises a D2RA cell with ``detailed_placement``
-       and a clean ``check_placement``. Its control cuts the shipped LEF
-       into a file a macro and shows ``ODB-0186`` and ``DPL-0036``.
+     - ``tests/flow/test_lef_order.py`` reads the kit's tech and cell LEF,
+       then the library's LEF files in name order, into OpenROAD and
+       legalises a D2RA cell with ``detailed_placement`` and a clean
+       ``check_placement``. Its control cuts the shipped LEF into a file a
+       macro and shows ``ODB-0186`` and ``DPL-0036``. The test first sorted
+       the kit's cell LEF in with the library's, so the order followed the
+       checkout's path: under ``/check`` the library came ahead of the
+       kit's CoreSite (``ODB-0186`` for every single-height cell, CI of
+       commit 7036371). The kit's LEF now comes first, as ORFS reads a
+       platform ahead of ``ADDITIONAL_LEFS``.
    * - 23
      - Output pins carried no ANTENNADIFFAREA, so the router checked nets
        driven by library cells at the ratio for nets with no diffusion.

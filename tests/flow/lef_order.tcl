@@ -4,9 +4,12 @@
 set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 set library [expr {[info exists ::env(LEF_DIR)] ? $::env(LEF_DIR) : "lef"}]
 
-# ---- libraries as a user globs them -----------------------------------------------
+# ---- platform first, then the library as a user globs it ----------------------------
+# Kit:     tech LEF, then the cell LEF that defines CoreSite, as ORFS reads a platform.
+# Library: every *.lef in name order, as ADDITIONAL_LEFS from a glob.
 read_lef $kit/lef/sg13g2_tech.lef
-foreach lef [lsort [concat [glob $kit/lef/sg13g2_stdcell.lef] [glob $library/*.lef]]] {
+read_lef $kit/lef/sg13g2_stdcell.lef
+foreach lef [lsort [glob $library/*.lef]] {
   puts "read $lef"
   read_lef $lef
 }

@@ -116,7 +116,7 @@ Both filters are buffers by function, so `flow/zurad_dont_touch.tcl` marks every
 
 ### 7.1 Use in ORFS
 
-The library is shipped as one LEF, `lef/zurad.lef`, with the site ahead of the macros, the two Liberty files of `lib/`, and GDS that `make views` builds under `build/gds`. A design of OpenROAD-flow-scripts on the ihp-sg13g2 platform adds it with the following lines of its `config.mk`, after `PLATFORM` is set.
+The library is shipped as one LEF, `lef/zurad.lef`, with the site ahead of the macros, the two Liberty files of `lib/`, and GDS that `make views` builds under `build/gds`. The LEF is read after the kit's `sg13g2_stdcell.lef`, as ORFS reads `ADDITIONAL_LEFS` after the platform's, because its single-height cells name the kit's CoreSite. A design of OpenROAD-flow-scripts on the ihp-sg13g2 platform adds it with the following lines of its `config.mk`, after `PLATFORM` is set.
 
 ```make
 export PLATFORM = ihp-sg13g2
