@@ -10,12 +10,17 @@ JOBS      ?= $(shell nproc)
 CELLS     := zr_d2ra_andnand2_1 zr_maj3_1 zr_filter_short_1 zr_nand2_1 zr_inv3_1 zr_filter_long_1
 KIT_CELLS := sg13g2_nand2_1 sg13g2_and2_1 sg13g2_inv_1
 
-.PHONY: all deps tools views cases extract char truth check study test unit readback bench-tests char-tests \
-        study-tests flow-tests orfs-tests block signoff update-views update-study clean
+.PHONY: all deps tools views cases extract char truth check strike strike-smoke strike-bench study test unit \
+        readback bench-tests char-tests study-tests strike-tests flow-tests orfs-tests block signoff update-views \
+        update-study update-strike clean
 
 # ---- entry points ---------------------------------------------------------------
-all: deps views char truth study block test
-	@cat $(BUILD)/study/study.txt
+# The study reads the strike summary, so the sweep runs first.
+all: deps views char truth
+	$(MAKE) strike
+	$(MAKE) study
+	$(MAKE) block test
+	@cat $(BUILD)/strike/strike.txt $(BUILD)/study/study.txt
 
 deps:
 	tools/install-deps
@@ -53,6 +58,20 @@ truth: tools extract
 study: tools views
 	$(ZURAD) study --out $(BUILD) --jobs $(JOBS)
 
+# ---- strike sweep -------------------------------------------------------------------
+# every row, state and corner; the study takes its figures from build/strike
+strike: tools extract views
+	$(ZURAD) strike --out $(BUILD) --jobs $(JOBS)
+
+# the fixed smoke set of CI, kit and D2RA rows at a=1 c=1, typ, into build/strike/smoke
+strike-smoke: tools extract views
+	$(ZURAD) strike --smoke --out $(BUILD) --jobs $(JOBS)
+
+# the full sweep timed on this machine, apart from build/strike
+strike-bench: tools extract views
+	$(ZURAD) strike --out $(BUILD)/bench --jobs $(JOBS) | tail -n 2
+	@echo "strike-bench: $(JOBS) workers on $$(nproc) cores"
+
 # the checker on every D2RA schematic, before any layout
 check: tools
 	$(ZURAD) check
@@ -65,8 +84,11 @@ update-views: views char
 update-study: study
 	cp $(BUILD)/study/study.rst doc/study.rst
 
+update-strike: strike
+	cp $(BUILD)/strike/strike.rst doc/strike.rst
+
 # ---- tests --------------------------------------------------------------------------
-test: unit check readback bench-tests char-tests study-tests flow-tests orfs-tests
+test: unit check readback bench-tests char-tests study-tests strike-tests flow-tests orfs-tests
 
 unit: tools
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target unit_tests
@@ -96,6 +118,15 @@ study-tests: $(BUILD)/study/study.csv
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target study_tests
 	ZURAD_BUILD=$(BUILD) $(CMAKE_DIR)/study_tests
 	ZURAD_BUILD=$(BUILD) $(PYTHON) -m pytest -q tests/study
+
+# the strike charge on a capacitor and failed runs; a fresh clone runs the
+# smoke set first
+$(BUILD)/strike/smoke/summary.csv:
+	$(MAKE) strike-smoke
+
+strike-tests: $(BUILD)/strike/smoke/summary.csv
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target strike_tests
+	ZURAD_BUILD=$(BUILD) $(CMAKE_DIR)/strike_tests
 
 # filters kept by flow/zurad_dont_touch.tcl through OpenROAD optimisation, and
 # the library LEF read in name order

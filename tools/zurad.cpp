@@ -25,6 +25,7 @@
 #include "logic/truth.hpp"
 #include "spice/corner.hpp"
 #include "spice/runner.hpp"
+#include "strike/strike.hpp"
 #include "study/study.hpp"
 
 namespace fs = std::filesystem;
@@ -54,12 +55,21 @@ const char* const kUsage =
     "  check   the checker on the switch-level table of every D2RA schematic\n"
     "          (default: all), and that table against the cell's model\n"
     "usage: zurad study [--out DIR] [--config FILE] [--extracted DIR] [--limits FILE]\n"
-    "                   [--corner NAME] [--jobs N] [ROW ...]\n"
+    "                   [--corner NAME] [--jobs N] [--strike FILE] [ROW ...]\n"
     "  study   extract every cell of the rows (default: all; the kit row always)\n"
     "          with signoff extract on --config FILE (default: signoff/zurad.toml),\n"
     "          or take the netlists of --extracted DIR, run the study decks at the\n"
     "          corners of --limits FILE and write DIR/study/study.csv, delays.csv,\n"
-    "          study.rst and study.txt; rows: kit d2ra tmr filter_short filter_long\n";
+    "          study.rst and study.txt, with the strike figures of --strike FILE\n"
+    "          (default: DIR/strike/summary.csv) when it exists; rows: kit d2ra tmr\n"
+    "          filter_short filter_long\n"
+    "usage: zurad strike [--out DIR] [--extracted DIR] [--layout DIR] [--limits FILE]\n"
+    "                    [--jobs N] [--smoke]\n"
+    "  strike  strike every diffusion node of every study row on the extracted\n"
+    "          netlists (--extracted DIR, default: build/extracted) in every steady\n"
+    "          state at the corners of --limits FILE, and write DIR/strike/summary.csv,\n"
+    "          cases.csv, ROW_CORNER.csv, strike.rst and strike.txt; --smoke runs the\n"
+    "          fixed smoke set (kit and D2RA rows, a=1 c=1, typ) into DIR/strike/smoke\n";
 
 // ---- command line ----------------------------------------------------------------
 struct Arguments {
@@ -283,7 +293,8 @@ std::string commit() {
 
 int study_command(const std::vector<std::string>& args) {
     namespace st = zurad::study;
-    const Arguments parsed = parse_arguments(args, {"--out", "--config", "--extracted", "--limits", "--corner", "--jobs"});
+    const Arguments parsed =
+        parse_arguments(args, {"--out", "--config", "--extracted", "--limits", "--corner", "--jobs", "--strike"});
     const fs::path out_dir = parsed.value("--out", "build");
     const std::string config = parsed.value("--config", "signoff/zurad.toml");
     const std::string limits = parsed.value("--limits", "signoff/zurad.limits.toml");
@@ -314,17 +325,20 @@ int study_command(const std::vector<std::string>& args) {
     plan.lef = out_dir / "lef" / zurad::cells::kLibraryLef;
     plan.kit_lef = fs::path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
     plan.runs = out_dir / "runs";
+    plan.strike = parsed.value("--strike", (out_dir / "strike" / "summary.csv").string());
     plan.workers = workers;
 
     const auto start = std::chrono::steady_clock::now();
     int ngspice_runs = 0;
-    const auto tables = st::run(plan, &ngspice_runs);
+    std::string strike_commit;
+    const auto tables = st::run(plan, &ngspice_runs, &strike_commit);
     const double minutes = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count() / 60;
 
     st::Run run;
     run.command = "zurad study";
     for (const auto& arg : args) run.command += " " + arg;
     run.commit = commit();
+    run.strike_commit = strike_commit;
     run.ngspice_runs = ngspice_runs;
     run.minutes = minutes;
     run.workers = workers;
@@ -337,12 +351,79 @@ int study_command(const std::vector<std::string>& args) {
     open_text(dir / "study.rst") << st::table_rst(tables, run);
     std::ostringstream text;
     for (const auto& table : tables) text << "\n" << st::table_text(table);
-    text << "\ncritical charge: pending, the strike sweep is not built yet (signoff/pending)\n"
-         << "zurad study: " << ngspice_runs << " ngspice runs in " << std::fixed << std::setprecision(1) << minutes
+    text << "\nstrike figures: "
+         << (strike_commit.empty() ? "not run, the full sweep (zurad strike) runs in make alone"
+                                   : "full sweep at commit " + strike_commit + ", " + plan.strike.string())
+         << "\nzurad study: " << ngspice_runs << " ngspice runs in " << std::fixed << std::setprecision(1) << minutes
          << " min on " << workers << " workers, " << run.cores << " cores\n";
     open_text(dir / "study.txt") << text.str();
     std::cout << text.str() << "wrote " << (dir / "study.csv").string() << ", " << (dir / "delays.csv").string()
               << ", " << (dir / "study.rst").string() << ", " << (dir / "study.txt").string() << "\n";
+    return 0;
+}
+
+// ---- strike sweep -----------------------------------------------------------------
+int strike_command(const std::vector<std::string>& args) {
+    namespace sk = zurad::strike;
+    namespace st = zurad::study;
+    const Arguments parsed =
+        parse_arguments(args, {"--out", "--extracted", "--layout", "--limits", "--jobs"}, {"--smoke"});
+    if (!parsed.names.empty()) throw std::invalid_argument("zurad strike takes no cell or row names");
+    const fs::path out_dir = parsed.value("--out", "build");
+    const fs::path layout = parsed.value("--layout", "build/layout");
+    const std::string limits = parsed.value("--limits", "signoff/zurad.limits.toml");
+    const bool smoke = parsed.flags.count("--smoke") > 0;
+    const int workers = parsed.count("--jobs", zurad::spice::default_workers());
+
+    sk::Plan plan;
+    for (const auto& row : st::rows()) {
+        if (!smoke || row.id == "kit" || row.id == "d2ra") plan.rows.push_back(&row);
+    }
+    for (const auto& corner : zurad::spice::read_corners(limits)) {
+        if (!smoke || corner.name == "typ") plan.corners.push_back(corner);
+    }
+    if (plan.corners.empty()) throw std::invalid_argument("no typ corner in " + limits);
+    if (smoke) {
+        plan.states.push_back({1, 1});
+        plan.label = "strike_smoke";
+    }
+    plan.extracted = parsed.value("--extracted", "build/extracted");
+    plan.runs = out_dir / "runs";
+    plan.workers = workers;
+
+    std::map<std::string, sk::HalfSpacing> spacings;
+    for (const auto* row : plan.rows) {
+        if (!row->dual_rail) continue;
+        for (const auto& instance : row->instances) {
+            spacings[instance.cell] = sk::read_half_spacing(layout / (instance.cell + ".json"));
+        }
+    }
+
+    const auto start = std::chrono::steady_clock::now();
+    const auto sweep = sk::run(plan);
+    sk::Run run;
+    run.command = "zurad strike";
+    for (const auto& arg : args) run.command += " " + arg;
+    run.commit = commit();
+    run.scope = smoke ? "smoke" : "full";
+    run.minutes = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count() / 60;
+    run.workers = workers;
+    run.cores = std::thread::hardware_concurrency();
+
+    const fs::path dir = smoke ? out_dir / "strike" / "smoke" : out_dir / "strike";
+    fs::create_directories(dir);
+    open_text(dir / "summary.csv") << sk::summary_csv(sweep, run);
+    open_text(dir / "cases.csv") << sk::cases_csv(sweep);
+    for (const auto& corner : plan.corners) {
+        for (const auto* row : plan.rows) {
+            open_text(dir / (row->id + "_" + corner.name + ".csv")) << sk::cases_csv(sweep, row->id, corner.name);
+        }
+    }
+    open_text(dir / "strike.rst") << sk::report_rst(sweep, spacings, run, sweep.ngspice_runs);
+    const std::string text = sk::summary_text(sweep, spacings, run, sweep.ngspice_runs);
+    open_text(dir / "strike.txt") << text;
+    std::cout << text << "wrote " << (dir / "summary.csv").string() << ", " << (dir / "cases.csv").string() << ", "
+              << (dir / "strike.rst").string() << ", " << (dir / "strike.txt").string() << "\n";
     return 0;
 }
 
@@ -362,6 +443,7 @@ int main(int argc, char** argv) {
         if (command == "truth") return truth_command(args);
         if (command == "check") return check_command(args);
         if (command == "study") return study_command(args);
+        if (command == "strike") return strike_command(args);
         std::cerr << "zurad: unknown command '" << command << "'\n" << kUsage;
         return 2;
     } catch (const std::exception& error) {

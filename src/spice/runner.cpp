@@ -43,7 +43,10 @@ std::string read_text(const fs::path& path) {
     return text.str();
 }
 
-// ngspice -b deck.sp in the job's folder, output to run.log; returns the exit status
+// ngspice -b deck.sp in the job's folder, output to run.log. Returns the exit
+// status, kSpawnFailed, or the negative signal number that killed it.
+constexpr int kSpawnFailed = -1000;
+
 int run_ngspice(const fs::path& folder) {
     posix_spawn_file_actions_t actions;
     posix_spawn_file_actions_init(&actions);
@@ -59,11 +62,12 @@ int run_ngspice(const fs::path& folder) {
     pid_t pid = 0;
     const int spawned = posix_spawnp(&pid, program, &actions, nullptr, argv, environ);
     posix_spawn_file_actions_destroy(&actions);
-    if (spawned != 0) return -1;
+    if (spawned != 0) return kSpawnFailed;
 
     int status = 0;
-    if (waitpid(pid, &status, 0) < 0) return -1;
-    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    if (waitpid(pid, &status, 0) < 0) return kSpawnFailed;
+    if (WIFSIGNALED(status)) return -WTERMSIG(status);
+    return WIFEXITED(status) ? WEXITSTATUS(status) : kSpawnFailed;
 }
 
 // the first line that reports an error, or an empty string
@@ -113,37 +117,49 @@ int default_workers() {
     return cores == 0 ? 1 : static_cast<int>(cores);
 }
 
+Result run_job(const Job& job, const fs::path& runs) {
+    const fs::path folder = runs / job.name;
+    try {
+        fs::remove_all(folder);
+        fs::create_directories(folder);
+        std::ofstream(folder / ".spiceinit") << spiceinit();
+        std::ofstream(folder / "deck.sp") << job.deck;
+
+        const int status = run_ngspice(folder);
+        const std::string log = read_text(folder / "run.log");
+        if (status == kSpawnFailed) throw std::runtime_error("ngspice could not be started (is it on PATH?)");
+        if (status < 0) throw std::runtime_error("ngspice was killed by signal " + std::to_string(-status));
+        if (status != 0) throw std::runtime_error("ngspice ended with status " + std::to_string(status));
+        if (const std::string line = error_line(log); !line.empty()) {
+            throw std::runtime_error("ngspice reported an error: " + line);
+        }
+
+        Result result;
+        result.name = job.name;
+        result.folder = folder;
+        result.figures = read_figures(log);
+        for (const auto& figure : job.wanted) {
+            if (!result.figures.count(figure)) throw std::runtime_error(missing_reason(log, figure));
+        }
+        return result;
+    } catch (const std::exception& error) {
+        throw std::runtime_error(job.name + ": " + error.what() + " (" + (folder / "run.log").string() + ")");
+    }
+}
+
 std::vector<Result> run_jobs(const std::vector<Job>& jobs, const fs::path& runs, int workers) {
     if (workers < 1) throw std::invalid_argument("at least one worker is needed");
-    const std::string init = spiceinit();
+    spiceinit();
     std::vector<Result> results(jobs.size());
     std::vector<std::string> failures(jobs.size());
     std::atomic<std::size_t> next{0};
 
     auto work = [&]() {
         for (std::size_t index = next++; index < jobs.size(); index = next++) {
-            const Job& job = jobs[index];
-            const fs::path folder = runs / job.name;
             try {
-                fs::remove_all(folder);
-                fs::create_directories(folder);
-                std::ofstream(folder / ".spiceinit") << init;
-                std::ofstream(folder / "deck.sp") << job.deck;
-
-                const int status = run_ngspice(folder);
-                const std::string log = read_text(folder / "run.log");
-                if (status != 0) throw std::runtime_error("ngspice ended with status " + std::to_string(status));
-                if (const std::string line = error_line(log); !line.empty()) {
-                    throw std::runtime_error("ngspice reported an error: " + line);
-                }
-
-                results[index].name = job.name;
-                results[index].figures = read_figures(log);
-                for (const auto& figure : job.wanted) {
-                    if (!results[index].figures.count(figure)) throw std::runtime_error(missing_reason(log, figure));
-                }
+                results[index] = run_job(jobs[index], runs);
             } catch (const std::exception& error) {
-                failures[index] = job.name + ": " + error.what() + " (" + (folder / "run.log").string() + ")";
+                failures[index] = error.what();
             }
         }
     };

@@ -18,12 +18,17 @@ struct Job {
 
 struct Result {
     std::string name;
+    std::filesystem::path folder;  // runs/NAME, which holds any file the deck wrote
     std::map<std::string, double> figures;
 };
 
 // "name = number" lines as ngspice's meas and echo print them. A figure
 // printed twice keeps its last value.
 std::map<std::string, double> read_figures(const std::string& output);
+
+// Runs one job in runs/NAME with one thread, on the calling thread. Throws
+// std::runtime_error as run_jobs does.
+Result run_job(const Job& job, const std::filesystem::path& runs);
 
 // Runs every job in runs/NAME with one thread each, on up to `workers`
 // processes at a time, and returns the results in the order of the jobs.

@@ -13,6 +13,7 @@
 
 #include "lef/lef_reader.hpp"
 #include "spice/netlist.hpp"
+#include "strike/strike.hpp"
 
 namespace zurad::study {
 
@@ -228,7 +229,17 @@ void require_kit_first(const CornerTable& table) {
     }
 }
 
-constexpr const char* kCriticalCharge = "pending (no strike sweep yet)";
+constexpr const char* kNotRun = "not run";
+
+Strike strike_of(const CornerTable& table, const RowResult& row) {
+    const auto found = table.strike.find(row.row->id);
+    if (found == table.strike.end()) return {kNotRun, kNotRun, kNotRun};
+    return found->second;
+}
+
+std::string strike_settings() {
+    return "strike current tau1 " + number(kTau1Ps) + " ps, tau2 " + number(kTau2Ps) + " ps";
+}
 
 // rows of cells as a reStructuredText simple table
 std::string simple_table(const std::vector<std::vector<std::string>>& cells) {
@@ -257,7 +268,7 @@ std::vector<std::vector<std::string>> table_cells(const CornerTable& table) {
     std::vector<std::vector<std::string>> cells;
     std::vector<std::string> head{"row"};
     for (const auto& column : columns()) head.push_back(column.title);
-    head.push_back("critical charge");
+    for (const auto* title : {"worst critical (fC)", "least undetected (fC)", "undetected"}) head.push_back(title);
     cells.push_back(head);
     for (const auto& row : table.rows) {
         std::vector<std::string> line{row.row->title};
@@ -266,7 +277,8 @@ std::vector<std::vector<std::string>> table_cells(const CornerTable& table) {
             if (row.row->id != "kit") text += " (" + fixed(ratio(table, row, column), 2) + ")";
             line.push_back(text);
         }
-        line.push_back("pending");
+        const Strike strike = strike_of(table, row);
+        for (const auto& text : {strike.worst_critical, strike.least_undetected, strike.undetected}) line.push_back(text);
         cells.push_back(line);
     }
     return cells;
@@ -534,7 +546,7 @@ std::string table_csv(const std::vector<CornerTable>& tables) {
     std::ostringstream out;
     out << "corner,row,cells";
     for (const auto& column : columns()) out << "," << column.key << "," << column.key << "_ratio";
-    out << ",critical_charge\n";
+    out << ",worst_critical_fc,least_undetected_fc,undetected\n";
     for (const auto& table : tables) {
         require_kit_first(table);
         for (const auto& row : table.rows) {
@@ -542,7 +554,8 @@ std::string table_csv(const std::vector<CornerTable>& tables) {
             for (const auto& column : columns()) {
                 out << "," << std::setprecision(10) << column.value(row) << "," << std::setprecision(6) << ratio(table, row, column);
             }
-            out << "," << kCriticalCharge << "\n";
+            const Strike strike = strike_of(table, row);
+            out << "," << strike.worst_critical << "," << strike.least_undetected << "," << strike.undetected << "\n";
         }
     }
     return out.str();
@@ -572,7 +585,7 @@ std::string table_text(const CornerTable& table) {
     }
     std::ostringstream out;
     out << "study at " << table.corner.name << " (" << number(table.corner.vdd) << " V, " << number(table.corner.temp)
-        << " C), ratio to the kit row in parentheses\n";
+        << " C), ratio to the kit row in parentheses, " << strike_settings() << "\n";
     for (const auto& line : cells) {
         for (std::size_t i = 0; i < line.size(); ++i) {
             out << (i ? "  " : "") << (i ? std::right : std::left) << std::setw(static_cast<int>(widths[i])) << line[i];
@@ -592,7 +605,9 @@ std::string table_rst(const std::vector<CornerTable>& tables, const Run& run) {
         << "Each row below delivers NAND (Y) and AND (Z) of two inputs. Every input is driven by a kit "
         << "``sg13g2_inv_1`` from a ramp of " << number(kSlewNs) << " ns (20% to 80%), and each output drives "
         << number(kLoadPf) << " pF. Every figure comes from the netlists that ``signoff extract`` writes. "
-        << "The figure in parentheses is the ratio to the kit row.\n\n";
+        << "The figure in parentheses is the ratio to the kit row. The strike figures come from the strike "
+        << "sweep, whose current has a collection constant (tau1) of " << number(kTau1Ps) << " ps and a track "
+        << "constant (tau2) of " << number(kTau2Ps) << " ps.\n\n";
 
     out << "1. Rows\n=======\n\nThe following table gives the cells of each row.\n\n";
     std::vector<std::vector<std::string>> row_cells{{"row", "cells"}};
@@ -608,7 +623,9 @@ std::string table_rst(const std::vector<CornerTable>& tables, const Run& run) {
                          {"delay", "worst 50% to 50% delay from a driver's ramp to Y or Z"},
                          {"energy", "drawn from VDD over one rise and one fall of both outputs, drivers included, less leakage, for the input that draws most"},
                          {"leakage", "row cells at VDD with the gate current of their high inputs, mean of the four input states"},
-                         {"critical charge", "least unmasked and least undetected charge, undetected count"}})
+                         {"worst critical", "least charge that is not masked, over every struck node, state and sense"},
+                         {"least undetected", "least charge that gives an undetected outcome"},
+                         {"undetected", "count of struck cases that are undetected at some charge up to 1000 fC"}})
         << "\n";
 
     int section = 3;
@@ -625,13 +642,19 @@ std::string table_rst(const std::vector<CornerTable>& tables, const Run& run) {
     out << title << "\n" << std::string(title.size(), '=') << "\n\n"
         << "The tables were made by ``" << run.command << "`` at commit " << run.commit << ", in " << run.ngspice_runs
         << " ngspice runs that took " << fixed(run.minutes, 1) << " min on " << run.workers << " workers (" << run.cores
-        << " cores). The critical charge columns wait for the strike sweep, which is not built yet and stands in "
-        << "signoff/pending.\n";
+        << " cores). ";
+    if (run.strike_commit.empty()) {
+        out << "The strike columns read \"not run\" because the full strike sweep runs in ``make`` alone, and CI "
+            << "runs only its smoke set.\n";
+    } else {
+        out << "The strike columns come from the full strike sweep (``zurad strike``) at commit " << run.strike_commit
+            << ", whose report is doc/strike.rst.\n";
+    }
     return out.str();
 }
 
 // ---- whole study --------------------------------------------------------------------
-std::vector<CornerTable> run(const Plan& plan, int* ngspice_runs) {
+std::vector<CornerTable> run(const Plan& plan, int* ngspice_runs, std::string* strike_commit) {
     if (plan.rows.empty() || plan.rows.front()->id != "kit") throw std::invalid_argument("the study needs the kit row first");
 
     std::map<std::string, Netlist> netlists;
@@ -640,6 +663,20 @@ std::vector<CornerTable> run(const Plan& plan, int* ngspice_runs) {
         netlists[cell] = read_netlist(plan.extracted / (cell + ".spice"), cell);
         const bool kit = cell.rfind("sg13g2_", 0) == 0;
         areas[cell] = lef::macro_area(kit ? plan.kit_lef : plan.lef, cell);
+    }
+
+    std::map<std::string, std::map<std::string, strike::Figures>> strikes;
+    if (!plan.strike.empty() && fs::exists(plan.strike)) {
+        strikes = strike::read_summary(plan.strike);
+        for (const auto& corner : plan.corners) {
+            for (const Row* row : plan.rows) {
+                if (!strikes.count(corner.name) || !strikes.at(corner.name).count(row->id)) {
+                    throw std::runtime_error(plan.strike.string() + " holds no strike figures of the " + row->title +
+                                             " row at " + corner.name);
+                }
+                if (strike_commit != nullptr) *strike_commit = strikes.at(corner.name).at(row->id).commit;
+            }
+        }
     }
 
     std::vector<spice::Job> jobs;
@@ -652,7 +689,7 @@ std::vector<CornerTable> run(const Plan& plan, int* ngspice_runs) {
     std::vector<CornerTable> tables;
     std::size_t index = 0;
     for (const auto& corner : plan.corners) {
-        CornerTable table{corner, {}};
+        CornerTable table{corner, {}, {}};
         for (const Row* row : plan.rows) {
             RowResult result;
             result.row = row;
@@ -663,6 +700,10 @@ std::vector<CornerTable> run(const Plan& plan, int* ngspice_runs) {
             }
             result.figures = decode(*row, corner, results[index++]);
             table.rows.push_back(result);
+            if (!strikes.empty()) {
+                const auto& figures = strikes.at(corner.name).at(row->id);
+                table.strike[row->id] = {figures.worst_critical, figures.least_undetected, std::to_string(figures.undetected)};
+            }
         }
         tables.push_back(table);
     }

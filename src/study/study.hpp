@@ -44,6 +44,10 @@ constexpr double kStartNs = 1.0;     // first event
 constexpr double kStepNs = 0.01;     // largest time step
 constexpr double kRailShare = 0.10;  // of vdd, at the end of every window
 
+// strike current, thesis Equation 5.1
+constexpr double kTau1Ps = 200;      // collection
+constexpr double kTau2Ps = 50;       // track
+
 // ---- stimulus -----------------------------------------------------------------------
 // One ramp of one single-rail input; a dual-rail row moves the partner the other way.
 struct Event {
@@ -108,14 +112,23 @@ struct RowResult {
     Figures figures;
 };
 
+// The three strike figures of a row, as the strike summary writes them
+struct Strike {
+    std::string worst_critical;
+    std::string least_undetected;
+    std::string undetected;
+};
+
 struct CornerTable {
     spice::Corner corner;
-    std::vector<RowResult> rows;  // kit first
+    std::vector<RowResult> rows;          // kit first
+    std::map<std::string, Strike> strike;  // by row; empty when the sweep was not run
 };
 
 struct Run {
     std::string command;
     std::string commit;
+    std::string strike_commit;  // of the strike summary; empty when the sweep was not run
     int ngspice_runs = 0;
     double minutes = 0;
     int workers = 0;
@@ -135,11 +148,14 @@ struct Plan {
     std::filesystem::path lef;        // the library LEF
     std::filesystem::path kit_lef;
     std::filesystem::path runs;
+    std::filesystem::path strike;     // summary.csv of the full strike sweep, read when present
     int workers = 1;
 };
 
 // Every deck of every row and corner in one pool; throws std::runtime_error
-// naming a missing netlist before any run.
-std::vector<CornerTable> run(const Plan& plan, int* ngspice_runs);
+// naming a missing netlist before any run. The strike figures come from
+// plan.strike when that file exists, and a summary that lacks a row or corner
+// of the plan is an error.
+std::vector<CornerTable> run(const Plan& plan, int* ngspice_runs, std::string* strike_commit = nullptr);
 
 }  // namespace zurad::study

@@ -82,3 +82,20 @@ struct Failure : std::runtime_error {
                                          ": " #expression " did not throw");                 \
         }                                                                                    \
     } while (0)
+
+#define CHECK_THROWS_WITH(expression, text)                                                  \
+    do {                                                                                     \
+        std::string zt_message;                                                              \
+        bool zt_thrown = false;                                                              \
+        try {                                                                                \
+            (void)(expression);                                                              \
+        } catch (const std::exception& zt_error) {                                           \
+            zt_thrown = true;                                                                \
+            zt_message = zt_error.what();                                                    \
+        }                                                                                    \
+        if (!zt_thrown || zt_message.find(text) == std::string::npos) {                      \
+            throw ::zurad::test::Failure(std::string(__FILE__) + ":" + std::to_string(__LINE__) + \
+                                         ": " #expression " did not throw '" + (text) +       \
+                                         "', it gave '" + zt_message + "'");                 \
+        }                                                                                    \
+    } while (0)

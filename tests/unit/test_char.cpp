@@ -57,7 +57,7 @@ std::vector<Result> settled_results(const ch::CellSpec& cell, const Corner& corn
     std::vector<Result> results;
     std::size_t at = 0;
     for (const auto& job : jobs) {
-        Result result{job.name, {}};
+        Result result{job.name, {}, {}};
         for (const auto& name : job.wanted) {
             double value = 0;
             switch (name[0]) {
@@ -384,7 +384,7 @@ namespace {
 
 Result truth_result(const zurad::logic::TruthCell& cell, double vdd) {
     const auto model = zurad::logic::model_table(cell);
-    Result result{"truth", {}};
+    Result result{"truth", {}, {}};
     std::size_t j = 0;
     for (const auto& [point, outputs] : model.rows) {
         for (int start = 0; start < 2; ++start) {
