@@ -14,7 +14,6 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
-#include <thread>
 #include <vector>
 
 #include "cells/cells.hpp"
@@ -68,8 +67,9 @@ const char* const kUsage =
     "  strike  strike every diffusion node of every study row on the extracted\n"
     "          netlists (--extracted DIR, default: build/extracted) in every steady\n"
     "          state at the corners of --limits FILE, and write DIR/strike/summary.csv,\n"
-    "          cases.csv, ROW_CORNER.csv, strike.rst and strike.txt; --smoke runs the\n"
-    "          fixed smoke set (kit and D2RA rows, a=1 c=1, typ) into DIR/strike/smoke\n";
+    "          cases.csv, undetected.csv, ROW_CORNER.csv, strike.rst and strike.txt;\n"
+    "          --smoke runs the fixed smoke set (kit and D2RA rows, a=1 c=1, typ)\n"
+    "          into DIR/strike/smoke\n";
 
 // ---- command line ----------------------------------------------------------------
 struct Arguments {
@@ -342,7 +342,7 @@ int study_command(const std::vector<std::string>& args) {
     run.ngspice_runs = ngspice_runs;
     run.minutes = minutes;
     run.workers = workers;
-    run.cores = std::thread::hardware_concurrency();
+    run.cores = zurad::spice::available_cores();
 
     const fs::path dir = out_dir / "study";
     fs::create_directories(dir);
@@ -408,12 +408,13 @@ int strike_command(const std::vector<std::string>& args) {
     run.scope = smoke ? "smoke" : "full";
     run.minutes = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count() / 60;
     run.workers = workers;
-    run.cores = std::thread::hardware_concurrency();
+    run.cores = zurad::spice::available_cores();
 
     const fs::path dir = smoke ? out_dir / "strike" / "smoke" : out_dir / "strike";
     fs::create_directories(dir);
     open_text(dir / "summary.csv") << sk::summary_csv(sweep, run);
     open_text(dir / "cases.csv") << sk::cases_csv(sweep);
+    open_text(dir / "undetected.csv") << sk::undetected_csv(sweep);
     for (const auto& corner : plan.corners) {
         for (const auto* row : plan.rows) {
             open_text(dir / (row->id + "_" + corner.name + ".csv")) << sk::cases_csv(sweep, row->id, corner.name);

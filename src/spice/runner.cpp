@@ -3,6 +3,7 @@
 // =============================================================================
 #include "spice/runner.hpp"
 
+#include <sched.h>
 #include <spawn.h>
 #include <sys/wait.h>
 #include <fcntl.h>
@@ -107,14 +108,21 @@ std::map<std::string, double> read_figures(const std::string& output) {
     return figures;
 }
 
+unsigned available_cores() {
+    cpu_set_t set;
+    CPU_ZERO(&set);
+    if (sched_getaffinity(0, sizeof set, &set) == 0 && CPU_COUNT(&set) > 0) return static_cast<unsigned>(CPU_COUNT(&set));
+    const unsigned cores = std::thread::hardware_concurrency();
+    return cores == 0 ? 1 : cores;
+}
+
 int default_workers() {
     if (const char* jobs = std::getenv("ZURAD_JOBS"); jobs != nullptr && *jobs != '\0') {
         const int value = std::atoi(jobs);
         if (value < 1) throw std::invalid_argument(std::string("ZURAD_JOBS is not a count: ") + jobs);
         return value;
     }
-    const unsigned cores = std::thread::hardware_concurrency();
-    return cores == 0 ? 1 : static_cast<int>(cores);
+    return static_cast<int>(available_cores());
 }
 
 Result run_job(const Job& job, const fs::path& runs) {

@@ -36,7 +36,10 @@ Result run_job(const Job& job, const std::filesystem::path& runs);
 // missing or fails, prints an error, or leaves a wanted figure unread.
 std::vector<Result> run_jobs(const std::vector<Job>& jobs, const std::filesystem::path& runs, int workers);
 
-// The number of workers: ZURAD_JOBS when set, else the number of cores
+// Cores this process may run on (its affinity mask, as nproc counts them)
+unsigned available_cores();
+
+// The number of workers: ZURAD_JOBS when set, else the available cores
 int default_workers();
 
 }  // namespace zurad::spice

@@ -67,27 +67,6 @@ std::string settings_text() {
     return out.str();
 }
 
-// rows of cells as a reStructuredText simple table
-std::string simple_table(const std::vector<std::vector<std::string>>& cells) {
-    std::vector<std::size_t> widths(cells.front().size(), 0);
-    for (const auto& line : cells) {
-        for (std::size_t i = 0; i < line.size(); ++i) widths[i] = std::max(widths[i], line[i].size());
-    }
-    std::ostringstream rule;
-    for (std::size_t i = 0; i < widths.size(); ++i) rule << (i ? "  " : "") << std::string(widths[i], '=');
-    std::ostringstream out;
-    out << rule.str() << "\n";
-    for (std::size_t n = 0; n < cells.size(); ++n) {
-        for (std::size_t i = 0; i < cells[n].size(); ++i) {
-            out << (i ? "  " : "") << std::left << std::setw(static_cast<int>(widths[i])) << cells[n][i];
-        }
-        out << "\n";
-        if (n == 0) out << rule.str() << "\n";
-    }
-    out << rule.str() << "\n";
-    return std::regex_replace(out.str(), std::regex(" +\n"), "\n");
-}
-
 std::vector<std::vector<std::string>> figure_cells(const Sweep& sweep, const std::string& corner,
                                                    const std::map<std::string, HalfSpacing>& spacings) {
     std::vector<std::vector<std::string>> cells{{"row", "cases", "worst critical (fC)", "least undetected (fC)",
@@ -136,6 +115,19 @@ std::string cases_csv(const Sweep& sweep, const std::string& row, const std::str
             << result.strike.cell << "," << result.strike.node << "," << sense_name(result.strike.sense) << ","
             << plain(result.search.critical_fc()) << "," << plain(result.search.undetected_fc()) << ","
             << (result.search.non_monotonic() ? "yes" : "no") << "," << trials_text(result.search) << "\n";
+    }
+    return out.str();
+}
+
+std::string undetected_csv(const Sweep& sweep) {
+    std::ostringstream out;
+    out << "corner,row,instance,cell,node,state,sense,undetected_fc\n";
+    for (const auto& summary : sweep.summaries) {
+        for (const auto* result : summary.undetected) {
+            out << summary.corner.name << "," << summary.row->id << "," << result->strike.instance << ","
+                << result->strike.cell << "," << result->strike.node << "," << result->state.key() << ","
+                << sense_name(result->strike.sense) << "," << plain(result->search.undetected_fc()) << "\n";
+        }
     }
     return out.str();
 }
@@ -189,18 +181,7 @@ std::string summary_text(const Sweep& sweep, const std::map<std::string, HalfSpa
     std::ostringstream out;
     out << "strike sweep (" << run.scope << "): " << settings_text() << "\n";
     for (const auto& corner : corners_of(sweep)) {
-        const auto cells = figure_cells(sweep, corner, spacings);
-        std::vector<std::size_t> widths(cells.front().size(), 0);
-        for (const auto& line : cells) {
-            for (std::size_t i = 0; i < line.size(); ++i) widths[i] = std::max(widths[i], line[i].size());
-        }
-        out << "\nstrike at " << corner << "\n";
-        for (const auto& line : cells) {
-            for (std::size_t i = 0; i < line.size(); ++i) {
-                out << (i ? "  " : "") << (i ? std::right : std::left) << std::setw(static_cast<int>(widths[i])) << line[i];
-            }
-            out << "\n";
-        }
+        out << "\nstrike at " << corner << "\n" << study::text_table(figure_cells(sweep, corner, spacings));
     }
     out << "\nzurad strike: " << ngspice_runs << " ngspice runs in " << std::fixed << std::setprecision(1) << run.minutes
         << " min on " << run.workers << " workers, " << run.cores << " cores\n";
@@ -246,12 +227,12 @@ std::string report_rst(const Sweep& sweep, const std::map<std::string, HalfSpaci
             << "The following table gives the figures of each row at the " << corner
             << " corner. The half spacing of a D2RA cell is the least distance between diffusions of its two halves, "
             << "any and of opposite polarity.\n\n"
-            << simple_table(figure_cells(sweep, corner, spacings)) << "\n";
+            << study::simple_table(figure_cells(sweep, corner, spacings)) << "\n";
     }
 
     out << title(std::to_string(section++) + ". Undetected cases", '=');
     for (const auto& summary : sweep.summaries) {
-        const std::string heading = summary.row->title + " at " + summary.corner.name;
+        const std::string heading = summary.row->title + " row at " + summary.corner.name;
         if (summary.undetected.empty()) {
             out << "The " << heading << " has no undetected case up to " << number(ladder_top_fc()) << " fC.\n\n";
             continue;
@@ -264,7 +245,7 @@ std::string report_rst(const Sweep& sweep, const std::map<std::string, HalfSpaci
                              result->state.text(summary.row->dual_rail), sense_name(result->strike.sense),
                              charge_text(result->search.undetected_fc(), result->search.at_floor(result->search.undetected_fc()))});
         }
-        out << simple_table(cells) << "\n";
+        out << study::simple_table(cells) << "\n";
     }
 
     out << title(std::to_string(section++) + ". Non-monotonic cases", '=');
@@ -281,7 +262,7 @@ std::string report_rst(const Sweep& sweep, const std::map<std::string, HalfSpaci
     } else {
         out << "The following table gives every case whose outcome improved at a higher charge, with its trials "
             << "(charge in fC and outcome).\n\n"
-            << simple_table(odd) << "\n";
+            << study::simple_table(odd) << "\n";
     }
 
     out << title(std::to_string(section) + ". Run", '=') << "The figures were made by ``" << run.command

@@ -241,28 +241,6 @@ std::string strike_settings() {
     return "strike current tau1 " + number(kTau1Ps) + " ps, tau2 " + number(kTau2Ps) + " ps";
 }
 
-// rows of cells as a reStructuredText simple table
-std::string simple_table(const std::vector<std::vector<std::string>>& cells) {
-    std::vector<std::size_t> widths(cells.front().size(), 0);
-    for (const auto& line : cells) {
-        for (std::size_t i = 0; i < line.size(); ++i) widths[i] = std::max(widths[i], line[i].size());
-    }
-    std::ostringstream rule;
-    for (std::size_t i = 0; i < widths.size(); ++i) rule << (i ? "  " : "") << std::string(widths[i], '=');
-    std::ostringstream out;
-    out << rule.str() << "\n";
-    for (std::size_t n = 0; n < cells.size(); ++n) {
-        for (std::size_t i = 0; i < cells[n].size(); ++i) {
-            out << (i ? "  " : "") << std::left << std::setw(static_cast<int>(widths[i])) << cells[n][i];
-        }
-        out << "\n";
-        if (n == 0) out << rule.str() << "\n";
-    }
-    out << rule.str() << "\n";
-    std::string text = out.str();
-    text = std::regex_replace(text, std::regex(" +\n"), "\n");
-    return text;
-}
 
 std::vector<std::vector<std::string>> table_cells(const CornerTable& table) {
     std::vector<std::vector<std::string>> cells;
@@ -285,6 +263,44 @@ std::vector<std::vector<std::string>> table_cells(const CornerTable& table) {
 }
 
 }  // namespace
+
+// ---- tables ---------------------------------------------------------------------------
+std::string simple_table(const std::vector<std::vector<std::string>>& cells) {
+    std::vector<std::size_t> widths(cells.front().size(), 0);
+    for (const auto& line : cells) {
+        for (std::size_t i = 0; i < line.size(); ++i) widths[i] = std::max(widths[i], line[i].size());
+    }
+    std::ostringstream rule;
+    for (std::size_t i = 0; i < widths.size(); ++i) rule << (i ? "  " : "") << std::string(widths[i], '=');
+    std::ostringstream out;
+    out << rule.str() << "\n";
+    for (std::size_t n = 0; n < cells.size(); ++n) {
+        for (std::size_t i = 0; i < cells[n].size(); ++i) {
+            out << (i ? "  " : "") << std::left << std::setw(static_cast<int>(widths[i])) << cells[n][i];
+        }
+        out << "\n";
+        if (n == 0) out << rule.str() << "\n";
+    }
+    out << rule.str() << "\n";
+    std::string text = out.str();
+    text = std::regex_replace(text, std::regex(" +\n"), "\n");
+    return text;
+}
+
+std::string text_table(const std::vector<std::vector<std::string>>& cells) {
+    std::vector<std::size_t> widths(cells.front().size(), 0);
+    for (const auto& line : cells) {
+        for (std::size_t i = 0; i < line.size(); ++i) widths[i] = std::max(widths[i], line[i].size());
+    }
+    std::ostringstream out;
+    for (const auto& line : cells) {
+        for (std::size_t i = 0; i < line.size(); ++i) {
+            out << (i ? "  " : "") << (i ? std::right : std::left) << std::setw(static_cast<int>(widths[i])) << line[i];
+        }
+        out << "\n";
+    }
+    return out.str();
+}
 
 // ---- rows ---------------------------------------------------------------------------
 const std::vector<Row>& rows() {
@@ -578,20 +594,10 @@ std::string delays_csv(const std::vector<CornerTable>& tables) {
 
 std::string table_text(const CornerTable& table) {
     require_kit_first(table);
-    const auto cells = table_cells(table);
-    std::vector<std::size_t> widths(cells.front().size(), 0);
-    for (const auto& line : cells) {
-        for (std::size_t i = 0; i < line.size(); ++i) widths[i] = std::max(widths[i], line[i].size());
-    }
     std::ostringstream out;
     out << "study at " << table.corner.name << " (" << number(table.corner.vdd) << " V, " << number(table.corner.temp)
-        << " C), ratio to the kit row in parentheses, " << strike_settings() << "\n";
-    for (const auto& line : cells) {
-        for (std::size_t i = 0; i < line.size(); ++i) {
-            out << (i ? "  " : "") << (i ? std::right : std::left) << std::setw(static_cast<int>(widths[i])) << line[i];
-        }
-        out << "\n";
-    }
+        << " C), ratio to the kit row in parentheses, " << strike_settings() << "\n"
+        << text_table(table_cells(table));
     return out.str();
 }
 

@@ -104,6 +104,11 @@ Figures decode(const Row& row, const spice::Corner& corner, const spice::Result&
 const Delay& worst(const std::vector<Delay>& delays);
 
 // ---- table --------------------------------------------------------------------------
+// Rows of cells, the first the heading: a reStructuredText simple table, and
+// plain text with the first column left and the others right aligned
+std::string simple_table(const std::vector<std::vector<std::string>>& cells);
+std::string text_table(const std::vector<std::vector<std::string>>& cells);
+
 struct RowResult {
     const Row* row = nullptr;
     std::vector<std::string> cells;  // one entry an instance

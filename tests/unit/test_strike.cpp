@@ -238,7 +238,19 @@ TEST_CASE("strike classifier needs the pair wrong at one time, and watches only 
 
 TEST_CASE("strike classifier refuses an output off its rail at the strike and a short waveform") {
     CHECK_THROWS_WITH(synthetic(true, {1.2, 0}, 0.1, 0.3), "not steady");
-    std::vector<double> time{0, 1e-9, 2e-9}, y{0, 0, 0}, z{1.2, 1.2, 1.2};
+
+    // 10% of 1.2 V off the rail at the strike, just inside and just past
+    std::vector<double> time{0, 0.2e-9, 3.4e-9};
+    std::vector<double> y{0.119, 0.119, 0.119}, z{1.2, 1.2, 1.2};
+    CHECK(sk::classify(time, y, z, watch(true, false)) == sk::Outcome::masked);
+    y = {0.121, 0.121, 0.121};
+    CHECK_THROWS_WITH(sk::classify(time, y, z, watch(true, false)), "Y is 0.121 V at the strike");
+    y = {0, 0, 0};
+    z = {1.079, 1.079, 1.079};
+    CHECK_THROWS_WITH(sk::classify(time, y, z, watch(true, false)), "Z is 1.079 V at the strike");
+
+    time = {0, 1e-9, 2e-9};
+    z = {1.2, 1.2, 1.2};
     CHECK_THROWS_WITH(sk::classify(time, y, z, watch(true, false)), "before the watched");
     CHECK_THROWS(sk::classify({0}, {0}, {1.2}, watch(true, false)));
 }
@@ -368,4 +380,18 @@ TEST_CASE("strike deck holds a row copy a case with ideal inputs, and its readin
     CHECK_THROWS_WITH(sk::read_round(row, kTyp, {1, 0}, copies, waves), "no waveform of k1_y");
     CHECK_EQ(sk::read_round(row, kTyp, {1, 0}, {copies[0]}, waves).size(), std::size_t(1));
     CHECK_THROWS(sk::round_job("strike_none", row, kTyp, {1, 0}, {}, netlists));
+}
+
+TEST_CASE("strike reads both half spacings of a layout report, and refuses a report without them") {
+    const fs::path folder = fs::temp_directory_path() / "zurad_strike_spacing";
+    fs::create_directories(folder);
+    std::ofstream(folder / "d2ra.json") << "{\n  \"cell\": \"zr_d2ra_andnand2_1\",\n"
+                                           "  \"half_spacing_nm\": {\"any\": 1200, \"opposite_polarity\": 2940},\n}\n";
+    std::ofstream(folder / "nand.json") << "{\n  \"cell\": \"zr_nand2_1\"\n}\n";
+    const auto spacing = sk::read_half_spacing(folder / "d2ra.json");
+    CHECK_EQ(spacing.any_nm, 1200);
+    CHECK_EQ(spacing.opposite_nm, 2940);
+    CHECK_THROWS_WITH(sk::read_half_spacing(folder / "nand.json"), "no half_spacing_nm");
+    CHECK_THROWS(sk::read_half_spacing(folder / "missing.json"));
+    fs::remove_all(folder);
 }

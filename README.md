@@ -10,12 +10,13 @@ The following commands are given on a fresh machine with the kit in `$PDK_ROOT`.
 
 | Command | Effect |
 |---|---|
-| `make` | installs what is missing, builds the toolchain and the views, characterises the cells, runs the study at both corners, routes the block, runs the tests and prints the study table |
-| `make test` | unit tests (ctest), the checker on the D2RA schematics, the GDS readback tests, the bench tests on ideal stand-in cells, the second sources of the Liberty and of the study, and the library through OpenROAD and ORFS (pytest) |
+| `make` | installs what is missing, builds the toolchain and the views, characterises the cells, runs the full strike sweep and the study at both corners, routes the block, runs the tests and prints the strike and study tables |
+| `make test` | unit tests (ctest), the checker on the D2RA schematics, the GDS readback tests, the bench tests on ideal stand-in cells, the second sources of the Liberty, the study and the strike charge, the strike smoke set, and the library through OpenROAD and ORFS (pytest) |
+| `make strike` | `zurad strike`: the full strike sweep of every study row at both corners, into `build/strike/` |
 | `make study` | `zurad study`: extracts every cell of the study's rows and writes the topology table at both corners to `build/study/` |
 | `make block` | places and routes the block of `flow/` with OpenROAD and streams its GDS with Magic |
 
-Further targets are `make views` (GDS, the library LEF and layout reports under `build/`), `make extract` (`signoff extract` of every drawn cell and the kit's sg13g2_nand2_1 into `build/extracted/`), `make char` (Liberty and Verilog), `make truth` (the extracted D2RA truth tables), `make check` (the checker on the D2RA schematics), `make cases` (the test plans of `tests/cases` under `build/cases/`), `make update-views` (copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`), `make update-study` (copies the study report into `doc/study.rst`), `make flow-tests` (the dont_touch and LEF order tests in OpenROAD), `make orfs-tests` (the ORFS drop-in test) and `make signoff`. The strike sweep, which `make` will also run, is not built yet and stands in `signoff/pending`, so the study prints its critical charge columns as pending.
+Further targets are `make views` (GDS, the library LEF and layout reports under `build/`), `make extract` (`signoff extract` of every drawn cell and the kit's sg13g2_nand2_1 into `build/extracted/`), `make char` (Liberty and Verilog), `make truth` (the extracted D2RA truth tables), `make check` (the checker on the D2RA schematics), `make cases` (the test plans of `tests/cases` under `build/cases/`), `make update-views` (copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`), `make update-study` (copies the study report into `doc/study.rst`), `make strike-smoke` (the strike smoke set of CI), `make strike-bench` (the full strike sweep timed apart, under `build/bench/`), `make update-strike` (copies the strike report into `doc/strike.rst`), `make flow-tests` (the dont_touch and LEF order tests in OpenROAD), `make orfs-tests` (the ORFS drop-in test) and `make signoff`.
 
 ## 2. Required tools
 
@@ -26,7 +27,7 @@ The project needs the following tools. `tools/install-deps` installs the Debian 
 | `signoff` | sign-off of every view, `signoff run signoff/zurad.toml` |
 | IHP SG13G2 kit (`ihp-sg13g2` in `$PDK_ROOT`) | layers, rules, devices, DRC and LVS decks |
 | CMake and g++ 12 | the `zurad` command |
-| ngspice | characterisation, truth tables and the study (`zurad char`, `zurad truth`, `zurad study`), and called by `signoff` |
+| ngspice | characterisation, truth tables, the study and the strike sweep (`zurad char`, `zurad truth`, `zurad study`, `zurad strike`), and called by `signoff` |
 | OpenSTA (`sta`), OpenROAD | second source of the study's kit delays, the routed block, the dont_touch and LEF order tests |
 | OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2), Yosys | the ORFS drop-in test of `tests/orfs` |
 | Magic, Netgen, KLayout | called by `signoff` |
@@ -148,7 +149,25 @@ A design that sets one of these hooks itself is refused with a message, and its 
 
 Each deck switches a and c through six events, so each input makes the outputs rise and fall once and all four input states are held. Delays run from the middle of a driver's ramp to the crossing of VDD/2 inside that event's 4 ns window, energy is the charge from both supplies less the leakage of the states held, input capacitance is the charge through a zero-volt source at each row input over VDD, and leakage is read on four static copies of the row, with the gate current of high inputs as Liberty books it. `build/study/` holds `study.csv` (the table with ratios to the kit row), `delays.csv` (every delay) and `study.rst`, which `make update-study` copies to `doc/study.rst`. The tests of `tests/study` hold the kit row's delays to OpenSTA on the kit's Liberty within 10%, rise and fall, its input capacitance to the kit's Liberty within 10% and its leakage within 20%, the area to the LEF sizes and the devices to the schematics, and the energy of a plain 0.2 pF capacitor to C·V² within 5%.
 
-## 9. Folders
+## 9. Strike sweep
+
+`zurad strike` finds what charge upsets each topology. It reads the extracted netlist of every cell of every study row and strikes every node that touches device diffusion, supplies left out, with the double-exponential current of Design of CMOS logic gates tolerant of single-event effects for extreme radiation environments, Section 5.2.3 (Equation 5.1). The current is an ngspice EXP source with equal delays. Its collection constant (tau1) is 200 ps and its track constant (tau2) 50 ps, set once beside the study's stimulus and printed with every table. An n-diffusion node loses the charge and a p-diffusion node gains it, and a node with both is struck in both senses. The row inputs are held by ideal sources in each of the four steady states, which are the legal ones on the D2RA row. Each output drives 0.0234 pF, as in the study, and the outputs are watched for 3 ns from the strike at 0.2 ns.
+
+The following table gives the outcomes. An output crosses when it passes VDD/2, taken as a straight line between samples.
+
+| Outcome | D2RA row (output pair) | Single-rail rows |
+|---|---|---|
+| masked | neither output crosses | neither output crosses |
+| detected | one output crosses at some time, and never both at once | not possible |
+| undetected | both outputs are crossed at one time | either output crosses |
+
+Each case takes the ladder 1, 3, 10, 30, 100, 300 and 1000 fC, then 6 rounds of bisection on the logarithm of the charge between the last masked and the first unmasked rung. On the D2RA row a second bisection runs between the last rung short of undetected and the first undetected one, in the same rounds. Every case of one row, state and corner is a copy of the row in one deck, so a round is one ngspice run, and every row, state and corner is a chain of 7 runs on a shared pool of workers. A case whose outcome is better at a higher charge is listed as non-monotonic.
+
+Each row and corner gets three figures: the worst critical charge (the least charge that is not masked, over every case), the least undetected charge or "none up to 1000 fC", and the count of undetected cases. The D2RA row also prints the two half spacings of its cell from the layout report. `build/strike/` holds `summary.csv`, `cases.csv` (every case with its trials), `undetected.csv` (every undetected case), one case list a row and corner (`ROW_CORNER.csv`), `strike.txt` and `strike.rst`, which `make update-strike` copies to `doc/strike.rst`, with every undetected case listed. `zurad study` reads `summary.csv` of the full sweep when it is there, and prints "not run" otherwise.
+
+CI runs a fixed smoke set, the kit and D2RA rows in the state a=1 c=1 at the typical corner (14 ngspice runs), into `build/strike/smoke/`, and prints its minutes. The full sweep runs in `make` and `make strike`, and `make strike-bench` times it apart. The tests of `tests/strike` strike a node held only by 10 fF with 5 fC and require 0.5 V within 5%, down from 1.2 V in the n sense and up from 0 V in the p sense, with the sensed charge within 1%. They also stop the sweep on an ngspice that crashes, on a garbled waveform file and on a run that writes none. The unit tests hold the classifier to recorded waveforms of each outcome (`tests/cases/strike`, written by `record.sh`) and to pairs 1 mV either side of VDD/2.
+
+## 10. Folders
 
 | Folder | Contents |
 |---|---|
@@ -159,5 +178,5 @@ Each deck switches a and c through six events, so each input makes the outputs r
 | lef/ | the committed library LEF, generated by `zurad cells` and compared with the rebuilt one |
 | lib/, verilog/ | committed Liberty and Verilog views, generated by `zurad char` and compared with the rebuilt ones |
 | signoff/ | `zurad.toml` and the pending list |
-| tests/ | unit tests, readback tests, bench tests (`tests/benches/`), Liberty second sources (`tests/char/`), study second sources (`tests/study/`), the dont_touch test (`tests/flow/`), test plans and stand-in cells (`tests/cases/`), Table 3.1 of the thesis (`tests/fixtures/`), fault patches (`tests/faults/`) |
-| doc/ | the cell datasheet, the study report (generated by `zurad study`) and the design review table |
+| tests/ | unit tests, readback tests, bench tests (`tests/benches/`), Liberty second sources (`tests/char/`), study second sources (`tests/study/`), strike runs (`tests/strike/`), the dont_touch test (`tests/flow/`), test plans, stand-in cells and recorded strike waveforms (`tests/cases/`), Table 3.1 of the thesis (`tests/fixtures/`), fault patches (`tests/faults/`) |
+| doc/ | the cell datasheet, the study report (generated by `zurad study`), the strike report (generated by `zurad strike`) and the design review table |
