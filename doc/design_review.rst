@@ -18,9 +18,9 @@ characterisation, the truth tables and the checker (issue 4). Rows 1, 6, 7,
 9, 10 and 17 to 20 and the first case of the second review are brought up to
 the landing of zr_inv3_1, zr_filter_long_1 and the study table (issue 9).
 Rows 21 to 23 and the first case of the second review are brought up to
-the landing of the ORFS drop-in (issue 15).
-Parts that are not built yet are named by what they are (the strike sweep,
-the routed trees).
+the landing of the ORFS drop-in (issue 15), and rows 1, 6, 7, 17 and 22 to
+the landing of the strike sweep (issue 10).
+Parts that are not built yet are named by what they are (the routed trees).
 
 
 1. Design review of the plan
@@ -52,8 +52,14 @@ fix and what covers it at this landing.
        stage, together with the core count of the machine. The study stage
        runs ``make study`` whole at both corners, 10 ngspice runs in
        0.6 minutes in ``.ci/run`` on a clean clone of commit 3699608,
-       pinned to two cores. The strike sweep, its smoke set and its measurement on
-       two cores are pending (the strike sweep, not built yet).
+       pinned to two cores. ``zurad strike`` runs every case of a row, state
+       and corner as copies of the row in one deck, the ladder in one run and
+       both bisections together in 6 more, so the full sweep is 280 ngspice
+       runs for both corners. It took 4.5 minutes on 8 workers
+       (``make strike`` on a clean clone of commit 51c16a5), and runs in
+       ``make`` alone. The smoke set of CI, the kit and D2RA rows at a=1 c=1
+       and typ, took 0.8 minutes for 14 runs in ``.ci/run`` on a clean clone
+       of commit 2901d2b, pinned to two cores.
    * - 2
      - Characterisation overran its 12 minutes. About 130 decks for two
        corners at 49 instances each, run until the 2.5 ns and 0.3 pF point
@@ -123,9 +129,13 @@ fix and what covers it at this landing.
      - Each topology reports its least unmasked charge, its least undetected
        charge and its count of undetected cases (the architecture document,
        Section 6.4).
-     - Pending, the strike sweep (not built yet). The study prints its
-       critical charge columns as pending, and ``signoff/pending`` holds a
-       row for them.
+     - The study table and ``doc/strike.rst`` give the three figures of
+       each row at both corners. The unit tests of ``tests/unit/test_strike.cpp``
+       hold the classifier to recorded waveforms of each outcome and to pairs
+       1 mV either side of VDD/2, and the row figures to the least of two
+       unequal cases in both orders. In the full sweep of commit 51c16a5 the
+       D2RA row reads a worst critical charge of 49.9 fC at typ and 36.2 fC
+       at slow, every one detected, and no undetected case up to 1000 fC.
    * - 7
      - The second-source checks could not catch a swapped strike sense or a
        swapped edge. A current source written the other way round integrates
@@ -143,9 +153,13 @@ fix and what covers it at this landing.
        each of the study's eight kit-row delays, from a driver's ramp
        through sg13g2_inv_1 to Y or Z, to OpenSTA on the kit's Liberty at the
        same transition and load within 10% at both corners. On commit
-       3699608 the study read them 2.6% to 7.1% faster than OpenSTA. The
-       capacitor test of strike sense comes with the strike sweep (not built
-       yet).
+       3699608 the study read them 2.6% to 7.1% faster than OpenSTA.
+       ``tests/strike`` strikes a node held only by 10 fF with 5 fC through
+       the sweep's own source line and requires 0.5 V within 5% and the
+       sensed charge within 1%, with its sign. It read 0.7000 V from 1.2 V
+       in the n sense and 0.5000 V from 0 V in the p sense, and 5.000 fC
+       each way (the tests stage of ``.ci/run`` on a clean clone of commit
+       2901d2b).
    * - 8
      - Double-height cells were never abutted with kit cells. ``signoff``
        adds kit cells to abutment rows only on the kit site, and the kit
@@ -372,9 +386,11 @@ what covers it at this landing.
        the critical charge columns as not run.
      - The study stage of ``.ci/run`` runs the area, delay, energy and
        leakage tables at both corners and prints its minutes and ngspice
-       runs (0.6 minutes for 10 runs on two cores, commit 3699608). The
-       critical charge columns read pending in the
-       table, the report and ``signoff/pending``. The tree tables are
+       runs (0.6 minutes for 10 runs on two cores, commit 3699608). It reads
+       the strike summary of the full sweep when one is there, and CI, which
+       runs only the smoke set into its own folder, prints the three strike
+       columns as not run. ``make`` runs the full sweep ahead of the study,
+       and ``doc/study.rst`` names the sweep's commit. The tree tables are
        pending (the routed trees, not built yet).
    * - 18
      - Tree figures taken from one shared block are dominated by port

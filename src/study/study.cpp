@@ -241,7 +241,6 @@ std::string strike_settings() {
     return "strike current tau1 " + number(kTau1Ps) + " ps, tau2 " + number(kTau2Ps) + " ps";
 }
 
-
 std::vector<std::vector<std::string>> table_cells(const CornerTable& table) {
     std::vector<std::vector<std::string>> cells;
     std::vector<std::string> head{"row"};
@@ -663,14 +662,6 @@ std::string table_rst(const std::vector<CornerTable>& tables, const Run& run) {
 std::vector<CornerTable> run(const Plan& plan, int* ngspice_runs, std::string* strike_commit) {
     if (plan.rows.empty() || plan.rows.front()->id != "kit") throw std::invalid_argument("the study needs the kit row first");
 
-    std::map<std::string, Netlist> netlists;
-    std::map<std::string, double> areas;
-    for (const auto& cell : cells_of(plan.rows)) {
-        netlists[cell] = read_netlist(plan.extracted / (cell + ".spice"), cell);
-        const bool kit = cell.rfind("sg13g2_", 0) == 0;
-        areas[cell] = lef::macro_area(kit ? plan.kit_lef : plan.lef, cell);
-    }
-
     std::map<std::string, std::map<std::string, strike::Figures>> strikes;
     if (!plan.strike.empty() && fs::exists(plan.strike)) {
         strikes = strike::read_summary(plan.strike);
@@ -683,6 +674,14 @@ std::vector<CornerTable> run(const Plan& plan, int* ngspice_runs, std::string* s
                 if (strike_commit != nullptr) *strike_commit = strikes.at(corner.name).at(row->id).commit;
             }
         }
+    }
+
+    std::map<std::string, Netlist> netlists;
+    std::map<std::string, double> areas;
+    for (const auto& cell : cells_of(plan.rows)) {
+        netlists[cell] = read_netlist(plan.extracted / (cell + ".spice"), cell);
+        const bool kit = cell.rfind("sg13g2_", 0) == 0;
+        areas[cell] = lef::macro_area(kit ? plan.kit_lef : plan.lef, cell);
     }
 
     std::vector<spice::Job> jobs;

@@ -350,6 +350,50 @@ TEST_CASE("study run fails on a missing netlist before any deck") {
     CHECK(no_runs);
 }
 
+TEST_CASE("study refuses a strike summary without a row of the plan, or garbled, before any deck") {
+    const fs::path folder = fs::temp_directory_path() / ("zurad_study_strike_" + std::to_string(::getpid()));
+    fs::create_directories(folder);
+    const std::string header =
+        "corner,row,cases,worst_critical_fc,least_undetected_fc,undetected,non_monotonic,tau1_ps,tau2_ps,scope,commit\n";
+    std::ofstream(folder / "other_row.csv") << header << "typ,d2ra,52,49.9,none up to 1000 fC,0,0,200,50,full,abc\n";
+    std::ofstream(folder / "garbled.csv") << header << "typ,kit,32,49.9\n";
+    st::Plan plan;
+    plan.rows.push_back(&st::find_row("kit"));
+    plan.corners.push_back(kTyp);
+    plan.extracted = folder;
+    plan.runs = folder / "runs";
+    plan.strike = folder / "other_row.csv";
+    const std::string other = error_of([&] { st::run(plan, nullptr); });
+    plan.strike = folder / "garbled.csv";
+    const std::string garbled = error_of([&] { st::run(plan, nullptr); });
+    const bool no_runs = !fs::exists(plan.runs);
+    fs::remove_all(folder);
+    CHECK(other.find("holds no strike figures of the kit row at typ") != std::string::npos);
+    CHECK(garbled.find("expected 11 fields") != std::string::npos);
+    CHECK(no_runs);
+}
+
+TEST_CASE("study table prints the strike figures of its row, or not run") {
+    st::CornerTable table{kTyp, {}, {}};
+    st::RowResult kit;
+    kit.row = &st::find_row("kit");
+    kit.area_um2 = 16.33;
+    kit.devices = 10;
+    kit.figures.capacitance_ff_largest = 5.55;
+    kit.figures.delay_ps = 201.5;
+    kit.figures.energy_fj_worst = 98.21;
+    kit.figures.leakage_pw = 200;
+    table.rows.push_back(kit);
+    CHECK(st::table_text(table).find("not run") != std::string::npos);
+    CHECK(st::table_csv({table}).find(",not run,not run,not run\n") != std::string::npos);
+    table.strike["kit"] = {"49.9", "49.9", "16"};
+    const std::string text = st::table_text(table);
+    CHECK(text.find("not run") == std::string::npos);
+    CHECK(text.find("49.9") != std::string::npos);
+    CHECK(text.find("tau1 200 ps, tau2 50 ps") != std::string::npos);
+    CHECK(st::table_csv({table}).find(",49.9,49.9,16\n") != std::string::npos);
+}
+
 // ---- netlists and LEF ---------------------------------------------------------------------------
 TEST_CASE("study reads ports and devices of a netlist, and refuses a garbled one") {
     const fs::path folder = fs::temp_directory_path() / ("zurad_study_netlist_" + std::to_string(::getpid()));
