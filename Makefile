@@ -69,7 +69,9 @@ strike-smoke: tools extract views
 
 # the full sweep timed on this machine, apart from build/strike
 strike-bench: tools extract views
-	$(ZURAD) strike --out $(BUILD)/bench --jobs $(JOBS) | tail -n 2
+	mkdir -p $(BUILD)/bench
+	$(ZURAD) strike --out $(BUILD)/bench --jobs $(JOBS) > $(BUILD)/bench/strike.log
+	@tail -n 2 $(BUILD)/bench/strike.log
 	@echo "strike-bench: $(JOBS) workers on $$(nproc) cores"
 
 # the checker on every D2RA schematic, before any layout
