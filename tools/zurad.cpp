@@ -420,8 +420,8 @@ int strike_command(const std::vector<std::string>& args) {
             open_text(dir / (row->id + "_" + corner.name + ".csv")) << sk::cases_csv(sweep, row->id, corner.name);
         }
     }
-    open_text(dir / "strike.rst") << sk::report_rst(sweep, spacings, run, sweep.ngspice_runs);
-    const std::string text = sk::summary_text(sweep, spacings, run, sweep.ngspice_runs);
+    open_text(dir / "strike.rst") << sk::report_rst(sweep, spacings, run);
+    const std::string text = sk::summary_text(sweep, spacings, run);
     open_text(dir / "strike.txt") << text;
     std::cout << text << "wrote " << (dir / "summary.csv").string() << ", " << (dir / "cases.csv").string() << ", "
               << (dir / "strike.rst").string() << ", " << (dir / "strike.txt").string() << "\n";

@@ -261,6 +261,14 @@ std::string lower(std::string text) {
     return text;
 }
 
+std::string read_text(const std::filesystem::path& path) {
+    std::ifstream file(path);
+    if (!file) throw std::runtime_error("cannot read " + path.string());
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
 std::vector<std::string> subcircuit_ports(const std::filesystem::path& netlist, const std::string& cell) {
     std::ifstream file(netlist);
     if (!file) throw std::runtime_error("cannot read " + netlist.string());

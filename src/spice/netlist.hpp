@@ -53,4 +53,7 @@ std::vector<std::string> subcircuit_ports(const std::filesystem::path& netlist, 
 // SPICE names are case-blind, and ngspice prints them in lower case
 std::string lower(std::string text);
 
+// Whole text of a file; throws std::runtime_error on one it cannot read
+std::string read_text(const std::filesystem::path& path);
+
 }  // namespace zurad::spice

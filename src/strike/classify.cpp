@@ -4,7 +4,6 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
-#include <fstream>
 #include <sstream>
 #include <stdexcept>
 #include <tuple>
@@ -99,11 +98,8 @@ Waves parse_waves(const std::string& text, const std::string& source) {
 }
 
 Waves read_waves(const fs::path& path) {
-    std::ifstream file(path);
-    if (!file) throw std::runtime_error("no waveform file " + path.string());
-    std::ostringstream text;
-    text << file.rdbuf();
-    return parse_waves(text.str(), path.string());
+    if (!fs::exists(path)) throw std::runtime_error("no waveform file " + path.string());
+    return parse_waves(spice::read_text(path), path.string());
 }
 
 // ---- classifier -----------------------------------------------------------------------

@@ -2,7 +2,6 @@
 // netlist.cpp : diffusion nodes of extracted cells
 // =============================================================================
 #include <algorithm>
-#include <fstream>
 #include <sstream>
 #include <stdexcept>
 
@@ -104,11 +103,8 @@ Extracted parse_extracted(const std::string& text, const std::string& cell, cons
 }
 
 Extracted read_extracted(const fs::path& path, const std::string& cell) {
-    std::ifstream file(path);
-    if (!file) throw std::runtime_error("no extracted netlist " + path.string() + " (signoff extract)");
-    std::ostringstream text;
-    text << file.rdbuf();
-    return parse_extracted(text.str(), cell, path.string());
+    if (!fs::exists(path)) throw std::runtime_error("no extracted netlist " + path.string() + " (signoff extract)");
+    return parse_extracted(spice::read_text(path), cell, path.string());
 }
 
 // ---- subcircuit with its nodes exposed ----------------------------------------------

@@ -248,10 +248,8 @@ HalfSpacing read_half_spacing(const std::filesystem::path& report);
 std::string cases_csv(const Sweep& sweep, const std::string& row = "", const std::string& corner = "");
 std::string undetected_csv(const Sweep& sweep);  // every undetected case, least charge first
 std::string summary_csv(const Sweep& sweep, const Run& run);
-std::string summary_text(const Sweep& sweep, const std::map<std::string, HalfSpacing>& spacings, const Run& run,
-                         int ngspice_runs);
-std::string report_rst(const Sweep& sweep, const std::map<std::string, HalfSpacing>& spacings, const Run& run,
-                       int ngspice_runs);
+std::string summary_text(const Sweep& sweep, const std::map<std::string, HalfSpacing>& spacings, const Run& run);
+std::string report_rst(const Sweep& sweep, const std::map<std::string, HalfSpacing>& spacings, const Run& run);
 
 // The study's reading of summary.csv: the three figures by corner and row.
 struct Figures {

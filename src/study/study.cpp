@@ -5,7 +5,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <fstream>
 #include <iomanip>
 #include <regex>
 #include <sstream>
@@ -19,6 +18,7 @@ namespace zurad::study {
 
 namespace fs = std::filesystem;
 using spice::lower;
+using spice::read_text;
 
 namespace {
 
@@ -34,14 +34,6 @@ Row filter_row(const std::string& id, const std::string& title, const std::strin
 
 using spice::nanoseconds;
 using spice::number;
-
-std::string read_text(const fs::path& path) {
-    std::ifstream file(path);
-    if (!file) throw std::runtime_error("cannot read " + path.string());
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
 
 // ---- levels of the row inputs -------------------------------------------------------
 std::vector<std::string> inputs_of(const Row& row) {
