@@ -52,7 +52,10 @@ void Search::narrow(std::optional<Bracket>& bracket, double charge_fc, bool beyo
 
 void Search::record(double charge_fc, Outcome outcome) {
     const auto wanted = next();
-    if (std::find(wanted.begin(), wanted.end(), charge_fc) == wanted.end()) {
+    const bool repeated = !ladder_done_ && std::any_of(trials_.begin(), trials_.end(), [&](const Trial& trial) {
+                              return trial.charge_fc == charge_fc;
+                          });
+    if (repeated || std::find(wanted.begin(), wanted.end(), charge_fc) == wanted.end()) {
         std::ostringstream message;
         message << "a trial at " << charge_fc << " fC was not asked for";
         throw std::logic_error(message.str());

@@ -304,6 +304,11 @@ TEST_CASE("strike search reports a case that improves at a higher charge") {
 
     sk::Search unasked(false);
     CHECK_THROWS_WITH(unasked.record(2, sk::Outcome::masked), "not asked for");
+
+    // a rung given twice would end the ladder with one rung missing
+    unasked.record(3, sk::Outcome::masked);
+    CHECK_THROWS_WITH(unasked.record(3, sk::Outcome::masked), "not asked for");
+    CHECK_EQ(unasked.trials().size(), std::size_t(1));
 }
 
 // ---- row figures ----------------------------------------------------------------------
