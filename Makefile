@@ -9,9 +9,11 @@ JOBS      ?= $(shell nproc)
 
 CELLS     := zr_d2ra_andnand2_1 zr_maj3_1 zr_filter_short_1 zr_nand2_1 zr_inv3_1 zr_filter_long_1
 KIT_CELLS := sg13g2_nand2_1 sg13g2_and2_1 sg13g2_inv_1
+TREES     := kit d2ra tmr filter_short filter_long
+CORNERS   := typ slow
 
 .PHONY: all deps tools views cases extract char truth check strike strike-smoke strike-bench study test unit \
-        readback bench-tests char-tests study-tests strike-tests flow-tests orfs-tests block signoff update-views \
+        readback bench-tests char-tests study-tests strike-tests flow-tests orfs-tests trees block signoff update-views \
         update-study update-strike clean
 
 # ---- entry points ---------------------------------------------------------------
@@ -153,6 +155,31 @@ block: views
 	  flow/zr_block_gds.tcl < /dev/null > $(BUILD)/block/zr_block/magic.log 2>&1
 	@test -s $(BUILD)/block/zr_block/final.gds \
 	  || { tail -n 20 $(BUILD)/block/zr_block/magic.log; exit 1; }
+
+# ---- routed trees -------------------------------------------------------------------
+# Each tree is placed, routed and extracted alone, then timed at both corners on
+# the library's Liberty and the kit cells' reference Liberty from zurad char.
+liberty = $(wildcard $(BUILD)/lib/zurad_$(1)_*.lib) $(wildcard $(BUILD)/ref/lib/*_$(1)_*.lib)
+
+trees: views $(BUILD)/lib/zurad_typ_1p20V_25C.lib
+	@start=$$(date +%s); \
+	for tree in $(TREES); do \
+	  mkdir -p $(BUILD)/trees/$$tree; \
+	  rm -f $(BUILD)/trees/$$tree/tree.txt $(BUILD)/trees/$$tree/sta_*.txt; \
+	  TREE=$$tree BUILD=$(BUILD) JOBS=$(JOBS) openroad -exit -no_init flow/zr_tree.tcl \
+	    > $(BUILD)/trees/$$tree/openroad.log 2>&1 \
+	    || { tail -n 20 $(BUILD)/trees/$$tree/openroad.log; exit 1; }; \
+	  test -s $(BUILD)/trees/$$tree/tree.txt \
+	    || { echo "trees: $$tree wrote no tree.txt"; exit 1; }; \
+	  $(foreach corner,$(CORNERS),\
+	  TREE=$$tree CORNER=$(corner) BUILD=$(BUILD) LIBERTY="$(call liberty,$(corner))" \
+	    sta -exit flow/zr_tree_sta.tcl > $(BUILD)/trees/$$tree/sta_$(corner).log 2>&1 \
+	    || { tail -n 20 $(BUILD)/trees/$$tree/sta_$(corner).log; exit 1; }; \
+	  grep -q '^worst ' $(BUILD)/trees/$$tree/sta_$(corner).txt \
+	    || { echo "trees: $$tree has no worst path at $(corner)"; exit 1; };) \
+	  echo "trees: $$tree $$(grep -h '^worst' $(BUILD)/trees/$$tree/sta_*.txt | tr -s ' ' | tr '\n' ' ')"; \
+	done; \
+	echo "trees: $(words $(TREES)) trees in $$(( $$(date +%s) - start )) s, $(JOBS) threads on $$(nproc) cores"
 
 # ---- sign-off -------------------------------------------------------------------------
 signoff: views

@@ -26,6 +26,9 @@ read_lef     lef/zurad.lef
 read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_liberty lib/zurad_typ_1p20V_25C.lib
 
+foreach tree [lsort [glob flow/trees/zr_tree_*.v]] {
+  read_verilog $tree
+}
 read_verilog flow/zr_block.v
 link_design  zr_block
 

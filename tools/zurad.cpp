@@ -26,6 +26,7 @@
 #include "spice/runner.hpp"
 #include "strike/strike.hpp"
 #include "study/study.hpp"
+#include "study/trees.hpp"
 
 namespace fs = std::filesystem;
 using zurad::cells::open_text;
@@ -54,14 +55,15 @@ const char* const kUsage =
     "  check   the checker on the switch-level table of every D2RA schematic\n"
     "          (default: all), and that table against the cell's model\n"
     "usage: zurad study [--out DIR] [--config FILE] [--extracted DIR] [--limits FILE]\n"
-    "                   [--corner NAME] [--jobs N] [--strike FILE] [ROW ...]\n"
+    "                   [--corner NAME] [--jobs N] [--strike FILE] [--trees DIR] [ROW ...]\n"
     "  study   extract every cell of the rows (default: all; the kit row always)\n"
     "          with signoff extract on --config FILE (default: signoff/zurad.toml),\n"
     "          or take the netlists of --extracted DIR, run the study decks at the\n"
     "          corners of --limits FILE and write DIR/study/study.csv, delays.csv,\n"
-    "          study.rst and study.txt, with the strike figures of --strike FILE\n"
-    "          (default: DIR/strike/summary.csv) when it exists; rows: kit d2ra tmr\n"
-    "          filter_short filter_long\n"
+    "          trees.csv, study.rst and study.txt, with the strike figures of\n"
+    "          --strike FILE (default: DIR/strike/summary.csv) when it exists and the\n"
+    "          routed trees of --trees DIR (default: DIR/trees, from make trees);\n"
+    "          rows: kit d2ra tmr filter_short filter_long\n"
     "usage: zurad strike [--out DIR] [--extracted DIR] [--layout DIR] [--limits FILE]\n"
     "                    [--jobs N] [--smoke]\n"
     "  strike  strike every diffusion node of every study row on the extracted\n"
@@ -294,7 +296,7 @@ std::string commit() {
 int study_command(const std::vector<std::string>& args) {
     namespace st = zurad::study;
     const Arguments parsed =
-        parse_arguments(args, {"--out", "--config", "--extracted", "--limits", "--corner", "--jobs", "--strike"});
+        parse_arguments(args, {"--out", "--config", "--extracted", "--limits", "--corner", "--jobs", "--strike", "--trees"});
     const fs::path out_dir = parsed.value("--out", "build");
     const std::string config = parsed.value("--config", "signoff/zurad.toml");
     const std::string limits = parsed.value("--limits", "signoff/zurad.limits.toml");
@@ -326,12 +328,14 @@ int study_command(const std::vector<std::string>& args) {
     plan.kit_lef = fs::path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
     plan.runs = out_dir / "runs";
     plan.strike = parsed.value("--strike", (out_dir / "strike" / "summary.csv").string());
+    plan.trees = parsed.value("--trees", (out_dir / "trees").string());
     plan.workers = workers;
 
     const auto start = std::chrono::steady_clock::now();
     int ngspice_runs = 0;
     std::string strike_commit;
-    const auto tables = st::run(plan, &ngspice_runs, &strike_commit);
+    std::vector<st::Tree> trees;
+    const auto tables = st::run(plan, &ngspice_runs, &strike_commit, &trees);
     const double minutes = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count() / 60;
 
     st::Run run;
@@ -348,9 +352,11 @@ int study_command(const std::vector<std::string>& args) {
     fs::create_directories(dir);
     open_text(dir / "study.csv") << st::table_csv(tables);
     open_text(dir / "delays.csv") << st::delays_csv(tables);
-    open_text(dir / "study.rst") << st::table_rst(tables, run);
+    open_text(dir / "trees.csv") << st::trees_csv(trees, plan.corners);
+    open_text(dir / "study.rst") << st::table_rst(tables, run, trees);
     std::ostringstream text;
     for (const auto& table : tables) text << "\n" << st::table_text(table);
+    for (const auto& corner : plan.corners) text << "\n" << st::trees_text(trees, corner);
     text << "\nstrike figures: "
          << (strike_commit.empty() ? "not run, the full sweep (zurad strike) runs in make alone"
                                    : "full sweep at commit " + strike_commit + ", " + plan.strike.string())
@@ -358,7 +364,7 @@ int study_command(const std::vector<std::string>& args) {
          << " min on " << workers << " workers, " << run.cores << " cores\n";
     open_text(dir / "study.txt") << text.str();
     std::cout << text.str() << "wrote " << (dir / "study.csv").string() << ", " << (dir / "delays.csv").string()
-              << ", " << (dir / "study.rst").string() << ", " << (dir / "study.txt").string() << "\n";
+              << ", " << (dir / "trees.csv").string() << ", " << (dir / "study.rst").string() << ", " << (dir / "study.txt").string() << "\n";
     return 0;
 }
 

@@ -13,6 +13,8 @@
 
 namespace zurad::study {
 
+struct Tree;  // trees.hpp
+
 // ---- rows ---------------------------------------------------------------------------
 struct Instance {
     std::string name;
@@ -143,7 +145,7 @@ struct Run {
 std::string table_csv(const std::vector<CornerTable>& tables);
 std::string delays_csv(const std::vector<CornerTable>& tables);
 std::string table_text(const CornerTable& table);
-std::string table_rst(const std::vector<CornerTable>& tables, const Run& run);
+std::string table_rst(const std::vector<CornerTable>& tables, const Run& run, const std::vector<Tree>& trees);
 
 // ---- whole study --------------------------------------------------------------------
 struct Plan {
@@ -154,13 +156,16 @@ struct Plan {
     std::filesystem::path kit_lef;
     std::filesystem::path runs;
     std::filesystem::path strike;     // summary.csv of the full strike sweep, read when present
+    std::filesystem::path trees;      // ROW/tree.txt and ROW/sta_CORNER.txt of make trees
     int workers = 1;
 };
 
 // Every deck of every row and corner in one pool; throws std::runtime_error
-// naming a missing netlist before any run. The strike figures come from
-// plan.strike when that file exists, and a summary that lacks a row or corner
-// of the plan is an error.
-std::vector<CornerTable> run(const Plan& plan, int* ngspice_runs, std::string* strike_commit = nullptr);
+// naming a missing netlist or routed tree before any run. The strike figures
+// come from plan.strike when that file exists, and a summary that lacks a row
+// or corner of the plan is an error. The routed trees of every row are read
+// from plan.trees into *trees.
+std::vector<CornerTable> run(const Plan& plan, int* ngspice_runs, std::string* strike_commit = nullptr,
+                             std::vector<Tree>* trees = nullptr);
 
 }  // namespace zurad::study
