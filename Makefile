@@ -20,6 +20,7 @@ CORNERS   := typ slow
 # The study reads the strike summary, so the sweep runs first.
 all: deps views char truth
 	$(MAKE) strike
+	$(MAKE) trees
 	$(MAKE) study
 	$(MAKE) block test
 	@cat $(BUILD)/strike/strike.txt $(BUILD)/study/study.txt
@@ -56,7 +57,8 @@ char: tools extract
 truth: tools extract
 	$(ZURAD) truth --out $(BUILD) --jobs $(JOBS)
 
-# the study extracts every cell of its rows itself
+# the study extracts every cell of its rows itself, and reads the routed trees
+# that make trees leaves in build/trees
 study: tools views
 	$(ZURAD) study --out $(BUILD) --jobs $(JOBS)
 
@@ -113,10 +115,11 @@ $(BUILD)/lib/zurad_typ_1p20V_25C.lib:
 char-tests: $(BUILD)/lib/zurad_typ_1p20V_25C.lib
 	ZURAD_BUILD=$(BUILD) $(PYTHON) -m pytest -q tests/char
 
-# the study's energy on a plain capacitor, and its table against OpenSTA, LEF
-# and kit data; a fresh clone runs the study first
+# the study's energy on a plain capacitor, its table against OpenSTA, LEF and
+# kit data, and the tree table against netlists and routed DEF; a fresh clone
+# routes the trees and runs the study first
 $(BUILD)/study/study.csv:
-	$(MAKE) study
+	$(MAKE) trees study
 
 study-tests: $(BUILD)/study/study.csv
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target study_tests

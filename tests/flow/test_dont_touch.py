@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
-FILTERS = {"f0": "zr_filter_short_1", "f1": "zr_filter_long_1"}
+# every gate of both placed filter trees, g0 to g6
+FILTERS = {f"{tree}/g{gate}_filter": f"zr_filter_{tree}_1" for tree in ("short", "long") for gate in range(7)}
 
 
 def optimise(step, dont_touch):

@@ -111,9 +111,9 @@ The Verilog models give each output as the transistor-level function of every in
 
 ## 7. Routed block
 
-`make block` places and routes `flow/zr_block.v`, a block that uses every drawn row cell beside kit cells, and writes `build/block/zr_block/final.odb`, `final.def` and `final.gds`. Its TMR and filter groups take their true output through zr_inv3_1, as the study's rows do. `signoff routed` judges it with the kit's DRC and LVS.
+`make block` places and routes `flow/zr_block.v`, which holds the five AND-NAND trees of Section 8.1 (84 library cells, the kit tree's 8 gates and 48 kit drivers), and writes `build/block/zr_block/final.odb`, `final.def` and `final.gds`. The four single-rail trees and the D2RA tree's true rails share the inputs `in0` to `in7`, and the D2RA complements come in on `inb0` to `inb7`. The block uses every drawn row cell, and `signoff routed` judges it with the kit's DRC and LVS.
 
-Both filters are buffers by function, so `flow/zurad_dont_touch.tcl` marks every filter instance `set_dont_touch`. The script must be sourced after `global_connect`, which skips the supply pins of dont_touch instances. `tests/flow` places a short and a long filter on a path that misses a 0.2 ns clock and shows that `remove_buffers` and `repair_timing` keep both with the script, while `remove_buffers` deletes them without it.
+Both filters are buffers by function, so `flow/zurad_dont_touch.tcl` marks every filter instance `set_dont_touch`. The script must be sourced after `global_connect`, which skips the supply pins of dont_touch instances. `tests/flow` places the short and the long filter tree (14 filters) against a 0.2 ns clock that they cannot meet, and shows that `remove_buffers` and `repair_timing` keep every filter with the script, while `remove_buffers` deletes them without it.
 
 ### 7.1 Use in ORFS
 
