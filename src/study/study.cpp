@@ -65,19 +65,6 @@ std::string prefixed(const std::string& prefix, const std::string& net) {
     return prefix + "_" + net;
 }
 
-std::string instance_line(const std::string& name, const std::string& cell, const Netlist& netlist,
-                          const std::map<std::string, std::string>& nodes) {
-    std::ostringstream out;
-    out << "x" << name;
-    for (const auto& port : netlist.ports) {
-        const auto found = nodes.find(port);
-        if (found == nodes.end()) throw std::invalid_argument(cell + ": port " + port + " has no net in the row");
-        out << " " << found->second;
-    }
-    out << " " << cell << "\n";
-    return out.str();
-}
-
 const Netlist& netlist_of(const std::map<std::string, Netlist>& netlists, const std::string& cell) {
     const auto found = netlists.find(cell);
     if (found == netlists.end()) throw std::invalid_argument("no netlist given for " + cell);
@@ -370,6 +357,19 @@ Netlist read_netlist(const fs::path& path, const std::string& cell) {
 }
 
 // ---- deck ---------------------------------------------------------------------------
+std::string instance_line(const std::string& name, const std::string& cell, const Netlist& netlist,
+                          const std::map<std::string, std::string>& nodes) {
+    std::ostringstream out;
+    out << "x" << name;
+    for (const auto& port : netlist.ports) {
+        const auto found = nodes.find(port);
+        if (found == nodes.end()) throw std::invalid_argument(cell + ": port " + port + " has no net");
+        out << " " << found->second;
+    }
+    out << " " << cell << "\n";
+    return out.str();
+}
+
 spice::Job row_job(const Row& row, const spice::Corner& corner, const std::map<std::string, Netlist>& netlists) {
     const double vdd = corner.vdd;
     const double steps = stop_ns() / kStepNs;

@@ -77,6 +77,11 @@ struct Netlist {
 Netlist read_netlist(const std::filesystem::path& path, const std::string& cell);
 
 // ---- deck and its reading -----------------------------------------------------------
+// X line of one instance, its nodes in the order of the netlist's ports.
+// Throws std::invalid_argument on a port that `nodes` leaves without a net.
+std::string instance_line(const std::string& name, const std::string& cell, const Netlist& netlist,
+                          const std::map<std::string, std::string>& nodes);
+
 spice::Job row_job(const Row& row, const spice::Corner& corner, const std::map<std::string, Netlist>& netlists);
 
 struct Delay {
