@@ -113,8 +113,9 @@ $(BUILD)/lib/zurad_typ_1p20V_25C.lib:
 char-tests: $(BUILD)/lib/zurad_typ_1p20V_25C.lib
 	ZURAD_BUILD=$(BUILD) $(PYTHON) -m pytest -q tests/char
 
-# the study's energy on a plain capacitor, and its table against OpenSTA, LEF
-# and kit data; a fresh clone runs the study first
+# the study's energy on a plain capacitor, its table against OpenSTA, LEF and
+# kit data, and the routed D2RA tree's delay against OpenSTA; a fresh clone
+# runs the study first
 $(BUILD)/study/study.csv:
 	$(MAKE) study
 

@@ -149,6 +149,8 @@ A design that sets one of these hooks itself is refused with a message, and its 
 
 Each deck switches a and c through six events, so each input makes the outputs rise and fall once and all four input states are held. Delays run from the middle of a driver's ramp to the crossing of VDD/2 inside that event's 4 ns window, energy is the charge from both supplies less the leakage of the states held, input capacitance is the charge through a zero-volt source at each row input over VDD, and leakage is read on four static copies of the row, with the gate current of high inputs as Liberty books it. `build/study/` holds `study.csv` (the table with ratios to the kit row), `delays.csv` (every delay) and `study.rst`, which `make update-study` copies to `doc/study.rst`. The tests of `tests/study` hold the kit row's delays to OpenSTA on the kit's Liberty within 10%, rise and fall, its input capacitance to the kit's Liberty within 10% and its leakage within 20%, the area to the LEF sizes and the devices to the schematics, and the energy of a plain 0.2 pF capacitor to C·V² within 5%.
 
+The worst delay of the routed D2RA tree has a second source in the same tests. The worst line of `build/trees/d2ra/sta_typ.txt` names an input, an output and their edges, and an ngspice deck is built from `flow/trees/zr_tree_d2ra.v` on the extracted netlists at the typical corner. Every net carries its SPEF total capacitance to ground, coupling included, and Y and Z are loaded with 0.0234 pF. The named input and its pair partner ramp in opposite directions at the same time, and every other pair is held true. The delay from the middle of the ramp to the output's crossing of VDD/2 must be within 10% of the OpenSTA figure.
+
 ## 9. Strike sweep
 
 `zurad strike` finds what charge upsets each topology. It reads the extracted netlist of every cell of every study row and strikes every node that touches device diffusion, supplies left out, with the double-exponential current of Design of CMOS logic gates tolerant of single-event effects for extreme radiation environments, Section 5.2.3 (Equation 5.1). The current is an ngspice EXP source with equal delays. Its collection constant (tau1) is 200 ps and its track constant (tau2) 50 ps, set once beside the study's stimulus and printed with every table. An n-diffusion node loses the charge and a p-diffusion node gains it, and a node with both is struck in both senses. The row inputs are held by ideal sources in each of the four steady states, which are the legal ones on the D2RA row. Each output drives 0.0234 pF, as in the study, and the outputs are watched for 3 ns from the strike at 0.2 ns.
