@@ -116,8 +116,8 @@ char-tests: $(BUILD)/lib/zurad_typ_1p20V_25C.lib
 	ZURAD_BUILD=$(BUILD) $(PYTHON) -m pytest -q tests/char
 
 # the study's energy on a plain capacitor, its table against OpenSTA, LEF and
-# kit data, and the tree table against netlists and routed DEF; a fresh clone
-# routes the trees and runs the study first
+# kit data, the tree table against netlists and routed DEF, and the D2RA tree's
+# delay against ngspice; a fresh clone routes the trees and runs the study first
 $(BUILD)/study/study.csv:
 	$(MAKE) trees study
 
