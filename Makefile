@@ -11,8 +11,8 @@ CELLS     := zr_d2ra_andnand2_1 zr_maj3_1 zr_filter_short_1 zr_nand2_1 zr_inv3_1
 KIT_CELLS := sg13g2_nand2_1 sg13g2_and2_1 sg13g2_inv_1
 
 .PHONY: all deps tools views cases extract char truth check strike strike-smoke strike-bench study test unit \
-        readback bench-tests char-tests study-tests strike-tests flow-tests orfs-tests block signoff update-views \
-        update-study update-strike clean
+        readback bench-tests char-tests study-tests strike-tests flow-tests orfs-tests tree-sim block signoff \
+        update-views update-study update-strike clean
 
 # ---- entry points ---------------------------------------------------------------
 # The study reads the strike summary, so the sweep runs first.
@@ -90,7 +90,7 @@ update-strike: strike
 	cp $(BUILD)/strike/strike.rst doc/strike.rst
 
 # ---- tests --------------------------------------------------------------------------
-test: unit check readback bench-tests char-tests study-tests strike-tests flow-tests orfs-tests
+test: unit check readback bench-tests char-tests study-tests strike-tests flow-tests orfs-tests tree-sim
 
 unit: tools
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target unit_tests
@@ -139,6 +139,12 @@ flow-tests:
 # drop-in of flow/orfs
 orfs-tests:
 	ZURAD_BUILD=$(BUILD) $(PYTHON) -m pytest -q tests/orfs
+
+# the five trees of flow/trees on the kit's and the library's Verilog models in
+# Icarus, and the runner's own tests; needs nothing from build/
+tree-sim:
+	$(PYTHON) tests/trees/run_trees.py
+	$(PYTHON) -m pytest -q tests/trees
 
 # ---- routed block -----------------------------------------------------------------
 # Magic is given the kit's rc file, so an empty HOME still loads the technology.
