@@ -11,12 +11,12 @@ The following commands are given on a fresh machine with the kit in `$PDK_ROOT`.
 | Command | Effect |
 |---|---|
 | `make` | installs what is missing, builds the toolchain and the views, characterises the cells, runs the full strike sweep and the study at both corners, routes the block, runs the tests and prints the strike and study tables |
-| `make test` | unit tests (ctest), the checker on the D2RA schematics, the GDS readback tests, the bench tests on ideal stand-in cells, the second sources of the Liberty, the study and the strike charge, the strike smoke set, and the library through OpenROAD and ORFS (pytest) |
+| `make test` | unit tests (ctest), the checker on the D2RA schematics, the GDS readback tests, the bench tests on ideal stand-in cells, the second sources of the Liberty, the study and the strike charge, the strike smoke set, the library through OpenROAD and ORFS (pytest), and the gate-level simulation of the trees |
 | `make strike` | `zurad strike`: the full strike sweep of every study row at both corners, into `build/strike/` |
 | `make study` | `zurad study`: extracts every cell of the study's rows and writes the topology table at both corners to `build/study/` |
 | `make block` | places and routes the block of `flow/` with OpenROAD and streams its GDS with Magic |
 
-Further targets are `make views` (GDS, the library LEF and layout reports under `build/`), `make extract` (`signoff extract` of every drawn cell and the kit's sg13g2_nand2_1 into `build/extracted/`), `make char` (Liberty and Verilog), `make truth` (the extracted D2RA truth tables), `make check` (the checker on the D2RA schematics), `make cases` (the test plans of `tests/cases` under `build/cases/`), `make update-views` (copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`), `make update-study` (copies the study report into `doc/study.rst`), `make strike-smoke` (the strike smoke set of CI), `make strike-bench` (the full strike sweep timed apart, under `build/bench/`), `make update-strike` (copies the strike report into `doc/strike.rst`), `make flow-tests` (the dont_touch and LEF order tests in OpenROAD), `make orfs-tests` (the ORFS drop-in test) and `make signoff`.
+Further targets are `make views` (GDS, the library LEF and layout reports under `build/`), `make extract` (`signoff extract` of every drawn cell and the kit's sg13g2_nand2_1 into `build/extracted/`), `make char` (Liberty and Verilog), `make truth` (the extracted D2RA truth tables), `make check` (the checker on the D2RA schematics), `make cases` (the test plans of `tests/cases` under `build/cases/`), `make update-views` (copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`), `make update-study` (copies the study report into `doc/study.rst`), `make strike-smoke` (the strike smoke set of CI), `make strike-bench` (the full strike sweep timed apart, under `build/bench/`), `make update-strike` (copies the strike report into `doc/strike.rst`), `make flow-tests` (the dont_touch and LEF order tests in OpenROAD), `make orfs-tests` (the ORFS drop-in test), `make tree-sim` (the gate-level simulation of the trees of `flow/trees`) and `make signoff`.
 
 ## 2. Required tools
 
@@ -31,6 +31,7 @@ The project needs the following tools. `tools/install-deps` installs the Debian 
 | OpenSTA (`sta`), OpenROAD | second source of the study's kit delays, the routed block, the dont_touch and LEF order tests |
 | OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2), Yosys | the ORFS drop-in test of `tests/orfs` |
 | Magic, Netgen, KLayout | called by `signoff` |
+| Icarus Verilog (`iverilog`, `vvp`) | gate-level simulation of the trees (`make tree-sim`) |
 | KLayout Python module, gdstk, pytest | independent GDS readers of the readback tests, and the bench and Liberty tests |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints, and no release is cut while that list holds a row.
@@ -135,6 +136,19 @@ The fragment adds the views to `ADDITIONAL_LEFS`, `ADDITIONAL_TYP_LIBS`, `ADDITI
 
 A design that sets one of these hooks itself is refused with a message, and its own script must source the named one. `make orfs-tests` runs `tests/orfs/zr_orfs_test.v` through ORFS's Makefile to detailed placement. The design holds an adder and registers beside the D2RA cell with kit inverters on B and D, the TMR triplet with its voter and zr_inv3_1, and both filters. The test requires every drawn instance in the placed netlist, no further ZURAD cell from synthesis, both filters' VDD and VSS connected, no buffer removed and a clean `check_placement`. A control run with the hooks emptied on the command line loses both filters in global placement (`RSZ-0026 Removed 2 buffers` in the tests stage of `.ci/run` on a clean clone of commit 10e87d0).
 
+### 7.2 Tree netlists
+
+`flow/trees/trees.py` writes one structural netlist a row, `flow/trees/zr_tree_ROW.v`, and with `--check` it compares the committed files with its output instead. Each netlist is an eight-input AND-NAND tree of seven gates in three levels, which gives the NAND of its inputs at `y` and the AND at `z`. Every port `inN` drives a kit sg13g2_inv_1 inside the netlist, whose output is the tree input `aN`, and the D2RA tree also has ports `inbN` for the complement rail `abN`.
+
+`make tree-sim` simulates every tree in Icarus Verilog (`tests/trees/run_trees.py` with `tests/trees/tree_tb.v`) on the kit's Verilog model where it lies in `$PDK_ROOT` and on the models of `verilog/` with their `specify` delays. Each vector is held for 10 ns, and nothing is taken from `build/`. The following table gives the checks.
+
+| Tree | Vectors | Required at the root |
+|---|---|---|
+| every row | the 256 legal input vectors | y is the NAND and z the AND of a0 to a7 |
+| D2RA | one input pair held at 00 or 11 for each of the 128 legal vectors of the other seven inputs (2048) | y equals z |
+
+A wrong vector fails the run with a line that names the tree, the vector and both outputs. The runner also fails when a tool, the testbench, a netlist or a model file is missing. Icarus prints "sorry: ifnone with an edge-sensitive path is not supported" for cells of the kit model that no tree places, and every kit path delay is 0.0, so the runner drops those lines. A message inside a placed cell fails the tree. The tests of `tests/trees` cover the missing model files, these messages on a stand-in kit model, the generator check and the planted faults `tree_swapped_rails` and `tree_wrong_cell` of `tests/faults/`, which must fail the run.
+
 ## 8. Study
 
 `zurad study` answers the project's question for every topology: what an AND-NAND that gives NAND (Y) and AND (Z) costs beside the kit's sg13g2_nand2_1 and sg13g2_and2_1. It extracts every cell of every row with `signoff extract`, drives each input through a kit sg13g2_inv_1 from a 0.0966 ns ramp, loads each output with 0.0234 pF and runs one ngspice deck a row and corner. The following table gives the rows.
@@ -174,9 +188,9 @@ CI runs a fixed smoke set, the kit and D2RA rows in the state a=1 c=1 at the typ
 | src/, tools/ | the C++ library and the `zurad` command |
 | cells/ | schematics written directly in SPICE |
 | benches/ | SPICE benches of the stated limits (filter_short, filter_long, filter_hold) |
-| flow/ | the routed block (structural Verilog, OpenROAD Tcl, Magic Tcl), the dont_touch script and the ORFS drop-in of `flow/orfs` |
+| flow/ | the routed block (structural Verilog, OpenROAD Tcl, Magic Tcl), the tree netlists of `flow/trees` with their generator, the dont_touch script and the ORFS drop-in of `flow/orfs` |
 | lef/ | the committed library LEF, generated by `zurad cells` and compared with the rebuilt one |
 | lib/, verilog/ | committed Liberty and Verilog views, generated by `zurad char` and compared with the rebuilt ones |
 | signoff/ | `zurad.toml` and the pending list |
-| tests/ | unit tests, readback tests, bench tests (`tests/benches/`), Liberty second sources (`tests/char/`), study second sources (`tests/study/`), strike runs (`tests/strike/`), the dont_touch test (`tests/flow/`), test plans, stand-in cells and recorded strike waveforms (`tests/cases/`), Table 3.1 of the thesis (`tests/fixtures/`), fault patches (`tests/faults/`) |
+| tests/ | unit tests, readback tests, bench tests (`tests/benches/`), Liberty second sources (`tests/char/`), study second sources (`tests/study/`), strike runs (`tests/strike/`), the dont_touch test (`tests/flow/`), the tree simulation (`tests/trees/`), test plans, stand-in cells and recorded strike waveforms (`tests/cases/`), Table 3.1 of the thesis (`tests/fixtures/`), fault patches (`tests/faults/`) |
 | doc/ | the cell datasheet, the study report (generated by `zurad study`), the strike report (generated by `zurad strike`) and the design review table |
