@@ -6,7 +6,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-
 ROOT = Path(__file__).resolve().parents[2]
 RUNNER = ROOT / "tests" / "trees" / "run_trees.py"
 GENERATOR = ROOT / "flow" / "trees" / "trees.py"
