@@ -10,11 +10,14 @@
 
 namespace zurad::cells {
 
-// Output and its function at every input, faulty points included, as
-// Liberty writes it
+// Output and its function at every input, faulty points included, as the
+// Verilog model gives it. A D2RA output also names the function over the
+// rails that move it in legal operation, which Liberty gives, so that timing
+// follows the rail that switches the output when a pair arrives skewed.
 struct Output {
     std::string pin;
     std::string function;
+    std::string liberty = "";  // empty: function
 };
 
 struct Entry {

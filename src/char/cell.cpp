@@ -3,6 +3,7 @@
 // =============================================================================
 #include "char/cell.hpp"
 
+#include <set>
 #include <stdexcept>
 
 namespace zurad::characteriser {
@@ -85,6 +86,54 @@ std::vector<Group> groups(const CellSpec& cell) {
         result.push_back(group);
     }
     return result;
+}
+
+bool moved_alone(const CellSpec& cell, const Group& group, const std::string& pin, const OutputPin& output) {
+    for (const auto& side : group.sides) {
+        for (const bool leading_high : {false, true}) {
+            const Levels before = point(cell, group, side, leading_high);
+            const Levels after = point(cell, group, side, !leading_high);
+            Levels alone = before;
+            alone[pin] = after.at(pin);
+            const bool target = output.function(after);
+            if (output.function(before) != target && output.function(alone) == target) return true;
+        }
+    }
+    return false;
+}
+
+bool keeps_arc(const CellSpec& cell, const Group& group, const std::string& pin, const OutputPin& output) {
+    if (group.partner.empty()) return true;
+    const std::string& partner = pin == group.leading ? group.partner : group.leading;
+    return moved_alone(cell, group, pin, output) || !moved_alone(cell, group, partner, output);
+}
+
+void check_liberty_functions(const CellSpec& cell) {
+    const auto all = groups(cell);
+    for (const auto& output : cell.outputs) {
+        const Function liberty(output.liberty_text());
+        for (const auto& levels : steady_states(cell)) {
+            if (liberty(levels) != output.function(levels)) {
+                throw std::invalid_argument(cell.name + ": the Liberty function of " + output.name + " differs at " +
+                                            when_of(cell, levels));
+            }
+        }
+        std::set<std::string> kept;
+        for (const auto& group : all) {
+            for (const std::string& pin : {group.leading, group.partner}) {
+                if (pin.empty()) continue;
+                bool any = false;
+                for (const auto& side : group.sides) any = any || toggles(cell, group, side, output, nullptr);
+                if (any && keeps_arc(cell, group, pin, output)) kept.insert(pin);
+            }
+        }
+        if (kept != liberty.pins()) {
+            std::string names;
+            for (const auto& pin : kept) names += (names.empty() ? "" : " ") + pin;
+            throw std::invalid_argument(cell.name + ": the Liberty function of " + output.name + " must name the pins of its arcs (" +
+                                        names + ")");
+        }
+    }
 }
 
 Sense sense(const CellSpec& cell, const Group& group, const std::string& pin, const OutputPin& output) {

@@ -21,7 +21,10 @@ constexpr std::array<double, 7> kLoads = {0.001, 0.0234, 0.039, 0.0648, 0.108, 0
 
 struct OutputPin {
     std::string name;
-    Function function;
+    Function function;         // every input, faulty points included
+    std::string liberty = "";  // over the rails that move it, where it differs
+
+    const std::string& liberty_text() const { return liberty.empty() ? function.text() : liberty; }
 };
 
 struct CellSpec {
@@ -59,6 +62,20 @@ std::vector<Group> groups(const CellSpec& cell);
 // Whether output follows the group's edge in side, and which way when the
 // leading pin rises
 bool toggles(const CellSpec& cell, const Group& group, const Levels& side, const OutputPin& output, bool* rises_with_leading);
+
+// Whether the output takes its level after one of the group's events when
+// the pin alone moves and its partner is held. In a D2RA cell one rail of a
+// pair does so, and the output follows that rail when the pair is skewed.
+bool moved_alone(const CellSpec& cell, const Group& group, const std::string& pin, const OutputPin& output);
+
+// Whether Liberty keeps the arc pin -> output of the group: the pin moves the
+// output alone, or its partner never does
+bool keeps_arc(const CellSpec& cell, const Group& group, const std::string& pin, const OutputPin& output);
+
+// Throws std::invalid_argument when an output's Liberty function differs from
+// its function at a legal input state, or names other pins than those of the
+// arcs that Liberty keeps
+void check_liberty_functions(const CellSpec& cell);
 
 // Sense of the arc pin -> output over the group's sides
 Sense sense(const CellSpec& cell, const Group& group, const std::string& pin, const OutputPin& output);

@@ -25,7 +25,7 @@ CellSpec spec_from_ports(const std::string& name, const std::vector<std::string>
     CellSpec cell;
     cell.name = name;
     cell.ports = ports;
-    for (const auto& output : outputs) cell.outputs.push_back({output.pin, Function(output.function)});
+    for (const auto& output : outputs) cell.outputs.push_back({output.pin, Function(output.function), output.liberty});
     for (const auto& port : ports) {
         if (port == "VDD" || port == "VSS") continue;
         bool is_output = false;
@@ -56,6 +56,7 @@ CellSpec library_cell(const std::string& name, const fs::path& schematics) {
         if (cell.inputs.size() % 2 != 0) throw std::invalid_argument(name + ": a D2RA cell takes input pairs");
         for (std::size_t i = 0; i < cell.inputs.size(); i += 2) cell.pairs.emplace_back(cell.inputs[i], cell.inputs[i + 1]);
     }
+    check_liberty_functions(cell);
     const layout::Layout drawn = layout::build(entry.plan(), schematic);
     cell.area_um2 = static_cast<double>(drawn.width) * static_cast<double>(drawn.height) * 1e-6;
     return cell;

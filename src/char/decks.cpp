@@ -280,7 +280,7 @@ CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::ve
                 if (input != group.leading && input != group.partner) continue;
                 bool any = false;
                 for (const auto& side : group.sides) any = any || toggles(cell, group, side, output, nullptr);
-                if (!any) continue;
+                if (!any || !keeps_arc(cell, group, input, output)) continue;
                 TimingArc arc;
                 arc.pin = input;
                 arc.output = output.name;

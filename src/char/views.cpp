@@ -67,7 +67,7 @@ void cell_group(std::ostringstream& out, const CellData& data) {
     for (const auto& output : cell.outputs) {
         out << "    pin (" << output.name << ") {\n"
             << "      direction : output;\n"
-            << "      function : \"" << output.function.text() << "\";\n"
+            << "      function : \"" << output.liberty_text() << "\";\n"
             << "      related_power_pin : VDD;\n"
             << "      related_ground_pin : VSS;\n"
             << "      max_capacitance : " << number(kLoads.back()) << ";\n";

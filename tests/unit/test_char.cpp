@@ -36,7 +36,7 @@ ch::CellSpec andnand() {
     cell.name = "zr_d2ra_andnand2_1";
     cell.ports = {"A", "B", "C", "D", "Y", "Z", "VDD", "VSS"};
     cell.inputs = {"A", "B", "C", "D"};
-    cell.outputs = {{"Y", ch::Function("!((A&C)|(B&D&(A|C)))")}, {"Z", ch::Function("!((B&(C|D))|(A&D))")}};
+    cell.outputs = {{"Y", ch::Function("!((A&C)|(B&D&(A|C)))"), "!(A&C)"}, {"Z", ch::Function("!((B&(C|D))|(A&D))"), "!(B|D)"}};
     cell.pairs = {{"A", "B"}, {"C", "D"}};
     return cell;
 }
@@ -214,6 +214,52 @@ TEST_CASE("groups: a pair switches together, with one side state") {
     CHECK_EQ(ch::steady_states(cell).size(), std::size_t{4});
 }
 
+TEST_CASE("arcs: each D2RA output keeps the rail that moves it alone") {
+    const auto cell = andnand();
+    const auto all = ch::groups(cell);
+    const auto& y = cell.outputs[0];
+    const auto& z = cell.outputs[1];
+    CHECK(ch::keeps_arc(cell, all[0], "A", y));
+    CHECK(!ch::keeps_arc(cell, all[0], "B", y));
+    CHECK(ch::keeps_arc(cell, all[0], "B", z));
+    CHECK(!ch::keeps_arc(cell, all[0], "A", z));
+    CHECK(ch::keeps_arc(cell, all[1], "C", y));
+    CHECK(!ch::keeps_arc(cell, all[1], "D", y));
+    CHECK(ch::keeps_arc(cell, all[1], "D", z));
+    CHECK(!ch::keeps_arc(cell, all[1], "C", z));
+
+    const auto majority_groups = ch::groups(majority());
+    CHECK(ch::keeps_arc(majority(), majority_groups[0], "A", majority().outputs[0]));
+}
+
+TEST_CASE("arcs: a Liberty function must agree at legal states and name the kept rails") {
+    auto cell = andnand();
+    ch::check_liberty_functions(cell);
+
+    cell.outputs[0].liberty = "!(A|C)";
+    CHECK_THROWS_WITH(ch::check_liberty_functions(cell), "the Liberty function of Y differs at !A&B&C&!D");
+    cell.outputs[0].liberty = "B|D";
+    CHECK_THROWS_WITH(ch::check_liberty_functions(cell), "the Liberty function of Y must name the pins of its arcs (A C)");
+    cell.outputs[0].liberty = "";
+    CHECK_THROWS_WITH(ch::check_liberty_functions(cell), "the Liberty function of Y must name the pins of its arcs (A C)");
+}
+
+TEST_CASE("liberty: a D2RA output gives its function and arcs over the rails that move it") {
+    auto cell = andnand();
+    const std::string text = ch::liberty({ch::decode(cell, kTyp, settled_results(cell, kTyp))}, kTyp);
+    const auto y_pin = text.find("pin (Y)");
+    const auto z_pin = text.find("pin (Z)");
+    const auto a_pin = text.find("pin (A)");
+    const std::string y = text.substr(y_pin, z_pin - y_pin);
+    const std::string z = text.substr(z_pin, a_pin - z_pin);
+    CHECK(y.find("function : \"!(A&C)\"") != std::string::npos);
+    CHECK(z.find("function : \"!(B|D)\"") != std::string::npos);
+    CHECK(y.find("related_pin : \"A\"") != std::string::npos);
+    CHECK(y.find("related_pin : \"B\"") == std::string::npos);
+    CHECK(z.find("related_pin : \"D\"") != std::string::npos);
+    CHECK(z.find("related_pin : \"C\"") == std::string::npos);
+}
+
 TEST_CASE("groups: majority has two side states an input") {
     const auto all = ch::groups(majority());
     CHECK_EQ(all.size(), std::size_t{3});
@@ -362,7 +408,8 @@ TEST_CASE("verilog: exact function and one path an arc") {
     CHECK(text.find("assign Y = !((A & C) | (B & D & (A | C)));") != std::string::npos);
     std::size_t paths = 0;
     for (auto at = text.find(" => "); at != std::string::npos; at = text.find(" => ", at + 1)) ++paths;
-    CHECK_EQ(paths, std::size_t{8});
+    CHECK_EQ(paths, std::size_t{4});
+    for (const char* path : {"(A => Y)", "(C => Y)", "(B => Z)", "(D => Z)"}) CHECK(text.find(path) != std::string::npos);
     CHECK_THROWS(ch::verilog_expression("A'"));
 }
 
