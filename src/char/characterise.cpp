@@ -47,6 +47,7 @@ CellSpec spec_from_ports(const std::string& name, const std::vector<std::string>
 
 }  // namespace
 
+// ---- library cells --------------------------------------------------------------
 CellSpec library_cell(const std::string& name, const fs::path& schematics) {
     const cells::Entry& entry = cells::find(name);
     const spice::Subcircuit schematic = cells::schematic_of(entry, schematics);
@@ -61,9 +62,45 @@ CellSpec library_cell(const std::string& name, const fs::path& schematics) {
     return cell;
 }
 
+// ---- kit cells ----------------------------------------------------------------
+namespace {
+
+struct KitCell {
+    std::string name;
+    std::string output;
+    std::string function;
+};
+
+// pins and functions as the kit's Liberty and CDL give them
+const std::vector<KitCell>& kit_table() {
+    static const std::vector<KitCell> table = {
+        {"sg13g2_and2_1",  "X", "A&B"},
+        {"sg13g2_nand2_1", "Y", "!(A&B)"},
+        {"sg13g2_inv_1",   "Y", "!A"},
+    };
+    return table;
+}
+
+}  // namespace
+
+const std::vector<std::string>& kit_cells() {
+    static const std::vector<std::string> names = [] {
+        std::vector<std::string> result;
+        for (const auto& entry : kit_table()) result.push_back(entry.name);
+        return result;
+    }();
+    return names;
+}
+
 CellSpec kit_cell(const std::string& name, const fs::path& netlist) {
-    if (name != "sg13g2_nand2_1") throw std::invalid_argument("no function known for kit cell " + name);
-    CellSpec cell = spec_from_ports(name, spice::subcircuit_ports(netlist, name), {{"Y", "!(A&B)"}});
+    const KitCell* known = nullptr;
+    for (const auto& entry : kit_table()) {
+        if (entry.name == name) known = &entry;
+    }
+    if (known == nullptr) throw std::invalid_argument("no function known for kit cell " + name);
+    std::vector<cells::Output> outputs;
+    outputs.push_back({known->output, known->function});
+    CellSpec cell = spec_from_ports(name, spice::subcircuit_ports(netlist, name), outputs);
 
     const char* root = std::getenv("PDK_ROOT");
     if (root == nullptr) throw std::runtime_error("PDK_ROOT is not set");
@@ -71,6 +108,7 @@ CellSpec kit_cell(const std::string& name, const fs::path& netlist) {
     return cell;
 }
 
+// ---- deck pool ----------------------------------------------------------------
 std::vector<std::vector<CellData>> characterise(const Plan& plan, std::ostream& log) {
     std::vector<spice::Job> all;
     std::vector<std::pair<std::size_t, std::size_t>> spans;  // first job, count, by corner then cell

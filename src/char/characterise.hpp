@@ -18,8 +18,12 @@ namespace zurad::characteriser {
 // cell registry, area from its drawn layout
 CellSpec library_cell(const std::string& name, const std::filesystem::path& schematics);
 
-// A kit cell characterised as a second source: ports from its extracted
-// netlist, area from the kit's LEF. Only sg13g2_nand2_1 is known.
+// Kit cells of the reference Liberty, in its order
+const std::vector<std::string>& kit_cells();
+
+// A kit cell for the reference Liberty: ports from its extracted netlist,
+// function from the kit's Liberty, area from the kit's LEF. Throws
+// std::invalid_argument for a cell that kit_cells() does not list.
 CellSpec kit_cell(const std::string& name, const std::filesystem::path& netlist);
 
 struct Plan {
@@ -30,8 +34,8 @@ struct Plan {
     int workers = 1;
 };
 
-// Runs every deck of every cell at every corner in one pool, central cells
-// first, and returns the data by corner, cells in the plan's order
+// Runs every deck of every cell at every corner in one pool, and returns the
+// data by corner, cells in the plan's order
 std::vector<std::vector<CellData>> characterise(const Plan& plan, std::ostream& log);
 
 }  // namespace zurad::characteriser

@@ -6,7 +6,10 @@
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <set>
+
+#include <unistd.h>
 
 #include "cells/cells.hpp"
 #include "char/cell.hpp"
@@ -375,6 +378,47 @@ TEST_CASE("library cell: ports, pairs and area from the drawn layout") {
     }
     CHECK_THROWS(ch::library_cell("nokit_cell", ZURAD_SOURCE_DIR "/cells"));
     CHECK_THROWS(ch::kit_cell("sg13g2_nor2_1", "/dev/null"));
+}
+
+// -----------------------------------------------------------------------------
+// Kit cells of the reference Liberty
+// -----------------------------------------------------------------------------
+TEST_CASE("kit cell: the kit's pins and functions, and an unknown cell refused") {
+    if (std::getenv("PDK_ROOT") == nullptr) throw zurad::test::Failure("PDK_ROOT is not set");
+    const fs::path folder = fs::temp_directory_path() / ("zurad_kit_cells_" + std::to_string(::getpid()));
+    fs::create_directories(folder);
+    auto netlist = [&](const std::string& name, const std::string& ports) {
+        const fs::path path = folder / (name + ".spice");
+        std::ofstream(path) << ".subckt " << name << " " << ports << "\n.ends\n";
+        return path;
+    };
+
+    CHECK_EQ(ch::kit_cells().size(), std::size_t{3});
+    const auto and2 = ch::kit_cell("sg13g2_and2_1", netlist("sg13g2_and2_1", "X A B VDD VSS"));
+    const auto nand2 = ch::kit_cell("sg13g2_nand2_1", netlist("sg13g2_nand2_1", "Y A B VDD VSS"));
+    const auto inv = ch::kit_cell("sg13g2_inv_1", netlist("sg13g2_inv_1", "Y A VDD VSS"));
+    CHECK_EQ(and2.outputs.front().name, std::string("X"));
+    CHECK(and2.inputs.size() == 2 && and2.inputs[0] == "A" && and2.inputs[1] == "B");
+    CHECK(inv.inputs.size() == 1 && inv.inputs[0] == "A");
+    CHECK(!and2.dont_use && !nand2.dont_use && !inv.dont_use);
+    CHECK(and2.area_um2 > 0 && nand2.area_um2 > 0 && inv.area_um2 > 0);
+    for (const bool a : {false, true}) {
+        ch::Levels levels;
+        levels["A"] = a;
+        CHECK_EQ(inv.outputs.front().function(levels), !a);
+        for (const bool b : {false, true}) {
+            levels["B"] = b;
+            CHECK_EQ(and2.outputs.front().function(levels), a && b);
+            CHECK_EQ(nand2.outputs.front().function(levels), !(a && b));
+        }
+    }
+
+    // refused by name, though its netlist reads
+    CHECK_THROWS_WITH(ch::kit_cell("sg13g2_nor2_1", netlist("sg13g2_nor2_1", "Y A B VDD VSS")), "no function known");
+    CHECK_THROWS_WITH(ch::kit_cell("zr_nand2_1", netlist("zr_nand2_1", "Y A B VDD VSS")), "no function known");
+    CHECK_THROWS(ch::kit_cell("sg13g2_and2_1", netlist("sg13g2_and2_1", "Y A B VDD VSS")));
+    CHECK_THROWS(ch::kit_cell("sg13g2_inv_1", folder / "absent.spice"));
+    fs::remove_all(folder);
 }
 
 // -----------------------------------------------------------------------------
