@@ -42,8 +42,10 @@ const char* const kUsage =
     "  char    characterise the cells (default: all) on their extracted netlists\n"
     "          (--extracted DIR, default: build/extracted) at the corners of\n"
     "          --limits FILE (default: signoff/zurad.limits.toml), and write\n"
-    "          DIR/lib/LIBRARY.lib for each corner and DIR/verilog/CELL.v;\n"
-    "          --kit takes kit cells (sg13g2_nand2_1) and writes Liberty only\n"
+    "          DIR/lib/LIBRARY.lib for each corner and DIR/verilog/CELL.v; with no\n"
+    "          cell named, the kit cells sg13g2_and2_1, sg13g2_nand2_1 and\n"
+    "          sg13g2_inv_1 go to the reference Liberty DIR/ref/lib/LIBRARY.lib, which\n"
+    "          is not shipped; --kit takes only the named kit cells\n"
     "usage: zurad truth [--out DIR] [--extracted DIR] [--limits FILE] [--jobs N] [CELL ...]\n"
     "       zurad truth --signoff CELL\n"
     "  truth   every input point of the D2RA cells (default: all) on their extracted\n"
@@ -136,10 +138,19 @@ int char_command(const std::vector<std::string>& args) {
     const std::string only_corner = parsed.value("--corner", "");
     const int workers = parsed.count("--jobs", zurad::spice::default_workers());
     const bool kit = parsed.flags.count("--kit") != 0;
-    std::vector<std::string> names = parsed.names;
-    if (kit && names.empty()) throw std::invalid_argument("--kit needs the kit cells named");
-    if (names.empty()) {
+
+    if (kit && parsed.names.empty()) throw std::invalid_argument("--kit needs the kit cells named");
+
+    // library cells, then kit cells of the reference Liberty
+    std::vector<std::string> names;
+    std::vector<std::string> kit_names;
+    if (kit) {
+        kit_names = parsed.names;
+    } else if (parsed.names.empty()) {
         for (const auto& entry : zurad::cells::library()) names.push_back(entry.name);
+        kit_names = ch::kit_cells();
+    } else {
+        names = parsed.names;
     }
 
     ch::Plan plan;
@@ -147,24 +158,36 @@ int char_command(const std::vector<std::string>& args) {
         if (only_corner.empty() || corner.name == only_corner) plan.corners.push_back(corner);
     }
     if (plan.corners.empty()) throw std::invalid_argument("no corner named " + only_corner + " in " + limits);
-    for (const auto& name : names) {
-        plan.cells.push_back(kit ? ch::kit_cell(name, extracted / (name + ".spice")) : ch::library_cell(name, schematics));
-    }
+    for (const auto& name : names) plan.cells.push_back(ch::library_cell(name, schematics));
+    for (const auto& name : kit_names) plan.cells.push_back(ch::kit_cell(name, extracted / (name + ".spice")));
     plan.extracted = extracted;
     plan.runs = out_dir / "runs";
     plan.workers = workers;
 
     const auto data = ch::characterise(plan, std::cout);
 
-    fs::create_directories(out_dir / "lib");
-    for (std::size_t corner = 0; corner < plan.corners.size(); ++corner) {
-        const fs::path path = out_dir / "lib" / (zurad::spice::library_name(plan.corners[corner]) + ".lib");
-        open_text(path) << ch::liberty(data[corner], plan.corners[corner]);
+    // The reference Liberty goes to its own folder, apart from the shipped
+    // views that sign-off compares with lib/ and verilog/.
+    auto write_library = [&](const std::vector<ch::CellData>& cells, ch::Library library, const fs::path& dir,
+                             const zurad::spice::Corner& corner) {
+        if (cells.empty()) return;
+        fs::create_directories(dir);
+        const fs::path path = dir / (ch::library_name(library, corner) + ".lib");
+        open_text(path) << ch::liberty(cells, corner, library);
         std::cout << "wrote " << path.string() << "\n";
+    };
+    const auto split = static_cast<std::ptrdiff_t>(names.size());
+    for (std::size_t corner = 0; corner < plan.corners.size(); ++corner) {
+        const auto& all = data[corner];
+        const std::vector<ch::CellData> shipped(all.begin(), all.begin() + split);
+        const std::vector<ch::CellData> reference(all.begin() + split, all.end());
+        write_library(shipped, ch::Library::shipped, out_dir / "lib", plan.corners[corner]);
+        write_library(reference, ch::Library::kit_reference, out_dir / "ref" / "lib", plan.corners[corner]);
     }
-    if (!kit) {
+    if (!names.empty()) {
         fs::create_directories(out_dir / "verilog");
-        for (const auto& cell : data.front()) {
+        for (std::size_t i = 0; i < names.size(); ++i) {
+            const ch::CellData& cell = data.front()[i];
             const fs::path path = out_dir / "verilog" / (cell.cell.name + ".v");
             open_text(path) << ch::verilog(cell, plan.corners.front().name);
             std::cout << "wrote " << path.string() << "\n";

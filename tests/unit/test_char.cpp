@@ -421,6 +421,28 @@ TEST_CASE("kit cell: the kit's pins and functions, and an unknown cell refused")
     fs::remove_all(folder);
 }
 
+TEST_CASE("liberty: the reference library is named apart from the shipped one") {
+    CHECK_EQ(ch::library_name(ch::Library::shipped, kTyp), std::string("zurad_typ_1p20V_25C"));
+    CHECK_EQ(ch::library_name(ch::Library::kit_reference, kTyp), std::string("zurad_kitref_typ_1p20V_25C"));
+    const Corner slow{"slow", "ss", 1.08, 125, "lib/zurad_slow_1p08V_125C.lib"};
+    CHECK_EQ(ch::library_name(ch::Library::kit_reference, slow), std::string("zurad_kitref_slow_1p08V_125C"));
+
+    const Corner foreign{"typ", "tt", 1.2, 25, "lib/nokit_typ_1p20V_25C.lib"};
+    const Corner bare{"typ", "tt", 1.2, 25, "lib/zurad_.lib"};
+    CHECK_EQ(ch::library_name(ch::Library::shipped, foreign), std::string("nokit_typ_1p20V_25C"));
+    CHECK_THROWS(ch::library_name(ch::Library::kit_reference, foreign));
+    CHECK_THROWS(ch::library_name(ch::Library::kit_reference, bare));
+
+    const auto cell = majority();
+    const auto data = ch::decode(cell, kTyp, settled_results(cell, kTyp));
+    const std::string text = ch::liberty({data}, kTyp, ch::Library::kit_reference);
+    CHECK(text.find("library (zurad_kitref_typ_1p20V_25C)") != std::string::npos);
+    CHECK(text.find("operating_conditions (zurad_kitref_typ_1p20V_25C)") != std::string::npos);
+    CHECK(text.find("default_operating_conditions : zurad_kitref_typ_1p20V_25C;") != std::string::npos);
+    CHECK(text.find("ZURAD single-event-tolerant cells") == std::string::npos);
+    CHECK(ch::liberty({data}, kTyp).find("ZURAD single-event-tolerant cells") != std::string::npos);
+}
+
 // -----------------------------------------------------------------------------
 // Truth tables
 // -----------------------------------------------------------------------------
