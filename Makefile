@@ -103,12 +103,12 @@ readback: views cases
 bench-tests:
 	$(PYTHON) -m pytest -q tests/benches
 
-# second sources and the energy booking, on the built Liberty; a fresh clone
-# characterises first, and `make char` renews it
-$(BUILD)/lib/zurad_typ_1p20V_25C.lib:
+# second sources and the energy booking, on the built Liberty and the kit
+# reference; a fresh clone characterises first, and `make char` renews both
+$(BUILD)/lib/zurad_typ_1p20V_25C.lib $(BUILD)/ref/lib/zurad_kitref_typ_1p20V_25C.lib &:
 	$(MAKE) char
 
-char-tests: $(BUILD)/lib/zurad_typ_1p20V_25C.lib
+char-tests: $(BUILD)/lib/zurad_typ_1p20V_25C.lib $(BUILD)/ref/lib/zurad_kitref_typ_1p20V_25C.lib
 	ZURAD_BUILD=$(BUILD) $(PYTHON) -m pytest -q tests/char
 
 # the study's energy on a plain capacitor, and its table against OpenSTA, LEF

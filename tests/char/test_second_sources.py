@@ -29,30 +29,118 @@ def relative(value, reference):
     return abs(value - reference) / abs(reference)
 
 
-# ---- kit NAND2 delay ----------------------------------------------------------
-def test_kit_nand2_delay_against_kit_liberty(tmp_path, build, zurad, kit_liberty):
-    """The kit NAND2 A to Y delay at 0.0186 ns and 0.3 pF is within 10% of the kit Liberty."""
-    done = subprocess.run([str(zurad), "char", "--kit", "sg13g2_nand2_1", "--corner", "typ",
-                           "--extracted", str(build / "extracted"), "--out", str(tmp_path), "--jobs", "2"],
-                          cwd=REPO, capture_output=True, text=True)
-    assert done.returncode == 0, (done.stdout + done.stderr)[-2000:]
-    written = sorted((tmp_path / "lib").glob("*.lib"))
-    assert len(written) == 1, f"expected one Liberty file in {tmp_path / 'lib'}, found {written}"
+# ---- reference Liberty of kit cells --------------------------------------------
+REFERENCE_LIBRARY = "zurad_kitref_typ_1p20V_25C.lib"
+REFERENCE_CORNERS = ["zurad_kitref_slow_1p08V_125C.lib", REFERENCE_LIBRARY]
+KIT_OUTPUTS = {
+    "sg13g2_and2_1":  "X",
+    "sg13g2_nand2_1": "Y",
+    "sg13g2_inv_1":   "Y",
+}
 
-    ours = read_library(written[0])
-    kit = read_library(kit_liberty)
+
+def reference_library(build):
+    return read_library(build / "ref" / "lib" / REFERENCE_LIBRARY)
+
+
+def arc_delays(ours, kit, cell, transition, load):
+    """cell_rise and cell_fall of the A arc at one grid point, as (ours, kit)."""
     delays = {}
     for kind in ("cell_rise", "cell_fall"):
-        measured = timing_table(ours, "sg13g2_nand2_1", "Y", "A", kind).at(FASTEST, LARGEST)
-        expected = timing_table(kit, "sg13g2_nand2_1", "Y", "A", kind).at(FASTEST, LARGEST)
+        measured = timing_table(ours, cell, KIT_OUTPUTS[cell], "A", kind).at(transition, load)
+        expected = timing_table(kit, cell, KIT_OUTPUTS[cell], "A", kind).at(transition, load)
         delays[kind] = (measured, expected)
-        print(f"{kind}: {measured:.5f} ns, kit {expected:.5f} ns, off by {relative(measured, expected):.1%}")
+    return delays
 
+
+def check_delays(cell, delays):
     # A swapped edge only fails if the kit's own rise and fall are well apart.
     kit_rise, kit_fall = delays["cell_rise"][1], delays["cell_fall"][1]
-    assert abs(kit_fall - kit_rise) / min(kit_rise, kit_fall) > EDGE_SPLIT
+    split = abs(kit_fall - kit_rise) / min(kit_rise, kit_fall)
+    assert split > EDGE_SPLIT, f"{cell}: kit rise {kit_rise} ns and fall {kit_fall} ns are only {split:.1%} apart"
     for kind, (measured, expected) in delays.items():
-        assert relative(measured, expected) <= DELAY_TOLERANCE, f"{kind}: {measured} ns, kit {expected} ns"
+        assert relative(measured, expected) <= DELAY_TOLERANCE, f"{cell} {kind}: {measured} ns, kit {expected} ns"
+
+
+@pytest.mark.parametrize("cell", KIT_OUTPUTS)
+def test_reference_delay_against_kit_liberty(cell, build, kit_liberty):
+    """The A arc of each reference cell at 0.0186 ns and 0.3 pF is within 10% of the kit Liberty, rise and fall."""
+    delays = arc_delays(reference_library(build), read_library(kit_liberty), cell, FASTEST, LARGEST)
+    for kind, (measured, expected) in delays.items():
+        print(f"{cell} {kind}: {measured:.5f} ns, kit {expected:.5f} ns, off by {relative(measured, expected):.1%}")
+    check_delays(cell, delays)
+
+
+def test_reference_library_is_kept_apart(build):
+    """The reference Liberty holds the three kit cells under its own name, and no shipped view holds one."""
+    for name in REFERENCE_CORNERS:
+        reference = read_library(build / "ref" / "lib" / name)
+        assert reference.name == Path(name).stem
+        assert sorted(cell.name for cell in reference.groups("cell")) == sorted(KIT_OUTPUTS)
+
+    shipped = read_library(build / "lib" / TYP_LIBRARY)
+    assert shipped.name != reference_library(build).name
+    for folder in (build / "lib", build / "verilog", REPO / "lib", REPO / "verilog"):
+        strays = [path.name for path in folder.iterdir() if "kitref" in path.name or "sg13g2" in path.name]
+        assert not strays, f"{folder} holds {strays}"
+    assert not [cell.name for cell in shipped.groups("cell") if cell.name.startswith("sg13g2")]
+
+
+def test_kit_char_refuses_an_unknown_cell(tmp_path, zurad):
+    """zurad char --kit refuses a kit cell whose function it does not know, before any run."""
+    done = subprocess.run([str(zurad), "char", "--kit", "sg13g2_nor2_1", "--out", str(tmp_path)],
+                          cwd=REPO, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "no function known for kit cell sg13g2_nor2_1" in done.stderr
+    assert not (tmp_path / "ref").exists() and not (tmp_path / "runs").exists()
+
+
+# ---- the delay check itself ---------------------------------------------------
+KIT_RISE = 0.85
+KIT_FALL = 1.25
+
+
+def delays_off_by(rise_factor, fall_factor, kit_rise=KIT_RISE, kit_fall=KIT_FALL):
+    return {"cell_rise": (kit_rise * rise_factor, kit_rise), "cell_fall": (kit_fall * fall_factor, kit_fall)}
+
+
+@pytest.mark.parametrize("factor", [1.099, 0.901])
+def test_delay_check_passes_inside_the_tolerance(factor):
+    """Delays 9.9% off the kit pass, on either side."""
+    check_delays("sample", delays_off_by(factor, factor))
+
+
+@pytest.mark.parametrize("rise_factor, fall_factor", [(1.101, 1.0), (0.899, 1.0), (1.0, 1.101), (1.0, 0.899)],
+                         ids=["rise slow", "rise fast", "fall slow", "fall fast"])
+def test_delay_check_fails_past_the_tolerance(rise_factor, fall_factor):
+    """A rise or a fall 10.1% off the kit fails."""
+    with pytest.raises(AssertionError):
+        check_delays("sample", delays_off_by(rise_factor, fall_factor))
+
+
+def test_delay_check_fails_on_swapped_edges():
+    """Our rise given as fall and our fall as rise fails."""
+    with pytest.raises(AssertionError):
+        check_delays("sample", {"cell_rise": (KIT_FALL, KIT_RISE), "cell_fall": (KIT_RISE, KIT_FALL)})
+
+
+@pytest.mark.parametrize("kit_rise, kit_fall", [(1.0, 1.19), (1.19, 1.0)], ids=["fall slower", "rise slower"])
+def test_delay_check_fails_when_the_kit_edges_are_close(kit_rise, kit_fall):
+    """Kit rise and fall 19% apart fail the guard, whichever is slower."""
+    with pytest.raises(AssertionError):
+        check_delays("sample", delays_off_by(1.0, 1.0, kit_rise, kit_fall))
+
+
+@pytest.mark.parametrize("kit_rise, kit_fall", [(1.0, 1.21), (1.21, 1.0)], ids=["fall slower", "rise slower"])
+def test_delay_check_passes_when_the_kit_edges_are_apart(kit_rise, kit_fall):
+    """Kit rise and fall 21% apart pass the guard, whichever is slower."""
+    check_delays("sample", delays_off_by(1.0, 1.0, kit_rise, kit_fall))
+
+
+def test_delay_check_fails_without_the_reference_liberty(tmp_path):
+    """A build folder without the reference Liberty raises rather than skipping."""
+    with pytest.raises(LibertyError):
+        reference_library(tmp_path)
 
 
 # ---- D2RA energy of one A edge ------------------------------------------------
