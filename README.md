@@ -16,7 +16,7 @@ The following commands are given on a fresh machine with the kit in `$PDK_ROOT`.
 | `make study` | `zurad study`: extracts every cell of the study's rows and writes the topology table at both corners to `build/study/` |
 | `make block` | places and routes the block of `flow/` with OpenROAD and streams its GDS with Magic |
 
-Further targets are `make views` (GDS, the library LEF and layout reports under `build/`), `make extract` (`signoff extract` of every drawn cell and the kit's sg13g2_nand2_1 into `build/extracted/`), `make char` (Liberty and Verilog), `make truth` (the extracted D2RA truth tables), `make check` (the checker on the D2RA schematics), `make cases` (the test plans of `tests/cases` under `build/cases/`), `make update-views` (copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`), `make update-study` (copies the study report into `doc/study.rst`), `make strike-smoke` (the strike smoke set of CI), `make strike-bench` (the full strike sweep timed apart, under `build/bench/`), `make update-strike` (copies the strike report into `doc/strike.rst`), `make flow-tests` (the dont_touch and LEF order tests in OpenROAD), `make orfs-tests` (the ORFS drop-in test) and `make signoff`.
+Further targets are `make views` (GDS, the library LEF and layout reports under `build/`), `make extract` (`signoff extract` of every drawn cell and the kit's sg13g2_nand2_1, sg13g2_and2_1 and sg13g2_inv_1 into `build/extracted/`), `make char` (Liberty and Verilog, and the kit reference Liberty under `build/ref/lib/`), `make truth` (the extracted D2RA truth tables), `make check` (the checker on the D2RA schematics), `make cases` (the test plans of `tests/cases` under `build/cases/`), `make update-views` (copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`), `make update-study` (copies the study report into `doc/study.rst`), `make strike-smoke` (the strike smoke set of CI), `make strike-bench` (the full strike sweep timed apart, under `build/bench/`), `make update-strike` (copies the strike report into `doc/strike.rst`), `make flow-tests` (the dont_touch and LEF order tests in OpenROAD), `make orfs-tests` (the ORFS drop-in test) and `make signoff`.
 
 ## 2. Required tools
 
@@ -106,6 +106,8 @@ The tables follow the kit's conventions: the 7 by 7 grid of input transition (0.
 Liberty energy is the supply integral of an input event less the leakage of its two states and less ½·C·V² for each output that switches, because power tools add ½·C·V² for every output transition. A rising output therefore books about +½·C·V² and a falling one about −½·C·V² beside the internal energy, and their sum over a cycle is the internal energy. The event of a D2RA input pair switches Y and Z at once and is booked once, on the arc from the leading pin (A or C) to Y. Every cell is `dont_use`, so synthesis and the resizer never choose one, and `doc/cells.rst` (Section 6) gives the reason for each.
 
 The Verilog models give each output as the transistor-level function of every input, faulty points of the D2RA cells included, and their `specify` delays are the typical tables at 0.0966 ns and 0.0234 pF. Both views are generated and committed, and `signoff rebuilt` compares them with the rebuilt ones.
+
+The same `zurad char` run characterises the kit's sg13g2_and2_1, sg13g2_nand2_1 and sg13g2_inv_1 on their extracted netlists, in the same pool of ngspice runs, into a reference Liberty a corner (`build/ref/lib/zurad_kitref_typ_1p20V_25C.lib`, `build/ref/lib/zurad_kitref_slow_1p08V_125C.lib`). The timing of the routed AND-NAND trees reads it for the kit tree, so that the kit tree and the rival trees are timed by the same characteriser and no ratio divides the figures of two characterisers. The reference Liberty is built and never shipped or committed, because a design that uses kit cells times them with the kit's own Liberty. Its library name differs from the shipped one, because OpenSTA reads both in one run. `zurad char --kit CELL ...` writes it alone, for the named kit cells. The tests of `tests/char` hold the A arc of each reference cell at 0.0186 ns and 0.3 pF to the kit's typical Liberty within 10%, rise and fall.
 
 `zurad truth` drives every input point of each D2RA cell twice, once after all inputs low and once after all inputs high, so that an output left floating keeps a wrong level. Each output must end within 10% of the rail that the model gives, and the checker reads the table: correct points give the complementary function, 0000 gives 11, 1111 gives 00 and every other faulty point an equal pair. `zurad check` runs the same checker on the switch-level table of every D2RA schematic.
 
