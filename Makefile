@@ -170,7 +170,7 @@ block: views
 # the library's Liberty and the kit cells' reference Liberty from zurad char.
 liberty = $(wildcard $(BUILD)/lib/zurad_$(1)_*.lib) $(wildcard $(BUILD)/ref/lib/*_$(1)_*.lib)
 
-trees: views $(BUILD)/lib/zurad_typ_1p20V_25C.lib
+trees: views $(BUILD)/lib/zurad_typ_1p20V_25C.lib $(BUILD)/ref/lib/zurad_kitref_typ_1p20V_25C.lib
 	@start=$$(date +%s); \
 	for tree in $(TREES); do \
 	  mkdir -p $(BUILD)/trees/$$tree; \
@@ -186,7 +186,7 @@ trees: views $(BUILD)/lib/zurad_typ_1p20V_25C.lib
 	    || { tail -n 20 $(BUILD)/trees/$$tree/sta_$(corner).log; exit 1; }; \
 	  grep -q '^worst ' $(BUILD)/trees/$$tree/sta_$(corner).txt \
 	    || { echo "trees: $$tree has no worst path at $(corner)"; exit 1; };) \
-	  echo "trees: $$tree $$(grep -h '^worst' $(BUILD)/trees/$$tree/sta_*.txt | tr -s ' ' | tr '\n' ' ')"; \
+	  echo "trees: $$tree worst$(foreach corner,$(CORNERS), $(corner) $$(sed -n 's/^worst *//p' $(BUILD)/trees/$$tree/sta_$(corner).txt | tr -s ' ') ns)"; \
 	done; \
 	echo "trees: $(words $(TREES)) trees in $$(( $$(date +%s) - start )) s, $(JOBS) threads on $$(nproc) cores"
 

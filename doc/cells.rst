@@ -401,6 +401,14 @@ Liberty was committed as it stands.
      - 6.91
      - 903
 
+Each D2RA output is timed from the rail that moves it. In legal operation Y
+follows A and C alone, and Z follows B and D alone, so the Liberty gives
+Y = !(A·C) and Z = !(B + D), equal to the transistor functions at every
+legal input, with arcs from those rails only. The Verilog model keeps the
+transistor functions, faulty points included. An arc from both rails would
+let OpenSTA time an output from the later rail of a skewed pair, which does
+not move it (design review row 24).
+
 The D2RA pins switch in pairs, so the energy of an A edge includes the
 charge of pin B and both outputs, and it is booked on the arc from A to Y
 alone. The input capacitance of the pair A and B is 11.8 fF at the typical

@@ -4,7 +4,8 @@ ZURAD design review of the plan
 
 The design review of the ZURAD plan found twelve faults, each shown by a
 failing case, a review of the cell plans found four more, a review of the
-routed trees four more, and an ORFS run of the library three more. The plan
+routed trees four more, an ORFS run of the library three more, and the
+second source of the routed D2RA tree's delay one more. The plan
 was fixed without easing any requirement, and the architecture document
 holds the fixed version. Each
 fault below keeps the row that must cover it. The status of rows 1 to 12 is
@@ -18,9 +19,9 @@ characterisation, the truth tables and the checker (issue 4). Rows 1, 6, 7,
 9, 10 and 17 to 20 and the first case of the second review are brought up to
 the landing of zr_inv3_1, zr_filter_long_1 and the study table (issue 9).
 Rows 21 to 23 and the first case of the second review are brought up to
-the landing of the ORFS drop-in (issue 15), and rows 1, 6, 7, 17 and 22 to
-the landing of the strike sweep (issue 10).
-Parts that are not built yet are named by what they are (the routed trees).
+the landing of the ORFS drop-in (issue 15), rows 1, 6, 7, 17 and 22 to
+the landing of the strike sweep (issue 10), and rows 17 to 20 to the landing
+of the routed trees (issue 16), which also adds row 24.
 
 
 1. Design review of the plan
@@ -365,8 +366,9 @@ gives each one with what covers it at this landing.
 =============================
 
 The design review document gives four faults of the routed trees of the
-architecture document (Section 9). The following table gives each one with
-what covers it at this landing.
+architecture document (Section 9), and the second source of the D2RA tree's
+delay found a fifth in the Liberty of the D2RA cell (row 24). The following
+table gives each one with what covers it at this landing.
 
 .. list-table::
    :header-rows: 1
@@ -390,22 +392,33 @@ what covers it at this landing.
        the strike summary of the full sweep when one is there, and CI, which
        runs only the smoke set into its own folder, prints the three strike
        columns as not run. ``make`` runs the full sweep ahead of the study,
-       and ``doc/study.rst`` names the sweep's commit. The tree tables are
-       pending (the routed trees, not built yet).
+       and ``doc/study.rst`` names the sweep's commit. The tree table comes
+       from the trees stage of ``.ci/run`` (``make trees``), which runs
+       ahead of the study and prints its minutes, and the study prints it
+       at both corners.
    * - 18
      - Tree figures taken from one shared block are dominated by port
        wiring, and move whenever a cell is added to the block.
      - medium
      - Each tree is placed and routed alone, with its pins placed again
        after global placement, and only nets between its own cells count.
-     - Pending, the routed trees (not built yet).
+     - ``flow/zr_tree.tcl`` places and routes each tree alone at 40%
+       utilisation and places its pins again after global placement. Wire
+       counts only nets with no port and no driver on them, and the test of
+       ``tests/study/test_trees.py`` holds it to the routed segments of the
+       tree's DEF, summed apart from OpenROAD (the kit tree's 6 internal nets
+       are 32.2 µm in ``make trees`` on the work tree of commit a5827a3,
+       against 146.3 µm for the D2RA tree's 12). The routed block no longer
+       gives any tree figure.
    * - 19
      - Tree delays timed from ideal port ramps hide each row's leaf input
        load.
      - low
      - Every tree port is driven inside the netlist by a kit sg13g2_inv_1.
-     - Pending, the routed trees (not built yet). The study cells are
-       already driven this way (row 10).
+     - The netlists of ``flow/trees`` drive every port through a kit
+       sg13g2_inv_1 (8 drivers, 16 on the D2RA tree), which
+       ``tests/study/test_trees.py`` counts, and OpenSTA times each tree
+       from the drivers' inputs at 0.0966 ns.
    * - 20
      - The kit tree would be timed on IHP's Liberty and every rival on the
        project's own, so each ratio would divide the figures of two
@@ -413,10 +426,32 @@ what covers it at this landing.
      - low
      - ``zurad char`` also characterises the kit's and2_1, nand2_1 and inv_1
        into a reference Liberty that the tree STA reads.
-     - Pending, the routed trees (not built yet). The study reads every
-       row, the kit's included, from its own ngspice decks on the
-       netlists of ``signoff extract``, so its ratios come from one
-       measurement.
+     - ``make char`` writes ``build/ref/lib/zurad_kitref_*.lib``, never
+       shipped, and ``make trees`` times every cell on Liberty from
+       ``zurad char``. ``tests/char`` holds the A arc of each reference cell
+       at 0.0186 ns and 0.3 pF to the kit's Liberty within 10% (0.6% to
+       2.1% at the typical corner). At 0.0966 ns and 0.0234 pF the
+       reference is 5.7% to 12.6% faster than the kit's Liberty at both
+       corners (the reference Liberty of ``make char`` on the work tree of
+       commit a5827a3), which is the spread between two extractions that
+       this row guards the ratios against.
+   * - 24
+     - Each D2RA output had timing arcs from both rails of each input
+       pair. In legal operation an output is moved by one rail alone (Y by
+       A and C, Z by B and D), and a tree delivers each pair skewed, so
+       OpenSTA timed the output from the later rail. On the routed D2RA
+       tree this gave 498.6 ps against 443.3 ps in ngspice on the same
+       path, outside the 10% of the second source (a work tree of commit
+       fda5d51, with the kit cells on the kit's Liberty).
+     - medium
+     - Liberty gives each D2RA output its function over the rails that move
+       it (Y = !(A&C), Z = !(B|D)) with arcs from those rails only, and
+       ``zurad char`` derives the rails from the transistor function.
+     - The ngspice second source of the D2RA tree's worst delay
+       (``tests/study/test_tree_delay.cpp``), 475.4 ps against 457.7 ps
+       from OpenSTA (ratio 1.039) on the work tree of commit a5827a3, the
+       unit tests of the kept arcs and of the Liberty function, and
+       ``signoff liberty``, ``logic`` and ``arcs`` on the regenerated views.
 
 
 5. Findings of an ORFS run

@@ -10,8 +10,8 @@ The following commands are given on a fresh machine with the kit in `$PDK_ROOT`.
 
 | Command | Effect |
 |---|---|
-| `make` | installs what is missing, builds the toolchain and the views, characterises the cells, runs the full strike sweep and the study at both corners, routes the block, runs the tests and prints the strike and study tables |
-| `make test` | unit tests (ctest), the checker on the D2RA schematics, the GDS readback tests, the bench tests on ideal stand-in cells, the second sources of the Liberty, the study and the strike charge, the strike smoke set, the library through OpenROAD and ORFS (pytest), and the gate-level simulation of the trees |
+| `make` | installs what is missing, builds the toolchain and the views, characterises the cells, runs the full strike sweep, routes the trees, runs the study at both corners, routes the block, runs the tests and prints the strike and study tables |
+| `make test` | unit tests (ctest), the checker on the D2RA schematics, the GDS readback tests, the bench tests on ideal stand-in cells, the second sources of the Liberty, the study, the tree table and the strike charge, the strike smoke set, the library through OpenROAD and ORFS (pytest), and the gate-level simulation of the trees |
 | `make strike` | `zurad strike`: the full strike sweep of every study row at both corners, into `build/strike/` |
 | `make study` | `zurad study`: extracts every cell of the study's rows and writes the topology table at both corners to `build/study/` |
 | `make block` | places and routes the block of `flow/` with OpenROAD and streams its GDS with Magic |
@@ -28,7 +28,7 @@ The project needs the following tools. `tools/install-deps` installs the Debian 
 | IHP SG13G2 kit (`ihp-sg13g2` in `$PDK_ROOT`) | layers, rules, devices, DRC and LVS decks |
 | CMake and g++ 12 | the `zurad` command |
 | ngspice | characterisation, truth tables, the study and the strike sweep (`zurad char`, `zurad truth`, `zurad study`, `zurad strike`), and called by `signoff` |
-| OpenSTA (`sta`), OpenROAD | second source of the study's kit delays, the routed block, the dont_touch and LEF order tests |
+| OpenSTA (`sta`), OpenROAD | the routed trees and their timing, the routed block, second source of the study's kit delays, the dont_touch and LEF order tests |
 | OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2), Yosys | the ORFS drop-in test of `tests/orfs` |
 | Magic, Netgen, KLayout | called by `signoff` |
 | Icarus Verilog (`iverilog`, `vvp`) | gate-level simulation of the trees (`make tree-sim`) |
@@ -106,6 +106,8 @@ The tables follow the kit's conventions: the 7 by 7 grid of input transition (0.
 
 Liberty energy is the supply integral of an input event less the leakage of its two states and less ½·C·V² for each output that switches, because power tools add ½·C·V² for every output transition. A rising output therefore books about +½·C·V² and a falling one about −½·C·V² beside the internal energy, and their sum over a cycle is the internal energy. The event of a D2RA input pair switches Y and Z at once and is booked once, on the arc from the leading pin (A or C) to Y. Every cell is `dont_use`, so synthesis and the resizer never choose one, and `doc/cells.rst` (Section 6) gives the reason for each.
 
+In legal operation each output of a D2RA cell is moved by one rail of each input pair alone: Y follows A and C, and Z follows B and D, whichever way the other rail goes. Liberty therefore gives Y = !(A&C) and Z = !(B|D), which equal the transistor functions at every legal input, with arcs from those rails only. `zurad char` derives the rail that moves each output from its transistor function and refuses a Liberty function that names other pins or differs at a legal input. With an arc from both rails, OpenSTA would time an output from the later rail of a pair that arrives skewed, which is the rail that does not move it.
+
 The Verilog models give each output as the transistor-level function of every input, faulty points of the D2RA cells included, and their `specify` delays are the typical tables at 0.0966 ns and 0.0234 pF. Both views are generated and committed, and `signoff rebuilt` compares them with the rebuilt ones.
 
 The same `zurad char` run characterises the kit's sg13g2_and2_1, sg13g2_nand2_1 and sg13g2_inv_1 on their extracted netlists, in the same pool of ngspice runs, into a reference Liberty a corner (`build/ref/lib/zurad_kitref_typ_1p20V_25C.lib`, `build/ref/lib/zurad_kitref_slow_1p08V_125C.lib`). The timing of the routed AND-NAND trees reads it for the kit tree, so that the kit tree and the rival trees are timed by the same characteriser and no ratio divides the figures of two characterisers. The reference Liberty is built and never shipped or committed, because a design that uses kit cells times them with the kit's own Liberty. Its library name differs from the shipped one, because OpenSTA reads both in one run. `zurad char --kit CELL ...` writes it alone, for the named kit cells. The tests of `tests/char` hold the A arc of each reference cell at 0.0186 ns and 0.3 pF to the kit's typical Liberty within 10%, rise and fall.
@@ -149,7 +151,7 @@ A design that sets one of these hooks itself is refused with a message, and its 
 | every row | the 256 legal input vectors | y is the NAND and z the AND of a0 to a7 |
 | D2RA | one input pair held at 00 or 11 for each of the 128 legal vectors of the other seven inputs (2048) | y equals z |
 
-A wrong vector fails the run with a line that names the tree, the vector and both outputs. The runner also fails when a tool, the testbench, a netlist or a model file is missing. Icarus prints "sorry: ifnone with an edge-sensitive path is not supported" for cells of the kit model that no tree places, and every kit path delay is 0.0, so the runner drops those lines. A message inside a placed cell fails the tree. The tests of `tests/trees` cover the missing model files, these messages on a stand-in kit model, the generator check and the planted faults `tree_swapped_rails` and `tree_wrong_cell` of `tests/faults/`, which must fail the run.
+A wrong vector fails the run with a line that names the tree, the vector and both outputs. The runner also fails when a tool, the testbench, a netlist or a model file is missing. Icarus prints "sorry: ifnone with an edge-sensitive path is not supported" for cells of the kit model that no tree places, and every kit path delay is 0.0, so the runner drops those lines. A message inside a placed cell fails the tree. The tests of `tests/trees` cover the missing model files, these messages on a stand-in kit model and the generator check. The planted faults `tree_swapped_rails` (true and complement inputs of one D2RA gate exchanged) and `tree_wrong_cell` (an sg13g2_or2_1 in place of one AND2 of the kit tree) are fault entries of the sign-off, which must see `make tree-sim` fail.
 
 ## 8. Study
 
@@ -165,7 +167,23 @@ A wrong vector fails the run with a line that names the tree, the vector and bot
 
 Each deck switches a and c through six events, so each input makes the outputs rise and fall once and all four input states are held. Delays run from the middle of a driver's ramp to the crossing of VDD/2 inside that event's 4 ns window, energy is the charge from both supplies less the leakage of the states held, input capacitance is the charge through a zero-volt source at each row input over VDD, and leakage is read on four static copies of the row, with the gate current of high inputs as Liberty books it. `build/study/` holds `study.csv` (the table with ratios to the kit row), `delays.csv` (every delay) and `study.rst`, which `make update-study` copies to `doc/study.rst`. The tests of `tests/study` hold the kit row's delays to OpenSTA on the kit's Liberty within 10%, rise and fall, its input capacitance to the kit's Liberty within 10% and its leakage within 20%, the area to the LEF sizes and the devices to the schematics, and the energy of a plain 0.2 pF capacitor to C·V² within 5%.
 
-The worst delay of the routed D2RA tree has a second source in the same tests. The worst line of `build/trees/d2ra/sta_typ.txt` names an input, an output and their edges, and an ngspice deck is built from `flow/trees/zr_tree_d2ra.v` on the extracted netlists at the typical corner. Every net carries its SPEF total capacitance to ground, coupling included, and Y and Z are loaded with 0.0234 pF. The named input and its pair partner ramp in opposite directions at the same time, and every other pair is held true. The delay from the middle of the ramp to the output's crossing of VDD/2 must be within 10% of the OpenSTA figure.
+### 8.1 Routed trees
+
+The cell table gives the cost of one gate. The trees give the cost once the gates of a topology are placed, wired to one another and routed. Each row is built as the eight-input AND-NAND tree of Section 7.2, and the following table gives the gate of each tree and what the next level reads.
+
+| Tree | One gate | The next level reads |
+|---|---|---|
+| kit | sg13g2_and2_1, with sg13g2_nand2_1 beside it at the root | the AND output |
+| D2RA | zr_d2ra_andnand2_1 | Z as the true input, Y as its complement |
+| TMR | three zr_nand2_1, zr_maj3_1 and zr_inv3_1 | the inverter's output |
+| filter short | zr_nand2_1, zr_filter_short_1 and zr_inv3_1 | the inverter's output |
+| filter long | zr_nand2_1, zr_filter_long_1 and zr_inv3_1 | the inverter's output |
+
+`make trees` places and routes each tree alone with `flow/zr_tree.tcl`, at 40% utilisation for every row, with the same power grid as the block. The pins are placed again after global placement, so each port sits beside its driver. OpenROAD extracts a SPEF with the platform's RCX rules (`rcx_patterns.rules`), and `flow/zr_tree_sta.tcl` times the tree in OpenSTA at both corners. Every driver input has a transition of 0.0966 ns and each root output a load of 0.0234 pF. Every cell is timed on Liberty from `zurad char` on its `signoff extract` netlist, the kit's cells on the reference Liberty of Section 6, so that no ratio divides the figures of two characterisers. `build/trees/ROW/` holds `tree.txt` (cells, cell area, internal nets and their routed length), `sta_typ.txt` and `sta_slow.txt` (the slowest path of every edge pair and the worst one) and the report of the worst path.
+
+`zurad study` reads these files before any deck and adds the tree table at both corners to `study.txt` and `study.rst`, and writes `build/study/trees.csv`. Its columns are the cell area without the drivers, the routed length of the nets between the tree's own cells, and the worst delay from a driver input to either root output, each with its ratio to the kit tree. A missing or garbled file, a row without its tree and trees placed at different utilisations stop the study.
+
+The tests of `tests/study` hold the cell area to the LEF sizes of the netlist's cells, drivers left out, and the wire to a sum of the routed segments of the DEF, read apart from OpenROAD, within 0.01 µm a net. The worst delay of the routed D2RA tree has a second source in ngspice. The worst line of `build/trees/d2ra/sta_typ.txt` names an input, an output and their edges, and an ngspice deck is built from `flow/trees/zr_tree_d2ra.v` on the extracted netlists at the typical corner. Every net carries its SPEF total capacitance to ground, coupling included, and Y and Z are loaded with 0.0234 pF. The named input and its pair partner ramp in opposite directions at the same time, and every other pair is held true. The delay from the middle of the ramp to the output's crossing of VDD/2 must be within 10% of the OpenSTA figure.
 
 ## 9. Strike sweep
 
