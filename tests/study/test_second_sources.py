@@ -13,6 +13,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from build_folder import build_dir  # noqa: E402
+from lef_reader import lef_size  # noqa: E402
 from liberty_reader import cell, read_library  # noqa: E402
 
 REPO = Path(__file__).resolve().parents[2]
@@ -76,15 +77,6 @@ def test_table_holds_every_row_at_both_corners(table):
 
 
 # ---- area ---------------------------------------------------------------------
-def lef_size(path, macro):
-    text = path.read_text()
-    found = re.search(rf"^MACRO {macro}\n(.*?)^END {macro}$", text, re.MULTILINE | re.DOTALL)
-    assert found, f"{path}: no MACRO {macro}"
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", found.group(1), re.MULTILINE)
-    assert size, f"{path}: MACRO {macro} has no SIZE"
-    return float(size.group(1)) * float(size.group(2))
-
-
 def test_area_is_the_sum_of_lef_sizes(table, pdk_root):
     kit_lef = pdk_root / KIT / "lef" / "sg13g2_stdcell.lef"
     for line in table:
