@@ -153,17 +153,21 @@ TreePath read_tree_timing(const fs::path& file) {
     if (paths.empty()) throw std::runtime_error(file.string() + ": no path line");
     if (named.size() != 1) throw std::runtime_error(file.string() + ": expected one worst line, found " + std::to_string(named.size()));
 
+    // Paths that print alike can differ below the printed digits, so the worst
+    // line may name any of the slowest.
     const TreePath* slowest = &paths.front();
     for (const auto& path : paths) {
         if (path.ns > slowest->ns) slowest = &path;
     }
     const TreePath& worst = named.front();
-    if (worst.ns != slowest->ns || worst.input != slowest->input || worst.output != slowest->output ||
-        worst.input_rises != slowest->input_rises || worst.output_rises != slowest->output_rises) {
-        throw std::runtime_error(file.string() + ": the worst line names " + path_text(worst) + ", " + fixed(worst.ns, 4) +
-                                 " ns, but the slowest path is " + path_text(*slowest) + ", " + fixed(slowest->ns, 4) + " ns");
+    for (const auto& path : paths) {
+        if (path.ns == slowest->ns && worst.ns == path.ns && worst.input == path.input && worst.output == path.output &&
+            worst.input_rises == path.input_rises && worst.output_rises == path.output_rises) {
+            return path;
+        }
     }
-    return *slowest;
+    throw std::runtime_error(file.string() + ": the worst line names " + path_text(worst) + ", " + fixed(worst.ns, 4) +
+                             " ns, but the slowest path is " + path_text(*slowest) + ", " + fixed(slowest->ns, 4) + " ns");
 }
 
 std::vector<Tree> read_trees(const fs::path& dir, const std::vector<const Row*>& rows, const std::vector<spice::Corner>& corners) {

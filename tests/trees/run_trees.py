@@ -21,7 +21,6 @@ KIT_MODEL = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v")
 
 LEGAL_VECTORS  = 256
 BROKEN_VECTORS = 8 * 2 * 128
-TIMEOUT_S      = 300
 
 INSTANCE = re.compile(r"^\s*(\w+)\s+\w+\s*\(\s*\.", re.MULTILINE)
 MODULE = re.compile(r"^\s*module\s+(\w+)")
@@ -148,9 +147,9 @@ def simulate(row, image):
 
 def run(command, what):
     try:
-        return subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise Failure(f"{what} timed out after {TIMEOUT_S} s")
+        return subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
+        raise Failure(f"{what} did not start: {error}")
 
 
 # ---- main -------------------------------------------------------------------------

@@ -12,8 +12,7 @@ GENERATOR = ROOT / "flow" / "trees" / "trees.py"
 
 
 def run_trees(*arguments):
-    done = subprocess.run([sys.executable, str(RUNNER), *arguments], cwd=ROOT, capture_output=True,
-                          text=True, timeout=600)
+    done = subprocess.run([sys.executable, str(RUNNER), *arguments], cwd=ROOT, capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr
 
 

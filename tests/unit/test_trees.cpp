@@ -95,6 +95,20 @@ TEST_CASE("tree timing takes the slowest path in either order") {
     }
 }
 
+TEST_CASE("tree timing takes the worst line among paths that print alike, in either order") {
+    const Folder folder;
+    const std::string twin = "path  inb3   rise y  fall 0.3805\n";
+    const std::string twin_worst = "worst inb3   rise y  fall 0.3805\n";
+    for (const auto& worst : {kWorstLine, twin_worst}) {
+        const st::TreePath first = st::read_tree_timing(folder.write("first.txt", kSlowLine + twin + kFastLine + worst));
+        const st::TreePath last = st::read_tree_timing(folder.write("last.txt", twin + kFastLine + kSlowLine + worst));
+        const std::string input = worst == kWorstLine ? "in7" : "inb3";
+        CHECK(first.input == input);
+        CHECK(last.input == input);
+        CHECK_NEAR(first.ns, 0.3805, 1e-12);
+    }
+}
+
 TEST_CASE("tree timing refuses a worst line that is not the slowest path") {
     const Folder folder;
     const std::string faster = "worst in7    rise y  rise 0.2980\n";
