@@ -57,14 +57,7 @@ check_placement -verbose
 # =============================================================================
 # Routing
 # =============================================================================
-set_routing_layers -signal Metal2-Metal5
-set_global_routing_layer_adjustment Metal2-Metal5 0.05
-global_route -guide_file $out/route.guide
-
-detailed_route -or_seed 42 -output_drc $out/route_drc.rpt
-if {[file exists $out/route_drc.rpt] && [file size $out/route_drc.rpt] > 0} {
-  error "detailed routing left violations in $out/route_drc.rpt"
-}
+source flow/zr_route.tcl
 
 # =============================================================================
 # Extraction

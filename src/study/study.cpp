@@ -149,12 +149,6 @@ double greatest(const std::map<std::string, double>& values, const std::string& 
     return most->second;
 }
 
-std::string fixed(double value, int digits) {
-    std::ostringstream out;
-    out << std::fixed << std::setprecision(digits) << value;
-    return out.str();
-}
-
 std::string cells_text(const std::vector<std::string>& cells) {
     std::vector<std::pair<std::string, int>> counted;
     for (const auto& cell : cells) {
@@ -244,6 +238,12 @@ std::vector<std::vector<std::string>> table_cells(const CornerTable& table) {
 }  // namespace
 
 // ---- tables ---------------------------------------------------------------------------
+std::string fixed(double value, int digits) {
+    std::ostringstream out;
+    out << std::fixed << std::setprecision(digits) << value;
+    return out.str();
+}
+
 std::string simple_table(const std::vector<std::vector<std::string>>& cells) {
     std::vector<std::size_t> widths(cells.front().size(), 0);
     for (const auto& line : cells) {

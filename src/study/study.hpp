@@ -111,6 +111,9 @@ Figures decode(const Row& row, const spice::Corner& corner, const spice::Result&
 const Delay& worst(const std::vector<Delay>& delays);
 
 // ---- table --------------------------------------------------------------------------
+// value with the given digits after the point
+std::string fixed(double value, int digits);
+
 // Rows of cells, the first the heading: a reStructuredText simple table, and
 // plain text with the first column left and the others right aligned
 std::string simple_table(const std::vector<std::vector<std::string>>& cells);

@@ -42,12 +42,6 @@ bool edge_of(const std::string& text, const fs::path& file) {
     throw std::runtime_error(file.string() + ": '" + text + "' is no edge");
 }
 
-std::string fixed(double value, int digits) {
-    std::ostringstream out;
-    out << std::fixed << std::setprecision(digits) << value;
-    return out.str();
-}
-
 std::string path_text(const TreePath& path) {
     return path.input + (path.input_rises ? " rise" : " fall") + " to " + path.output + (path.output_rises ? " rise" : " fall");
 }

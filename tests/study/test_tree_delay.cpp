@@ -68,12 +68,6 @@ bool read_number(const std::string& text, double* value) {
     return !text.empty() && end == begin + text.size() && std::isfinite(*value);
 }
 
-std::string fixed(double value, int digits) {
-    std::ostringstream out;
-    out << std::fixed << std::setprecision(digits) << value;
-    return out.str();
-}
-
 // =============================================================================
 // Structural Verilog
 // =============================================================================
@@ -537,8 +531,8 @@ TEST_CASE("routed D2RA tree: ngspice on the lumped SPEF within 10% of OpenSTA at
             sum += std::stod(words_of(line).back());
             ++entries;
         }
-        std::cout << "hand check a0: " << entries << " *CAP entries sum to " << fixed(sum * 1e3, 4) << " fF, lumped "
-                  << fixed(nets.at("a0") * 1e3, 4) << " fF\n";
+        std::cout << "hand check a0: " << entries << " *CAP entries sum to " << st::fixed(sum * 1e3, 4) << " fF, lumped "
+                  << st::fixed(nets.at("a0") * 1e3, 4) << " fF\n";
         CHECK(entries > 1);
         CHECK_NEAR(nets.at("a0"), sum, kPrintShare * sum);
     }
@@ -562,8 +556,8 @@ TEST_CASE("routed D2RA tree: ngspice on the lumped SPEF within 10% of OpenSTA at
     const double rail_before = output_level(path.output, stimulus.z_before) * corner.vdd;
     const double rail_after = output_level(path.output, stimulus.z_after) * corner.vdd;
     if (std::abs(before - rail_before) > st::kRailShare * corner.vdd || std::abs(after - rail_after) > st::kRailShare * corner.vdd) {
-        throw std::runtime_error(path.output + " is " + fixed(before, 3) + " V before the ramp and " + fixed(after, 3) +
-                                 " V at the end, not near " + fixed(rail_before, 2) + " V and " + fixed(rail_after, 2) + " V");
+        throw std::runtime_error(path.output + " is " + st::fixed(before, 3) + " V before the ramp and " + st::fixed(after, 3) +
+                                 " V at the end, not near " + st::fixed(rail_before, 2) + " V and " + st::fixed(rail_after, 2) + " V");
     }
 
     const double ngspice_ps = (figure(result, "crossing") * 1e9 - ramp_middle_ns()) * 1e3;
@@ -571,8 +565,8 @@ TEST_CASE("routed D2RA tree: ngspice on the lumped SPEF within 10% of OpenSTA at
     const double ratio = ngspice_ps / sta_ps;
     const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     std::cout << "tree delay d2ra typ, " << path.input << (path.input_rises ? " rise" : " fall") << " to " << path.output
-              << (path.output_rises ? " rise" : " fall") << ": ngspice " << fixed(ngspice_ps, 1) << " ps, OpenSTA "
-              << fixed(sta_ps, 1) << " ps, ratio " << fixed(ratio, 3) << ", " << fixed(seconds, 1) << " s\n";
+              << (path.output_rises ? " rise" : " fall") << ": ngspice " << st::fixed(ngspice_ps, 1) << " ps, OpenSTA "
+              << st::fixed(sta_ps, 1) << " ps, ratio " << st::fixed(ratio, 3) << ", " << st::fixed(seconds, 1) << " s\n";
     CHECK(ngspice_ps > 0);
     CHECK_NEAR(ratio, 1.0, kTolerance);
 }
