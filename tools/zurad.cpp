@@ -50,7 +50,7 @@ const char* const kUsage =
     "usage: zurad truth [--out DIR] [--extracted DIR] [--limits FILE] [--jobs N] [CELL ...]\n"
     "       zurad truth --signoff CELL\n"
     "  truth   every input point of the D2RA cells (default: all) on their extracted\n"
-    "          netlists at every corner, read by the checker, into\n"
+    "          netlists at typ and slow, read by the checker, into\n"
     "          DIR/truth/CELL_CORNER.csv; --signoff runs one corner as a signoff\n"
     "          bench command and prints points_off_rail and checker_findings\n"
     "usage: zurad check [--cells DIR] [CELL ...]\n"
@@ -61,7 +61,7 @@ const char* const kUsage =
     "  study   extract every cell of the rows (default: all; the kit row always)\n"
     "          with signoff extract on --config FILE (default: signoff/zurad.toml),\n"
     "          or take the netlists of --extracted DIR, run the study decks at the\n"
-    "          corners of --limits FILE and write DIR/study/study.csv, delays.csv,\n"
+    "          typ and slow corners of --limits FILE and write DIR/study/study.csv, delays.csv,\n"
     "          trees.csv, study.rst and study.txt, with the strike figures of\n"
     "          --strike FILE (default: DIR/strike/summary.csv) when it exists and the\n"
     "          routed trees of --trees DIR (default: DIR/trees, from make trees);\n"
@@ -70,7 +70,7 @@ const char* const kUsage =
     "                    [--jobs N] [--smoke]\n"
     "  strike  strike every diffusion node of every study row on the extracted\n"
     "          netlists (--extracted DIR, default: build/extracted) in every steady\n"
-    "          state at the corners of --limits FILE, and write DIR/strike/summary.csv,\n"
+    "          state at the typ and slow corners of --limits FILE, and write DIR/strike/summary.csv,\n"
     "          cases.csv, undetected.csv, ROW_CORNER.csv, strike.rst and strike.txt;\n"
     "          --smoke runs the fixed smoke set (kit and D2RA rows, a=1 c=1, typ)\n"
     "          into DIR/strike/smoke\n";
@@ -186,12 +186,18 @@ int char_command(const std::vector<std::string>& args) {
         write_library(shipped, ch::Library::shipped, out_dir / "lib", plan.corners[corner]);
         write_library(reference, ch::Library::kit_reference, out_dir / "ref" / "lib", plan.corners[corner]);
     }
-    if (!names.empty()) {
+    // Verilog delays come from the typ tables alone, whatever the other corners.
+    std::size_t typ = plan.corners.size();
+    for (std::size_t corner = 0; corner < plan.corners.size(); ++corner) {
+        if (plan.corners[corner].name == "typ") typ = corner;
+    }
+    if (!names.empty() && typ == plan.corners.size()) std::cout << "no typ corner in this run, so no Verilog was written\n";
+    if (!names.empty() && typ < plan.corners.size()) {
         fs::create_directories(out_dir / "verilog");
         for (std::size_t i = 0; i < names.size(); ++i) {
-            const ch::CellData& cell = data.front()[i];
+            const ch::CellData& cell = data[typ][i];
             const fs::path path = out_dir / "verilog" / (cell.cell.name + ".v");
-            open_text(path) << ch::verilog(cell, plan.corners.front().name);
+            open_text(path) << ch::verilog(cell, plan.corners[typ].name);
             std::cout << "wrote " << path.string() << "\n";
         }
     }
@@ -216,6 +222,17 @@ std::string environment(const char* name) {
     const char* value = std::getenv(name);
     if (value == nullptr || *value == '\0') throw std::runtime_error(std::string(name) + " is not set");
     return value;
+}
+
+// The truth tables, the study and the strike sweep stay at typ and slow. The
+// other corners of the limits file serve Liberty and the sign-off benches.
+std::vector<zurad::spice::Corner> study_corners(const std::string& limits) {
+    std::vector<zurad::spice::Corner> kept;
+    for (const auto& corner : zurad::spice::read_corners(limits)) {
+        if (corner.name == "typ" || corner.name == "slow") kept.push_back(corner);
+    }
+    if (kept.size() != 2) throw std::invalid_argument(limits + " lacks the typ or the slow corner");
+    return kept;
 }
 
 // ---- truth, as a signoff bench command ------------------------------------------
@@ -248,7 +265,7 @@ int truth_command(const std::vector<std::string>& args) {
     const int workers = parsed.count("--jobs", zurad::spice::default_workers());
     const std::vector<std::string>& names = parsed.names;
 
-    const auto corners = zurad::spice::read_corners(limits);
+    const auto corners = study_corners(limits);
     fs::create_directories(out_dir / "truth");
     std::vector<lg::TruthCell> cells;
     std::vector<zurad::spice::Job> jobs;
@@ -333,7 +350,7 @@ int study_command(const std::vector<std::string>& args) {
         const st::Row* row = &st::find_row(name);
         if (std::find(plan.rows.begin(), plan.rows.end(), row) == plan.rows.end()) plan.rows.push_back(row);
     }
-    for (const auto& corner : zurad::spice::read_corners(limits)) {
+    for (const auto& corner : study_corners(limits)) {
         if (only_corner.empty() || corner.name == only_corner) plan.corners.push_back(corner);
     }
     if (plan.corners.empty()) throw std::invalid_argument("no corner named " + only_corner + " in " + limits);
@@ -408,7 +425,7 @@ int strike_command(const std::vector<std::string>& args) {
     for (const auto& row : st::rows()) {
         if (!smoke || row.id == "kit" || row.id == "d2ra") plan.rows.push_back(&row);
     }
-    for (const auto& corner : zurad::spice::read_corners(limits)) {
+    for (const auto& corner : study_corners(limits)) {
         if (!smoke || corner.name == "typ") plan.corners.push_back(corner);
     }
     if (plan.corners.empty()) throw std::invalid_argument("no typ corner in " + limits);

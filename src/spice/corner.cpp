@@ -128,7 +128,7 @@ std::vector<Corner> read_corners(const std::string& path) {
 }
 
 std::string model_header(const Corner& corner) {
-    if (corner.process != "tt" && corner.process != "ss") {
+    if (corner.process != "tt" && corner.process != "ss" && corner.process != "ff") {
         throw std::invalid_argument("corner " + corner.name + ": no models for process '" + corner.process + "'");
     }
     const char* root = std::getenv("PDK_ROOT");

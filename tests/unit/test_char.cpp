@@ -140,12 +140,15 @@ TEST_CASE("liberty function: garbled text and missing levels fail") {
 // -----------------------------------------------------------------------------
 TEST_CASE("corners from the locked limits file") {
     const auto corners = zurad::spice::read_corners(ZURAD_SOURCE_DIR "/signoff/zurad.limits.toml");
-    CHECK_EQ(corners.size(), std::size_t{2});
+    CHECK_EQ(corners.size(), std::size_t{6});
     CHECK_EQ(corners[0].name, std::string("typ"));
     CHECK_EQ(corners[1].process, std::string("ss"));
     CHECK_NEAR(corners[1].vdd, 1.08, 1e-12);
     CHECK_NEAR(corners[1].temp, 125, 1e-12);
     CHECK_EQ(zurad::spice::library_name(corners[1]), std::string("zurad_slow_1p08V_125C"));
+    CHECK_EQ(corners[2].process, std::string("ff"));
+    CHECK_NEAR(corners[2].temp, -40, 1e-12);
+    CHECK_EQ(zurad::spice::library_name(corners[5]), std::string("zurad_fast_1p65V_m40C"));
 }
 
 TEST_CASE("corners: a missing key, an unknown key or a garbled value fails") {
@@ -164,8 +167,12 @@ TEST_CASE("model header: the corner's sections, and no other process") {
     CHECK(header.find("cornerMOSlv.lib mos_tt") != std::string::npos);
     CHECK(header.find(".param vdd=1.2") != std::string::npos);
     Corner fast = kTyp;
-    fast.process = "nokit";
-    CHECK_THROWS(zurad::spice::model_header(fast));
+    fast.process = "ff";
+    CHECK(zurad::spice::model_header(fast).find("cornerMOSlv.lib mos_ff") != std::string::npos);
+    CHECK(zurad::spice::model_header(fast).find("cornerDIO.lib dio_ff") != std::string::npos);
+    Corner unknown = kTyp;
+    unknown.process = "nokit";
+    CHECK_THROWS(zurad::spice::model_header(unknown));
 }
 
 // -----------------------------------------------------------------------------
