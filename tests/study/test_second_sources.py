@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
 from build_folder import build_dir  # noqa: E402
 from lef_reader import lef_size  # noqa: E402
 from liberty_reader import cell, read_library  # noqa: E402

@@ -1,5 +1,5 @@
 # =============================================================================
-# liberty_reader.py : Liberty groups and tables for the Python tests
+# liberty_reader.py : Liberty groups and tables for Python readers
 # =============================================================================
 import re
 from pathlib import Path
