@@ -14,7 +14,7 @@ CORNERS   := typ slow
 
 .PHONY: all deps tools views cases extract char truth check strike strike-smoke strike-bench study test unit \
         readback bench-tests char-tests study-tests strike-tests flow-tests orfs-tests tree-sim trees block \
-        signoff update-views update-study update-strike clean
+        datasheet signoff update-views update-study update-strike clean
 
 # ---- entry points ---------------------------------------------------------------
 # The study reads the strike summary, so the sweep runs first.
@@ -92,6 +92,11 @@ update-study: study
 
 update-strike: strike
 	cp $(BUILD)/strike/strike.rst doc/strike.rst
+
+# the characterisation tables of doc/cells.rst, from the committed Liberty of
+# every corner of the specification
+datasheet:
+	$(PYTHON) tools/datasheet.py
 
 # ---- tests --------------------------------------------------------------------------
 test: unit check readback bench-tests char-tests study-tests strike-tests flow-tests orfs-tests tree-sim

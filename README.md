@@ -16,7 +16,7 @@ The following commands are given on a fresh machine with the kit in `$PDK_ROOT`.
 | `make study` | `zurad study`: extracts every cell of the study's rows and writes the topology table at both corners to `build/study/` |
 | `make block` | places and routes the block of `flow/` with OpenROAD and streams its GDS with Magic |
 
-Further targets are `make views` (GDS, the library LEF and layout reports under `build/`), `make extract` (`signoff extract` of every drawn cell and the kit's sg13g2_nand2_1, sg13g2_and2_1 and sg13g2_inv_1 into `build/extracted/`), `make char` (Liberty and Verilog, and the kit reference Liberty under `build/ref/lib/`), `make truth` (the extracted D2RA truth tables), `make check` (the checker on the D2RA schematics), `make cases` (the test plans of `tests/cases` under `build/cases/`), `make trees` (each tree of `flow/trees` placed, routed, extracted and timed alone, under `build/trees/`), `make update-views` (copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`), `make update-study` (copies the study report into `doc/study.rst`), `make strike-smoke` (the strike smoke set of CI), `make strike-bench` (the full strike sweep timed apart, under `build/bench/`), `make update-strike` (copies the strike report into `doc/strike.rst`), `make flow-tests` (the dont_touch and LEF order tests in OpenROAD), `make orfs-tests` (the ORFS drop-in test), `make tree-sim` (the gate-level simulation of the trees of `flow/trees`) and `make signoff`.
+Further targets are `make views` (GDS, the library LEF and layout reports under `build/`), `make extract` (`signoff extract` of every drawn cell and the kit's sg13g2_nand2_1, sg13g2_and2_1 and sg13g2_inv_1 into `build/extracted/`), `make char` (Liberty and Verilog, and the kit reference Liberty under `build/ref/lib/`), `make truth` (the extracted D2RA truth tables), `make check` (the checker on the D2RA schematics), `make cases` (the test plans of `tests/cases` under `build/cases/`), `make trees` (each tree of `flow/trees` placed, routed, extracted and timed alone, under `build/trees/`), `make update-views` (copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`), `make update-study` (copies the study report into `doc/study.rst`), `make strike-smoke` (the strike smoke set of CI), `make strike-bench` (the full strike sweep timed apart, under `build/bench/`), `make update-strike` (copies the strike report into `doc/strike.rst`), `make datasheet` (the characterisation tables of `doc/cells.rst`, one a cell with one row a corner, from the committed Liberty of every corner of the specification), `make flow-tests` (the dont_touch and LEF order tests in OpenROAD), `make orfs-tests` (the ORFS drop-in test), `make tree-sim` (the gate-level simulation of the trees of `flow/trees`) and `make signoff`.
 
 ## 2. Required tools
 
