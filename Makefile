@@ -13,8 +13,8 @@ TREES     := kit d2ra tmr filter_short filter_long
 CORNERS   := typ slow
 
 .PHONY: all deps tools views cases extract char truth check strike strike-smoke strike-bench study test unit \
-        readback bench-tests char-tests study-tests strike-tests flow-tests orfs-tests tree-sim trees block \
-        datasheet signoff update-views update-study update-strike clean
+        readback bench-tests char-tests study-tests strike-tests flow-tests orfs-tests tree-sim datasheet-tests \
+        trees block datasheet signoff update-views update-study update-strike clean
 
 # ---- entry points ---------------------------------------------------------------
 # The study reads the strike summary, so the sweep runs first.
@@ -99,7 +99,8 @@ datasheet:
 	$(PYTHON) tools/datasheet.py
 
 # ---- tests --------------------------------------------------------------------------
-test: unit check readback bench-tests char-tests study-tests strike-tests flow-tests orfs-tests tree-sim
+test: unit check readback bench-tests char-tests study-tests strike-tests flow-tests orfs-tests tree-sim \
+      datasheet-tests
 
 unit: tools
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target unit_tests
@@ -155,6 +156,12 @@ orfs-tests:
 tree-sim:
 	$(PYTHON) tests/trees/run_trees.py
 	$(PYTHON) -m pytest -q tests/trees
+
+# the generator's own cases, then doc/cells.rst against the committed Liberty;
+# needs nothing from build/
+datasheet-tests:
+	$(PYTHON) -m pytest -q tests/datasheet
+	$(PYTHON) tools/datasheet.py --check
 
 # ---- routed block -----------------------------------------------------------------
 # Magic is given the kit's rc file, so an empty HOME still loads the technology.

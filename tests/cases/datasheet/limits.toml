@@ -1,0 +1,20 @@
+# =============================================================================
+# limits.toml : corners and cells of the datasheet cases
+# =============================================================================
+[library]
+cells = [
+  "zr_case_first_1",
+  "zr_case_undrawn_1",
+  "zr_case_second_1",
+  "zr_case_pair_1",
+  "zr_case_single_1",
+]
+
+# ---- corners ------------------------------------------------------------------
+[[corner]]
+name = "typ"
+lib  = ["tests/cases/datasheet/zr_case_typ.lib"]
+
+[[corner]]
+name = "slow"
+lib  = ["tests/cases/datasheet/zr_case_slow.lib"]

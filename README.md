@@ -11,7 +11,7 @@ The following commands are given on a fresh machine with the kit in `$PDK_ROOT`.
 | Command | Effect |
 |---|---|
 | `make` | installs what is missing, builds the toolchain and the views, characterises the cells, runs the full strike sweep, routes the trees, runs the study at both corners, routes the block, runs the tests and prints the strike and study tables |
-| `make test` | unit tests (ctest), the checker on the D2RA schematics, the GDS readback tests, the bench tests on ideal stand-in cells, the second sources of the Liberty, the study, the tree table and the strike charge, the strike smoke set, the library through OpenROAD and ORFS (pytest), and the gate-level simulation of the trees |
+| `make test` | unit tests (ctest), the checker on the D2RA schematics, the GDS readback tests, the bench tests on ideal stand-in cells, the second sources of the Liberty, the study, the tree table and the strike charge, the strike smoke set, the library through OpenROAD and ORFS (pytest), the gate-level simulation of the trees, and the datasheet's generator cases and its tables against the committed Liberty |
 | `make strike` | `zurad strike`: the full strike sweep of every study row at both corners, into `build/strike/` |
 | `make study` | `zurad study`: extracts every cell of the study's rows and writes the topology table at both corners to `build/study/` |
 | `make block` | places and routes the block of `flow/` with OpenROAD and streams its GDS with Magic |
