@@ -2,37 +2,22 @@
 ZURAD design review of the plan
 ==================================
 
-The design review of the ZURAD plan found twelve faults, each shown by a
-failing case, a review of the cell plans found four more, a review of the
-routed trees four more, an ORFS run of the library three more, and the
-second source of the routed D2RA tree's delay one more. The plan
-was fixed without easing any requirement, and the architecture document
-holds the fixed version. Each
-fault below keeps the row that must cover it. The status of rows 1 to 12 is
-given at the landing of the first central cell, zr_d2ra_andnand2_1
-(issue 2), and that of rows 13 to 16 at the landing of the cell plans that
-name the schematic's devices (issue 8). Rows 8 and 9 and the first case of
-the second review are brought up to the landing of the central cells of the
-rivals and the first routed block (issue 3). Rows 2, 3, 7, 11, 12 and 13 and
-both cases of the second review are brought up to the landing of
-characterisation, the truth tables and the checker (issue 4). Rows 1, 6, 7,
-9, 10 and 17 to 20 and the first case of the second review are brought up to
-the landing of zr_inv3_1, zr_filter_long_1 and the study table (issue 9).
-Rows 21 to 23 and the first case of the second review are brought up to
-the landing of the ORFS drop-in (issue 15), rows 1, 6, 7, 17 and 22 to
-the landing of the strike sweep (issue 10), and rows 17 to 20 to the landing
-of the routed trees (issue 16), which also adds row 24.
+The plan was examined by reviewers who had no part in it and were given only
+the requirements and the plan. Each reported only the faults that it could show
+with a failing case. The plan was fixed without easing any requirement, and
+the architecture document holds the fixed version. Each row below keeps its
+number from the review and names the test or run that covers it.
 
 
-1. Design review of the plan
-============================
+1. Review of the plan
+=====================
 
-The following table gives each fault with its failing case, its severity, the
-fix and what covers it at this landing.
+The first review hunted ordinary operation, limits and errors, and the
+budgets across the whole plan. The following table gives its twelve faults.
 
 .. list-table::
    :header-rows: 1
-   :widths: 3 36 6 27 28
+   :widths: 4 28 7 26 35
 
    * - No.
      - Fault and failing case
@@ -40,76 +25,70 @@ fix and what covers it at this landing.
      - Fix
      - Covered by
    * - 1
-     - The CI budget used all 60 minutes, and the strike sweep could not fit
-       in its 12. About 300 cases a corner at 7 ladder runs and 10 bisection
-       runs each give 7,000 to 8,000 ngspice runs. That needs under 0.2 s a
-       run on two cores, while one small transient was measured at 0.3 s.
+     - The CI budget summed to all 60 minutes, and the strike sweep could not
+       fit its 12. About 300 cases a corner at 7 ladder runs and 10 bisection
+       runs each is 7,000 to 8,000 ngspice runs, which needs under 0.2 s a run
+       on two cores against 0.3 s measured for one small transient.
      - high
      - Cases share a deck as instances, and bisection runs 6 rounds on the
        logarithm of the charge. The full sweep and the study run in ``make``,
        CI runs a fixed smoke set, and 10 minutes are kept as margin (the
        architecture document, Sections 4.3, 4.4, 6.4 and 11).
-     - ``.ci/run`` prints the minutes and the ngspice run count of every
-       stage, together with the core count of the machine. The study stage
-       runs ``make study`` whole at both corners, 10 ngspice runs in
-       0.6 minutes in ``.ci/run`` on a clean clone of commit 3699608,
-       pinned to two cores. ``zurad strike`` runs every case of a row, state
-       and corner as copies of the row in one deck, the ladder in one run and
-       both bisections together in 6 more, so the full sweep is 280 ngspice
-       runs for both corners. It took 4.5 minutes on 8 workers
-       (``make strike`` on a clean clone of commit 51c16a5), and runs in
-       ``make`` alone. The smoke set of CI, the kit and D2RA rows at a=1 c=1
-       and typ, took 0.8 minutes for 14 runs in ``.ci/run`` on a clean clone
-       of commit 2901d2b, pinned to two cores.
+     - * ``.ci/run``, which prints the minutes and ngspice runs of every
+         stage and the core count.
+       * ``tests/unit/test_strike.cpp``, "strike deck holds a row copy a case
+         with ideal inputs, and its reading names a missing node" and "strike
+         search bisects from the ladder to within 2% of the critical charge".
+       * The strike smoke stage of ``.ci/run`` on a clean clone of commit
+         2901d2b, two cores, took 0.8 minutes for 14 ngspice runs.
+       * ``make strike`` on a clean clone of commit 51c16a5 ran the full
+         sweep of 280 ngspice runs in 4.5 minutes on 8 workers.
    * - 2
      - Characterisation overran its 12 minutes. About 130 decks for two
        corners at 49 instances each, run until the 2.5 ns and 0.3 pF point
-       settles at the slow corner with the 1 ps step of the fastest instance,
-       take 22 to 37 minutes on two cores.
+       settles at the slow corner with 1 ps steps, take 22 to 37 minutes on
+       two cores.
      - high
      - One deck per arc and input transition holds the seven loads, and a
        D2RA cell gets one deck per pair edge (the architecture document,
        Section 4.3).
-     - ``zurad char`` runs one deck per input group and input transition,
-       with the seven loads and every side state as instances, plus one
-       pin-capacitance and one leakage deck a cell: 82 decks a corner for
-       the six drawn cells, 164 in all. The largest step is a fifth of the
-       input ramp, between 2 and 6 ps. The ceiling was 20 ps until
-       zr_inv3_1, whose output at 1 fF switches in about 20 ps, made
-       ``signoff arcs`` find its transitions up to 7 ps slow. In ``.ci/run``
-       on a clean clone of commit 3699608, pinned to two cores, the
-       characterisation stage (``zurad char`` and ``zurad truth``) took
-       8.3 minutes for 166 ngspice runs, and the whole run 17.5 minutes.
+     - * ``tests/unit/test_char.cpp``, "decks: one per group and slew, then
+         pins and leakage" and "decks: the largest step follows the fastest
+         edge, bounded by count".
+       * The characterisation stage of ``.ci/run`` (``zurad char`` and
+         ``zurad truth``) on a clean clone of commit 3699608, two cores,
+         took 8.3 minutes for 166 ngspice runs, with six cells at two
+         corners. Six corners are row 26.
    * - 3
      - D2RA switching energy was booked twice. A legal A edge switches Y and
-       Z in one event, and one run per arc put the whole event on both the A
-       to Y and the A to Z arc. ``signoff arcs`` would then see twice the
+       Z in one event, so one run per arc booked the whole event on both the A
+       to Y and the A to Z arc, and ``signoff arcs`` would see twice the
        supply energy, beyond its factor of 1.35.
      - high
      - Each pair edge is booked once, on the arc from the leading pin to Y
        (the architecture document, Section 7).
-     - The unit case "decode: one A edge of the and-nand sums to one supply
-       integral" books a known supply integral and finds one energy group
-       for pins A and B. ``tests/char`` holds the Liberty of one A edge plus
-       ½·C·V² for Y and Z against a separate ngspice deck on the extracted
-       cell within 5% (0.12% off in ``make test`` on commit 36918d3), and
-       shows that booking the edge on A to Z as well would miss by 16.5%. ``signoff arcs`` passes the energy of
-       zr_d2ra_andnand2_1 at both corners in ``signoff run`` on commit
-       36918d3.
+     - * ``tests/unit/test_char.cpp``, "decode: one A edge of the and-nand
+         sums to one supply integral".
+       * ``tests/char/test_second_sources.py``,
+         ``test_d2ra_a_edge_energy_is_one_supply_integral``, which also
+         fails a double booking. In ``make test`` on commit 36918d3 the
+         booked energy was 0.12% off the supply integral, and a booking on A
+         to Z as well missed it by 16.5%.
+       * ``signoff arcs`` passed zr_d2ra_andnand2_1 at both corners in
+         ``signoff run`` on commit 36918d3.
    * - 4
      - No input could reach both halves of the AND-NAND cell. Metal1 cannot
-       cross the continuous middle VDD rail, and GatPoly over a full-width
-       n-well tie forms a transistor, so LVS would see opens or extra
+       cross the continuous middle VDD rail, and GatPoly over the full-width
+       n-well tie under it forms a transistor, so LVS would see opens or extra
        devices.
      - medium
      - The middle tie is split, and inputs cross on GatPoly through the gaps
        at columns fixed by the template (the architecture document,
        Section 3.2).
-     - The n-well tie under the middle rail of zr_d2ra_andnand2_1 is split
-       where the four inputs cross on GatPoly (columns G2, G4, G5 and G6 of
-       the cell plan). ``signoff drc`` and ``signoff lvs`` pass on the cell
-       in the run of ``signoff/zurad.toml``, and LVS matches 22 devices and
-       8 ports.
+     - * ``tests/unit/test_layout.cpp``, "and-nand2 split n-well tie meets
+         Act.d".
+       * ``signoff drc`` and ``signoff lvs`` on zr_d2ra_andnand2_1 in
+         ``signoff run signoff/zurad.toml``.
    * - 5
      - The wrong-database-unit fault passed the readback. A writer that emits
        UNITS of 1e-3 and 1e-10 keeps every integer coordinate, so a
@@ -117,50 +96,51 @@ fix and what covers it at this landing.
      - medium
      - The readback compares in micrometres and asserts UNITS of 1e-3 and
        1e-9 (the architecture document, Sections 5 and 10).
-     - The readback test reads every GDS with KLayout and gdstk, compares in
-       micrometres and asserts the UNITS record. The ``[[fault]]``
-       wrong_database_unit (``tests/faults/wrong_database_unit.patch``) must
-       make ``make readback`` fail, and ``signoff faults`` judges it.
+     - * ``tests/readback/test_readback.py``, ``test_units`` and
+         ``test_other_unit_is_caught``.
+       * ``tests/unit/test_gds.cpp``, "units record holds 1e-3 and 1e-9".
+       * The fault wrong_database_unit
+         (``tests/faults/wrong_database_unit.patch``), which must make
+         ``make readback`` fail. ``signoff faults`` caught it in
+         ``signoff run`` on commit 36918d3.
    * - 6
      - The worst critical charge of the D2RA row read "none up to 1000 fC"
-       by construction. A strike on one half never moves the other output,
-       so D2RA never has a least undetected charge, while for single-rail
-       rows that figure is the least upset charge.
+       by construction. A strike on one half never moves the other output, so
+       D2RA never has a least undetected charge, while for single-rail rows
+       that figure is the least upset charge.
      - medium
      - Each topology reports its least unmasked charge, its least undetected
        charge and its count of undetected cases (the architecture document,
        Section 6.4).
-     - The study table and ``doc/strike.rst`` give the three figures of
-       each row at both corners. The unit tests of ``tests/unit/test_strike.cpp``
-       hold the classifier to recorded waveforms of each outcome and to pairs
-       1 mV either side of VDD/2, and the row figures to the least of two
-       unequal cases in both orders. In the full sweep of commit 51c16a5 the
-       D2RA row reads a worst critical charge of 49.9 fC at typ and 36.2 fC
-       at slow, every one detected, and no undetected case up to 1000 fC.
+     - * ``tests/unit/test_strike.cpp``, "strike classifier reads each
+         recorded outcome of the D2RA cell and the kit AND2", "strike
+         classifier turns on a pair just past VDD/2, in each sense" and
+         "strike figures take the least charge of unequal cases in either
+         order".
+       * ``make strike`` on a clean clone of commit 51c16a5, 8 workers. The
+         D2RA row read a worst critical charge of 49.9 fC at typ and 36.2 fC
+         at slow, every case detected and none undetected up to 1000 fC.
    * - 7
      - The second-source checks could not catch a swapped strike sense or a
        swapped edge. A current source written the other way round integrates
        to the same Q, and the rise and fall of the kit NAND2 at the study
        point differ by only 28%.
      - medium
-     - A 10 fF capacitor precharged and struck with 5 fC must end at 0.7 V
+     - A precharged 10 fF capacitor struck with 5 fC must end at 0.7 V
        (n sense) or 0.5 V (p sense). The kit delay is compared at 0.0186 ns
        and 0.3 pF, where rise and fall differ by 47% (the architecture
        document, Sections 5 and 7).
-     - ``tests/char`` runs ``zurad char`` on the extracted sg13g2_nand2_1
-       and holds its A to Y delay at 0.0186 ns and 0.3 pF within 10% of the
-       kit's typical Liberty, rise and fall each, and asserts that the kit's
-       rise and fall there lie more than 20% apart. ``tests/study`` holds
-       each of the study's eight kit-row delays, from a driver's ramp
-       through sg13g2_inv_1 to Y or Z, to OpenSTA on the kit's Liberty at the
-       same transition and load within 10% at both corners. On commit
-       3699608 the study read them 2.6% to 7.1% faster than OpenSTA.
-       ``tests/strike`` strikes a node held only by 10 fF with 5 fC through
-       the sweep's own source line and requires 0.5 V within 5% and the
-       sensed charge within 1%, with its sign. It read 0.7000 V from 1.2 V
-       in the n sense and 0.5000 V from 0 V in the p sense, and 5.000 fC
-       each way (the tests stage of ``.ci/run`` on a clean clone of commit
-       2901d2b).
+     - * ``tests/char/test_second_sources.py``,
+         ``test_reference_delay_against_kit_liberty``,
+         ``test_delay_check_fails_on_swapped_edges`` and
+         ``test_delay_check_fails_when_the_kit_edges_are_close``.
+       * ``tests/study/test_second_sources.py``,
+         ``test_kit_delays_against_opensta``.
+       * ``tests/strike/test_strike_runs.cpp``, "strike of 5 fC moves a node
+         held by 10 fF by 0.5 V, down on n-diffusion and up on p-diffusion".
+         In the tests stage of ``.ci/run`` on a clean clone of commit
+         2901d2b, two cores, it read 0.7000 V from 1.2 V in the n sense,
+         0.5000 V from 0 V in the p sense and 5.000 fC each way.
    * - 8
      - Double-height cells were never abutted with kit cells. ``signoff``
        adds kit cells to abutment rows only on the kit site, and the kit
@@ -169,15 +149,10 @@ fix and what covers it at this landing.
      - Double-height cells name kit cells in ``library.abuts``, and their
        NWell and pSD end at the kit heights (the architecture document,
        Sections 3.2 and 5).
-     - ``signoff/zurad.toml`` names sg13g2_nand2_1, sg13g2_inv_1 and
-       sg13g2_fill_1 in ``library.abuts``. ``signoff abutment`` passes on
-       rows of 7.56 µm that hold zr_d2ra_andnand2_1 with itself and with
-       those kit cells, in every flip, and on rows of 3.78 µm that hold
-       zr_nand2_1, zr_maj3_1 and zr_filter_short_1 with each other and with
-       kit cells. NWell and pSD of the cell end at the kit heights at its
-       sides. In the routed block (``make block``) the kit's single-height
-       fill closes every gap beside the double-height cell in both of its
-       orientations, and ``signoff routed`` finds no DRC violation.
+     - * ``signoff abutment``, with sg13g2_nand2_1, sg13g2_inv_1 and
+         sg13g2_fill_1 in ``library.abuts`` of ``signoff/zurad.toml``.
+       * ``signoff routed`` on the block of ``make block``, where the kit
+         fill closes the gaps beside the double-height cell.
    * - 9
      - The TMR and filter rows had only the NAND output, while the kit row
        counted NAND2 and AND2. A tree of NAND-only gates computes
@@ -186,11 +161,13 @@ fix and what covers it at this landing.
      - The rival rows take their true output through zr_inv3_1, which counts
        in area, energy and strikes, and the trees use it (the architecture
        document, Sections 8 and 9).
-     - zr_inv3_1 is drawn (five sites) and passes every cell check. In
-       ``zurad study`` the TMR, filter short and filter long rows take Z from
-       zr_inv3_1, whose area, devices, delay and energy count in the row, and
-       the routed block of ``flow/zr_block.v`` uses it in its TMR and both
-       filter groups. The routed trees are pending (not built yet).
+     - * ``tests/unit/test_study.cpp``, "study rows start with the kit and use
+         the plan's cells".
+       * ``tests/study/test_trees.py``,
+         ``test_trees_hold_seven_gates_of_their_row``.
+       * ``make tree-sim``, which simulates each tree against the NAND and
+         AND of its eight inputs, and the faults tree_swapped_rails and
+         tree_wrong_cell, which must make it fail.
    * - 10
      - The study stimulus hid the input load. A D2RA input pair switches
        about 17 fF of gate against 5 fF for the kit, and an ideal ramp
@@ -199,16 +176,12 @@ fix and what covers it at this landing.
      - Every input is driven by a kit sg13g2_inv_1 from the ramp, whose
        delay and energy count, and the table gives the input capacitance
        (the architecture document, Section 8).
-     - ``zurad study`` drives every row input through a kit sg13g2_inv_1
-       from a 0.0966 ns ramp, on its own supply that the energy counts, and
-       measures the charge into each row input through a zero-volt source.
-       The input capacitance column is compared with two hand checks in
-       ``tests/study``: the kit row against the sum of the kit's Liberty pin
-       capacitances of its NAND2 and AND2 within 10% (0.7% over at typ and
-       3.3% over at slow on commit 3699608), and the
-       charge of a plain 0.2 pF capacitor within 1%. At the typical corner a
-       D2RA input takes 6.97 fF against 5.55 fF for a kit input, which feeds
-       two gates (``doc/study.rst``, made at commit a75664c).
+     - * ``tests/unit/test_study.cpp``, "study deck drives every D2RA pin
+         through a kit inverter".
+       * ``tests/study/test_second_sources.py``,
+         ``test_kit_input_capacitance_against_the_kit_liberty``.
+       * ``tests/study/test_capacitor.cpp``, "study energy of a plain
+         capacitor is C V^2, and its charge is C V".
    * - 11
      - The named faults arrived two steps after the parts they test, so CI
        would have passed two landings without them.
@@ -216,12 +189,10 @@ fix and what covers it at this landing.
      - The wrong-unit fault and the LVS halves of the layout faults come
        with the first layout, and the truth-table halves with the truth-table
        bench (the architecture document, Sections 10 and 13).
-     - The wrong-unit fault and the LVS halves of swapped_pair and
-       cut_inner_node are ``[[fault]]`` entries from the first layout on.
-       Their truth-table halves (swapped_pair_truth, cut_inner_node_truth)
-       and the checker fault complementary_faulty_point came with the truth
-       bench and the checker. ``signoff faults`` caught all six in
-       ``signoff run`` on commit 36918d3.
+     - * ``signoff faults`` on wrong_database_unit, swapped_pair,
+         cut_inner_node, swapped_pair_truth, cut_inner_node_truth and
+         complementary_faulty_point caught all six in ``signoff run`` on
+         commit 36918d3.
    * - 12
      - The plan gave 24 devices for adding A·B and C·D to the networks. The
        second pair, Y = A·(B + C) + C·D and Z = (A + C)·(B + D) + B·D, also
@@ -229,63 +200,55 @@ fix and what covers it at this landing.
      - low
      - The count is corrected, and the thesis pair is built because the
        mission asks for it (the architecture document, Section 2.2).
-     - The unit case of the second pair in ``tests/unit/test_logic.cpp``
-       passes the checker over all 16 points and finds 00 at 0011 and
-       1100.
+     - * ``tests/unit/test_logic.cpp``, "and-nand: second network pair of
+         architecture Section 2.2", which passes the checker and finds 00 at
+         0011 and 1100.
 
 
-2. Second review
-================
+2. Second review of the plan
+============================
 
-A second review of the plan (issue 6) found two more cases. Both hold for the
-plan as written, and neither was simulated because neither part exists yet.
-The following table gives each case with the rule that the part must follow
-when it is built.
+A second review of the plan found two more cases, which carry no severity.
+The following table gives each case with its fix and what covers it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 44 36 16
+   :widths: 4 35 26 35
 
    * - Case
      - Fault and failing case
-     - Rule
-     - Status
+     - Fix
+     - Covered by
    * - 1
      - The Liberty of zr_filter_short_1 and zr_filter_long_1 describes plain
-       buffers. OpenROAD ``remove_buffers`` can therefore delete a filter,
-       and ``repair_timing`` can remove one or replace the long filter with
-       the faster short one. The netlist stays logically equal, so timing,
-       DRC, LVS and gate-level simulation all pass while the transient filter
-       is gone or weaker.
-     - Both filters are marked ``dont_use`` in Liberty, and the library ships
-       a ``set_dont_touch`` script for their instances. A test must show that
-       ``remove_buffers`` and ``repair_timing`` leave every filter instance
-       of a routed tree unchanged.
-     - zr_filter_short_1 and zr_filter_long_1 are ``dont_use`` in Liberty,
-       and ``flow/zurad_dont_touch.tcl`` marks every filter instance
-       ``set_dont_touch``. ``tests/flow`` places a small block that holds
-       one filter of each kind on a path that misses a 0.2 ns clock: with
-       the script, ``remove_buffers`` and ``repair_timing`` leave both
-       filters in place, and without it ``remove_buffers`` deletes them.
-       In ORFS, the hooks of ``flow/orfs/zurad.mk`` keep both filters
-       through placement (row 21). Every cell is now ``dont_use``. The
-       routed trees will be placed by the same script when they are built.
+       buffers. OpenROAD ``remove_buffers`` can therefore delete a filter, and
+       ``repair_timing`` can remove one or put the short filter in place of
+       the long. The netlist stays logically equal, so timing, DRC, LVS and
+       gate-level simulation all pass with the filter gone or weaker.
+     - Both filters are ``dont_use`` in Liberty, and
+       ``flow/zurad_dont_touch.tcl`` marks every filter instance
+       ``set_dont_touch``. The ORFS hooks are row 21.
+     - * ``tests/flow/test_dont_touch.py``,
+         ``test_script_keeps_every_filter`` and
+         ``test_without_script_remove_buffers_deletes_filters``, on both
+         filter trees (14 filters) against a 0.2 ns clock.
+       * ``tests/unit/test_char.cpp``, "liberty: energy on Y only, dont_use
+         on the filter".
    * - 2
-     - The planned unit test holds the Liberty energies of one A edge to the
+     - The planned unit test held the Liberty energies of one A edge to the
        supply integral within 5%, so the tables would include the load
        energy. With 0.3 pF on Y and Z at 1.2 V, the rising output draws
-       C·V² = 0.3 pF × 1.44 V² = 432 fJ from VDD. OpenSTA adds ½·C·V² again
-       for each switching output net, which nearly doubles the reported
-       power.
-     - The characteriser (issue 4) books as Liberty energy the supply
-       integral less leakage and less ½·C·V² for each switching output load.
-       The unit test compares the Liberty energy plus those load terms with
-       the supply integral within 5%.
-     - ``zurad char`` books the supply integral less the leakage of the two
-       steady states and less ½·C·V² for each switching output. The unit
-       case and the ``tests/char`` case of row 3 hold that sum, and a
-       rising load still short of its rail at the end of the window is
-       charged in full.
+       C·V² = 432 fJ from VDD, and OpenSTA adds ½·C·V² again for each
+       switching output, which nearly doubles the reported power.
+     - Liberty energy is the supply integral less leakage and less ½·C·V²
+       for each switching output. The test compares the Liberty energy plus
+       those load terms with the supply integral within 5%.
+     - * ``tests/unit/test_char.cpp``, "decode: one A edge of the and-nand
+         sums to one supply integral" and "decode: a rising load short of its
+         rail is charged in full".
+       * ``tests/char/test_second_sources.py``,
+         ``test_d2ra_a_edge_energy_is_one_supply_integral`` and
+         ``test_nand2_switching_energy_is_half_cv2``.
 
 
 3. Review of the cell plans
@@ -293,12 +256,12 @@ when it is built.
 
 The cell plans were changed from hand-placed contacts, wires and pins to plans
 that name the devices of the schematic (the architecture document,
-Section 3.5). A review of that change found four faults. The following table
-gives each one with what covers it at this landing.
+Section 3.5). The following table gives the four faults that a review of that
+change found.
 
 .. list-table::
    :header-rows: 1
-   :widths: 3 36 6 27 28
+   :widths: 4 28 7 26 35
 
    * - No.
      - Fault and failing case
@@ -313,66 +276,67 @@ gives each one with what covers it at this landing.
        diffusion pieces with no route.
      - high
      - The engine keeps every refusal, and the faults are planted below them
-       in what it draws.
-     - ``tests/faults/swapped_pair.patch`` exchanges the A and B labels as
-       the engine writes them, and ``tests/faults/cut_inner_node.patch``
-       leaves the Metal1 route of nz_cd out of the drawing after the plan
-       has been checked with it. ``signoff faults`` judges both against lvs
-       in the run of ``signoff/zurad.toml``. Each refusal has a unit case in
-       ``tests/unit/test_refusals.cpp``, among them the AND-NAND plan with
-       the nz_cd route removed. The truth-table halves of both faults fail
-       ``spec:truth`` in ``signoff run`` on commit 36918d3, with 2 and 4
-       points off their rail.
+       in what it draws. The A and B pin labels are exchanged as written, and
+       the Metal1 route of nz_cd is left out.
+     - * ``tests/unit/test_refusals.cpp``, "refused: pin on the gate column of
+         another net" and "refused: net in two diffusion pieces with no
+         route".
+       * The faults swapped_pair and cut_inner_node
+         (``tests/faults/swapped_pair.patch``,
+         ``tests/faults/cut_inner_node.patch``) against lvs, and
+         swapped_pair_truth and cut_inner_node_truth against spec:truth.
+         ``signoff faults`` caught all four in ``signoff run`` on commit
+         36918d3.
    * - 14
      - A contact only where a slot's net left its row would have left ny_or,
        py_mid, nz_cd and pz_mid bare, so the clean cell would fail LVS with
        four opens and the cut-node fault would change nothing.
      - medium
      - A contact goes on every slot whose net reaches anything beyond it.
-     - The unit case "and-nand2 contacts by net" counts the contacts of every
-       net (ny_or 4, nz_cd 4, py_mid 9, pz_mid 6) and finds the five series
-       nodes bare. ``signoff lvs`` matches 22 devices and 8 ports.
+     - * ``tests/unit/test_layout.cpp``, "and-nand2 contacts by net", which
+         counts ny_or 4, nz_cd 4, py_mid 9 and pz_mid 6 and finds the five
+         series nodes bare.
+       * ``signoff lvs`` on zr_d2ra_andnand2_1.
    * - 15
      - Gate columns that carry no pin could not be joined, and a cut
        transmission-gate column needs two poly contacts in a gap of 620 nm
        that holds 780 nm of contact rules.
      - medium
      - Poly joins are written in the plan and refused where they meet
-       another net. Poly contacts are drawn at pins and at Metal1 gate
-       routes. Rows narrower than the template keep their outer edge, so
-       narrow devices on a cut column open the gap for contacts on the tracks
-       gap_low and gap_high.
-     - The AND-NAND plan joins its columns with three poly joins and passes
-       every layout check. The test plan zr_case_cut_poly_1 in
-       ``tests/cases`` (a 0.42 um NMOS and a 0.80 um PMOS on one cut column)
-       builds, and ``tests/unit/test_cases.cpp`` finds a contact on each part
-       and Gat.b between them. ``signoff drc`` judges a cut column on the
-       first library cell that has one (a pending row).
+       another net, and poly contacts are drawn at pins and Metal1 gate
+       routes. A row narrower than the template keeps its outer edge, so
+       narrow devices on a cut column leave room for contacts on gap_low and
+       gap_high.
+     - * ``tests/unit/test_refusals.cpp``, "refused: poly join between gates
+         of two nets", "builds: poly join between two columns of one net" and
+         "builds: library AND-NAND with every route".
+       * ``tests/unit/test_cases.cpp``, "cut column builds with a poly contact
+         on each part" and "cut column contacts sit on gap_low and gap_high",
+         on the test plan zr_case_cut_poly_1.
+       * ``signoff drc`` judges a cut column only on a library cell that has
+         one. None has yet, so the pending row plan:cut_column_drc stands.
    * - 16
      - The plan said that the column order sets the half spacing. Both rows
        of each half span the same columns in any order, so the spacings
-       (1.20 um and 2.94 um) follow from the template's row limits alone.
+       (1.20 µm and 2.94 µm) follow from the template's row limits alone.
      - low
      - The row limits set the spacing, and a spacing variant is a template
        parameter.
-     - The unit case "and-nand2 half spacing" derives both spacings from the
-       row limits of the double-row template, and
-       ``tests/readback/test_spacing.py`` measures them on the GDS with a
-       KLayout separation check.
-
+     - * ``tests/unit/test_layout.cpp``, "and-nand2 half spacing".
+       * ``tests/readback/test_spacing.py``, ``test_half_spacing``, a KLayout
+         separation check on the GDS.
 
 
 4. Review of the routed trees
 =============================
 
-The design review document gives four faults of the routed trees of the
-architecture document (Section 9), and the second source of the D2RA tree's
-delay found a fifth in the Liberty of the D2RA cell (row 24). The following
-table gives each one with what covers it at this landing.
+The routed trees of the architecture document (Section 9) were examined
+against the committed Verilog and schematics. The tree logic held, and the
+following table gives the four faults found.
 
 .. list-table::
    :header-rows: 1
-   :widths: 3 36 6 27 28
+   :widths: 4 28 7 26 35
 
    * - No.
      - Fault and failing case
@@ -384,88 +348,72 @@ table gives each one with what covers it at this landing.
        charge columns need the full strike sweep of about 330 decks, which
        only ``make`` runs.
      - high
-     - CI runs the study's area, delay, energy and tree tables and prints
-       the critical charge columns as not run.
-     - The study stage of ``.ci/run`` runs the area, delay, energy and
-       leakage tables at both corners and prints its minutes and ngspice
-       runs (0.6 minutes for 10 runs on two cores, commit 3699608). It reads
-       the strike summary of the full sweep when one is there, and CI, which
-       runs only the smoke set into its own folder, prints the three strike
-       columns as not run. ``make`` runs the full sweep ahead of the study,
-       and ``doc/study.rst`` names the sweep's commit. The tree table comes
-       from the trees stage of ``.ci/run`` (``make trees``), which runs
-       ahead of the study and prints its minutes, and the study prints it
-       at both corners.
+     - CI runs the study's area, delay, energy and tree tables and prints the
+       critical charge columns as not run. ``make`` runs the full sweep and
+       the whole table (the architecture document, Sections 4.4 and 11).
+     - * ``tests/unit/test_study.cpp``, "study table prints the strike
+         figures of its row, or not run".
+       * ``tests/unit/test_strike.cpp``, "strike summary is read back only
+         from a full sweep".
+       * The study stage of ``.ci/run`` on a clean clone of commit 3699608,
+         two cores, took 0.6 minutes for 10 ngspice runs.
    * - 18
-     - Tree figures taken from one shared block are dominated by port
-       wiring, and move whenever a cell is added to the block.
+     - Tree figures taken from one shared block, with its pins placed before
+       global placement, are dominated by port wiring and move whenever a
+       cell is added to the block.
      - medium
-     - Each tree is placed and routed alone, with its pins placed again
-       after global placement, and only nets between its own cells count.
-     - ``flow/zr_tree.tcl`` places and routes each tree alone at 40%
-       utilisation and places its pins again after global placement. Wire
-       counts only nets with no port and no driver on them, and the test of
-       ``tests/study/test_trees.py`` holds it to the routed segments of the
-       tree's DEF, summed apart from OpenROAD (the kit tree's 6 internal nets
-       are 32.2 µm in ``make trees`` on the work tree of commit a5827a3,
-       against 146.3 µm for the D2RA tree's 12). The routed block no longer
-       gives any tree figure.
+     - Each tree is placed and routed alone, with its pins placed again after
+       global placement, and wire length counts only the nets between the
+       tree's own cells (the architecture document, Section 9).
+     - * ``tests/study/test_trees.py``,
+         ``test_wire_is_the_routed_length_of_internal_nets`` and
+         ``test_def_reader_adds_manhattan_steps``.
+       * ``make trees`` on the work tree of commit a5827a3 gave 32.2 µm for
+         the 6 internal nets of the kit tree and 146.3 µm for the 12 of the
+         D2RA tree.
    * - 19
      - Tree delays timed from ideal port ramps hide each row's leaf input
        load.
      - low
-     - Every tree port is driven inside the netlist by a kit sg13g2_inv_1.
-     - The netlists of ``flow/trees`` drive every port through a kit
-       sg13g2_inv_1 (8 drivers, 16 on the D2RA tree), which
-       ``tests/study/test_trees.py`` counts, and OpenSTA times each tree
-       from the drivers' inputs at 0.0966 ns.
+     - Every tree port is driven inside the netlist by a kit sg13g2_inv_1,
+       and delays run from the drivers' inputs at 0.0966 ns (the
+       architecture document, Section 9).
+     - * ``tests/study/test_trees.py``,
+         ``test_trees_hold_seven_gates_of_their_row``, which counts 8
+         sg13g2_inv_1 drivers a tree and 16 on the D2RA tree.
+       * ``tests/trees/test_tree_sim.py``,
+         ``test_committed_trees_match_generator``.
    * - 20
      - The kit tree would be timed on IHP's Liberty and every rival on the
        project's own, so each ratio would divide the figures of two
        characterisers.
      - low
      - ``zurad char`` also characterises the kit's and2_1, nand2_1 and inv_1
-       into a reference Liberty that the tree STA reads.
-     - ``make char`` writes ``build/ref/lib/zurad_kitref_*.lib``, never
-       shipped, and ``make trees`` times every cell on Liberty from
-       ``zurad char``. ``tests/char`` holds the A arc of each reference cell
-       at 0.0186 ns and 0.3 pF to the kit's Liberty within 10% (0.6% to
-       2.1% at the typical corner). At 0.0966 ns and 0.0234 pF the
-       reference is 5.7% to 12.6% faster than the kit's Liberty at both
-       corners (the reference Liberty of ``make char`` on the work tree of
-       commit a5827a3), which is the spread between two extractions that
-       this row guards the ratios against.
-   * - 24
-     - Each D2RA output had timing arcs from both rails of each input
-       pair. In legal operation an output is moved by one rail alone (Y by
-       A and C, Z by B and D), and a tree delivers each pair skewed, so
-       OpenSTA timed the output from the later rail. On the routed D2RA
-       tree this gave 498.6 ps against 443.3 ps in ngspice on the same
-       path, outside the 10% of the second source (a work tree of commit
-       fda5d51, with the kit cells on the kit's Liberty).
-     - medium
-     - Liberty gives each D2RA output its function over the rails that move
-       it (Y = !(A&C), Z = !(B|D)) with arcs from those rails only, and
-       ``zurad char`` derives the rails from the transistor function.
-     - The ngspice second source of the D2RA tree's worst delay
-       (``tests/study/test_tree_delay.cpp``), 475.4 ps against 457.7 ps
-       from OpenSTA (ratio 1.039) on the work tree of commit a5827a3, the
-       unit tests of the kept arcs and of the Liberty function, and
-       ``signoff liberty``, ``logic`` and ``arcs`` on the regenerated views.
+       into a reference Liberty that the tree STA reads (the architecture
+       document, Section 9).
+     - * ``tests/char/test_second_sources.py``,
+         ``test_reference_delay_against_kit_liberty`` and
+         ``test_reference_library_is_kept_apart``.
+       * ``tests/unit/test_char.cpp``, "kit cell: the kit's pins and
+         functions, and an unknown cell refused" and "liberty: the reference
+         library is named apart from the shipped one".
+       * The reference Liberty of ``make char`` on the work tree of commit
+         a5827a3 is 5.7% to 12.6% faster than the kit's at 0.0966 ns and
+         0.0234 pF at both corners, which is the spread that this row keeps
+         out of the ratios.
 
 
-5. Findings of an ORFS run
-==========================
+5. Findings of the project's runs
+=================================
 
-A small design of flip-flops, an adder, two D2RA cells with kit inverters on
-B and D, a TMR triplet and two short filters was run through ORFS's own
-Makefile flow on the ihp-sg13g2 platform, with the library added as a user
-adds it. The flow routed without violations, and three faults showed. The
-following table gives each one with what covers it at this landing.
+Rows 21 to 23 came from a run of a small design through ORFS's own Makefile
+flow on the ihp-sg13g2 platform, with the library added as a user adds it. Row
+24 came from the ngspice second source of the routed D2RA tree's delay. The
+following table gives the four faults.
 
 .. list-table::
    :header-rows: 1
-   :widths: 3 36 6 27 28
+   :widths: 4 28 7 26 35
 
    * - No.
      - Fault and failing case
@@ -475,38 +423,36 @@ following table gives each one with what covers it at this landing.
    * - 21
      - ORFS deleted both filters without a warning (``RSZ-0026 Removed 2
        buffers`` in global placement), because the Liberty gives X the
-       function of A. Neither ``dont_use`` nor a Liberty ``dont_touch``
-       stops it, and ``set_dont_touch`` before the power grid leaves the
-       filters unpowered, because ``global_connect`` skips dont_touch
-       instances (``ODB-0383``).
+       function of A. Neither ``dont_use`` nor a Liberty ``dont_touch`` stops
+       it, and ``set_dont_touch`` before the power grid leaves the filters
+       unpowered, because ``global_connect`` skips dont_touch instances
+       (``ODB-0383``).
      - high
-     - ``flow/orfs/zurad.mk`` adds the library's views and sets three hooks:
-       dont_touch on every filter after synthesis, lifted before the power
-       grid and set again after it.
-     - ``make orfs-tests`` runs ``tests/orfs`` through ORFS to detailed
-       placement. Every filter and D2RA instance is placed, both filters'
-       VDD and VSS are connected, no buffer is removed and
-       ``check_placement`` is clean. A control run with the hooks emptied
-       loses both filters (``RSZ-0026 Removed 2 buffers`` in ``.ci/run`` on
-       a clean clone of commit 10e87d0).
+     - ``flow/orfs/zurad.mk`` adds the library's views and sets three hooks,
+       which mark every filter dont_touch after synthesis, lift it before the
+       power grid and set it again after.
+     - * ``tests/orfs/test_orfs.py`` in ``make orfs-tests``,
+         ``test_every_drawn_instance_is_placed``,
+         ``test_filter_supplies_are_connected``,
+         ``test_filters_stay_dont_touch``,
+         ``test_no_buffer_removed_and_no_site_unknown`` and
+         ``test_check_placement_is_clean``.
+       * Its control, ``test_without_hooks_the_filters_are_deleted``, printed
+         ``RSZ-0026 Removed 2 buffers`` in the tests stage of ``.ci/run`` on
+         a clean clone of commit 10e87d0.
    * - 22
      - With the LEF files read in name order, zr_d2ra_andnand2_1.lef came
-       ahead of zr_dh_site.lef (``ODB-0186`` unknown site, then
-       ``DPL-0036`` detailed placement failed).
+       ahead of zr_dh_site.lef (``ODB-0186`` unknown site, then ``DPL-0036``
+       detailed placement failed).
      - high
-     - The library ships one LEF, ``lef/zurad.lef``, with the site ahead of
-       every macro, as the kit ships its cells. The sign-off configuration,
-       the routed block and the dont_touch test read it.
-     - ``tests/flow/test_lef_order.py`` reads the kit's tech and cell LEF,
-       then the library's LEF files in name order, into OpenROAD and
-       legalises a D2RA cell with ``detailed_placement`` and a clean
-       ``check_placement``. Its control cuts the shipped LEF into a file a
-       macro and shows ``ODB-0186`` and ``DPL-0036``. The test first sorted
-       the kit's cell LEF in with the library's, so the order followed the
-       checkout's path: under ``/check`` the library came ahead of the
-       kit's CoreSite (``ODB-0186`` for every single-height cell, CI of
-       commit 7036371). The kit's LEF now comes first, as ORFS reads a
-       platform ahead of ``ADDITIONAL_LEFS``.
+     - The library ships one LEF, with the site ahead of every macro, read
+       after the kit's cell LEF as ORFS reads a platform.
+     - * ``tests/flow/test_lef_order.py``,
+         ``test_lef_files_read_in_name_order``,
+         ``test_double_height_cell_is_legalised`` and
+         ``test_site_after_its_macro_fails``.
+       * ``tests/unit/test_lef.cpp``, "library LEF: site ahead of every
+         macro".
    * - 23
      - Output pins carried no ANTENNADIFFAREA, so the router checked nets
        driven by library cells at the ratio for nets with no diffusion.
@@ -514,8 +460,32 @@ following table gives each one with what covers it at this landing.
        where the single drive cannot be upsized.
      - medium
      - Output pins carry the drawn source and drain diffusion of their net.
-       Every cell is ``dont_use``, with the reason given for each in the
-       datasheet (``doc/cells.rst``, Section 6).
-     - A unit case of ``tests/unit/test_lef.cpp`` holds Y of zr_nand2_1 to a
-       hand sum (0.8608 µm²). The ORFS test requires that synthesis adds no
-       ZURAD cell to those of the netlist, over an 8-bit adder.
+       Every cell is ``dont_use``, with the reason for each given in the cell
+       datasheet, Section 6.
+     - * ``tests/unit/test_lef.cpp``, "output diffusion area against a hand
+         sum" and "output diffusion of both halves of a D2RA cell".
+       * ``tests/orfs/test_orfs.py``,
+         ``test_synthesis_maps_nothing_onto_the_library``, over an 8-bit
+         adder.
+   * - 24
+     - Each D2RA output had timing arcs from both rails of each input pair.
+       In legal operation an output is moved by one rail alone (Y by A and
+       C, Z by B and D), and a tree delivers each pair skewed, so OpenSTA
+       timed the output from the later rail. On the routed D2RA tree this
+       gave 498.6 ps against 443.3 ps in ngspice on the same path (a work
+       tree of commit fda5d51).
+     - medium
+     - Liberty gives each D2RA output its function over the rails that move
+       it (Y = !(A&C), Z = !(B|D)) with arcs from those rails only, and
+       ``zurad char`` derives the rails from the transistor function.
+     - * ``tests/study/test_tree_delay.cpp``, "routed D2RA tree: ngspice on
+         the lumped SPEF within 10% of OpenSTA at typ". On the work tree of
+         commit a5827a3 it read 475.4 ps in ngspice against 457.7 ps from
+         OpenSTA (ratio 1.039).
+       * ``tests/unit/test_char.cpp``, "arcs: each D2RA output keeps the rail
+         that moves it alone", "arcs: a Liberty function must agree at legal
+         states and name the kept rails" and "liberty: a D2RA output gives
+         its function and arcs over the rails that move it".
+       * ``signoff liberty``, ``signoff logic`` and ``signoff arcs`` in
+         ``signoff run signoff/zurad.toml``.
+
