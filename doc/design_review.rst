@@ -489,3 +489,93 @@ following table gives the four faults.
        * ``signoff liberty``, ``signoff logic`` and ``signoff arcs`` in
          ``signoff run signoff/zurad.toml``.
 
+
+6. Review of the next release
+=============================
+
+The plan for the flip-flop, the clock edge detector and the six corners was
+examined against the requirements, the locked limits and the thesis, with
+schematic-level ngspice cases of the filters and the detector. The following
+table gives its five faults. None of them is covered yet, and each names the
+test or run that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 26 35
+
+   * - No.
+     - Fault and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - A filter tuned to reject its width at fast cannot pass its test pulse
+       at slow. Plain, stacked and MOS-loaded chains spread 2.40 to 2.49
+       times from fast to slow, and the rows allow 2.67 (short) and 2.5
+       (long) less the guard gate's overlap. A short filter that rejected
+       159 ps at fast rejected 389 ps at slow and passed a 400 ps pulse as
+       254 ps.
+     - high
+     - Each filter is sized against both rows, with a delay element that
+       spreads less than about 2.3 (short) and 2.2 (long), such as a
+       current-starved chain biased from a replica, shown on the schematic
+       at fast and slow before layout (the architecture document,
+       Section 7.2).
+     - Will be covered by the filter rows at typ, slow and fast, as
+       schematic items first, and by a case at the rejection plus 5%. Not
+       covered yet.
+   * - 26
+     - The six-corner budget did not add up. Ten cells at six corners are
+       five times the two-corner characterisation runs, so a third of the
+       two-corner cost a corner gives 23.5 minutes against 15. The sign-off's
+       30 minutes held only if its per-corner checks took under 0.7 of the
+       16.6 minutes measured.
+     - high
+     - Characterisation must cost a fifth of the two-corner cost a cell and
+       corner, and the budget counts the twelve cells of the release. The
+       fault stage was nearly all the C++ toolchain compiled again in each
+       fault's copy, so the build must survive the copy and compile only
+       what a patch touches (the architecture document, Section 11).
+     - Will be covered by the characterisation benchmark ``make char-bench``
+       (one corner's ngspice CPU seconds with the old deck settings and the
+       new) and by the minutes and run counts that ``.ci/run`` prints for
+       each stage on two cores. Not covered yet.
+   * - 27
+     - The detector held only by winning a race. Its multiplexer's selected
+       pair is the clock pair itself, so when CKN alone falls every pull-down
+       term is off until the select moves. CKO rose to 29% of VDD at typ for
+       a 50 ps pulse, against a limit of 20%.
+     - high
+     - Hold comes before the break by construction. The data pair is delayed
+       behind the select at every corner, or each output rail is held by a
+       guard gate (3% in the same runs), and F3 is shown by a simulation with
+       delays (the architecture document, Section 2.5).
+     - Will be covered by the ced_glitch bench on the schematic at typ, slow
+       and fast, with pulses of 50 ps to 5 ns on each rail in both senses at
+       the lightest load. Not covered yet.
+   * - 28
+     - The flip-flop sweep had Q = D in every state, so a strike on the clock
+       path that copies D into the slave read masked, and F4 read "no change"
+       by construction. A 100 fC strike on CKO with CK low, D = 1 and Q = 0
+       breaks the slave's select while its data pairs disagree.
+     - medium
+     - The sweep holds eight states, CK low with Q equal and unequal to D and
+       CK high with the master equal and unequal to D, each at D = 0 and 1
+       (the architecture document, Section 6.5).
+     - Will be covered by a case in ``tests/cases`` for the CKO strike above,
+       which must not come out masked, and by a unit test that the case list
+       holds all eight states. Not covered yet.
+   * - 29
+     - The kit flip-flop was classified as a dual-rail cell. In
+       sg13g2_dfrbp_1 a p-sense strike on net1 with Q = 1 pulls Q low while
+       Q_N stays low, which read detected although nothing checks the pair,
+       so the least undetected charge of the kit row was overstated. The plan
+       also named sg13g2_dfrbpq_1 in one section and sg13g2_dfrbp_1 in two
+       others.
+     - medium
+     - Every flip-flop row but D2RA is classified on its true output alone,
+       and sg13g2_dfrbp_1 with RESET_B high is named throughout (the
+       architecture document, Sections 2.5, 6.5 and 8.1).
+     - Will be covered by a classifier unit test in which Q crosses VDD/2 on
+       a single-rail row while Q_N stays, which must read undetected, and by
+       a sweep case on net1 of the kit flip-flop. Not covered yet.
