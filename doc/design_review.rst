@@ -6,7 +6,8 @@ The plan was examined by reviewers who had no part in it and were given only
 the requirements and the plan. Each reported only the faults that it could show
 with a failing case. The plan was fixed without easing any requirement, and
 the architecture document holds the fixed version. Each row below keeps its
-number from the review and names the test or run that covers it.
+number and names the test or run that covers it, or the one that will cover a
+fault of the next release.
 
 
 1. Review of the plan
