@@ -12,6 +12,21 @@ KIT_CELLS := sg13g2_nand2_1 sg13g2_and2_1 sg13g2_inv_1
 TREES     := kit d2ra tmr filter_short filter_long
 CORNERS   := typ slow
 
+# ---- FLOW_HOME ----------------------------------------------------------------------
+# The routed goals are refused while the makefile is read, because OpenROAD
+# would otherwise stop on a Tcl error only after the views and Liberty are built.
+FLOW_GOALS    := all trees block
+FLOW_PLATFORM := $(strip $(FLOW_HOME))/platforms/ihp-sg13g2
+
+ifneq ($(filter $(FLOW_GOALS),$(or $(MAKECMDGOALS),all)),)
+  ifeq ($(strip $(FLOW_HOME)),)
+    $(error FLOW_HOME is not set; make $(or $(filter $(FLOW_GOALS),$(MAKECMDGOALS)),all) needs it to name the flow folder of OpenROAD-flow-scripts)
+  endif
+  ifeq ($(wildcard $(FLOW_PLATFORM)/make_tracks.tcl),)
+    $(error FLOW_HOME=$(FLOW_HOME) holds no platforms/ihp-sg13g2/make_tracks.tcl)
+  endif
+endif
+
 .PHONY: all deps tools views cases extract char truth check strike strike-smoke strike-bench study test unit \
         readback bench-tests char-tests study-tests strike-tests flow-tests orfs-tests tree-sim trees block \
         signoff update-views update-study update-strike clean

@@ -2,6 +2,9 @@
 # zr_block.tcl : place and route of the ZURAD block
 # =============================================================================
 set kit      $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+if {![info exists ::env(FLOW_HOME)] || [string trim $::env(FLOW_HOME)] eq ""} {
+  error "FLOW_HOME is not set; it must name the flow folder of OpenROAD-flow-scripts"
+}
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 set build    [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : "build"}]
 set out      $build/block/zr_block

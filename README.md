@@ -16,7 +16,7 @@ The following commands are given on a fresh machine with the kit in `$PDK_ROOT`.
 | `make study` | `zurad study`: extracts every cell of the study's rows and writes the topology table at both corners to `build/study/` |
 | `make block` | places and routes the block of `flow/` with OpenROAD and streams its GDS with Magic |
 
-Further targets are `make views` (GDS, the library LEF and layout reports under `build/`), `make extract` (`signoff extract` of every drawn cell and the kit's sg13g2_nand2_1, sg13g2_and2_1 and sg13g2_inv_1 into `build/extracted/`), `make char` (Liberty and Verilog, and the kit reference Liberty under `build/ref/lib/`), `make truth` (the extracted D2RA truth tables), `make check` (the checker on the D2RA schematics), `make cases` (the test plans of `tests/cases` under `build/cases/`), `make trees` (each tree of `flow/trees` placed, routed, extracted and timed alone, under `build/trees/`), `make update-views` (copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`), `make update-study` (copies the study report into `doc/study.rst`), `make strike-smoke` (the strike smoke set of CI), `make strike-bench` (the full strike sweep timed apart, under `build/bench/`), `make update-strike` (copies the strike report into `doc/strike.rst`), `make flow-tests` (the dont_touch and LEF order tests in OpenROAD), `make orfs-tests` (the ORFS drop-in test), `make tree-sim` (the gate-level simulation of the trees of `flow/trees`) and `make signoff`.
+Further targets are `make views` (GDS, the library LEF and layout reports under `build/`), `make extract` (`signoff extract` of every drawn cell and the kit's sg13g2_nand2_1, sg13g2_and2_1 and sg13g2_inv_1 into `build/extracted/`), `make char` (Liberty and Verilog, and the kit reference Liberty under `build/ref/lib/`), `make truth` (the extracted D2RA truth tables), `make check` (the checker on the D2RA schematics), `make cases` (the test plans of `tests/cases` under `build/cases/`), `make trees` (each tree of `flow/trees` placed, routed, extracted and timed alone, under `build/trees/`), `make update-views` (copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`), `make update-study` (copies the study report into `doc/study.rst`), `make strike-smoke` (the strike smoke set of CI), `make strike-bench` (the full strike sweep timed apart, under `build/bench/`), `make update-strike` (copies the strike report into `doc/strike.rst`), `make flow-tests` (the dont_touch and LEF order tests in OpenROAD, and the refusal of the routed goals without `FLOW_HOME`), `make orfs-tests` (the ORFS drop-in test), `make tree-sim` (the gate-level simulation of the trees of `flow/trees`) and `make signoff`.
 
 ## 2. Required tools
 
@@ -29,10 +29,12 @@ The project needs the following tools. `tools/install-deps` installs the Debian 
 | CMake and g++ 12 | the `zurad` command |
 | ngspice | characterisation, truth tables, the study and the strike sweep (`zurad char`, `zurad truth`, `zurad study`, `zurad strike`), and called by `signoff` |
 | OpenSTA (`sta`), OpenROAD | the routed trees and their timing, the routed block, second source of the study's kit delays, the dont_touch and LEF order tests |
-| OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2), Yosys | the ORFS drop-in test of `tests/orfs` |
+| OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2), Yosys | the platform's routing tracks for the routed trees and block, and the ORFS drop-in test of `tests/orfs` |
 | Magic, Netgen, KLayout | called by `signoff` |
 | Icarus Verilog (`iverilog`, `vvp`) | gate-level simulation of the trees (`make tree-sim`) |
 | KLayout Python module, gdstk, pytest | independent GDS readers of the readback tests, and the bench and Liberty tests |
+
+`make`, `make trees` and `make block` stop with a message that names `FLOW_HOME` when it is unset or empty, or holds no `platforms/ihp-sg13g2/make_tracks.tcl`. The makefile refuses them as it is read, before the views, characterisation or OpenROAD run.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints, and no release is cut while that list holds a row.
 
