@@ -156,7 +156,7 @@ flow-tests:
 	$(PYTHON) -m pytest -q tests/flow
 
 # the shipped views through ORFS's own Makefile to detailed placement, with the
-# drop-in of flow/orfs
+# drop-in of flow/orfs, on the typ Liberty and again with CORNERS=slow fast
 orfs-tests:
 	ZURAD_BUILD=$(BUILD) $(PYTHON) -m pytest -q tests/orfs
 

@@ -13,11 +13,20 @@ ifeq ($(wildcard $(ZURAD_HOME)/lef/zurad.lef),)
   $(error zurad.mk: $(ZURAD_HOME)/lef/zurad.lef is missing; set ZURAD_HOME to the ZURAD checkout)
 endif
 
+ZURAD_TYP_LIB  := $(ZURAD_HOME)/lib/zurad_typ_1p20V_25C.lib
+ZURAD_SLOW_LIB := $(ZURAD_HOME)/lib/zurad_slow_1p08V_125C.lib
+ZURAD_FAST_LIB := $(ZURAD_HOME)/lib/zurad_fast_1p32V_m40C.lib
+$(foreach lib,$(ZURAD_TYP_LIB) $(ZURAD_SLOW_LIB) $(ZURAD_FAST_LIB),\
+  $(if $(wildcard $(lib)),,$(error zurad.mk: $(lib) is missing; the checkout ships the typ, slow and fast Liberty)))
+
 # ---- views ----------------------------------------------------------------------
 # GDS is built, not shipped: `make views` in the ZURAD checkout writes build/gds.
 export ADDITIONAL_LEFS      += $(ZURAD_HOME)/lef/zurad.lef
-export ADDITIONAL_TYP_LIBS  += $(ZURAD_HOME)/lib/zurad_typ_1p20V_25C.lib
-export ADDITIONAL_SLOW_LIBS += $(ZURAD_HOME)/lib/zurad_slow_1p08V_125C.lib
+# ORFS reads the slow and fast Liberty only for a design that names those
+# corners in CORNERS, and LIB_FILES (typ) otherwise.
+export ADDITIONAL_TYP_LIBS  += $(ZURAD_TYP_LIB)
+export ADDITIONAL_SLOW_LIBS += $(ZURAD_SLOW_LIB)
+export ADDITIONAL_FAST_LIBS += $(ZURAD_FAST_LIB)
 export ADDITIONAL_GDS       += $(wildcard $(ZURAD_HOME)/build/gds/zr_*.gds)
 export ADDITIONAL_SITES     += zr_dh_site
 ifeq ($(wildcard $(ZURAD_HOME)/build/gds/zr_*.gds),)

@@ -30,6 +30,10 @@ DRAWN = {
     "filter_long": "zr_filter_long_1",
 }
 FILTERS = {name for name, master in DRAWN.items() if master.startswith("zr_filter_")}
+LIBERTY = {"typ": "zurad_typ_1p20V_25C.lib", "slow": "zurad_slow_1p08V_125C.lib",
+           "fast": "zurad_fast_1p32V_m40C.lib"}
+# OpenROAD steps of the flow that load the design ahead of and at detailed placement
+PLACE_STEPS = ["2_1_floorplan", "3_3_place_gp", "3_4_place_resized", "3_5_place_dp"]
 
 
 class FlowError(RuntimeError):
@@ -92,6 +96,33 @@ def read_placed(placed):
     return found
 
 
+def step_logs(work):
+    """{step: text} of every step log of the flow run in work."""
+    folder = work / "logs" / PLATFORM / DESIGN / "base"
+    logs = {path.stem: path.read_text() for path in sorted(folder.glob("*.log"))}
+    missing = [step for step in PLACE_STEPS if step not in logs]
+    if missing:
+        raise FlowError(f"no log of {', '.join(missing)} in {folder}")
+    return logs
+
+
+def liberty_reads(text):
+    """(corner or None, file name) of each read_liberty that the flow logs."""
+    reads = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] != ["read_liberty"]:
+            continue
+        corner = words[words.index("-corner") + 1] if "-corner" in words else None
+        reads.append((corner, Path(words[-1]).name))
+    return reads
+
+
+def messages(text):
+    """Codes of the warnings and errors in a log, such as STA-1240."""
+    return set(re.findall(r"\[(?:WARNING|ERROR) (\w+-\d+)\]", text))
+
+
 @pytest.fixture(scope="module")
 def flow():
     placed, log = run_flow(build_dir() / "orfs" / "test", dict(os.environ))
@@ -105,6 +136,19 @@ def control():
     hooks = ["POST_SYNTH_TCL=", "PRE_PDN_TCL=", "POST_PDN_TCL="]
     placed, log = run_flow(build_dir() / "orfs" / "control", dict(os.environ), hooks)
     return read_placed(placed), log
+
+
+# The platform reads FAST_LIB_FILES only for a design whose CORNERS names fast.
+@pytest.fixture(scope="module")
+def corners():
+    work = build_dir() / "orfs" / "corners"
+    placed, _ = run_flow(work, dict(os.environ), ["CORNERS=slow fast"])
+    return read_placed(placed), step_logs(work)
+
+
+@pytest.fixture(scope="module")
+def flow_logs(flow):
+    return step_logs(build_dir() / "orfs" / "test")
 
 
 # ---- placed design ----------------------------------------------------------------
@@ -157,6 +201,46 @@ def test_without_hooks_the_filters_are_deleted(control):
             assert found["instances"][name]["master"] == master
 
 
+# ---- Liberty corners ----------------------------------------------------------------
+def test_default_flow_reads_the_typ_liberty_alone(flow_logs):
+    for step in PLACE_STEPS:
+        reads = liberty_reads(flow_logs[step])
+        assert (None, LIBERTY["typ"]) in reads, f"{step}: {reads}"
+        assert not [read for read in reads if read[1] in (LIBERTY["slow"], LIBERTY["fast"])], f"{step}: {reads}"
+
+
+def test_corners_read_the_fast_liberty_up_to_detailed_placement(corners):
+    _, logs = corners
+    for step in PLACE_STEPS:
+        reads = liberty_reads(logs[step])
+        assert ("fast", LIBERTY["fast"]) in reads, f"{step}: {reads}"
+        assert ("slow", LIBERTY["slow"]) in reads, f"{step}: {reads}"
+        assert ("fast", "sg13g2_stdcell_fast_1p32V_m40C.lib") in reads, f"{step}: {reads}"
+
+
+def test_corners_warn_on_no_library_liberty(corners):
+    _, logs = corners
+    for step, text in logs.items():
+        flagged = [line for line in text.splitlines()
+                   if re.search(r"\b(WARNING|ERROR)\b", line) and re.search(r"zurad_\w+\.lib", line)]
+        assert not flagged, f"{step}: {flagged[:5]}"
+
+
+def test_corners_add_no_warning(flow_logs, corners):
+    _, logs = corners
+    for step in PLACE_STEPS:
+        added = messages(logs[step]) - messages(flow_logs[step])
+        assert not added, f"{step}: {sorted(added)}"
+
+
+def test_corners_place_every_drawn_instance(corners):
+    found, _ = corners
+    for name, master in DRAWN.items():
+        assert found["instances"].get(name, {}).get("master") == master, name
+        assert found["instances"][name]["status"] == "PLACED", name
+    assert found["legal"] == "check_placement clean", found["legal"]
+
+
 # ---- runner and fragment refusals -------------------------------------------------
 def test_missing_flow_home_fails(tmp_path):
     with pytest.raises(FlowError, match="FLOW_HOME is not set"):
@@ -169,10 +253,26 @@ def test_missing_flow_home_fails(tmp_path):
         run_flow(tmp_path / "work", dict(os.environ, FLOW_HOME=str(tmp_path / "flow")))
 
 
+def test_messages_are_read_by_code():
+    log = ("[WARNING STA-1240] /lib/zurad_fast_1p32V_m40C.lib line 380, unknown port direction.\n"
+           "[ERROR GPL-0302] placement failed\nWARNING without a code\n")
+    assert messages(log) == {"STA-1240", "GPL-0302"}
+
+
+def test_missing_step_log_fails(tmp_path):
+    folder = tmp_path / "logs" / PLATFORM / DESIGN / "base"
+    folder.mkdir(parents=True)
+    for step in PLACE_STEPS[:-1]:
+        (folder / f"{step}.log").write_text(f"read_liberty -corner fast /lib/{LIBERTY['fast']}\n")
+    with pytest.raises(FlowError, match=f"no log of {PLACE_STEPS[-1]}"):
+        step_logs(tmp_path)
+
+
 def fragment(tmp_path, lines):
     design = tmp_path / "config.mk"
-    design.write_text("\n".join(lines + [f"include {ROOT / 'flow/orfs/zurad.mk'}",
-                                         "show:", "\t@echo $(ADDITIONAL_SITES) $(notdir $(ADDITIONAL_LEFS))", ""]))
+    show = ["show:", "\t@echo $(ADDITIONAL_SITES) $(notdir $(ADDITIONAL_LEFS))",
+            *[f"\t@echo {corner} $(notdir $(ADDITIONAL_{corner.upper()}_LIBS))" for corner in LIBERTY]]
+    design.write_text("\n".join(lines + [f"include {ROOT / 'flow/orfs/zurad.mk'}", *show, ""]))
     done = subprocess.run(["make", "-s", "-f", str(design), "show"], capture_output=True, text=True,
                           env={key: value for key, value in os.environ.items() if not key.endswith("_TCL")})
     return done.returncode, done.stdout + done.stderr
@@ -181,7 +281,24 @@ def fragment(tmp_path, lines):
 def test_fragment_sets_the_library(tmp_path):
     code, output = fragment(tmp_path, ["PLATFORM = ihp-sg13g2"])
     assert code == 0, output
-    assert output.split() == ["zr_dh_site", "zurad.lef"]
+    lines = output.splitlines()
+    assert lines[0].split() == ["zr_dh_site", "zurad.lef"]
+    assert lines[1:] == [f"{corner} {name}" for corner, name in LIBERTY.items()]
+
+
+# ORFS's own print target, so the platform's FAST_LIB_FILES is as the flow sees it.
+def test_fast_liberty_reaches_the_flow(tmp_path):
+    home = flow_home(os.environ)
+    done = subprocess.run(["make", "-s", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={ROOT / 'tests/orfs/config.mk'}",
+                           f"WORK_HOME={tmp_path}", "print-FAST_LIB_FILES"],
+                          cwd=tmp_path, capture_output=True, text=True,
+                          env={key: value for key, value in os.environ.items() if key != "MAKEFLAGS"})
+    assert done.returncode == 0, done.stderr[-2000:]
+    lines = [line for line in done.stdout.splitlines() if line.startswith("FAST_LIB_FILES:")]
+    assert len(lines) == 1, done.stdout[-2000:]
+    files = lines[0].split()[1:]
+    assert [Path(name).name for name in files] == ["sg13g2_stdcell_fast_1p32V_m40C.lib", LIBERTY["fast"]]
+    assert Path(files[1]) == ROOT / "lib" / LIBERTY["fast"]
 
 
 def test_fragment_refuses_another_platform(tmp_path):
@@ -200,3 +317,17 @@ def test_fragment_refuses_a_missing_library(tmp_path):
     code, output = fragment(tmp_path, ["PLATFORM = ihp-sg13g2", f"ZURAD_HOME = {tmp_path}"])
     assert code != 0
     assert "lef/zurad.lef is missing" in output
+
+
+@pytest.mark.parametrize("corner", list(LIBERTY))
+def test_fragment_refuses_a_missing_liberty(tmp_path, corner):
+    home = tmp_path / "zurad"
+    (home / "lef").mkdir(parents=True)
+    (home / "lib").mkdir()
+    shutil.copy(ROOT / "lef" / "zurad.lef", home / "lef")
+    for name in LIBERTY.values():
+        if name != LIBERTY[corner]:
+            (home / "lib" / name).write_text("library (stand_in) {\n}\n")
+    code, output = fragment(tmp_path, ["PLATFORM = ihp-sg13g2", f"ZURAD_HOME = {home}"])
+    assert code != 0
+    assert f"{home / 'lib' / LIBERTY[corner]} is missing" in output

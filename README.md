@@ -124,7 +124,7 @@ Both filters are buffers by function, so `flow/zurad_dont_touch.tcl` marks every
 
 ### 7.1 Use in ORFS
 
-The library is shipped as one LEF, `lef/zurad.lef`, with the site ahead of the macros, the two Liberty files of `lib/`, and GDS that `make views` builds under `build/gds`. The LEF is read after the kit's `sg13g2_stdcell.lef`, as ORFS reads `ADDITIONAL_LEFS` after the platform's, because its single-height cells name the kit's CoreSite. A design of OpenROAD-flow-scripts on the ihp-sg13g2 platform adds it with the following lines of its `config.mk`, after `PLATFORM` is set.
+The library is shipped as one LEF, `lef/zurad.lef`, with the site ahead of the macros, the Liberty files of `lib/`, and GDS that `make views` builds under `build/gds`. The LEF is read after the kit's `sg13g2_stdcell.lef`, as ORFS reads `ADDITIONAL_LEFS` after the platform's, because its single-height cells name the kit's CoreSite. A design of OpenROAD-flow-scripts on the ihp-sg13g2 platform adds it with the following lines of its `config.mk`, after `PLATFORM` is set.
 
 ```make
 export PLATFORM = ihp-sg13g2
@@ -132,7 +132,17 @@ ZURAD_HOME := /path/to/zurad
 include $(ZURAD_HOME)/flow/orfs/zurad.mk
 ```
 
-The fragment adds the views to `ADDITIONAL_LEFS`, `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS` and `ADDITIONAL_GDS`, and `zr_dh_site` to `ADDITIONAL_SITES`. It also sets three hooks of the flow, which keep every filter `dont_touch` from the synthesised netlist through routing while its supplies are connected. The following table gives them.
+The fragment adds the LEF to `ADDITIONAL_LEFS`, the GDS to `ADDITIONAL_GDS` and `zr_dh_site` to `ADDITIONAL_SITES`. It adds one Liberty file to each of the platform's three corners, as the following table gives, and a design is refused when one of them is missing from `lib/`.
+
+| Variable | Liberty | Process, VDD, temperature |
+|---|---|---|
+| `ADDITIONAL_TYP_LIBS` | `lib/zurad_typ_1p20V_25C.lib` | tt, 1.20 V, 25 °C |
+| `ADDITIONAL_SLOW_LIBS` | `lib/zurad_slow_1p08V_125C.lib` | ss, 1.08 V, 125 °C |
+| `ADDITIONAL_FAST_LIBS` | `lib/zurad_fast_1p32V_m40C.lib` | ff, 1.32 V, −40 °C |
+
+The platform builds `FAST_LIB_FILES` from the kit's fast Liberty and `ADDITIONAL_FAST_LIBS`, and `LIB_FILES` from the typ list alone. Synthesis always reads `LIB_FILES`. The OpenROAD steps read `LIB_FILES` too, unless the design sets `CORNERS` (for example `export CORNERS = slow fast`). Then ORFS's `scripts/read_liberty.tcl` reads each named corner's list with `read_liberty -corner` in every step that loads the design, from the synthesised netlist through floorplan, placement and routing. The slow and fast Liberty are therefore read only by a design that names those corners. OpenSTA needs every linked cell in each named corner, so a corner without the ZURAD Liberty stops the flow at its first OpenROAD step with STA-1112.
+
+The fragment also sets three hooks of the flow, which keep every filter `dont_touch` from the synthesised netlist through routing while its supplies are connected. The following table gives them.
 
 | Hook | Script | Effect |
 |---|---|---|
@@ -140,7 +150,7 @@ The fragment adds the views to `ADDITIONAL_LEFS`, `ADDITIONAL_TYP_LIBS`, `ADDITI
 | `PRE_PDN_TCL` | `flow/orfs/release_filters.tcl` | dont_touch lifted, so that `global_connect` connects VDD and VSS |
 | `POST_PDN_TCL` | `flow/zurad_dont_touch.tcl` | dont_touch set again for placement, clock tree and routing |
 
-A design that sets one of these hooks itself is refused with a message, and its own script must source the named one. `make orfs-tests` runs `tests/orfs/zr_orfs_test.v` through ORFS's Makefile to detailed placement. The design holds an adder and registers beside the D2RA cell with kit inverters on B and D, the TMR triplet with its voter and zr_inv3_1, and both filters. The test requires every drawn instance in the placed netlist, no further ZURAD cell from synthesis, both filters' VDD and VSS connected, no buffer removed and a clean `check_placement`. A control run with the hooks emptied on the command line loses both filters in global placement (`RSZ-0026 Removed 2 buffers` in the tests stage of `.ci/run` on a clean clone of commit 10e87d0).
+A design that sets one of these hooks itself is refused with a message, and its own script must source the named one. `make orfs-tests` runs `tests/orfs/zr_orfs_test.v` through ORFS's Makefile to detailed placement. The design holds an adder and registers beside the D2RA cell with kit inverters on B and D, the TMR triplet with its voter and zr_inv3_1, and both filters. The test requires every drawn instance in the placed netlist, no further ZURAD cell from synthesis, both filters' VDD and VSS connected, no buffer removed and a clean `check_placement`. Its step logs from floorplan to detailed placement must read the typ Liberty of `lib/` and no other. A second run with `CORNERS=slow fast` must read the slow and fast Liberty of `lib/` at their corners in each of those steps and place every drawn instance legally. Its logs must hold no warning or error that names a ZURAD Liberty, and its steps to detailed placement no warning or error code that the first run lacks. ORFS's own `print-FAST_LIB_FILES` on the test design must list the kit's fast Liberty and then the library's. A control run with the hooks emptied on the command line loses both filters in global placement (`RSZ-0026 Removed 2 buffers` in the tests stage of `.ci/run` on a clean clone of commit 10e87d0).
 
 ### 7.2 Tree netlists
 
@@ -216,5 +226,5 @@ CI runs a fixed smoke set, the kit and D2RA rows in the state a=1 c=1 at the typ
 | lef/ | the committed library LEF, generated by `zurad cells` and compared with the rebuilt one |
 | lib/, verilog/ | committed Liberty and Verilog views, generated by `zurad char` and compared with the rebuilt ones |
 | signoff/ | `zurad.toml` and the pending list |
-| tests/ | unit tests, readback tests, bench tests (`tests/benches/`), Liberty second sources (`tests/char/`), study second sources (`tests/study/`), strike runs (`tests/strike/`), the dont_touch test (`tests/flow/`), the tree simulation (`tests/trees/`), test plans, stand-in cells and recorded strike waveforms (`tests/cases/`), Table 3.1 of the thesis (`tests/fixtures/`), fault patches (`tests/faults/`) |
+| tests/ | unit tests, readback tests, bench tests (`tests/benches/`), Liberty second sources (`tests/char/`), study second sources (`tests/study/`), strike runs (`tests/strike/`), the dont_touch, LEF order and FLOW_HOME tests (`tests/flow/`), the ORFS drop-in test (`tests/orfs/`), the tree simulation (`tests/trees/`), test plans, stand-in cells and recorded strike waveforms (`tests/cases/`), Table 3.1 of the thesis (`tests/fixtures/`), fault patches (`tests/faults/`) |
 | doc/ | the cell datasheet, the study report (generated by `zurad study`), the strike report (generated by `zurad strike`) and the design review table |
