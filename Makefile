@@ -1,16 +1,16 @@
 # =============================================================================
 # Makefile : build, views, tests and sign-off of the ZURAD library
 # =============================================================================
-BUILD     ?= build
-CMAKE_DIR := $(BUILD)/cmake
-ZURAD     := $(CMAKE_DIR)/zurad
-PYTHON    ?= python3
-JOBS      ?= $(shell nproc)
+BUILD         ?= build
+CMAKE_DIR     := $(BUILD)/cmake
+ZURAD         := $(CMAKE_DIR)/zurad
+PYTHON        ?= python3
+JOBS          ?= $(shell nproc)
 
-CELLS     := zr_d2ra_andnand2_1 zr_maj3_1 zr_filter_short_1 zr_nand2_1 zr_inv3_1 zr_filter_long_1
-KIT_CELLS := sg13g2_nand2_1 sg13g2_and2_1 sg13g2_inv_1
-TREES     := kit d2ra tmr filter_short filter_long
-CORNERS   := typ slow
+CELLS         := zr_d2ra_andnand2_1 zr_maj3_1 zr_filter_short_1 zr_nand2_1 zr_inv3_1 zr_filter_long_1
+KIT_CELLS     := sg13g2_nand2_1 sg13g2_and2_1 sg13g2_inv_1
+TREES         := kit d2ra tmr filter_short filter_long
+STUDY_CORNERS := typ slow
 
 # ---- FLOW_HOME ----------------------------------------------------------------------
 # The routed goals are refused while the makefile is read, because OpenROAD
@@ -27,7 +27,7 @@ ifneq ($(filter $(FLOW_GOALS),$(or $(MAKECMDGOALS),all)),)
   endif
 endif
 
-.PHONY: all deps tools views cases extract char truth check strike strike-smoke strike-bench study test unit \
+.PHONY: all deps tools views cases extract char truth check strike strike-smoke strike-bench char-bench study test unit \
         readback bench-tests char-tests study-tests strike-tests flow-tests orfs-tests tree-sim datasheet-tests \
         trees block datasheet signoff update-views update-study update-strike clean
 
@@ -93,6 +93,19 @@ strike-bench: tools extract views
 	@tail -n 2 $(BUILD)/bench/strike.log
 	@echo "strike-bench: $(JOBS) workers on $$(nproc) cores"
 
+# one corner characterised with the fixed steps of the two-corner library and
+# again with adaptive steps, in ngspice CPU seconds; a benchmark, not a test
+BENCH_CORNER ?= slow
+
+char-bench: tools extract
+	rm -rf $(BUILD)/bench/char_fixed $(BUILD)/bench/char_adaptive
+	mkdir -p $(BUILD)/bench/char_fixed $(BUILD)/bench/char_adaptive
+	$(ZURAD) char --corner $(BENCH_CORNER) --stepping fixed --jobs $(JOBS) --out $(BUILD)/bench/char_fixed \
+	  > $(BUILD)/bench/char_fixed/char.txt
+	$(ZURAD) char --corner $(BENCH_CORNER) --jobs $(JOBS) --out $(BUILD)/bench/char_adaptive \
+	  > $(BUILD)/bench/char_adaptive/char.txt
+	$(PYTHON) tools/char_bench.py $(BUILD)/bench/char_fixed $(BUILD)/bench/char_adaptive
+
 # the checker on every D2RA schematic, before any layout
 check: tools
 	$(ZURAD) check
@@ -135,6 +148,7 @@ $(BUILD)/lib/zurad_typ_1p20V_25C.lib $(BUILD)/ref/lib/zurad_kitref_typ_1p20V_25C
 
 char-tests: $(BUILD)/lib/zurad_typ_1p20V_25C.lib $(BUILD)/ref/lib/zurad_kitref_typ_1p20V_25C.lib
 	ZURAD_BUILD=$(BUILD) $(PYTHON) -m pytest -q tests/char
+	$(PYTHON) -m pytest -q tests/char_tools
 
 # the study's energy on a plain capacitor, its table against OpenSTA, LEF and
 # kit data, the tree table against netlists and routed DEF, and the D2RA tree's
@@ -195,7 +209,10 @@ block: views
 # ---- routed trees -------------------------------------------------------------------
 # Each tree is placed, routed and extracted alone, then timed at both corners on
 # the library's Liberty and the kit cells' reference Liberty from zurad char.
-liberty = $(wildcard $(BUILD)/lib/zurad_$(1)_*.lib) $(wildcard $(BUILD)/ref/lib/*_$(1)_*.lib)
+# The corner names the library exactly, since typ_1p50V shares the prefix typ.
+LIBERTY_typ  := typ_1p20V_25C
+LIBERTY_slow := slow_1p08V_125C
+liberty = $(BUILD)/lib/zurad_$(LIBERTY_$(1)).lib $(BUILD)/ref/lib/zurad_kitref_$(LIBERTY_$(1)).lib
 
 trees: views $(BUILD)/lib/zurad_typ_1p20V_25C.lib $(BUILD)/ref/lib/zurad_kitref_typ_1p20V_25C.lib
 	@start=$$(date +%s); \
@@ -207,13 +224,13 @@ trees: views $(BUILD)/lib/zurad_typ_1p20V_25C.lib $(BUILD)/ref/lib/zurad_kitref_
 	    || { tail -n 20 $(BUILD)/trees/$$tree/openroad.log; exit 1; }; \
 	  test -s $(BUILD)/trees/$$tree/tree.txt \
 	    || { echo "trees: $$tree wrote no tree.txt"; exit 1; }; \
-	  $(foreach corner,$(CORNERS),\
+	  $(foreach corner,$(STUDY_CORNERS),\
 	  TREE=$$tree CORNER=$(corner) BUILD=$(BUILD) LIBERTY="$(call liberty,$(corner))" \
 	    sta -exit flow/zr_tree_sta.tcl > $(BUILD)/trees/$$tree/sta_$(corner).log 2>&1 \
 	    || { tail -n 20 $(BUILD)/trees/$$tree/sta_$(corner).log; exit 1; }; \
 	  grep -q '^worst ' $(BUILD)/trees/$$tree/sta_$(corner).txt \
 	    || { echo "trees: $$tree has no worst path at $(corner)"; exit 1; };) \
-	  echo "trees: $$tree worst$(foreach corner,$(CORNERS), $(corner) $$(sed -n 's/^worst *//p' $(BUILD)/trees/$$tree/sta_$(corner).txt | tr -s ' ') ns)"; \
+	  echo "trees: $$tree worst$(foreach corner,$(STUDY_CORNERS), $(corner) $$(sed -n 's/^worst *//p' $(BUILD)/trees/$$tree/sta_$(corner).txt | tr -s ' ') ns)"; \
 	done; \
 	echo "trees: $(words $(TREES)) trees in $$(( $$(date +%s) - start )) s, $(JOBS) threads on $$(nproc) cores"
 

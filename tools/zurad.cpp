@@ -39,14 +39,16 @@ const char* const kUsage =
     "          --cells DIR (default: cells) into DIR/gds, DIR/lef/zurad.lef and DIR/layout\n"
     "          (--out DIR, default: build)\n"
     "usage: zurad char [--out DIR] [--cells DIR] [--extracted DIR] [--limits FILE]\n"
-    "                  [--corner NAME] [--jobs N] [--kit] [CELL ...]\n"
+    "                  [--corner NAME] [--jobs N] [--stepping fixed|adaptive] [--kit] [CELL ...]\n"
     "  char    characterise the cells (default: all) on their extracted netlists\n"
     "          (--extracted DIR, default: build/extracted) at the corners of\n"
     "          --limits FILE (default: signoff/zurad.limits.toml), and write\n"
     "          DIR/lib/LIBRARY.lib for each corner and DIR/verilog/CELL.v; with no\n"
     "          cell named, the kit cells sg13g2_and2_1, sg13g2_nand2_1 and\n"
     "          sg13g2_inv_1 go to the reference Liberty DIR/ref/lib/LIBRARY.lib, which\n"
-    "          is not shipped; --kit takes only the named kit cells\n"
+    "          is not shipped; --kit takes only the named kit cells; --stepping fixed\n"
+    "          runs the decks with the fixed steps of the two-corner library, for\n"
+    "          the benchmark (default: adaptive)\n"
     "usage: zurad truth [--out DIR] [--extracted DIR] [--limits FILE] [--jobs N] [CELL ...]\n"
     "       zurad truth --signoff CELL\n"
     "  truth   every input point of the D2RA cells (default: all) on their extracted\n"
@@ -132,7 +134,7 @@ int cells_command(const std::vector<std::string>& args) {
 int char_command(const std::vector<std::string>& args) {
     namespace ch = zurad::characteriser;
     const Arguments parsed =
-        parse_arguments(args, {"--out", "--cells", "--extracted", "--limits", "--corner", "--jobs"}, {"--kit"});
+        parse_arguments(args, {"--out", "--cells", "--extracted", "--limits", "--corner", "--jobs", "--stepping"}, {"--kit"});
     const fs::path out_dir = parsed.value("--out", "build");
     const fs::path schematics = parsed.value("--cells", "cells");
     const fs::path extracted = parsed.value("--extracted", "build/extracted");
@@ -140,6 +142,8 @@ int char_command(const std::vector<std::string>& args) {
     const std::string only_corner = parsed.value("--corner", "");
     const int workers = parsed.count("--jobs", zurad::spice::default_workers());
     const bool kit = parsed.flags.count("--kit") != 0;
+    const std::string stepping = parsed.value("--stepping", "adaptive");
+    if (stepping != "fixed" && stepping != "adaptive") throw std::invalid_argument("--stepping takes fixed or adaptive, not " + stepping);
 
     if (kit && parsed.names.empty()) throw std::invalid_argument("--kit needs the kit cells named");
 
@@ -165,6 +169,7 @@ int char_command(const std::vector<std::string>& args) {
     plan.extracted = extracted;
     plan.runs = out_dir / "runs";
     plan.workers = workers;
+    plan.stepping = stepping == "fixed" ? ch::Stepping::fixed : ch::Stepping::adaptive;
 
     const auto data = ch::characterise(plan, std::cout);
 

@@ -117,7 +117,7 @@ std::vector<std::vector<CellData>> characterise(const Plan& plan, std::ostream& 
         for (const auto& cell : plan.cells) {
             const fs::path netlist = plan.extracted / (cell.name + ".spice");
             if (!fs::exists(netlist)) throw std::runtime_error("no extracted netlist " + netlist.string() + " (signoff extract)");
-            auto decks = jobs(cell, corner, fs::absolute(netlist).string());
+            auto decks = jobs(cell, corner, fs::absolute(netlist).string(), plan.stepping);
             spans.emplace_back(all.size(), decks.size());
             all.insert(all.end(), decks.begin(), decks.end());
         }
@@ -126,7 +126,9 @@ std::vector<std::vector<CellData>> characterise(const Plan& plan, std::ostream& 
     const auto start = std::chrono::steady_clock::now();
     const auto results = spice::run_jobs(all, plan.runs, plan.workers);
     const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    log << "zurad char: " << all.size() << " ngspice runs on " << plan.workers << " workers in " << seconds << " s\n";
+    log << "zurad char: " << all.size() << " ngspice runs on " << plan.workers << " workers in " << seconds << " s, "
+        << spice::cpu_seconds(results) << " ngspice CPU s, " << (plan.stepping == Stepping::fixed ? "fixed" : "adaptive")
+        << " steps, " << spice::available_cores() << " cores\n";
 
     std::vector<std::vector<CellData>> data(plan.corners.size());
     std::size_t span = 0;

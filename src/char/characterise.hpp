@@ -32,6 +32,7 @@ struct Plan {
     std::filesystem::path extracted;  // CELL.spice from signoff extract
     std::filesystem::path runs;       // one folder a deck
     int workers = 1;
+    Stepping stepping = Stepping::adaptive;
 };
 
 // Runs every deck of every cell at every corner in one pool, and returns the

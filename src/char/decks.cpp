@@ -17,10 +17,12 @@ namespace {
 
 using spice::lower;
 
-constexpr double kCapacitanceSlew = 0.0966;  // ns
+constexpr std::size_t kCapacitanceSlewIndex = 1;  // 0.0966 ns, the study's input transition
 constexpr double kCapacitanceLoad = 0.0234;  // pF
 constexpr double kSettledShare = 0.02;       // of vdd, at the end of a window
 constexpr int kMostSteps = 40000;            // stop / step of one deck
+constexpr double kLeastStepNs = 0.05;        // adaptive decks
+constexpr double kMostStepNs = 0.2;
 
 using spice::nanoseconds;
 using spice::number;
@@ -29,14 +31,18 @@ std::string job_name(const CellSpec& cell, const spice::Corner& corner, const st
     return cell.name + "_" + corner.name + "_" + what;
 }
 
-// rises at start, falls at the end of the first window
-std::string pwl(const Window& window, bool rising_first, double vdd) {
+// rises at the start of each window and falls at the end of its first half
+std::string pwl(const std::vector<Window>& windows, bool rising_first, double vdd) {
     const double first = rising_first ? 0 : vdd;
     const double second = rising_first ? vdd : 0;
     std::ostringstream out;
-    out << "pwl(0 " << number(first) << " " << nanoseconds(window.start_ns) << " " << number(first) << " "
-        << nanoseconds(window.start_ns + window.ramp_ns) << " " << number(second) << " " << nanoseconds(window.rise_end_ns()) << " "
-        << number(second) << " " << nanoseconds(window.rise_end_ns() + window.ramp_ns) << " " << number(first) << ")";
+    out << "pwl(0 " << number(first);
+    for (const Window& window : windows) {
+        out << " " << nanoseconds(window.start_ns) << " " << number(first) << " " << nanoseconds(window.start_ns + window.ramp_ns) << " "
+            << number(second) << " " << nanoseconds(window.rise_end_ns()) << " " << number(second) << " "
+            << nanoseconds(window.rise_end_ns() + window.ramp_ns) << " " << number(first);
+    }
+    out << ")";
     return out.str();
 }
 
@@ -64,13 +70,17 @@ std::string tran(const Window& window) {
     const double steps = window.stop_ns() / window.step_ns;
     if (steps > kMostSteps) throw std::invalid_argument("a deck of " + std::to_string(static_cast<long>(steps)) + " steps is too long");
     std::ostringstream out;
+    // The default chgtol of 10 fC exceeds the whole charge of a 1 fF load,
+    // so the error control would not see the smallest load's edge at all.
+    // A trtol of 0.5 keeps every figure of the fixed-step decks within 2%.
+    if (window.stepping == Stepping::adaptive) out << ".option trtol=0.5 chgtol=1e-17\n";
     out << ".tran " << nanoseconds(window.step_ns) << " " << nanoseconds(window.stop_ns()) << " 0 " << nanoseconds(window.step_ns) << "\n";
     return out.str();
 }
 
-// figure names of the arc decks
-std::string key(const std::string& kind, std::size_t instance_index, const std::string& output, int edge) {
-    std::string name = kind + "_" + std::to_string(instance_index);
+// figure names of the arc deck: kind, slew, instance, output, edge
+std::string key(const std::string& kind, std::size_t slew, std::size_t instance_index, const std::string& output, int edge) {
+    std::string name = kind + "_" + std::to_string(slew) + "_" + std::to_string(instance_index);
     if (!output.empty()) name += "_" + lower(output);
     if (edge > 0) name += "_" + std::to_string(edge);
     return name;
@@ -93,98 +103,26 @@ double figure(const spice::Result& result, const std::string& name) {
     return found->second;
 }
 
-// ---- arc deck --------------------------------------------------------------------
-spice::Job arc_job(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist, const Group& group,
-                   std::size_t slew_index) {
-    const Window window = window_of(kSlews[slew_index]);
-    const double vdd = corner.vdd;
-    spice::Job job;
-    job.name = job_name(cell, corner, group.leading + "_" + std::to_string(slew_index));
-
-    std::ostringstream deck;
-    deck << deck_head(cell, corner, netlist, "arcs of " + group.leading + ", slew " + number(kSlews[slew_index]) + " ns");
-    deck << "vhi hi 0 " << number(vdd) << "\n";
-    deck << "vlead lead 0 " << pwl(window, true, vdd) << "\n";
-    if (!group.partner.empty()) deck << "vpartner partner 0 " << pwl(window, false, vdd) << "\n";
-
-    std::ostringstream measures;
-    for (std::size_t side_index = 0; side_index < group.sides.size(); ++side_index) {
-        const Levels& side = group.sides[side_index];
-        for (std::size_t load_index = 0; load_index < kLoads.size(); ++load_index) {
-            const std::size_t k = side_index * kLoads.size() + load_index;
-            const std::string supply = "sup" + std::to_string(k);
-            std::map<std::string, std::string> nodes{{"VDD", supply}, {"VSS", "0"}};
-            for (const auto& [pin, level] : side) nodes[pin] = level ? "hi" : "0";
-            nodes[group.leading] = "lead";
-            if (!group.partner.empty()) nodes[group.partner] = "partner";
-            for (const auto& output : cell.outputs) {
-                const std::string node = "out" + std::to_string(k) + "_" + lower(output.name);
-                nodes[output.name] = node;
-                deck << "c" << k << "_" << lower(output.name) << " " << node << " 0 " << number(kLoads[load_index]) << "p\n";
-            }
-            deck << "v" << supply << " " << supply << " 0 " << number(vdd) << "\n";
-            deck << instance(cell, std::to_string(k), nodes);
-
-            for (const auto& output : cell.outputs) {
-                bool rises_with_leading = false;
-                if (!toggles(cell, group, side, output, &rises_with_leading)) continue;
-                const std::string node = "v(out" + std::to_string(k) + "_" + lower(output.name) + ")";
-                for (const Edge& edge : edges(window)) {
-                    const bool rises = (edge.number == 1) == rises_with_leading;
-                    const std::string sense = rises ? "rise=1" : "fall=1";
-                    const std::string input_sense = edge.number == 1 ? "rise=1" : "fall=1";
-                    const std::string td = " td=" + nanoseconds(edge.from_ns) + " ";
-                    const std::string d = key("d", k, output.name, edge.number);
-                    const std::string t = key("t", k, output.name, edge.number);
-                    const std::string v = key("v", k, output.name, edge.number);
-                    measures << ".meas tran " << d << " trig v(lead) val=" << number(vdd / 2) << td << input_sense
-                             << " targ " << node << " val=" << number(vdd / 2) << td << sense << "\n";
-                    measures << ".meas tran " << t << " trig " << node << " val=" << number((rises ? 0.2 : 0.8) * vdd) << td << sense
-                             << " targ " << node << " val=" << number((rises ? 0.8 : 0.2) * vdd) << td << sense << "\n";
-                    measures << ".meas tran " << v << " find " << node << " at=" << nanoseconds(edge.to_ns - 0.01) << "\n";
-                    job.wanted.insert(job.wanted.end(), {d, t, v});
-                }
-            }
-            const std::string current = "i(v" + supply + ")";
-            for (const Edge& edge : edges(window)) {
-                const std::string q = key("q", k, "", edge.number);
-                measures << ".meas tran " << q << " integ " << current << " from=" << nanoseconds(edge.from_ns) << " to=" << nanoseconds(edge.to_ns) << "\n";
-                job.wanted.push_back(q);
-            }
-        }
-    }
-    deck << tran(window) << measures.str() << ".end\n";
-    job.deck = deck.str();
-    return job;
-}
-
-// ---- pin capacitance deck ---------------------------------------------------------
-spice::Job capacitance_job(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist,
-                           const std::vector<Group>& all) {
-    const Window window = window_of(kCapacitanceSlew);
-    const double vdd = corner.vdd;
-    spice::Job job;
-    job.name = job_name(cell, corner, "pins");
-
-    std::ostringstream deck;
-    deck << deck_head(cell, corner, netlist, "pin capacitance");
-    deck << "vhi hi 0 " << number(vdd) << "\n";
-    std::ostringstream measures;
+// ---- pin capacitance -------------------------------------------------------------
+// One instance a group at the study load, each pin of the group on a source
+// of its own, whose charge over each edge gives the pin's capacitance
+void pin_capacitance(const CellSpec& cell, const std::vector<Group>& all, const Window& window, double vdd,
+                     std::ostringstream& deck, std::ostringstream& measures, spice::Job& job) {
     for (std::size_t k = 0; k < all.size(); ++k) {
         const Group& group = all[k];
         std::map<std::string, std::string> nodes{{"VDD", "hi"}, {"VSS", "0"}};
         for (const auto& [pin, level] : group.sides.front()) nodes[pin] = level ? "hi" : "0";
         for (const auto& output : cell.outputs) {
-            const std::string node = "out" + std::to_string(k) + "_" + lower(output.name);
+            const std::string node = "pout" + std::to_string(k) + "_" + lower(output.name);
             nodes[output.name] = node;
-            deck << "c" << k << "_" << lower(output.name) << " " << node << " 0 " << number(kCapacitanceLoad) << "p\n";
+            deck << "cp" << k << "_" << lower(output.name) << " " << node << " 0 " << number(kCapacitanceLoad) << "p\n";
         }
         for (const std::string& pin : {group.leading, group.partner}) {
             if (pin.empty()) continue;
             const bool leading = pin == group.leading;
             const std::string node = "in_" + lower(pin);
             nodes[pin] = node;
-            deck << "vp_" << lower(pin) << " " << node << " 0 " << pwl(window, leading, vdd) << "\n";
+            deck << "vp_" << lower(pin) << " " << node << " 0 " << pwl({window}, leading, vdd) << "\n";
             const Edge rise = leading ? edges(window)[0] : edges(window)[1];
             const Edge fall = leading ? edges(window)[1] : edges(window)[0];
             const std::string current = "i(vp_" + lower(pin) + ")";
@@ -195,13 +133,94 @@ spice::Job capacitance_job(const CellSpec& cell, const spice::Corner& corner, co
         }
         deck << instance(cell, "p" + std::to_string(k), nodes);
     }
-    deck << tran(window) << measures.str() << ".end\n";
+}
+
+// ---- arc deck --------------------------------------------------------------------
+// Instance k: the groups in order, each side state of a group in turn, the
+// seven loads of a side state in turn
+std::size_t first_instance(const std::vector<Group>& all, std::size_t group_index) {
+    std::size_t first = 0;
+    for (std::size_t g = 0; g < group_index; ++g) first += all[g].sides.size() * kLoads.size();
+    return first;
+}
+
+// One deck holds every group of the cell, and the slews follow one another in
+// time. The groups' edges come at the same times, so one group's time steps
+// serve the others, and the instances are set up once for all seven slews.
+spice::Job arc_job(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist, const std::vector<Group>& all,
+                   Stepping stepping) {
+    const std::vector<Window> windows = slots(stepping);
+    const double vdd = corner.vdd;
+    spice::Job job;
+    job.name = job_name(cell, corner, "arcs");
+
+    std::ostringstream deck;
+    deck << deck_head(cell, corner, netlist, "arcs at seven slews and pin capacitance");
+    deck << "vhi hi 0 " << number(vdd) << "\n";
+    std::ostringstream measures;
+    for (std::size_t group_index = 0; group_index < all.size(); ++group_index) {
+        const Group& group = all[group_index];
+        const std::string lead = "lead" + std::to_string(group_index);
+        const std::string partner = "partner" + std::to_string(group_index);
+        deck << "v" << lead << " " << lead << " 0 " << pwl(windows, true, vdd) << "\n";
+        if (!group.partner.empty()) deck << "v" << partner << " " << partner << " 0 " << pwl(windows, false, vdd) << "\n";
+
+        for (std::size_t side_index = 0; side_index < group.sides.size(); ++side_index) {
+            const Levels& side = group.sides[side_index];
+            for (std::size_t load_index = 0; load_index < kLoads.size(); ++load_index) {
+                const std::size_t k = first_instance(all, group_index) + side_index * kLoads.size() + load_index;
+                const std::string supply = "sup" + std::to_string(k);
+                std::map<std::string, std::string> nodes{{"VDD", supply}, {"VSS", "0"}};
+                for (const auto& [pin, level] : side) nodes[pin] = level ? "hi" : "0";
+                nodes[group.leading] = lead;
+                if (!group.partner.empty()) nodes[group.partner] = partner;
+                for (const auto& output : cell.outputs) {
+                    const std::string node = "out" + std::to_string(k) + "_" + lower(output.name);
+                    nodes[output.name] = node;
+                    deck << "c" << k << "_" << lower(output.name) << " " << node << " 0 " << number(kLoads[load_index]) << "p\n";
+                }
+                deck << "v" << supply << " " << supply << " 0 " << number(vdd) << "\n";
+                deck << instance(cell, std::to_string(k), nodes);
+
+                const std::string current = "i(v" + supply + ")";
+                for (std::size_t slew = 0; slew < windows.size(); ++slew) {
+                    for (const auto& output : cell.outputs) {
+                        bool rises_with_leading = false;
+                        if (!toggles(cell, group, side, output, &rises_with_leading)) continue;
+                        const std::string node = "v(out" + std::to_string(k) + "_" + lower(output.name) + ")";
+                        for (const Edge& edge : edges(windows[slew])) {
+                            const bool rises = (edge.number == 1) == rises_with_leading;
+                            const std::string sense = rises ? "rise=1" : "fall=1";
+                            const std::string input_sense = edge.number == 1 ? "rise=1" : "fall=1";
+                            const std::string td = " td=" + nanoseconds(edge.from_ns) + " ";
+                            const std::string d = key("d", slew, k, output.name, edge.number);
+                            const std::string t = key("t", slew, k, output.name, edge.number);
+                            const std::string v = key("v", slew, k, output.name, edge.number);
+                            measures << ".meas tran " << d << " trig v(" << lead << ") val=" << number(vdd / 2) << td << input_sense
+                                     << " targ " << node << " val=" << number(vdd / 2) << td << sense << "\n";
+                            measures << ".meas tran " << t << " trig " << node << " val=" << number((rises ? 0.2 : 0.8) * vdd) << td << sense
+                                     << " targ " << node << " val=" << number((rises ? 0.8 : 0.2) * vdd) << td << sense << "\n";
+                            measures << ".meas tran " << v << " find " << node << " at=" << nanoseconds(edge.to_ns - 0.01) << "\n";
+                            job.wanted.insert(job.wanted.end(), {d, t, v});
+                        }
+                    }
+                    for (const Edge& edge : edges(windows[slew])) {
+                        const std::string q = key("q", slew, k, "", edge.number);
+                        measures << ".meas tran " << q << " integ " << current << " from=" << nanoseconds(edge.from_ns) << " to=" << nanoseconds(edge.to_ns) << "\n";
+                        job.wanted.push_back(q);
+                    }
+                }
+            }
+        }
+    }
+    pin_capacitance(cell, all, windows[kCapacitanceSlewIndex], vdd, deck, measures, job);
+    deck << tran(windows.back()) << measures.str() << ".end\n";
     job.deck = deck.str();
     return job;
 }
 
 // ---- leakage deck ---------------------------------------------------------------------
-spice::Job leakage_job(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist) {
+spice::Job leakage_job(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist, Stepping stepping) {
     spice::Job job;
     job.name = job_name(cell, corner, "leakage");
     std::ostringstream deck;
@@ -223,7 +242,8 @@ spice::Job leakage_job(const CellSpec& cell, const spice::Corner& corner, const 
         job.wanted.push_back("l_" + std::to_string(k));
         job.wanted.push_back("g_" + std::to_string(k));
     }
-    deck << ".tran 10p 2n\n" << measures.str() << ".end\n";
+    // every node holds still, so an adaptive deck takes long steps
+    deck << (stepping == Stepping::fixed ? ".tran 10p 2n\n" : ".tran 0.1n 2n 0 0.5n\n") << measures.str() << ".end\n";
     job.deck = deck.str();
     return job;
 }
@@ -242,32 +262,50 @@ Table unset_table() {
 
 }  // namespace
 
-Window window_of(double slew_ns) {
+// The error control sets the steps on every edge. The largest step matters
+// where it does not: the flat windows, which it keeps to about fifty steps,
+// and a small load's output following the slowest ramp, which takes about a
+// twentieth of that ramp and must keep several steps.
+double largest_step_ns(double slowest_ramp_ns) { return std::clamp(slowest_ramp_ns / 20, kLeastStepNs, kMostStepNs); }
+
+Window window_of(double slew_ns, Stepping stepping) {
     Window window{};
     window.start_ns = 1.0;
     window.ramp_ns = slew_ns / 0.6;
     window.settle_ns = 10.0;
-    // The fastest edge sets the step: the input ramp, or an output at the
-    // least load, which takes about 20 ps on zr_inv3_1 at 1 fF whatever the
-    // input. A 20 ps ceiling read that edge 7 ps slow.
-    window.step_ns = std::clamp(window.ramp_ns / 5, 0.002, 0.006);
+    window.stepping = stepping;
+    // Fixed steps: the fastest edge sets the step, the input ramp or an
+    // output at the least load, which takes about 20 ps on zr_inv3_1 at 1 fF
+    // whatever the input. A 20 ps ceiling read that edge 7 ps slow.
+    window.step_ns = stepping == Stepping::fixed ? std::clamp(window.ramp_ns / 5, 0.002, 0.006) : largest_step_ns(window.ramp_ns);
     return window;
 }
 
-std::vector<spice::Job> jobs(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist) {
+std::vector<Window> slots(Stepping stepping) {
+    std::vector<Window> windows;
+    double step = std::numeric_limits<double>::infinity();
+    for (double slew : kSlews) {
+        Window window = window_of(slew, stepping);
+        if (!windows.empty()) window.start_ns += windows.back().stop_ns();
+        windows.push_back(window);
+        if (stepping == Stepping::fixed) step = std::min(step, window.step_ns);
+    }
+    if (stepping == Stepping::adaptive) step = largest_step_ns(windows.back().ramp_ns);
+    for (Window& window : windows) window.step_ns = step;
+    return windows;
+}
+
+std::vector<spice::Job> jobs(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist, Stepping stepping) {
     std::vector<spice::Job> result;
     const auto all = groups(cell);
-    for (const auto& group : all) {
-        for (std::size_t slew = 0; slew < kSlews.size(); ++slew) result.push_back(arc_job(cell, corner, netlist, group, slew));
-    }
-    result.push_back(capacitance_job(cell, corner, netlist, all));
-    result.push_back(leakage_job(cell, corner, netlist));
+    result.push_back(arc_job(cell, corner, netlist, all, stepping));
+    result.push_back(leakage_job(cell, corner, netlist, stepping));
     return result;
 }
 
 CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::vector<spice::Result>& results) {
     const auto all = groups(cell);
-    if (results.size() != all.size() * kSlews.size() + 2) throw std::runtime_error(cell.name + ": the results do not match the decks");
+    if (results.size() != 2) throw std::runtime_error(cell.name + ": the results do not match the decks");
     const double vdd = corner.vdd;
 
     CellData data;
@@ -302,15 +340,16 @@ CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::ve
     }
 
     std::map<std::pair<std::string, std::string>, std::array<Table, 4>> energy;  // rise sum, rise count, fall sum, fall count
-    std::size_t at = 0;
-    for (const auto& group : all) {
+    const spice::Result& result = results.front();
+    const std::vector<Window> windows = slots(Stepping::adaptive);
+    for (std::size_t group_index = 0; group_index < all.size(); ++group_index) {
+        const Group& group = all[group_index];
         for (std::size_t slew = 0; slew < kSlews.size(); ++slew) {
-            const spice::Result& result = results[at++];
-            const Window window = window_of(kSlews[slew]);
+            const Window& window = windows[slew];
             for (std::size_t side_index = 0; side_index < group.sides.size(); ++side_index) {
                 const Levels& side = group.sides[side_index];
                 for (std::size_t load = 0; load < kLoads.size(); ++load) {
-                    const std::size_t k = side_index * kLoads.size() + load;
+                    const std::size_t k = first_instance(all, group_index) + side_index * kLoads.size() + load;
                     for (const Edge& edge : edges(window)) {
                         int switched = 0;
                         double unsettled = 0;  // charge VDD still owes the rising loads, C
@@ -320,14 +359,14 @@ CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::ve
                             bool rises_with_leading = false;
                             if (!toggles(cell, group, side, output, &rises_with_leading)) continue;
                             const bool rises = (edge.number == 1) == rises_with_leading;
-                            const double settled = figure(result, key("v", k, output.name, edge.number));
+                            const double settled = figure(result, key("v", slew, k, output.name, edge.number));
                             if (rises ? settled < (1 - kSettledShare) * vdd : settled > kSettledShare * vdd) {
                                 throw std::runtime_error(result.name + ": " + output.name + " did not settle within 2% of its rail (" +
                                                          number(settled) + " V)");
                             }
                             if (rises) unsettled += kLoads[load] * 1e-12 * (vdd - settled);
-                            const double delay = figure(result, key("d", k, output.name, edge.number)) * 1e9;
-                            const double transition = figure(result, key("t", k, output.name, edge.number)) * 1e9;
+                            const double delay = figure(result, key("d", slew, k, output.name, edge.number)) * 1e9;
+                            const double transition = figure(result, key("t", slew, k, output.name, edge.number)) * 1e9;
                             for (auto& arc : data.timing) {
                                 if (arc.output != output.name || (arc.pin != group.leading && arc.pin != group.partner)) continue;
                                 if (rises) {
@@ -349,7 +388,7 @@ CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::ve
                         }
                         if (booked.empty()) continue;
 
-                        const double charge = figure(result, key("q", k, "", edge.number));
+                        const double charge = figure(result, key("q", slew, k, "", edge.number));
                         const bool rising = edge.number == 1;
                         const double before = supply_leakage.at(when_of(cell, point(cell, group, side, !rising)));
                         const double after = supply_leakage.at(when_of(cell, point(cell, group, side, rising)));
@@ -396,7 +435,7 @@ CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::ve
     }
 
     // pin capacitance
-    const spice::Result& pins = results[at++];
+    const spice::Result& pins = results.front();
     for (const auto& input : cell.inputs) {
         PinCapacitance capacitance{input, 0, 0};
         capacitance.rise_pf = -figure(pins, "qr_" + lower(input)) / vdd * 1e12;
@@ -405,7 +444,7 @@ CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::ve
     }
 
     // leakage, high inputs included
-    const spice::Result& leakage = results[at++];
+    const spice::Result& leakage = results.back();
     for (std::size_t k = 0; k < states.size(); ++k) {
         const double current = figure(leakage, "l_" + std::to_string(k)) + figure(leakage, "g_" + std::to_string(k));
         const double power = -current * vdd * 1e12;

@@ -51,22 +51,38 @@ struct CellData {
     std::vector<Leakage> leakage;
 };
 
+// How a deck steps through time. fixed: every step at most a fifth of the
+// ramp, between 2 and 6 ps, as the library was characterised at two corners;
+// the benchmark keeps it as its baseline. adaptive: ngspice's own error
+// control, tightened, with breakpoints at the ramp corners.
+enum class Stepping { fixed, adaptive };
+
 // Input edge, settling time and largest step of the deck of one slew
 struct Window {
     double start_ns;   // leading pin starts to rise
     double ramp_ns;    // 0% to 100%, the slew over 0.6
     double settle_ns;  // after each ramp
     double step_ns;    // largest time step
+    Stepping stepping;
     double rise_end_ns() const { return start_ns + ramp_ns + settle_ns; }
     double stop_ns() const { return rise_end_ns() + ramp_ns + settle_ns; }
 };
 
-Window window_of(double slew_ns);
+Window window_of(double slew_ns, Stepping stepping = Stepping::adaptive);
 
-// Every deck of one cell at one corner: one per group and slew, holding the
-// seven loads and every side state, then one for pin capacitance and one for
-// leakage. The netlist is included by its path.
-std::vector<spice::Job> jobs(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist);
+// The windows of the seven slews of kSlews one after another in one deck,
+// each with the deck's largest step
+std::vector<Window> slots(Stepping stepping = Stepping::adaptive);
+
+// Largest step of an adaptive deck whose slowest input ramp lasts
+// slowest_ramp_ns
+double largest_step_ns(double slowest_ramp_ns);
+
+// The two decks of one cell at one corner: every group with its side states
+// and seven loads at the seven slews in turn, and the pin capacitance at the
+// slew of 0.0966 ns; then the leakage. The netlist is included by its path.
+std::vector<spice::Job> jobs(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist,
+                             Stepping stepping = Stepping::adaptive);
 
 // Tables from the results of jobs(), in the same order. Throws
 // std::runtime_error when an output did not settle within 2% of its rail or

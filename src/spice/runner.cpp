@@ -5,6 +5,7 @@
 
 #include <sched.h>
 #include <spawn.h>
+#include <sys/resource.h>
 #include <sys/wait.h>
 #include <fcntl.h>
 
@@ -45,10 +46,11 @@ std::string read_text(const fs::path& path) {
 }
 
 // ngspice -b deck.sp in the job's folder, output to run.log. Returns the exit
-// status, kSpawnFailed, or the negative signal number that killed it.
+// status, kSpawnFailed, or the negative signal number that killed it, and
+// adds the process's CPU time to cpu_seconds.
 constexpr int kSpawnFailed = -1000;
 
-int run_ngspice(const fs::path& folder) {
+int run_ngspice(const fs::path& folder, double* cpu_seconds) {
     posix_spawn_file_actions_t actions;
     posix_spawn_file_actions_init(&actions);
     posix_spawn_file_actions_addchdir_np(&actions, folder.c_str());
@@ -66,7 +68,10 @@ int run_ngspice(const fs::path& folder) {
     if (spawned != 0) return kSpawnFailed;
 
     int status = 0;
-    if (waitpid(pid, &status, 0) < 0) return kSpawnFailed;
+    struct rusage usage {};
+    if (wait4(pid, &status, 0, &usage) < 0) return kSpawnFailed;
+    *cpu_seconds += static_cast<double>(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) +
+                    static_cast<double>(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec) * 1e-6;
     if (WIFSIGNALED(status)) return -WTERMSIG(status);
     return WIFEXITED(status) ? WEXITSTATUS(status) : kSpawnFailed;
 }
@@ -108,6 +113,12 @@ std::map<std::string, double> read_figures(const std::string& output) {
     return figures;
 }
 
+double cpu_seconds(const std::vector<Result>& results) {
+    double total = 0;
+    for (const auto& result : results) total += result.cpu_seconds;
+    return total;
+}
+
 unsigned available_cores() {
     cpu_set_t set;
     CPU_ZERO(&set);
@@ -133,7 +144,8 @@ Result run_job(const Job& job, const fs::path& runs) {
         std::ofstream(folder / ".spiceinit") << spiceinit();
         std::ofstream(folder / "deck.sp") << job.deck;
 
-        const int status = run_ngspice(folder);
+        double cpu = 0;
+        const int status = run_ngspice(folder, &cpu);
         const std::string log = read_text(folder / "run.log");
         if (status == kSpawnFailed) throw std::runtime_error("ngspice could not be started (is it on PATH?)");
         if (status < 0) throw std::runtime_error("ngspice was killed by signal " + std::to_string(-status));
@@ -146,6 +158,7 @@ Result run_job(const Job& job, const fs::path& runs) {
         result.name = job.name;
         result.folder = folder;
         result.figures = read_figures(log);
+        result.cpu_seconds = cpu;
         for (const auto& figure : job.wanted) {
             if (!result.figures.count(figure)) throw std::runtime_error(missing_reason(log, figure));
         }

@@ -20,7 +20,11 @@ struct Result {
     std::string name;
     std::filesystem::path folder;  // runs/NAME, which holds any file the deck wrote
     std::map<std::string, double> figures;
+    double cpu_seconds = 0;        // user and system time of the ngspice process
 };
+
+// CPU seconds of every run, summed
+double cpu_seconds(const std::vector<Result>& results);
 
 // "name = number" lines as ngspice's meas and echo print them. A figure
 // printed twice keeps its last value.

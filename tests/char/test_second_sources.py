@@ -31,7 +31,9 @@ def relative(value, reference):
 
 # ---- reference Liberty of kit cells --------------------------------------------
 REFERENCE_LIBRARY = "zurad_kitref_typ_1p20V_25C.lib"
-REFERENCE_CORNERS = ["zurad_kitref_slow_1p08V_125C.lib", REFERENCE_LIBRARY]
+# the kit's six Liberty corners, each named as the kit's own file ends
+CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C", "typ_1p50V_25C", "slow_1p35V_125C", "fast_1p65V_m40C"]
+REFERENCE_CORNERS = [f"zurad_kitref_{corner}.lib" for corner in CORNERS]
 KIT_OUTPUTS = {
     "sg13g2_and2_1":  "X",
     "sg13g2_nand2_1": "Y",
@@ -69,6 +71,17 @@ def test_reference_delay_against_kit_liberty(cell, build, kit_liberty):
     for kind, (measured, expected) in delays.items():
         print(f"{cell} {kind}: {measured:.5f} ns, kit {expected:.5f} ns, off by {relative(measured, expected):.1%}")
     check_delays(cell, delays)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_reference_nand2_delay_against_kit_liberty_at_every_corner(corner, build, pdk_root):
+    """The kit NAND2's A arc at 0.0186 ns and 0.3 pF is within 10% of the kit's Liberty of the same corner, rise and fall."""
+    kit = read_library(pdk_root / f"ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib")
+    ours = read_library(build / "ref" / "lib" / f"zurad_kitref_{corner}.lib")
+    delays = arc_delays(ours, kit, "sg13g2_nand2_1", FASTEST, LARGEST)
+    for kind, (measured, expected) in delays.items():
+        print(f"{corner} {kind}: {measured:.5f} ns, kit {expected:.5f} ns, off by {relative(measured, expected):.1%}")
+    check_delays("sg13g2_nand2_1", delays)
 
 
 def test_reference_library_is_kept_apart(build):

@@ -3,6 +3,7 @@
 // =============================================================================
 #include "check.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -58,7 +59,6 @@ std::vector<Result> settled_results(const ch::CellSpec& cell, const Corner& corn
     const auto jobs = ch::jobs(cell, corner, "/dev/null");
     const auto all = ch::groups(cell);
     std::vector<Result> results;
-    std::size_t at = 0;
     for (const auto& job : jobs) {
         Result result{job.name, {}, {}};
         for (const auto& name : job.wanted) {
@@ -70,19 +70,27 @@ std::vector<Result> settled_results(const ch::CellSpec& cell, const Corner& corn
             case 'l': value = -1e-10; break;
             case 'g': value = 0; break;
             case 'v': {
-                // v_K_OUT_EDGE
-                const auto first = name.find('_', 2);
-                const std::size_t k = std::stoul(name.substr(2, first - 2));
+                // v_SLEW_K_OUT_EDGE
+                const auto after_slew = name.find('_', 2) + 1;
+                const auto after_k = name.find('_', after_slew);
+                const std::size_t k = std::stoul(name.substr(after_slew, after_k - after_slew));
                 const auto second = name.rfind('_');
-                const std::string output = name.substr(first + 1, second - first - 1);
+                const std::string output = name.substr(after_k + 1, second - after_k - 1);
                 const int edge = std::stoi(name.substr(second + 1));
-                const ch::Group& group = all[at / ch::kSlews.size()];
+                // the groups follow one another in the deck of a slew
+                std::size_t group_index = 0;
+                std::size_t first = 0;
+                while (k >= first + all[group_index].sides.size() * ch::kLoads.size()) {
+                    first += all[group_index].sides.size() * ch::kLoads.size();
+                    ++group_index;
+                }
+                const ch::Group& group = all[group_index];
                 for (const auto& pin : cell.outputs) {
                     std::string lower = pin.name;
                     for (auto& c : lower) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
                     if (lower != output) continue;
                     bool rises_with_leading = false;
-                    ch::toggles(cell, group, group.sides[k / ch::kLoads.size()], pin, &rises_with_leading);
+                    ch::toggles(cell, group, group.sides[(k - first) / ch::kLoads.size()], pin, &rises_with_leading);
                     value = ((edge == 1) == rises_with_leading) ? corner.vdd : 0;
                 }
                 break;
@@ -92,7 +100,6 @@ std::vector<Result> settled_results(const ch::CellSpec& cell, const Corner& corn
             result.figures[name] = value;
         }
         results.push_back(result);
-        ++at;
     }
     return results;
 }
@@ -200,6 +207,11 @@ TEST_CASE("runner: an RC step, a missing figure and a broken deck") {
         ".meas tran tau trig v(a) val=0.5 rise=1 targ v(b) val=0.632 rise=1\n.end\n";
     const auto results = zurad::spice::run_jobs({{"rc", rc, {"tau"}}}, runs, 1);
     CHECK_NEAR(results.front().figures.at("tau"), 1e-9, 0.02e-9);
+    CHECK(results.front().cpu_seconds > 0);
+    CHECK(results.front().cpu_seconds < 60);
+    Result first{"a", {}, {}, 1.25};
+    Result second{"b", {}, {}, 0.5};
+    CHECK_NEAR(zurad::spice::cpu_seconds({first, second}), 1.75, 1e-12);
 
     CHECK_THROWS(zurad::spice::run_jobs({{"rc", rc, {"tau", "nothing"}}}, runs, 1));
     CHECK_THROWS(zurad::spice::run_jobs({{"broken", "* broken\nr1 a\n.tran 1p 1n\n.end\n", {}}}, runs, 1));
@@ -286,22 +298,60 @@ TEST_CASE("groups: an input that no output follows fails") {
 // -----------------------------------------------------------------------------
 // Tables from the runs
 // -----------------------------------------------------------------------------
-TEST_CASE("decks: one per group and slew, then pins and leakage") {
+TEST_CASE("decks: the seven slews in turn with every group and the pins, then leakage") {
     const auto jobs = ch::jobs(majority(), kTyp, "/dev/null");
-    CHECK_EQ(jobs.size(), std::size_t{3 * 7 + 2});
-    CHECK(jobs.front().deck.find("xmaj") == std::string::npos);
+    CHECK_EQ(jobs.size(), std::size_t{2});
     CHECK(jobs.front().deck.find(".include /dev/null") != std::string::npos);
+    // three groups of two side states and seven loads, and three pin instances
+    CHECK(jobs[0].deck.find("x41 ") != std::string::npos);
+    CHECK(jobs[0].deck.find("x42 ") == std::string::npos);
+    CHECK(jobs[0].deck.find("xp2 ") != std::string::npos);
+    CHECK_EQ(std::count(jobs[0].wanted.begin(), jobs[0].wanted.end(), std::string("qr_c")), 1);
+    CHECK_EQ(std::count(jobs[0].wanted.begin(), jobs[0].wanted.end(), std::string("d_6_41_x_2")), 1);
+    CHECK(jobs[1].deck.find("leakage") != std::string::npos);
     CHECK_THROWS(ch::jobs(majority(), Corner{"fast", "nokit", 1.2, 25, "x.lib"}, "/dev/null"));
 }
 
-TEST_CASE("decks: the largest step follows the fastest edge, bounded by count") {
-    const ch::Window fast = ch::window_of(ch::kSlews.front());
-    const ch::Window slow = ch::window_of(ch::kSlews.back());
+TEST_CASE("decks: each slew's window starts 1 ns after the last one stops") {
+    const auto windows = ch::slots();
+    CHECK_EQ(windows.size(), ch::kSlews.size());
+    CHECK_NEAR(windows[0].start_ns, 1.0, 1e-12);
+    for (std::size_t slew = 1; slew < windows.size(); ++slew) {
+        CHECK_NEAR(windows[slew].start_ns, windows[slew - 1].stop_ns() + 1.0, 1e-9);
+        CHECK_NEAR(windows[slew].ramp_ns, ch::kSlews[slew] / 0.6, 1e-12);
+        CHECK_NEAR(windows[slew].step_ns, 0.2, 1e-12);
+    }
+    // the lead rises and falls once in every window
+    const std::string deck = ch::jobs(majority(), kTyp, "/dev/null")[0].deck;
+    const auto lead = deck.find("vlead0 ");
+    const std::string source = deck.substr(lead, deck.find('\n', lead) - lead);
+    CHECK_EQ(std::count(source.begin(), source.end(), 'n'), 7 * 4);
+}
+
+// adaptive: a twentieth of the slowest ramp, within 50 to 200 ps
+TEST_CASE("decks: the largest step of an adaptive deck, at each limit") {
+    CHECK_NEAR(ch::largest_step_ns(0.98), 0.05, 1e-12);
+    CHECK_NEAR(ch::largest_step_ns(1.02), 0.051, 1e-12);
+    CHECK_NEAR(ch::largest_step_ns(3.98), 0.199, 1e-12);
+    CHECK_NEAR(ch::largest_step_ns(4.02), 0.2, 1e-12);
+
+    const std::string deck = ch::jobs(majority(), kTyp, "/dev/null")[0].deck;
+    CHECK(deck.find(".option trtol=0.5 chgtol=1e-17\n.tran 0.2n ") != std::string::npos);
+}
+
+TEST_CASE("decks: the fixed step follows the fastest edge, bounded by count") {
+    const ch::Window fast = ch::window_of(ch::kSlews.front(), ch::Stepping::fixed);
+    const ch::Window slow = ch::window_of(ch::kSlews.back(), ch::Stepping::fixed);
     CHECK_NEAR(fast.step_ns, 0.006, 1e-12);
     CHECK_NEAR(slow.step_ns, 0.006, 1e-12);
-    CHECK_NEAR(ch::window_of(0.009).step_ns, 0.009 / 0.6 / 5, 1e-12);
-    CHECK_NEAR(ch::window_of(0.003).step_ns, 0.002, 1e-12);
+    CHECK_NEAR(ch::window_of(0.009, ch::Stepping::fixed).step_ns, 0.009 / 0.6 / 5, 1e-12);
+    CHECK_NEAR(ch::window_of(0.003, ch::Stepping::fixed).step_ns, 0.002, 1e-12);
     CHECK(fast.stop_ns() / fast.step_ns < 40000);
+
+    const std::string deck = ch::jobs(majority(), kTyp, "/dev/null", ch::Stepping::fixed)[0].deck;
+    CHECK(deck.find("trtol") == std::string::npos);
+    CHECK(deck.find(".tran 0.006n ") != std::string::npos);
+    CHECK(ch::slots(ch::Stepping::fixed).back().stop_ns() / 0.006 < 40000);
 }
 
 // unequal side states, in both orders
@@ -310,8 +360,8 @@ TEST_CASE("decode: the slower side state sets the delay") {
     for (int order = 0; order < 2; ++order) {
         auto results = settled_results(cell, kTyp);
         // group A, slew 0: instance 0 is side 0 at the least load, instance 7 side 1
-        results[0].figures["d_0_x_1"] = order == 0 ? 10e-12 : 30e-12;
-        results[0].figures["d_7_x_1"] = order == 0 ? 30e-12 : 10e-12;
+        results[0].figures["d_0_0_x_1"] = order == 0 ? 10e-12 : 30e-12;
+        results[0].figures["d_0_7_x_1"] = order == 0 ? 30e-12 : 10e-12;
         const auto data = ch::decode(cell, kTyp, results);
         CHECK_NEAR(arc_of(data, "A", "X").cell_rise[0][0], 0.030, 1e-12);
         CHECK_NEAR(arc_of(data, "A", "X").cell_fall[0][0], 0.050, 1e-12);
@@ -321,15 +371,15 @@ TEST_CASE("decode: the slower side state sets the delay") {
 TEST_CASE("decode: an output that did not settle, or a missing figure, fails") {
     const auto cell = majority();
     auto unsettled = settled_results(cell, kTyp);
-    unsettled[0].figures["v_0_x_1"] = 0.97 * kTyp.vdd;
+    unsettled[0].figures["v_0_0_x_1"] = 0.97 * kTyp.vdd;
     CHECK_THROWS(ch::decode(cell, kTyp, unsettled));
 
     auto settled = settled_results(cell, kTyp);
-    settled[0].figures["v_0_x_1"] = 0.985 * kTyp.vdd;
+    settled[0].figures["v_0_0_x_1"] = 0.985 * kTyp.vdd;
     ch::decode(cell, kTyp, settled);
 
     auto missing = settled_results(cell, kTyp);
-    missing[0].figures.erase("q_0_1");
+    missing[0].figures.erase("q_0_0_1");
     CHECK_THROWS(ch::decode(cell, kTyp, missing));
 
     auto short_list = settled_results(cell, kTyp);
@@ -345,10 +395,10 @@ TEST_CASE("decode: one A edge of the and-nand sums to one supply integral") {
     const double supply = 30e-15;     // J drawn while A rises, at slew 1 and load 1
     const double before = 2e-9;       // VDD leakage in 0110, A
     const double after = 4e-9;        // in 1010
-    const ch::Window window = ch::window_of(ch::kSlews[1]);
+    const ch::Window window = ch::slots()[1];
     const double seconds = (window.rise_end_ns() - window.start_ns) * 1e-9;
-    Result& deck = results[1];
-    deck.figures["q_1_1"] = -(supply + 0.5 * (before + after) * vdd * seconds) / vdd;
+    Result& deck = results[0];
+    deck.figures["q_1_1_1"] = -(supply + 0.5 * (before + after) * vdd * seconds) / vdd;
     results.back().figures["l_1"] = -before;
     results.back().figures["l_3"] = -after;
     const auto data = ch::decode(cell, kTyp, results);
@@ -374,7 +424,7 @@ TEST_CASE("decode: a rising load short of its rail is charged in full") {
     auto results = settled_results(cell, kTyp);
     const double settled = ch::decode(cell, kTyp, results).power.front().rise_power[0][6];
     // group A, slew 0: instance 6 is side 0 at 0.3 pF, where A rising makes X rise
-    results[0].figures["v_6_x_1"] = 0.99 * kTyp.vdd;
+    results[0].figures["v_0_6_x_1"] = 0.99 * kTyp.vdd;
     const double short_of_rail = ch::decode(cell, kTyp, results).power.front().rise_power[0][6];
     const double owed = 0.3e-12 * kTyp.vdd * 0.01 * kTyp.vdd * 1e12;
     CHECK_NEAR(short_of_rail - settled, owed / 2, 1e-9);

@@ -97,24 +97,32 @@ The following figures were made by `zurad cells` (`build/layout/CELL.json`) and 
 
 ## 6. Characterisation
 
-`zurad char` characterises every drawn cell on the netlist that `signoff extract` writes, at the corners of the specification, and writes one Liberty file a corner (`lib/zurad_typ_1p20V_25C.lib`, `lib/zurad_slow_1p08V_125C.lib`) and one Verilog model a cell (`verilog/CELL.v`). The following table gives the corners.
+`zurad char` characterises every drawn cell on the netlist that `signoff extract` writes, at the kit's six Liberty corners as the specification gives them, and writes one Liberty file a corner (`lib/zurad_CORNER.lib`, named as the kit's own) and one Verilog model a cell (`verilog/CELL.v`). The following table gives the corners. The cells are specified at 1.2 V within 10%, so the stated limits of the benches hold at typ, slow and fast, and the three 1.5 V corners serve timing, as the kit's do.
 
-| Corner | Models | VDD | Temperature |
-|---|---|---|---|
-| typ | mos_tt | 1.2 V | 25 °C |
-| slow | mos_ss | 1.08 V | 125 °C |
+| Corner | Models | VDD | Temperature | Liberty |
+|---|---|---|---|---|
+| typ | mos_tt | 1.20 V | 25 °C | zurad_typ_1p20V_25C.lib |
+| slow | mos_ss | 1.08 V | 125 °C | zurad_slow_1p08V_125C.lib |
+| fast | mos_ff | 1.32 V | −40 °C | zurad_fast_1p32V_m40C.lib |
+| typ_1p50V | mos_tt | 1.50 V | 25 °C | zurad_typ_1p50V_25C.lib |
+| slow_1p35V | mos_ss | 1.35 V | 125 °C | zurad_slow_1p35V_125C.lib |
+| fast_1p65V | mos_ff | 1.65 V | −40 °C | zurad_fast_1p65V_m40C.lib |
 
-The tables follow the kit's conventions: the 7 by 7 grid of input transition (0.0186 to 2.5074 ns) and load (0.001 to 0.3 pF), delay at 50%, transition at 20% and 80%, and a straight input ramp. Each arc and input transition is one ngspice deck holding the seven loads and every side state that makes the output follow, and a delay table keeps the slowest side state. A D2RA input pair switches together in one deck. Pin capacitance is charge over swing at 0.0966 ns into 0.0234 pF, and leakage is read in every steady input state (the legal ones of a D2RA cell), the gate current of high inputs included.
+The tables follow the kit's conventions: the 7 by 7 grid of input transition (0.0186 to 2.5074 ns) and load (0.001 to 0.3 pF), delay at 50%, transition at 20% and 80%, and a straight input ramp. A delay table keeps the slowest side state that makes the output follow. Pin capacitance is charge over swing at 0.0966 ns into 0.0234 pF, and leakage is read in every steady input state (the legal ones of a D2RA cell), the gate current of high inputs included.
+
+Each cell and corner is two ngspice decks. The first holds every input group (an input, or an input pair of a D2RA cell that switches together) with its side states and the seven loads, one instance each, and runs the seven input transitions one after another in windows of their own, each a rise and a fall followed by 10 ns of settling. The same deck holds one instance a group for pin capacitance, switched in the window of 0.0966 ns. The second deck reads the leakage. Setting up the instances of the kit's PSP models costs about as much as simulating one window, so the seven windows share one set-up. The steps come from ngspice's own error control, with breakpoints at the ramp corners, `trtol=0.5`, and `chgtol=1e-17` because the default of 10 fC exceeds the whole charge of a 1 fF load. The largest step is a twentieth of the slowest ramp, between 50 and 200 ps, so the flat windows cost few steps and a small load's output that follows the slowest ramp keeps several.
+
+`zurad char --stepping fixed` runs the same decks with every step at most a fifth of the fastest ramp (2 to 6 ps), as the two-corner library was characterised. `make char-bench` characterises one corner (`BENCH_CORNER`, default slow) both ways and prints the ngspice CPU seconds of each, their ratio, the core count, and the largest difference of each kind of figure between the two Liberty files (`tools/char_bench.py`, `tools/liberty_diff.py`). It is a benchmark, not a test.
 
 Liberty energy is the supply integral of an input event less the leakage of its two states and less ½·C·V² for each output that switches, because power tools add ½·C·V² for every output transition. A rising output therefore books about +½·C·V² and a falling one about −½·C·V² beside the internal energy, and their sum over a cycle is the internal energy. The event of a D2RA input pair switches Y and Z at once and is booked once, on the arc from the leading pin (A or C) to Y. Every cell is `dont_use`, so synthesis and the resizer never choose one, and `doc/cells.rst` (Section 6) gives the reason for each.
 
 In legal operation each output of a D2RA cell is moved by one rail of each input pair alone: Y follows A and C, and Z follows B and D, whichever way the other rail goes. Liberty therefore gives Y = !(A&C) and Z = !(B|D), which equal the transistor functions at every legal input, with arcs from those rails only. `zurad char` derives the rail that moves each output from its transistor function and refuses a Liberty function that names other pins or differs at a legal input. With an arc from both rails, OpenSTA would time an output from the later rail of a pair that arrives skewed, which is the rail that does not move it.
 
-The Verilog models give each output as the transistor-level function of every input, faulty points of the D2RA cells included, and their `specify` delays are the typical tables at 0.0966 ns and 0.0234 pF. Both views are generated and committed, and `signoff rebuilt` compares them with the rebuilt ones.
+The Verilog models give each output as the transistor-level function of every input, faulty points of the D2RA cells included, and their `specify` delays are those of the typ Liberty at 0.0966 ns and 0.0234 pF at every corner, because one model serves all six. Both views are generated and committed, and `signoff rebuilt` compares them with the rebuilt ones.
 
-The same `zurad char` run characterises the kit's sg13g2_and2_1, sg13g2_nand2_1 and sg13g2_inv_1 on their extracted netlists, in the same pool of ngspice runs, into a reference Liberty a corner (`build/ref/lib/zurad_kitref_typ_1p20V_25C.lib`, `build/ref/lib/zurad_kitref_slow_1p08V_125C.lib`). The timing of the routed AND-NAND trees reads it for the kit tree, so that the kit tree and the rival trees are timed by the same characteriser and no ratio divides the figures of two characterisers. The reference Liberty is built and never shipped or committed, because a design that uses kit cells times them with the kit's own Liberty. Its library name differs from the shipped one, because OpenSTA reads both in one run. `zurad char --kit CELL ...` writes it alone, for the named kit cells. The tests of `tests/char` hold the A arc of each reference cell at 0.0186 ns and 0.3 pF to the kit's typical Liberty within 10%, rise and fall.
+The same `zurad char` run characterises the kit's sg13g2_and2_1, sg13g2_nand2_1 and sg13g2_inv_1 on their extracted netlists, in the same pool of ngspice runs, into a reference Liberty at each of the six corners (`build/ref/lib/zurad_kitref_CORNER.lib`). The timing of the routed AND-NAND trees reads it for the kit tree, so that the kit tree and the rival trees are timed by the same characteriser and no ratio divides the figures of two characterisers. The reference Liberty is built and never shipped or committed, because a design that uses kit cells times them with the kit's own Liberty. Its library name differs from the shipped one, because OpenSTA reads both in one run. `zurad char --kit CELL ...` writes it alone, for the named kit cells. The tests of `tests/char` hold the A arc of each reference cell at 0.0186 ns and 0.3 pF to the kit's typical Liberty within 10%, rise and fall, and that of sg13g2_nand2_1 to the kit's Liberty of each of the six corners. At that point the kit's own rise and fall differ by 39% to 58%, so a swapped edge fails.
 
-`zurad truth` drives every input point of each D2RA cell twice, once after all inputs low and once after all inputs high, so that an output left floating keeps a wrong level. Each output must end within 10% of the rail that the model gives, and the checker reads the table: correct points give the complementary function, 0000 gives 11, 1111 gives 00 and every other faulty point an equal pair. `zurad check` runs the same checker on the switch-level table of every D2RA schematic.
+`zurad truth` drives every input point of each D2RA cell twice, at typ and slow, once after all inputs low and once after all inputs high, so that an output left floating keeps a wrong level. Each output must end within 10% of the rail that the model gives, and the checker reads the table: correct points give the complementary function, 0000 gives 11, 1111 gives 00 and every other faulty point an equal pair. `zurad check` runs the same checker on the switch-level table of every D2RA schematic. `signoff` runs the truth bench (`zurad truth --signoff`) at every corner of the specification, and the study and the strike sweep stay at typ and slow.
 
 ## 7. Routed block
 
