@@ -29,12 +29,17 @@ deps:
 	tools/install-deps
 
 # ---- C++ toolchain ----------------------------------------------------------------
-# A cache configured in another folder (a sign-off fault copy) is dropped first.
+# A CMake cache configured in another folder (a sign-off fault copy) is dropped
+# first, and the objects come back from ccache. Its cache is kept in the build
+# folder rather than under HOME, because the sign-off copies the build folder
+# with the project and CI runs with a scratch HOME.
+COMPILER_CACHE ?= $(abspath $(BUILD))/ccache
+
 tools:
 	@if [ -f $(CMAKE_DIR)/CMakeCache.txt ] && \
 	    ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR)/CMakeCache.txt; then \
 	  rm -rf $(CMAKE_DIR); fi
-	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -DZURAD_CCACHE_DIR=$(COMPILER_CACHE) > /dev/null
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target zurad
 
 # ---- views --------------------------------------------------------------------------
