@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <limits>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -21,8 +22,8 @@ constexpr std::size_t kCapacitanceSlewIndex = 1;  // 0.0966 ns, the study's inpu
 constexpr double kCapacitanceLoad = 0.0234;  // pF
 constexpr double kSettledShare = 0.02;       // of vdd, at the end of a window
 constexpr int kMostSteps = 40000;            // stop / step of one deck
-constexpr double kLeastStepNs = 0.05;        // adaptive decks
-constexpr double kMostStepNs = 0.2;
+constexpr double kLeastStepNs = 0.2;         // adaptive decks
+constexpr double kMostStepNs = 0.4;
 
 using spice::nanoseconds;
 using spice::number;
@@ -31,20 +32,18 @@ std::string job_name(const CellSpec& cell, const spice::Corner& corner, const st
     return cell.name + "_" + corner.name + "_" + what;
 }
 
-// rises at the start of each window and falls at the end of its first half
-std::string pwl(const std::vector<Window>& windows, bool rising_first, double vdd) {
+// time value pairs: rises at start, falls at the end of the first window
+std::string pwl_points(const Window& window, bool rising_first, double vdd) {
     const double first = rising_first ? 0 : vdd;
     const double second = rising_first ? vdd : 0;
     std::ostringstream out;
-    out << "pwl(0 " << number(first);
-    for (const Window& window : windows) {
-        out << " " << nanoseconds(window.start_ns) << " " << number(first) << " " << nanoseconds(window.start_ns + window.ramp_ns) << " "
-            << number(second) << " " << nanoseconds(window.rise_end_ns()) << " " << number(second) << " "
-            << nanoseconds(window.rise_end_ns() + window.ramp_ns) << " " << number(first);
-    }
-    out << ")";
+    out << "0 " << number(first) << " " << nanoseconds(window.start_ns) << " " << number(first) << " "
+        << nanoseconds(window.start_ns + window.ramp_ns) << " " << number(second) << " " << nanoseconds(window.rise_end_ns()) << " "
+        << number(second) << " " << nanoseconds(window.rise_end_ns() + window.ramp_ns) << " " << number(first);
     return out.str();
 }
+
+std::string pwl(const Window& window, bool rising_first, double vdd) { return "pwl(" + pwl_points(window, rising_first, vdd) + ")"; }
 
 // One instance, its pins given as nodes; supplies VDD and VSS
 std::string instance(const CellSpec& cell, const std::string& name, const std::map<std::string, std::string>& nodes) {
@@ -66,15 +65,17 @@ std::string deck_head(const CellSpec& cell, const spice::Corner& corner, const s
     return out.str();
 }
 
-std::string tran(const Window& window) {
+// The default chgtol of 10 fC exceeds the whole charge of a 1 fF load, so
+// the error control would not see the smallest load's edge at all. A trtol
+// of 0.5 keeps every figure of the fixed-step decks within 2%.
+std::string options(Stepping stepping) { return stepping == Stepping::adaptive ? ".option trtol=0.5 chgtol=1e-17\n" : ""; }
+
+// ".tran" as a card, or "tran" as a command of a control block
+std::string tran(const Window& window, const std::string& card = ".") {
     const double steps = window.stop_ns() / window.step_ns;
     if (steps > kMostSteps) throw std::invalid_argument("a deck of " + std::to_string(static_cast<long>(steps)) + " steps is too long");
     std::ostringstream out;
-    // The default chgtol of 10 fC exceeds the whole charge of a 1 fF load,
-    // so the error control would not see the smallest load's edge at all.
-    // A trtol of 0.5 keeps every figure of the fixed-step decks within 2%.
-    if (window.stepping == Stepping::adaptive) out << ".option trtol=0.5 chgtol=1e-17\n";
-    out << ".tran " << nanoseconds(window.step_ns) << " " << nanoseconds(window.stop_ns()) << " 0 " << nanoseconds(window.step_ns) << "\n";
+    out << card << "tran " << nanoseconds(window.step_ns) << " " << nanoseconds(window.stop_ns()) << " 0 " << nanoseconds(window.step_ns) << "\n";
     return out.str();
 }
 
@@ -108,6 +109,7 @@ double figure(const spice::Result& result, const std::string& name) {
 // of its own, whose charge over each edge gives the pin's capacitance
 void pin_capacitance(const CellSpec& cell, const std::vector<Group>& all, const Window& window, double vdd,
                      std::ostringstream& deck, std::ostringstream& measures, spice::Job& job) {
+    // every run ramps these pins, and the run of the study slew reads them
     for (std::size_t k = 0; k < all.size(); ++k) {
         const Group& group = all[k];
         std::map<std::string, std::string> nodes{{"VDD", "hi"}, {"VSS", "0"}};
@@ -122,12 +124,12 @@ void pin_capacitance(const CellSpec& cell, const std::vector<Group>& all, const 
             const bool leading = pin == group.leading;
             const std::string node = "in_" + lower(pin);
             nodes[pin] = node;
-            deck << "vp_" << lower(pin) << " " << node << " 0 " << pwl({window}, leading, vdd) << "\n";
+            deck << "vp_" << lower(pin) << " " << node << " 0 " << pwl(window, leading, vdd) << "\n";
             const Edge rise = leading ? edges(window)[0] : edges(window)[1];
             const Edge fall = leading ? edges(window)[1] : edges(window)[0];
             const std::string current = "i(vp_" + lower(pin) + ")";
-            measures << ".meas tran qr_" << lower(pin) << " integ " << current << " from=" << nanoseconds(rise.from_ns) << " to=" << nanoseconds(rise.to_ns) << "\n";
-            measures << ".meas tran qf_" << lower(pin) << " integ " << current << " from=" << nanoseconds(fall.from_ns) << " to=" << nanoseconds(fall.to_ns) << "\n";
+            measures << "meas tran qr_" << lower(pin) << " integ " << current << " from=" << nanoseconds(rise.from_ns) << " to=" << nanoseconds(rise.to_ns) << "\n";
+            measures << "meas tran qf_" << lower(pin) << " integ " << current << " from=" << nanoseconds(fall.from_ns) << " to=" << nanoseconds(fall.to_ns) << "\n";
             job.wanted.push_back("qr_" + lower(pin));
             job.wanted.push_back("qf_" + lower(pin));
         }
@@ -144,26 +146,35 @@ std::size_t first_instance(const std::vector<Group>& all, std::size_t group_inde
     return first;
 }
 
-// One deck holds every group of the cell, and the slews follow one another in
-// time. The groups' edges come at the same times, so one group's time steps
-// serve the others, and the instances are set up once for all seven slews.
+// One deck holds every group of the cell, and its control block runs one
+// analysis a slew, each from its own operating point. The instances are set
+// up once, which costs as much as one analysis, and the groups' edges come at
+// the same times, so one group's time steps serve the others.
 spice::Job arc_job(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist, const std::vector<Group>& all,
                    Stepping stepping) {
-    const std::vector<Window> windows = slots(stepping);
     const double vdd = corner.vdd;
+    std::vector<Window> windows;
+    for (double slew : kSlews) windows.push_back(window_of(slew, stepping));
     spice::Job job;
     job.name = job_name(cell, corner, "arcs");
 
     std::ostringstream deck;
     deck << deck_head(cell, corner, netlist, "arcs at seven slews and pin capacitance");
     deck << "vhi hi 0 " << number(vdd) << "\n";
-    std::ostringstream measures;
+    std::vector<std::ostringstream> measures(windows.size());
+    std::vector<std::string> sources;  // moved by each analysis
+    std::set<std::string> saved;       // the vectors that the measures read
     for (std::size_t group_index = 0; group_index < all.size(); ++group_index) {
         const Group& group = all[group_index];
         const std::string lead = "lead" + std::to_string(group_index);
         const std::string partner = "partner" + std::to_string(group_index);
-        deck << "v" << lead << " " << lead << " 0 " << pwl(windows, true, vdd) << "\n";
-        if (!group.partner.empty()) deck << "v" << partner << " " << partner << " 0 " << pwl(windows, false, vdd) << "\n";
+        deck << "v" << lead << " " << lead << " 0 " << pwl(windows.front(), true, vdd) << "\n";
+        sources.push_back(lead);
+        saved.insert("v(" + lead + ")");
+        if (!group.partner.empty()) {
+            deck << "v" << partner << " " << partner << " 0 " << pwl(windows.front(), false, vdd) << "\n";
+            sources.push_back(partner);
+        }
 
         for (std::size_t side_index = 0; side_index < group.sides.size(); ++side_index) {
             const Levels& side = group.sides[side_index];
@@ -183,11 +194,13 @@ spice::Job arc_job(const CellSpec& cell, const spice::Corner& corner, const std:
                 deck << instance(cell, std::to_string(k), nodes);
 
                 const std::string current = "i(v" + supply + ")";
+                saved.insert(current);
                 for (std::size_t slew = 0; slew < windows.size(); ++slew) {
                     for (const auto& output : cell.outputs) {
                         bool rises_with_leading = false;
                         if (!toggles(cell, group, side, output, &rises_with_leading)) continue;
                         const std::string node = "v(out" + std::to_string(k) + "_" + lower(output.name) + ")";
+                        saved.insert(node);
                         for (const Edge& edge : edges(windows[slew])) {
                             const bool rises = (edge.number == 1) == rises_with_leading;
                             const std::string sense = rises ? "rise=1" : "fall=1";
@@ -196,25 +209,43 @@ spice::Job arc_job(const CellSpec& cell, const spice::Corner& corner, const std:
                             const std::string d = key("d", slew, k, output.name, edge.number);
                             const std::string t = key("t", slew, k, output.name, edge.number);
                             const std::string v = key("v", slew, k, output.name, edge.number);
-                            measures << ".meas tran " << d << " trig v(" << lead << ") val=" << number(vdd / 2) << td << input_sense
-                                     << " targ " << node << " val=" << number(vdd / 2) << td << sense << "\n";
-                            measures << ".meas tran " << t << " trig " << node << " val=" << number((rises ? 0.2 : 0.8) * vdd) << td << sense
-                                     << " targ " << node << " val=" << number((rises ? 0.8 : 0.2) * vdd) << td << sense << "\n";
-                            measures << ".meas tran " << v << " find " << node << " at=" << nanoseconds(edge.to_ns - 0.01) << "\n";
+                            measures[slew] << "meas tran " << d << " trig v(" << lead << ") val=" << number(vdd / 2) << td << input_sense
+                                           << " targ " << node << " val=" << number(vdd / 2) << td << sense << "\n";
+                            measures[slew] << "meas tran " << t << " trig " << node << " val=" << number((rises ? 0.2 : 0.8) * vdd) << td
+                                           << sense << " targ " << node << " val=" << number((rises ? 0.8 : 0.2) * vdd) << td << sense << "\n";
+                            measures[slew] << "meas tran " << v << " find " << node << " at=" << nanoseconds(edge.to_ns - 0.01) << "\n";
                             job.wanted.insert(job.wanted.end(), {d, t, v});
                         }
                     }
                     for (const Edge& edge : edges(windows[slew])) {
                         const std::string q = key("q", slew, k, "", edge.number);
-                        measures << ".meas tran " << q << " integ " << current << " from=" << nanoseconds(edge.from_ns) << " to=" << nanoseconds(edge.to_ns) << "\n";
+                        measures[slew] << "meas tran " << q << " integ " << current << " from=" << nanoseconds(edge.from_ns)
+                                       << " to=" << nanoseconds(edge.to_ns) << "\n";
                         job.wanted.push_back(q);
                     }
                 }
             }
         }
     }
-    pin_capacitance(cell, all, windows[kCapacitanceSlewIndex], vdd, deck, measures, job);
-    deck << tran(windows.back()) << measures.str() << ".end\n";
+    pin_capacitance(cell, all, windows[kCapacitanceSlewIndex], vdd, deck, measures[kCapacitanceSlewIndex], job);
+    for (const auto& input : cell.inputs) saved.insert("i(vp_" + lower(input) + ")");
+
+    // One analysis a slew, its sources moved to the slew's window first. A
+    // control block keeps every node of every run unless told otherwise,
+    // which made each analysis a third slower.
+    deck << options(stepping) << ".control\nsave";
+    for (const auto& vector : saved) deck << " " << vector;
+    deck << "\n";
+    for (std::size_t slew = 0; slew < windows.size(); ++slew) {
+        if (slew > 0) {
+            for (const auto& source : sources) {
+                const bool rising_first = source.compare(0, 4, "lead") == 0;
+                deck << "alter @v" << source << "[pwl] = [ " << pwl_points(windows[slew], rising_first, vdd) << " ]\n";
+            }
+        }
+        deck << tran(windows[slew], "") << measures[slew].str() << "destroy all\n";
+    }
+    deck << ".endc\n.end\n";
     job.deck = deck.str();
     return job;
 }
@@ -262,11 +293,12 @@ Table unset_table() {
 
 }  // namespace
 
-// The error control sets the steps on every edge. The largest step matters
-// where it does not: the flat windows, which it keeps to about fifty steps,
-// and a small load's output following the slowest ramp, which takes about a
-// twentieth of that ramp and must keep several steps.
-double largest_step_ns(double slowest_ramp_ns) { return std::clamp(slowest_ramp_ns / 20, kLeastStepNs, kMostStepNs); }
+// The error control sets the steps on every edge, and the largest step
+// bounds them only in the flat windows and the slow tails of the largest
+// loads. A tenth of the ramp, within 200 and 400 ps, kept every figure within
+// 2% of the fixed-step decks, while 400 ps at every slew read pin
+// capacitance 3% high.
+double largest_step_ns(double ramp_ns) { return std::clamp(ramp_ns / 10, kLeastStepNs, kMostStepNs); }
 
 Window window_of(double slew_ns, Stepping stepping) {
     Window window{};
@@ -279,20 +311,6 @@ Window window_of(double slew_ns, Stepping stepping) {
     // whatever the input. A 20 ps ceiling read that edge 7 ps slow.
     window.step_ns = stepping == Stepping::fixed ? std::clamp(window.ramp_ns / 5, 0.002, 0.006) : largest_step_ns(window.ramp_ns);
     return window;
-}
-
-std::vector<Window> slots(Stepping stepping) {
-    std::vector<Window> windows;
-    double step = std::numeric_limits<double>::infinity();
-    for (double slew : kSlews) {
-        Window window = window_of(slew, stepping);
-        if (!windows.empty()) window.start_ns += windows.back().stop_ns();
-        windows.push_back(window);
-        if (stepping == Stepping::fixed) step = std::min(step, window.step_ns);
-    }
-    if (stepping == Stepping::adaptive) step = largest_step_ns(windows.back().ramp_ns);
-    for (Window& window : windows) window.step_ns = step;
-    return windows;
 }
 
 std::vector<spice::Job> jobs(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist, Stepping stepping) {
@@ -341,11 +359,10 @@ CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::ve
 
     std::map<std::pair<std::string, std::string>, std::array<Table, 4>> energy;  // rise sum, rise count, fall sum, fall count
     const spice::Result& result = results.front();
-    const std::vector<Window> windows = slots(Stepping::adaptive);
     for (std::size_t group_index = 0; group_index < all.size(); ++group_index) {
         const Group& group = all[group_index];
         for (std::size_t slew = 0; slew < kSlews.size(); ++slew) {
-            const Window& window = windows[slew];
+            const Window window = window_of(kSlews[slew]);
             for (std::size_t side_index = 0; side_index < group.sides.size(); ++side_index) {
                 const Levels& side = group.sides[side_index];
                 for (std::size_t load = 0; load < kLoads.size(); ++load) {

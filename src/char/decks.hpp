@@ -70,17 +70,12 @@ struct Window {
 
 Window window_of(double slew_ns, Stepping stepping = Stepping::adaptive);
 
-// The windows of the seven slews of kSlews one after another in one deck,
-// each with the deck's largest step
-std::vector<Window> slots(Stepping stepping = Stepping::adaptive);
-
-// Largest step of an adaptive deck whose slowest input ramp lasts
-// slowest_ramp_ns
-double largest_step_ns(double slowest_ramp_ns);
+// Largest step of an adaptive analysis whose input ramp lasts ramp_ns
+double largest_step_ns(double ramp_ns);
 
 // The two decks of one cell at one corner: every group with its side states
-// and seven loads at the seven slews in turn, and the pin capacitance at the
-// slew of 0.0966 ns; then the leakage. The netlist is included by its path.
+// and seven loads, run at the seven slews in turn, and the pin capacitance at
+// the slew of 0.0966 ns; then the leakage. The netlist is included by its path.
 std::vector<spice::Job> jobs(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist,
                              Stepping stepping = Stepping::adaptive);
 

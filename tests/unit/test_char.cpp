@@ -312,31 +312,38 @@ TEST_CASE("decks: the seven slews in turn with every group and the pins, then le
     CHECK_THROWS(ch::jobs(majority(), Corner{"fast", "nokit", 1.2, 25, "x.lib"}, "/dev/null"));
 }
 
-TEST_CASE("decks: each slew's window starts 1 ns after the last one stops") {
-    const auto windows = ch::slots();
-    CHECK_EQ(windows.size(), ch::kSlews.size());
-    CHECK_NEAR(windows[0].start_ns, 1.0, 1e-12);
-    for (std::size_t slew = 1; slew < windows.size(); ++slew) {
-        CHECK_NEAR(windows[slew].start_ns, windows[slew - 1].stop_ns() + 1.0, 1e-9);
-        CHECK_NEAR(windows[slew].ramp_ns, ch::kSlews[slew] / 0.6, 1e-12);
-        CHECK_NEAR(windows[slew].step_ns, 0.2, 1e-12);
-    }
-    // the lead rises and falls once in every window
-    const std::string deck = ch::jobs(majority(), kTyp, "/dev/null")[0].deck;
-    const auto lead = deck.find("vlead0 ");
-    const std::string source = deck.substr(lead, deck.find('\n', lead) - lead);
-    CHECK_EQ(std::count(source.begin(), source.end(), 'n'), 7 * 4);
+// each analysis starts from its own operating point, its sources moved first
+TEST_CASE("decks: one analysis a slew, each after its sources are moved") {
+    const std::string deck = ch::jobs(andnand(), kTyp, "/dev/null")[0].deck;
+    std::size_t runs = 0;
+    for (auto at = deck.find("\ntran "); at != std::string::npos; at = deck.find("\ntran ", at + 1)) ++runs;
+    CHECK_EQ(runs, ch::kSlews.size());
+    std::size_t moves = 0;
+    for (auto at = deck.find("\nalter @v"); at != std::string::npos; at = deck.find("\nalter @v", at + 1)) ++moves;
+    CHECK_EQ(moves, std::size_t{6 * 4});
+    // the lead of the last slew rises over 4.179 ns from 1 ns, its partner falls
+    CHECK(deck.find("alter @vlead0[pwl] = [ 0 0 1n 0 5.179n 1.2 15.179n 1.2 19.358n 0 ]") != std::string::npos);
+    CHECK(deck.find("alter @vpartner1[pwl] = [ 0 1.2 1n 1.2 5.179n 0 15.179n 0 19.358n 1.2 ]") != std::string::npos);
+    // the pin charges are read in the run of 0.0966 ns
+    const auto second = deck.find("\ntran ", deck.find("\ntran ") + 1);
+    const auto third = deck.find("\ntran ", second + 1);
+    const auto pins = deck.find("meas tran qr_a ");
+    CHECK(pins > second && pins < third);
 }
 
-// adaptive: a twentieth of the slowest ramp, within 50 to 200 ps
-TEST_CASE("decks: the largest step of an adaptive deck, at each limit") {
-    CHECK_NEAR(ch::largest_step_ns(0.98), 0.05, 1e-12);
-    CHECK_NEAR(ch::largest_step_ns(1.02), 0.051, 1e-12);
-    CHECK_NEAR(ch::largest_step_ns(3.98), 0.199, 1e-12);
-    CHECK_NEAR(ch::largest_step_ns(4.02), 0.2, 1e-12);
+// ramp = slew / 0.6; adaptive: a tenth of the ramp within 200 to 400 ps
+TEST_CASE("decks: the largest step of an adaptive analysis, at each limit") {
+    CHECK_NEAR(ch::largest_step_ns(1.98), 0.2, 1e-12);
+    CHECK_NEAR(ch::largest_step_ns(2.02), 0.202, 1e-12);
+    CHECK_NEAR(ch::largest_step_ns(3.98), 0.398, 1e-12);
+    CHECK_NEAR(ch::largest_step_ns(4.02), 0.4, 1e-12);
+    CHECK_NEAR(ch::window_of(ch::kSlews.front()).step_ns, 0.2, 1e-12);
+    CHECK_NEAR(ch::window_of(ch::kSlews.back()).step_ns, 0.4, 1e-12);
 
     const std::string deck = ch::jobs(majority(), kTyp, "/dev/null")[0].deck;
-    CHECK(deck.find(".option trtol=0.5 chgtol=1e-17\n.tran 0.2n ") != std::string::npos);
+    CHECK(deck.find(".option trtol=0.5 chgtol=1e-17\n.control\nsave ") != std::string::npos);
+    CHECK(deck.find("\ntran 0.2n 21.062n 0 0.2n\n") != std::string::npos);
+    CHECK(deck.find("\ntran 0.4n 29.358n 0 0.4n\n") != std::string::npos);
 }
 
 TEST_CASE("decks: the fixed step follows the fastest edge, bounded by count") {
@@ -350,8 +357,7 @@ TEST_CASE("decks: the fixed step follows the fastest edge, bounded by count") {
 
     const std::string deck = ch::jobs(majority(), kTyp, "/dev/null", ch::Stepping::fixed)[0].deck;
     CHECK(deck.find("trtol") == std::string::npos);
-    CHECK(deck.find(".tran 0.006n ") != std::string::npos);
-    CHECK(ch::slots(ch::Stepping::fixed).back().stop_ns() / 0.006 < 40000);
+    CHECK(deck.find("\ntran 0.006n ") != std::string::npos);
 }
 
 // unequal side states, in both orders
@@ -395,7 +401,7 @@ TEST_CASE("decode: one A edge of the and-nand sums to one supply integral") {
     const double supply = 30e-15;     // J drawn while A rises, at slew 1 and load 1
     const double before = 2e-9;       // VDD leakage in 0110, A
     const double after = 4e-9;        // in 1010
-    const ch::Window window = ch::slots()[1];
+    const ch::Window window = ch::window_of(ch::kSlews[1]);
     const double seconds = (window.rise_end_ns() - window.start_ns) * 1e-9;
     Result& deck = results[0];
     deck.figures["q_1_1_1"] = -(supply + 0.5 * (before + after) * vdd * seconds) / vdd;
