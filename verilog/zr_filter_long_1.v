@@ -8,7 +8,7 @@ module zr_filter_long_1 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.600634, 0.62814);
+    (A => X) = (0.600643, 0.628125);
   endspecify
 endmodule
 `endcelldefine

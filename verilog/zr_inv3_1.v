@@ -8,7 +8,7 @@ module zr_inv3_1 (A, Y);
   assign Y = !A;
 
   specify
-    (A => Y) = (0.0698066, 0.0664074);
+    (A => Y) = (0.069825, 0.0664163);
   endspecify
 endmodule
 `endcelldefine
