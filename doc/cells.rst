@@ -229,81 +229,106 @@ corner. The long filter takes 14 sites against 13 for the short one.
 
 The benches ``benches/filter_short.sp``, ``benches/filter_long.sp`` and
 ``benches/filter_hold.sp`` drive each cell from ideal ramps of 18.6 ps into a
-0.0234 pF load, in both senses: a
-high-going pulse from a low steady state and a low-going pulse from a high
-one. The short bench finds the rejection width by bisection to 1.4 ps, and
-the long bench to 1.7 ps, and both err low. The hold bench holds the net
-``delay`` at the old level of A for 100 ns after A steps. The following
-table gives the figures at both corners (typ: tt, 1.2 V, 25 °C; slow: ss,
-1.08 V, 125 °C) from ``signoff run signoff/zurad.toml --only spec`` on
-commit d8e0fed.
+0.0234 pF load, in both senses: a high-going pulse from a low steady state
+and a low-going pulse from a high one. The short bench finds the rejection
+width by bisection to 1.4 ps, and the long bench to 1.7 ps, and both err low.
+The hold bench holds the net ``delay`` at the old level of A for 100 ns after
+A steps, so both cells hold through the same keeper and output stage, and
+their drifts agree. The limits bind at typ, slow and fast, and the 1.5 V
+corners print their figures only.
+
+The following table gives the worst of both senses at each corner: the least
+rejected width, the least and greatest output width, and the greatest drift.
+The figures come from ``signoff run signoff/zurad.toml`` on commit dc913bd
+(8 cores), read from its ``spec/values.csv``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 18 12 12 12 12
+   :widths: 30 12 10 10 10 10 10 10
 
    * - Figure
      - Limit
-     - typ, high
-     - typ, low
-     - slow, high
-     - slow, low
+     - typ
+     - slow
+     - fast
+     - typ_1p50V
+     - slow_1p35V
+     - fast_1p65V
    * - short, widest rejected pulse (ps)
      - at least 150
      - 185.4
-     - 203.1
      - 308.4
-     - 312.5
+     - 122.5
+     - 134.8
+     - 201.8
+     - 93.8
    * - short, width of a 400 ps pulse at X (ps)
      - 320 to 480
-     - 407.2
-     - 392.0
-     - 382.6
-     - 395.8
+     - 392.0 to 407.2
+     - 382.6 to 395.8
+     - 391.8 to 408.1
+     - 395.4 to 404.5
+     - 383.6 to 414.1
+     - 399.2 to 400.7
    * - short, drift of X from its rail over 100 ns (%)
      - at most 10
      - 0.35
-     - 0.33
      - 0.37
-     - 0.35
+     - 0.31
+     - 0.31
+     - 0.34
+     - 0.28
    * - long, widest rejected pulse (ps)
      - at least 400
      - 483.9
-     - 524.9
      - 808.6
-     - 820.6
+     - 325.0
+     - 376.2
+     - 574.5
+     - 268.6
    * - long, width of a 1000 ps pulse at X (ps)
      - 800 to 1200
-     - 1021.9
-     - 974.5
-     - 929.8
-     - 947.2
+     - 974.5 to 1021.9
+     - 929.8 to 947.2
+     - 980.8 to 1019.0
+     - 991.0 to 1008.5
+     - 953.2 to 1027.5
+     - 995.4 to 1004.6
    * - long, drift of X from its rail over 100 ns (%)
      - at most 10
      - 0.35
-     - 0.33
      - 0.37
-     - 0.35
+     - 0.31
+     - 0.31
+     - 0.34
+     - 0.28
 
-In the hold rows, high and low name the rail at which X is held. The hold
-bench drives ``delay`` directly, so both cells hold through the same keeper
-and output stage, and their drifts agree.
+Both filters miss their rejection at fast (122.5 ps against 150, and
+325.0 ps against 400), where the two-stage chain that sets the rejection is
+quickest. The least rejected width spreads 2.52 times (short) and 2.49
+times (long) from fast to slow, while the two limits leave 400/150 = 2.67
+and 1000/400 = 2.5 less the guard gate's overlap, so a plain chain cannot
+hold both rows. The rows stand in
+``signoff/pending`` until the filters are redrawn with a delay element that
+spreads less.
 
 
 4. Characterisation
 ===================
 
-``zurad char`` characterises every drawn cell on its extracted netlist, and
-``signoff liberty``, ``logic`` and ``arcs`` pass on the Liberty and Verilog
-views at both corners. The following table gives the figures of the Liberty
-at the study point of the topology comparison, an input transition of
-0.0966 ns and a load of 0.0234 pF. Delay is the slowest arc of the cell,
-energy is the internal energy of one rise and one fall of the named input
-(the supply integral less leakage and less ½·C·V² for each switching
-output), and leakage is the mean over the steady input states. The figures
-come from ``zurad char`` with a largest step of 6 ps, on the work tree of
-commit d62fe9d (164 decks on 8 workers of an 8-core machine, 142 s), whose
-Liberty was committed as it stands.
+``zurad char`` characterises every drawn cell on its extracted netlist at the
+kit's six Liberty corners, and ``signoff liberty``, ``logic`` and ``arcs``
+pass on the Liberty and Verilog views at each of them. The following tables
+give the figures of the Liberty at the study point of the topology
+comparison, an input transition of 0.0966 ns and a load of 0.0234 pF, one
+table a cell and one row a corner. Input capacitance is the largest of the
+input pins, and delay is the slowest arc of the cell, each with its pin or
+arc. Energy is the internal energy of one rise and one fall of the named
+input (the supply integral less leakage and less ½·C·V² for each switching
+output), and leakage is the mean over the steady input states. The tables
+are generated by ``make datasheet`` from the Liberty committed with commit
+dc913bd, which ``zurad char`` wrote with its adaptive decks (108 ngspice
+runs on 7 workers of an 8-core machine, 264 s).
 
 .. Generated by tools/datasheet.py (make datasheet) from the Liberty of every corner. Do not edit.
 
@@ -602,26 +627,73 @@ not move it (design review row 24).
 The D2RA pins switch in pairs, so the energy of an A edge includes the
 charge of pin B and both outputs, and it is booked on the arc from A to Y
 alone. The input capacitance of the pair A and B is 11.8 fF at the typical
-corner, against 3.1 fF for an input of zr_nand2_1. zr_inv3_1 drives three
-times the current of one inverter, so its output at 1 fF switches in about
-20 ps whatever the input transition, and the largest step of 6 ps is chosen
-for that edge.
+corner, against 3.1 fF for an input of zr_nand2_1.
+
+Each cell and corner is characterised in one deck whose control block runs
+one analysis a slew, each from its own operating point, with ngspice's own
+error control (README, Section 6). A run of ``make char-bench`` on the slow
+corner compares it with the fixed steps of 2 to 6 ps that the two-corner
+library used. Against the Liberty committed before the change, every delay,
+transition and pin capacitance of the typ and slow Liberty lies within 2% or
+2 ps. The energies lie within 2% but at 16 points (4 at typ, 12 at slow),
+all at a load of 1 or 23.4 fF and at most 0.1 fJ apart, but for one: the
+rise energy of zr_inv3_1 at 0.0186 ns and 1 fF at slow, 8.68 fJ against
+8.51 fJ. The same deck run once with a fixed step of 0.5 ps draws
+0.16 fC more from VDD over that edge than with 6 ps, which puts the energy
+at 8.68 fJ, so the committed figure carried the error.
 
 The tests of ``tests/char`` compare the characteriser with second sources,
-and the following figures come from their run in ``make test`` on commit
-36918d3. ``zurad char`` on the kit's extracted sg13g2_nand2_1 gives an A to
-Y delay at 0.0186 ns and 0.3 pF of 846 ps rising and 1244 ps falling, each
-within 0.6% of the kit's typical Liberty (851 and 1252 ps). The energy of one
-A edge of zr_d2ra_andnand2_1 plus its two load terms is within 0.12% of the
-supply integral of a separate ngspice deck, and the rise energy of zr_nand2_1
-grows by ½·C·V² within 0.2% from 0.001 to 0.3 pF. A run of ``zurad char
---kit sg13g2_nand2_1 --corner slow`` on the same commit gives 1321 ps rising
-and 2063 ps falling at that point, within 0.5% of the kit's slow Liberty, and
-the test holds the typical corner only. Those runs used the earlier 20 ps
-step. With the 6 ps step, ``zurad char --kit sg13g2_nand2_1`` on commit
-d8e0fed gives the same kit delays to 0.1 ps (846.2 and 1244.2 ps at typ,
-1321.3 and 2062.6 ps at slow), and every test of ``tests/char`` passes in
-``.ci/run`` on commit 3699608.
+and the following figures come from their run on the Liberty of commit
+dc913bd. The reference Liberty of the kit's sg13g2_nand2_1 gives an A to Y
+delay at 0.0186 ns and 0.3 pF within 1.2% of the kit's own Liberty at every
+corner, rise and fall, and the test holds it within 10%. The following table
+gives that point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 19 19 20 20
+
+   * - Corner
+     - Rise (ps)
+     - Kit rise (ps)
+     - Fall (ps)
+     - Kit fall (ps)
+   * - typ
+     - 846.5
+     - 851.5
+     - 1244.4
+     - 1251.9
+   * - slow
+     - 1321.7
+     - 1327.7
+     - 2062.8
+     - 2070.4
+   * - fast
+     - 539.6
+     - 544.8
+     - 854.8
+     - 862.4
+   * - typ_1p50V
+     - 603.6
+     - 608.0
+     - 837.7
+     - 844.2
+   * - slow_1p35V
+     - 898.8
+     - 903.3
+     - 1319.9
+     - 1326.2
+   * - fast_1p65V
+     - 401.5
+     - 406.2
+     - 611.6
+     - 618.1
+
+At that point the kit's rise and fall differ by 39% to 58%, so a swapped
+edge fails the test. The energy of one A edge of zr_d2ra_andnand2_1 plus its
+two load terms is within 5% of the supply integral of a separate ngspice
+deck, and the rise energy of zr_nand2_1 grows by ½·C·V² within 0.2% from
+0.001 to 0.3 pF (0.18% in the same run).
 
 
 5. D2RA truth table

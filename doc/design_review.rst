@@ -497,8 +497,8 @@ following table gives the four faults.
 The plan for the flip-flop, the clock edge detector and the six corners was
 examined against the requirements, the locked limits and the thesis, with
 schematic-level ngspice cases of the filters and the detector. The following
-table gives its five faults. None of them is covered yet, and each names the
-test or run that will cover it.
+table gives its five faults, with the test or run that covers each or will
+cover it.
 
 .. list-table::
    :header-rows: 1
@@ -522,9 +522,11 @@ test or run that will cover it.
        current-starved chain biased from a replica, shown on the schematic
        at fast and slow before layout (the architecture document,
        Section 7.2).
-     - Will be covered by the filter rows at typ, slow and fast, as
-       schematic items first, and by a case at the rejection plus 5%. Not
-       covered yet.
+     - ``signoff run`` holds both filters' rows at typ, slow and fast, and
+       at fast they miss their rejection: 122.5 ps (short) and 325.0 ps
+       (long) on commit dc913bd, rows of ``signoff/pending``. Will be
+       covered by those rows passing after the redesign, as schematic items
+       first, and by a case at the rejection plus 5%. Not covered yet.
    * - 26
      - The six-corner budget did not add up. Ten cells at six corners are
        five times the two-corner characterisation runs, so a third of the

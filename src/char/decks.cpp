@@ -19,10 +19,10 @@ namespace {
 using spice::lower;
 
 constexpr std::size_t kCapacitanceSlewIndex = 1;  // 0.0966 ns, the study's input transition
-constexpr double kCapacitanceLoad = 0.0234;  // pF
-constexpr double kSettledShare = 0.02;       // of vdd, at the end of a window
-constexpr int kMostSteps = 40000;            // stop / step of one deck
-constexpr double kLeastStepNs = 0.2;         // adaptive decks
+constexpr double kCapacitanceLoad = 0.0234;       // pF
+constexpr double kSettledShare = 0.02;            // of vdd, at the end of a window
+constexpr int kMostSteps = 40000;                 // stop / step of one analysis
+constexpr double kLeastStepNs = 0.2;              // adaptive analyses
 constexpr double kMostStepNs = 0.4;
 
 using spice::nanoseconds;
@@ -70,12 +70,12 @@ std::string deck_head(const CellSpec& cell, const spice::Corner& corner, const s
 // of 0.5 keeps every figure of the fixed-step decks within 2%.
 std::string options(Stepping stepping) { return stepping == Stepping::adaptive ? ".option trtol=0.5 chgtol=1e-17\n" : ""; }
 
-// ".tran" as a card, or "tran" as a command of a control block
-std::string tran(const Window& window, const std::string& card = ".") {
+// the analysis of one window, as a command of the control block
+std::string tran(const Window& window) {
     const double steps = window.stop_ns() / window.step_ns;
-    if (steps > kMostSteps) throw std::invalid_argument("a deck of " + std::to_string(static_cast<long>(steps)) + " steps is too long");
+    if (steps > kMostSteps) throw std::invalid_argument("an analysis of " + std::to_string(static_cast<long>(steps)) + " steps is too long");
     std::ostringstream out;
-    out << card << "tran " << nanoseconds(window.step_ns) << " " << nanoseconds(window.stop_ns()) << " 0 " << nanoseconds(window.step_ns) << "\n";
+    out << "tran " << nanoseconds(window.step_ns) << " " << nanoseconds(window.stop_ns()) << " 0 " << nanoseconds(window.step_ns) << "\n";
     return out.str();
 }
 
@@ -243,7 +243,7 @@ spice::Job arc_job(const CellSpec& cell, const spice::Corner& corner, const std:
                 deck << "alter @v" << source << "[pwl] = [ " << pwl_points(windows[slew], rising_first, vdd) << " ]\n";
             }
         }
-        deck << tran(windows[slew], "") << measures[slew].str() << "destroy all\n";
+        deck << tran(windows[slew]) << measures[slew].str() << "destroy all\n";
     }
     deck << ".endc\n.end\n";
     job.deck = deck.str();
