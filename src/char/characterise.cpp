@@ -137,7 +137,7 @@ std::vector<std::vector<CellData>> characterise(const Plan& plan, std::ostream& 
             const auto [first, count] = spans[span++];
             const std::vector<spice::Result> part(results.begin() + static_cast<std::ptrdiff_t>(first),
                                                   results.begin() + static_cast<std::ptrdiff_t>(first + count));
-            data[corner].push_back(decode(cell, plan.corners[corner], part));
+            data[corner].push_back(decode(cell, plan.corners[corner], part, plan.stepping));
         }
     }
     return data;

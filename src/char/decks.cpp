@@ -146,33 +146,37 @@ std::size_t first_instance(const std::vector<Group>& all, std::size_t group_inde
     return first;
 }
 
-// One deck holds every group of the cell, and its control block runs one
-// analysis a slew, each from its own operating point. The instances are set
-// up once, which costs as much as one analysis, and the groups' edges come at
-// the same times, so one group's time steps serve the others.
+// A deck holds the named groups of the cell, and its control block runs one
+// analysis for each named slew, each from its own operating point. With every
+// group and slew, the instances are set up once, which costs as much as one
+// analysis, and the groups' edges come at the same times, so one group's time
+// steps serve the others. Instances and figures keep the numbers they have in
+// the deck of every group, whatever the deck holds.
 spice::Job arc_job(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist, const std::vector<Group>& all,
-                   Stepping stepping) {
+                   const std::vector<std::size_t>& group_indices, const std::vector<std::size_t>& slew_indices, bool with_pins,
+                   Stepping stepping, const std::string& name) {
     const double vdd = corner.vdd;
     std::vector<Window> windows;
     for (double slew : kSlews) windows.push_back(window_of(slew, stepping));
     spice::Job job;
-    job.name = job_name(cell, corner, "arcs");
+    job.name = job_name(cell, corner, name);
 
     std::ostringstream deck;
-    deck << deck_head(cell, corner, netlist, "arcs at seven slews and pin capacitance");
+    deck << deck_head(cell, corner, netlist, with_pins ? name + " and pin capacitance" : name);
     deck << "vhi hi 0 " << number(vdd) << "\n";
     std::vector<std::ostringstream> measures(windows.size());
     std::vector<std::string> sources;  // moved by each analysis
     std::set<std::string> saved;       // the vectors that the measures read
-    for (std::size_t group_index = 0; group_index < all.size(); ++group_index) {
+    for (std::size_t group_index : group_indices) {
         const Group& group = all[group_index];
         const std::string lead = "lead" + std::to_string(group_index);
         const std::string partner = "partner" + std::to_string(group_index);
-        deck << "v" << lead << " " << lead << " 0 " << pwl(windows.front(), true, vdd) << "\n";
+        const Window& first = windows[slew_indices.front()];
+        deck << "v" << lead << " " << lead << " 0 " << pwl(first, true, vdd) << "\n";
         sources.push_back(lead);
         saved.insert("v(" + lead + ")");
         if (!group.partner.empty()) {
-            deck << "v" << partner << " " << partner << " 0 " << pwl(windows.front(), false, vdd) << "\n";
+            deck << "v" << partner << " " << partner << " 0 " << pwl(first, false, vdd) << "\n";
             sources.push_back(partner);
         }
 
@@ -195,7 +199,7 @@ spice::Job arc_job(const CellSpec& cell, const spice::Corner& corner, const std:
 
                 const std::string current = "i(v" + supply + ")";
                 saved.insert(current);
-                for (std::size_t slew = 0; slew < windows.size(); ++slew) {
+                for (std::size_t slew : slew_indices) {
                     for (const auto& output : cell.outputs) {
                         bool rises_with_leading = false;
                         if (!toggles(cell, group, side, output, &rises_with_leading)) continue;
@@ -227,8 +231,10 @@ spice::Job arc_job(const CellSpec& cell, const spice::Corner& corner, const std:
             }
         }
     }
-    pin_capacitance(cell, all, windows[kCapacitanceSlewIndex], vdd, deck, measures[kCapacitanceSlewIndex], job);
-    for (const auto& input : cell.inputs) saved.insert("i(vp_" + lower(input) + ")");
+    if (with_pins) {
+        pin_capacitance(cell, all, windows[kCapacitanceSlewIndex], vdd, deck, measures[kCapacitanceSlewIndex], job);
+        for (const auto& input : cell.inputs) saved.insert("i(vp_" + lower(input) + ")");
+    }
 
     // One analysis a slew, its sources moved to the slew's window first. A
     // control block keeps every node of every run unless told otherwise,
@@ -236,8 +242,8 @@ spice::Job arc_job(const CellSpec& cell, const spice::Corner& corner, const std:
     deck << options(stepping) << ".control\nsave";
     for (const auto& vector : saved) deck << " " << vector;
     deck << "\n";
-    for (std::size_t slew = 0; slew < windows.size(); ++slew) {
-        if (slew > 0) {
+    for (std::size_t slew : slew_indices) {
+        if (slew != slew_indices.front()) {
             for (const auto& source : sources) {
                 const bool rising_first = source.compare(0, 4, "lead") == 0;
                 deck << "alter @v" << source << "[pwl] = [ " << pwl_points(windows[slew], rising_first, vdd) << " ]\n";
@@ -316,14 +322,32 @@ Window window_of(double slew_ns, Stepping stepping) {
 std::vector<spice::Job> jobs(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist, Stepping stepping) {
     std::vector<spice::Job> result;
     const auto all = groups(cell);
-    result.push_back(arc_job(cell, corner, netlist, all, stepping));
+    std::vector<std::size_t> every_group(all.size());
+    std::vector<std::size_t> every_slew(kSlews.size());
+    for (std::size_t g = 0; g < all.size(); ++g) every_group[g] = g;
+    for (std::size_t slew = 0; slew < kSlews.size(); ++slew) every_slew[slew] = slew;
+
+    // The fixed-step baseline keeps the layout of the two-corner library as
+    // well: a deck a group and slew, then one for the pins.
+    if (stepping == Stepping::fixed) {
+        for (std::size_t g = 0; g < all.size(); ++g) {
+            for (std::size_t slew = 0; slew < kSlews.size(); ++slew) {
+                result.push_back(arc_job(cell, corner, netlist, all, {g}, {slew}, false, stepping,
+                                         all[g].leading + "_" + std::to_string(slew)));
+            }
+        }
+        result.push_back(arc_job(cell, corner, netlist, all, {}, {kCapacitanceSlewIndex}, true, stepping, "pins"));
+    } else {
+        result.push_back(arc_job(cell, corner, netlist, all, every_group, every_slew, true, stepping, "arcs"));
+    }
     result.push_back(leakage_job(cell, corner, netlist, stepping));
     return result;
 }
 
-CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::vector<spice::Result>& results) {
+CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::vector<spice::Result>& results, Stepping stepping) {
     const auto all = groups(cell);
-    if (results.size() != 2) throw std::runtime_error(cell.name + ": the results do not match the decks");
+    const std::size_t decks = stepping == Stepping::fixed ? all.size() * kSlews.size() + 2 : 2;
+    if (results.size() != decks) throw std::runtime_error(cell.name + ": the results do not match the decks");
     const double vdd = corner.vdd;
 
     CellData data;
@@ -358,7 +382,14 @@ CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::ve
     }
 
     std::map<std::pair<std::string, std::string>, std::array<Table, 4>> energy;  // rise sum, rise count, fall sum, fall count
-    const spice::Result& result = results.front();
+    // every figure of every arc deck, by the names that the decks share
+    spice::Result result;
+    result.name = job_name(cell, corner, "arcs");
+    for (std::size_t at = 0; at + 1 < results.size(); ++at) {
+        for (const auto& [name, value] : results[at].figures) {
+            if (!result.figures.emplace(name, value).second) throw std::runtime_error(results[at].name + ": figure " + name + " is given twice");
+        }
+    }
     for (std::size_t group_index = 0; group_index < all.size(); ++group_index) {
         const Group& group = all[group_index];
         for (std::size_t slew = 0; slew < kSlews.size(); ++slew) {
@@ -452,7 +483,7 @@ CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::ve
     }
 
     // pin capacitance
-    const spice::Result& pins = results.front();
+    const spice::Result& pins = result;
     for (const auto& input : cell.inputs) {
         PinCapacitance capacitance{input, 0, 0};
         capacitance.rise_pf = -figure(pins, "qr_" + lower(input)) / vdd * 1e12;

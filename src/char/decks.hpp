@@ -73,15 +73,18 @@ Window window_of(double slew_ns, Stepping stepping = Stepping::adaptive);
 // Largest step of an adaptive analysis whose input ramp lasts ramp_ns
 double largest_step_ns(double ramp_ns);
 
-// The two decks of one cell at one corner: every group with its side states
-// and seven loads, run at the seven slews in turn, and the pin capacitance at
-// the slew of 0.0966 ns; then the leakage. The netlist is included by its path.
+// The decks of one cell at one corner. Adaptive: one deck with every group,
+// its side states and seven loads, run at the seven slews in turn, and the
+// pin capacitance at the slew of 0.0966 ns; then the leakage. Fixed: the
+// layout of the two-corner library, a deck a group and slew, one for the pin
+// capacitance, then the leakage. The netlist is included by its path.
 std::vector<spice::Job> jobs(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist,
                              Stepping stepping = Stepping::adaptive);
 
 // Tables from the results of jobs(), in the same order. Throws
 // std::runtime_error when an output did not settle within 2% of its rail or
 // a figure is missing.
-CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::vector<spice::Result>& results);
+CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::vector<spice::Result>& results,
+                Stepping stepping = Stepping::adaptive);
 
 }  // namespace zurad::characteriser

@@ -55,8 +55,8 @@ ch::CellSpec majority() {
 }
 
 // Every wanted figure of every deck, outputs settled on the rail they head for
-std::vector<Result> settled_results(const ch::CellSpec& cell, const Corner& corner) {
-    const auto jobs = ch::jobs(cell, corner, "/dev/null");
+std::vector<Result> settled_results(const ch::CellSpec& cell, const Corner& corner, ch::Stepping stepping = ch::Stepping::adaptive) {
+    const auto jobs = ch::jobs(cell, corner, "/dev/null", stepping);
     const auto all = ch::groups(cell);
     std::vector<Result> results;
     for (const auto& job : jobs) {
@@ -329,6 +329,35 @@ TEST_CASE("decks: one analysis a slew, each after its sources are moved") {
     const auto third = deck.find("\ntran ", second + 1);
     const auto pins = deck.find("meas tran qr_a ");
     CHECK(pins > second && pins < third);
+}
+
+TEST_CASE("decks: the fixed baseline keeps a deck a group and slew, and reads as the one deck does") {
+    const auto cell = majority();
+    const auto jobs = ch::jobs(cell, kTyp, "/dev/null", ch::Stepping::fixed);
+    CHECK_EQ(jobs.size(), std::size_t{3 * 7 + 2});
+    // group B at slew 0: instances 14 to 27 alone
+    CHECK(jobs[7].name == "zr_maj3_1_typ_B_0");
+    CHECK(jobs[7].deck.find("x14 ") != std::string::npos);
+    CHECK(jobs[7].deck.find("x27 ") != std::string::npos);
+    CHECK(jobs[7].deck.find("x13 ") == std::string::npos);
+    CHECK(jobs[7].deck.find("x28 ") == std::string::npos);
+    CHECK(jobs[7].deck.find("alter") == std::string::npos);
+    const std::string& pins = jobs[21].deck;
+    CHECK(pins.find("xp2 ") != std::string::npos);
+    CHECK(pins.find("x0 ") == std::string::npos);
+
+    const auto fixed = ch::decode(cell, kTyp, settled_results(cell, kTyp, ch::Stepping::fixed), ch::Stepping::fixed);
+    const auto adaptive = ch::decode(cell, kTyp, settled_results(cell, kTyp));
+    CHECK_EQ(fixed.timing.size(), adaptive.timing.size());
+    CHECK_EQ(fixed.timing.size(), std::size_t{3});
+    CHECK(fixed.timing[2].cell_rise == adaptive.timing[2].cell_rise);
+    CHECK(fixed.timing[2].fall_transition == adaptive.timing[2].fall_transition);
+    CHECK(fixed.power[2].fall_power == adaptive.power[2].fall_power);
+    CHECK_NEAR(fixed.capacitance[1].rise_pf, adaptive.capacitance[1].rise_pf, 1e-12);
+
+    // results of one layout read as the other fail
+    CHECK_THROWS(ch::decode(cell, kTyp, settled_results(cell, kTyp, ch::Stepping::fixed)));
+    CHECK_THROWS(ch::decode(cell, kTyp, settled_results(cell, kTyp), ch::Stepping::fixed));
 }
 
 // ramp = slew / 0.6; adaptive: a tenth of the ramp within 200 to 400 ps
