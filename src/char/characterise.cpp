@@ -3,8 +3,10 @@
 // =============================================================================
 #include "char/characterise.hpp"
 
+#include <algorithm>
 #include <chrono>
 #include <cstdlib>
+#include <numeric>
 #include <stdexcept>
 
 #include "cells/cells.hpp"
@@ -123,8 +125,17 @@ std::vector<std::vector<CellData>> characterise(const Plan& plan, std::ostream& 
         }
     }
 
+    // heaviest decks first, counted in figures, so the workers end together
+    std::vector<std::size_t> order(all.size());
+    std::iota(order.begin(), order.end(), std::size_t{0});
+    std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return all[a].wanted.size() > all[b].wanted.size(); });
+    std::vector<spice::Job> heaviest_first;
+    for (std::size_t index : order) heaviest_first.push_back(all[index]);
+
     const auto start = std::chrono::steady_clock::now();
-    const auto results = spice::run_jobs(all, plan.runs, plan.workers);
+    const auto done = spice::run_jobs(heaviest_first, plan.runs, plan.workers);
+    std::vector<spice::Result> results(all.size());
+    for (std::size_t k = 0; k < order.size(); ++k) results[order[k]] = done[k];
     const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     log << "zurad char: " << all.size() << " ngspice runs on " << plan.workers << " workers in " << seconds << " s, "
         << spice::cpu_seconds(results) << " ngspice CPU s, " << (plan.stepping == Stepping::fixed ? "fixed" : "adaptive")
