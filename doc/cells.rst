@@ -631,9 +631,14 @@ corner, against 3.1 fF for an input of zr_nand2_1.
 
 Each cell and corner is characterised in one deck whose control block runs
 one analysis a slew, each from its own operating point, with ngspice's own
-error control (README, Section 6). A run of ``make char-bench`` on the slow
-corner compares it with the fixed steps of 2 to 6 ps that the two-corner
-library used. Against the Liberty committed before the change, every delay,
+error control (README, Section 6). ``make char-bench`` on commit f0b439f,
+on two cores with nothing else running, characterised the slow corner in
+883.3 ngspice CPU seconds with the layout and the fixed steps of 2 to 6 ps
+that the two-corner library used, and in 151.2 with the adaptive decks, 5.84
+times less. With every core busy the same benchmark gave 4.41 (1184.9
+against 268.6 CPU seconds, six workers on commit d4a525e while ``.ci/run``
+took the other two cores), because the CPU seconds of a run grow with the
+load on its neighbours. Against the Liberty committed before the change, every delay,
 transition and pin capacitance of the typ and slow Liberty lies within 2% or
 2 ps. The energies lie within 2% but at 16 points (4 at typ, 12 at slow),
 all at a load of 1 or 23.4 fF and at most 0.1 fJ apart, but for one: the

@@ -539,10 +539,16 @@ cover it.
        fault stage was nearly all the C++ toolchain compiled again in each
        fault's copy, so the build must survive the copy and compile only
        what a patch touches (the architecture document, Section 11).
-     - Will be covered by the characterisation benchmark ``make char-bench``
-       (one corner's ngspice CPU seconds with the old deck settings and the
-       new) and by the minutes and run counts that ``.ci/run`` prints for
-       each stage on two cores. Not covered yet.
+     - ``make char-bench`` on commit f0b439f, two cores and nothing else
+       running: the slow corner took 883.3 ngspice CPU seconds in the
+       two-corner layout with fixed steps, which gives the Liberty of that
+       library again, and 151.2 with the adaptive decks, 5.84 times less.
+       ``.ci/run`` on a clean clone of commit bc9b616 on two cores: 110
+       characterisation runs at six corners in 10.8 minutes, the sign-off
+       in 5.0 minutes with its fault stage in 109 s (8 of 8), and 24.8
+       minutes in all. ``signoff run signoff/zurad.toml --only faults``
+       took 22.1 minutes on commit 882ab96 and 6.8 on commit 55580a2, two
+       cores each.
    * - 27
      - The detector held only by winning a race. Its multiplexer's selected
        pair is the clock pair itself, so when CKN alone falls every pull-down

@@ -10,10 +10,10 @@ The following commands are given on a fresh machine with the kit in `$PDK_ROOT`.
 
 | Command | Effect |
 |---|---|
-| `make` | installs what is missing, builds the toolchain and the views, characterises the cells, runs the full strike sweep, routes the trees, runs the study at both corners, routes the block, runs the tests and prints the strike and study tables |
+| `make` | installs what is missing, builds the toolchain and the views, characterises the cells, runs the full strike sweep, routes the trees, runs the study at typ and slow, routes the block, runs the tests and prints the strike and study tables |
 | `make test` | unit tests (ctest), the checker on the D2RA schematics, the GDS readback tests, the bench tests on ideal stand-in cells, the second sources of the Liberty, the study, the tree table and the strike charge, the strike smoke set, the library through OpenROAD and ORFS (pytest), the gate-level simulation of the trees, and the datasheet's generator cases and its tables against the committed Liberty |
-| `make strike` | `zurad strike`: the full strike sweep of every study row at both corners, into `build/strike/` |
-| `make study` | `zurad study`: extracts every cell of the study's rows and writes the topology table at both corners to `build/study/` |
+| `make strike` | `zurad strike`: the full strike sweep of every study row at typ and slow, into `build/strike/` |
+| `make study` | `zurad study`: extracts every cell of the study's rows and writes the topology table at typ and slow to `build/study/` |
 | `make block` | places and routes the block of `flow/` with OpenROAD and streams its GDS with Magic |
 
 Further targets are `make views` (GDS, the library LEF and layout reports under `build/`), `make extract` (`signoff extract` of every drawn cell and the kit's sg13g2_nand2_1, sg13g2_and2_1 and sg13g2_inv_1 into `build/extracted/`), `make char` (Liberty and Verilog, and the kit reference Liberty under `build/ref/lib/`), `make truth` (the extracted D2RA truth tables), `make check` (the checker on the D2RA schematics), `make cases` (the test plans of `tests/cases` under `build/cases/`), `make trees` (each tree of `flow/trees` placed, routed, extracted and timed alone, under `build/trees/`), `make update-views` (copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`), `make update-study` (copies the study report into `doc/study.rst`), `make strike-smoke` (the strike smoke set of CI), `make strike-bench` (the full strike sweep timed apart, under `build/bench/`), `make char-bench` (one corner characterised with fixed and with adaptive steps, in ngspice CPU seconds, Section 6), `make update-strike` (copies the strike report into `doc/strike.rst`), `make datasheet` (the characterisation tables of `doc/cells.rst`, one a cell with one row a corner, from the committed Liberty of every corner of the specification), `make flow-tests` (the dont_touch and LEF order tests in OpenROAD, and the refusal of the routed goals without `FLOW_HOME`), `make orfs-tests` (the ORFS drop-in test), `make tree-sim` (the gate-level simulation of the trees of `flow/trees`) and `make signoff`.
@@ -45,15 +45,15 @@ The following table gives the state of the cells of the first release.
 
 | Cell | Function | Height | State |
 |---|---|---|---|
-| zr_d2ra_andnand2_1 | D2RA AND-NAND2 (OR-NOR2 by pin exchange) | double | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, and its extracted truth table at typ and slow |
-| zr_maj3_1 | majority of three, drive 1 | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty, arcs |
-| zr_filter_short_1 | delay-and-guard-gate filter, short delay | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, and its stated limits at typ and slow |
-| zr_nand2_1 | NAND2 for the TMR triplet | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty, arcs |
+| zr_d2ra_andnand2_1 | D2RA AND-NAND2 (OR-NOR2 by pin exchange) | double | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty and arcs at six corners, and its extracted truth table at every corner |
+| zr_maj3_1 | majority of three, drive 1 | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty and arcs at six corners |
+| zr_filter_short_1 | delay-and-guard-gate filter, short delay | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty and arcs at six corners, and its stated limits at typ and slow; its rejection misses at fast (pending) |
+| zr_nand2_1 | NAND2 for the TMR triplet | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty and arcs at six corners |
 | zr_maj3_2 | majority of three, drive 2 | single | pending |
-| zr_filter_long_1 | delay-and-guard-gate filter, long delay | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty, arcs, and its stated limits at typ and slow |
+| zr_filter_long_1 | delay-and-guard-gate filter, long delay | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty and arcs at six corners, and its stated limits at typ and slow; its rejection misses at fast (pending) |
 | zr_d2ra_xorxnor2_1 | D2RA XOR-XNOR2 | double | pending |
 | zr_d2ra_mux2_1 | D2RA MUX2 | double | pending |
-| zr_inv3_1 | triple-parallel inverter | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty, arcs |
+| zr_inv3_1 | triple-parallel inverter | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty and arcs at six corners |
 | zr_fill_dh_1 | double-height fill | double | pending |
 
 Double-height cells sit on the site `zr_dh_site` (0.48 um by 7.56 um, symmetry X Y), with VSS on both outer rails and VDD on the shared middle rail. The Y half is placed in the lower row and the Z half, mirrored, in the upper row.
@@ -113,7 +113,7 @@ The tables follow the kit's conventions: the 7 by 7 grid of input transition (0.
 
 Each cell and corner is two ngspice decks. The first holds every input group (an input, or an input pair of a D2RA cell that switches together) with its side states and the seven loads, one instance each, and one instance a group for pin capacitance. Its control block runs one transient analysis an input transition, each from its own operating point, as separate decks would: a rise and a fall, each followed by 10 ns of settling, after the group sources are moved to that transition with `alter`. The pin capacitance is read in the analysis of 0.0966 ns. The second deck reads the leakage. Setting up the instances of the kit's PSP models costs about as much as one analysis, so the seven analyses share one set-up, and only the vectors that the measures read are saved, because a control block keeps every node otherwise. The steps come from ngspice's own error control, with breakpoints at the ramp corners, `trtol=0.5`, and `chgtol=1e-17` because the default of 10 fC exceeds the whole charge of a 1 fF load. The largest step is a tenth of the ramp, between 200 and 400 ps, which bounds only the flat windows and the slow tails of the largest loads.
 
-`zurad char --stepping fixed` runs the same decks with every step at most a fifth of the ramp, between 2 and 6 ps, as the two-corner library was characterised. `make char-bench` characterises one corner (`BENCH_CORNER`, default slow) both ways and prints the ngspice CPU seconds of each, their ratio, the core count, and the largest difference of each kind of figure between the two Liberty files (`tools/char_bench.py`, `tools/liberty_diff.py`). It is a benchmark, not a test.
+`zurad char --stepping fixed` characterises as the two-corner library was: a deck for each input group and transition and one for the pins, each from its own set-up, with every step at most a fifth of the ramp, between 2 and 6 ps. It gives the committed Liberty of typ and slow of that library again. `make char-bench` characterises one corner (`BENCH_CORNER`, default slow) both ways and prints the ngspice CPU seconds of each, their ratio, the core count, and the largest difference of each kind of figure between the two Liberty files (`tools/char_bench.py`, `tools/liberty_diff.py`). It is a benchmark, not a test.
 
 Liberty energy is the supply integral of an input event less the leakage of its two states and less ½·C·V² for each output that switches, because power tools add ½·C·V² for every output transition. A rising output therefore books about +½·C·V² and a falling one about −½·C·V² beside the internal energy, and their sum over a cycle is the internal energy. The event of a D2RA input pair switches Y and Z at once and is booked once, on the arc from the leading pin (A or C) to Y. Every cell is `dont_use`, so synthesis and the resizer never choose one, and `doc/cells.rst` (Section 6) gives the reason for each.
 
@@ -202,7 +202,7 @@ The cell table gives the cost of one gate. The trees give the cost once the gate
 
 `make trees` places and routes each tree alone with `flow/zr_tree.tcl`, at 40% utilisation for every row, with the same power grid as the block. The pins are placed again after global placement, so each port sits beside its driver. OpenROAD extracts a SPEF with the platform's RCX rules (`rcx_patterns.rules`), and `flow/zr_tree_sta.tcl` times the tree in OpenSTA at both corners. Every driver input has a transition of 0.0966 ns and each root output a load of 0.0234 pF. Every cell is timed on Liberty from `zurad char` on its `signoff extract` netlist, the kit's cells on the reference Liberty of Section 6, so that no ratio divides the figures of two characterisers. `build/trees/ROW/` holds `tree.txt` (cells, cell area, internal nets and their routed length), `sta_typ.txt` and `sta_slow.txt` (the slowest path of every edge pair and the worst one) and the report of the worst path.
 
-`zurad study` reads these files before any deck and adds the tree table at both corners to `study.txt` and `study.rst`, and writes `build/study/trees.csv`. Its columns are the cell area without the drivers, the routed length of the nets between the tree's own cells, and the worst delay from a driver input to either root output, each with its ratio to the kit tree. A missing or garbled file, a row without its tree and trees placed at different utilisations stop the study.
+`zurad study` reads these files before any deck and adds the tree table at typ and slow to `study.txt` and `study.rst`, and writes `build/study/trees.csv`. Its columns are the cell area without the drivers, the routed length of the nets between the tree's own cells, and the worst delay from a driver input to either root output, each with its ratio to the kit tree. A missing or garbled file, a row without its tree and trees placed at different utilisations stop the study.
 
 The tests of `tests/study` hold the cell area to the LEF sizes of the netlist's cells, drivers left out, and the wire to a sum of the routed segments of the DEF, read apart from OpenROAD, within 0.01 µm a net. The worst delay of the routed D2RA tree has a second source in ngspice. The worst line of `build/trees/d2ra/sta_typ.txt` names an input, an output and their edges, and an ngspice deck is built from `flow/trees/zr_tree_d2ra.v` on the extracted netlists at the typical corner. Every net carries its SPEF total capacitance to ground, coupling included, and Y and Z are loaded with 0.0234 pF. The named input and its pair partner ramp in opposite directions at the same time, and every other pair is held true. The delay from the middle of the ramp to the output's crossing of VDD/2 must be within 10% of the OpenSTA figure.
 
