@@ -2,10 +2,6 @@
 # =============================================================================
 # liberty_diff.py : two Liberty files compared table by table
 # =============================================================================
-"""Compares the delays, transitions, pin capacitances and energies of two
-Liberty files of the same cells, and exits 1 when a figure lies outside the
-tolerance or when a cell, pin, arc or table of one file is missing from the
-other."""
 import argparse
 import sys
 from pathlib import Path

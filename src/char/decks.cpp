@@ -67,7 +67,8 @@ std::string deck_head(const CellSpec& cell, const spice::Corner& corner, const s
 
 // The default chgtol of 10 fC exceeds the whole charge of a 1 fF load, so
 // the error control would not see the smallest load's edge at all. A trtol
-// of 0.5 keeps every figure of the fixed-step decks within 2%.
+// of 0.5 kept every delay, transition and pin capacitance within 2% of the
+// fixed-step decks.
 std::string options(Stepping stepping) { return stepping == Stepping::adaptive ? ".option trtol=0.5 chgtol=1e-17\n" : ""; }
 
 // the analysis of one window, as a command of the control block
@@ -148,10 +149,10 @@ std::size_t first_instance(const std::vector<Group>& all, std::size_t group_inde
 
 // A deck holds the named groups of the cell, and its control block runs one
 // analysis for each named slew, each from its own operating point. With every
-// group and slew, the instances are set up once, which costs as much as one
-// analysis, and the groups' edges come at the same times, so one group's time
-// steps serve the others. Instances and figures keep the numbers they have in
-// the deck of every group, whatever the deck holds.
+// group and slew, the instances are set up once for the seven analyses, and
+// the groups' edges come at the same times, so one group's time steps serve
+// the others. Instances and figures keep the numbers they have in the deck of
+// every group, whatever the deck holds.
 spice::Job arc_job(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist, const std::vector<Group>& all,
                    const std::vector<std::size_t>& group_indices, const std::vector<std::size_t>& slew_indices, bool with_pins,
                    Stepping stepping, const std::string& name) {
@@ -237,8 +238,8 @@ spice::Job arc_job(const CellSpec& cell, const spice::Corner& corner, const std:
     }
 
     // One analysis a slew, its sources moved to the slew's window first. A
-    // control block keeps every node of every run unless told otherwise,
-    // which made each analysis a third slower.
+    // control block keeps every node of every run unless told otherwise, and
+    // the extracted netlists hold many.
     deck << options(stepping) << ".control\nsave";
     for (const auto& vector : saved) deck << " " << vector;
     deck << "\n";
@@ -301,9 +302,9 @@ Table unset_table() {
 
 // The error control sets the steps on every edge, and the largest step
 // bounds them only in the flat windows and the slow tails of the largest
-// loads. A tenth of the ramp, within 200 and 400 ps, kept every figure within
-// 2% of the fixed-step decks, while 400 ps at every slew read pin
-// capacitance 3% high.
+// loads. A tenth of the ramp, within 200 and 400 ps, kept every delay,
+// transition and pin capacitance within 2% of the fixed-step decks, while
+// 400 ps at every slew read pin capacitance 3% high.
 double largest_step_ns(double ramp_ns) { return std::clamp(ramp_ns / 10, kLeastStepNs, kMostStepNs); }
 
 Window window_of(double slew_ns, Stepping stepping) {
