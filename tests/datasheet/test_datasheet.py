@@ -97,20 +97,16 @@ def test_missing_corner_liberty_stops(document, mode):
     assert document.read_text() == before
 
 
-def test_cell_missing_at_one_corner_stops(document):
+@pytest.mark.parametrize("limits, messages", [
+    ("limits_missing_cell.toml", ["corner slow: cell zr_case_second_1 is missing from its Liberty"]),
+    ("limits_garbled.toml", ["zr_case_slow_garbled.lib: cell zr_case_first_1", "do not fit a 2 x 2 grid"]),
+], ids=["cell missing at one corner", "garbled table"])
+def test_a_missing_cell_or_a_garbled_table_stops(document, limits, messages):
     before = document.read_text()
-    code, output = generate(document, "limits_missing_cell.toml")
+    code, output = generate(document, limits)
     assert code != 0
-    assert "corner slow: cell zr_case_second_1 is missing from its Liberty" in output
-    assert document.read_text() == before
-
-
-def test_garbled_table_stops(document):
-    before = document.read_text()
-    code, output = generate(document, "limits_garbled.toml")
-    assert code != 0
-    assert "zr_case_slow_garbled.lib: cell zr_case_first_1" in output
-    assert "do not fit a 2 x 2 grid" in output
+    for message in messages:
+        assert message in output
     assert document.read_text() == before
 
 
