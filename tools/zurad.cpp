@@ -276,14 +276,23 @@ int truth_command(const std::vector<std::string>& args) {
     std::vector<zurad::spice::Job> jobs;
     std::vector<std::pair<const lg::TruthCell*, const zurad::spice::Corner*>> keys;
     for (const auto& name : d2ra_cells(names)) cells.push_back(lg::truth_cell(name, "cells"));
+
+    // pin exchanges are read once, at typ
+    const std::size_t plain = cells.size();
+    for (std::size_t i = 0; i < plain; ++i) {
+        for (const auto& reading : zurad::cells::find(cells[i].name).readings) cells.push_back(lg::reading_of(cells[i], reading));
+    }
+
     for (const auto& corner : corners) {
         const fs::path header = out_dir / "truth" / (corner.name + "_models.spice");
         open_text(header) << zurad::spice::model_header(corner);
         for (const auto& cell : cells) {
+            if (!cell.reading.empty() && corner.name != "typ") continue;
             const fs::path netlist = extracted / (cell.name + ".spice");
             if (!fs::exists(netlist)) throw std::runtime_error("no extracted netlist " + netlist.string() + " (signoff extract)");
+            const std::string stem = cell.name + (cell.reading.empty() ? "" : "_" + cell.reading) + "_" + corner.name;
             jobs.push_back(lg::truth_job(cell, fs::absolute(header).string(), fs::absolute(netlist).string(), corner.vdd,
-                                         "truth_" + cell.name + "_" + corner.name));
+                                         "truth_" + stem));
             keys.emplace_back(&cell, &corner);
         }
     }
@@ -293,10 +302,11 @@ int truth_command(const std::vector<std::string>& args) {
     for (std::size_t i = 0; i < results.size(); ++i) {
         const auto& [cell, corner] = keys[i];
         const lg::Truth truth = lg::read_truth(*cell, results[i], corner->vdd);
-        const fs::path path = out_dir / "truth" / (cell->name + "_" + corner->name + ".csv");
+        const std::string stem = cell->name + (cell->reading.empty() ? "" : "_" + cell->reading) + "_" + corner->name;
+        const fs::path path = out_dir / "truth" / (stem + ".csv");
         open_text(path) << lg::truth_csv(truth, *cell);
-        print_findings(cell->name + " at " + corner->name, truth.findings);
-        std::cout << cell->name << " at " << corner->name << ": " << truth.rows.size() << " points, "
+        print_findings(lg::label(*cell) + " at " + corner->name, truth.findings);
+        std::cout << lg::label(*cell) << " at " << corner->name << ": " << truth.rows.size() << " points, "
                   << truth.points_off_rail << " off their rail, " << truth.findings.size() << " checker findings ("
                   << path.string() << ")\n";
         if (truth.points_off_rail != 0 || !truth.findings.empty()) ++failed;
@@ -312,16 +322,22 @@ int check_command(const std::vector<std::string>& args) {
     const std::vector<std::string>& names = parsed.names;
     int failed = 0;
     for (const auto& name : d2ra_cells(names)) {
-        const lg::TruthCell cell = lg::truth_cell(name, schematics.string());
+        const lg::TruthCell plain = lg::truth_cell(name, schematics.string());
         const auto schematic = zurad::cells::schematic_of(zurad::cells::find(name), schematics);
-        const lg::Table table = lg::switch_table(schematic, cell.inputs);
-        const auto findings = lg::check(table, lg::correct_function(cell));
-        const auto unlike = lg::differing_points(table, lg::model_table(cell));
-        print_findings(name, findings);
-        for (const auto& point : unlike) std::cout << name << ": " << point << ": schematic differs from the model\n";
-        std::cout << name << ": " << table.rows.size() << " points, " << findings.size() << " checker findings, "
-                  << unlike.size() << " points unlike the model\n";
-        if (!findings.empty() || !unlike.empty()) ++failed;
+        std::vector<lg::TruthCell> readings{plain};
+        for (const auto& reading : zurad::cells::find(name).readings) readings.push_back(lg::reading_of(plain, reading));
+
+        for (const auto& cell : readings) {
+            const std::string shown = lg::label(cell);
+            const lg::Table table = lg::switch_table(schematic, cell.inputs);
+            const auto findings = lg::check(table, lg::correct_function(cell));
+            const auto unlike = lg::differing_points(table, lg::model_table(cell));
+            print_findings(shown, findings);
+            for (const auto& point : unlike) std::cout << shown << ": " << point << ": schematic differs from the model\n";
+            std::cout << shown << ": " << table.rows.size() << " points, " << findings.size() << " checker findings, "
+                      << unlike.size() << " points unlike the model\n";
+            if (!findings.empty() || !unlike.empty()) ++failed;
+        }
     }
     return failed == 0 ? 0 : 1;
 }

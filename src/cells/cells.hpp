@@ -20,6 +20,15 @@ struct Output {
     std::string liberty = "";  // empty: function
 };
 
+// Another function of a D2RA cell by pin exchange: the ports driven by the
+// leading and partner inputs of the new function, in pair order, and its true
+// output at correct points over the ports that carry its leading inputs.
+struct Reading {
+    std::string name;
+    std::vector<std::string> inputs;
+    std::string correct;
+};
+
 struct Entry {
     std::string name;
     layout::Plan (*plan)();
@@ -27,6 +36,7 @@ struct Entry {
     std::vector<Output> outputs;
     bool dont_use = false;  // placed by name only, never by synthesis or the resizer
     std::string correct;    // D2RA: Z at correct points, over the leading pins
+    std::vector<Reading> readings = {};
 };
 
 const std::vector<Entry>& library();

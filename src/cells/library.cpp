@@ -11,7 +11,8 @@ const std::vector<Entry>& library() {
     static const std::vector<Entry> entries = {
         {"zr_d2ra_andnand2_1", d2ra_andnand2_1, true,
          {{"Y", "!((A&C)|(B&D&(A|C)))", "!(A&C)"}, {"Z", "!((B&(C|D))|(A&D))", "!(B|D)"}},
-         true, "A&C"},
+         true, "A&C",
+         {{"or_nor", {"B", "A", "D", "C"}, "!(B|D)"}}},
         {"zr_maj3_1", maj3_1, false,
          {{"X", "(A&B)|(A&C)|(B&C)"}},
          true, ""},

@@ -3,6 +3,7 @@
 // =============================================================================
 #include "logic/truth.hpp"
 
+#include <algorithm>
 #include <iomanip>
 #include <sstream>
 #include <stdexcept>
@@ -59,6 +60,28 @@ TruthCell truth_cell(const std::string& name, const std::string& schematics) {
     }
     return cell;
 }
+
+TruthCell reading_of(const TruthCell& cell, const cells::Reading& reading) {
+    auto sorted = reading.inputs;
+    auto own = cell.inputs;
+    std::sort(sorted.begin(), sorted.end());
+    std::sort(own.begin(), own.end());
+    if (sorted != own) throw std::invalid_argument(cell.name + ": reading " + reading.name + " does not drive every input once");
+    if (reading.name.empty() || reading.correct.empty()) throw std::invalid_argument(cell.name + ": a reading needs a name and a function");
+    const characteriser::Function correct(reading.correct);
+    for (const auto& pin : correct.pins()) {
+        bool leading = false;
+        for (std::size_t i = 0; i < reading.inputs.size(); i += 2) leading = leading || reading.inputs[i] == pin;
+        if (!leading) throw std::invalid_argument(cell.name + ": reading " + reading.name + " names " + pin + ", which carries no leading input");
+    }
+    TruthCell exchanged = cell;
+    exchanged.inputs = reading.inputs;
+    exchanged.correct = reading.correct;
+    exchanged.reading = reading.name;
+    return exchanged;
+}
+
+std::string label(const TruthCell& cell) { return cell.reading.empty() ? cell.name : cell.name + "/" + cell.reading; }
 
 Function correct_function(const TruthCell& cell) {
     const characteriser::Function z(cell.correct);
@@ -165,7 +188,7 @@ Truth read_truth(const TruthCell& cell, const spice::Result& result, double vdd)
 
 std::string truth_csv(const Truth& truth, const TruthCell& cell) {
     std::ostringstream out;
-    out << "# " << cell.name << ": inputs ";
+    out << "# " << label(cell) << ": inputs ";
     for (const auto& input : cell.inputs) out << input;
     out << "; levels within 10% of a rail after both starts, else x\n";
     out << "point,class,y_from_low,z_from_low,y_from_high,z_from_high,y,z,model_y,model_z\n";

@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "cells/cells.hpp"
 #include "logic/d2ra.hpp"
 #include "spice/runner.hpp"
 
@@ -18,12 +19,21 @@ struct TruthCell {
     std::string y_function;           // the model at every point, Liberty syntax
     std::string z_function;
     std::string correct;              // Z at correct points over the leading pins
+    std::string reading;              // a pin exchange's name, or empty
 };
 
 // A library cell's ports, inputs and functions from the cell registry and
 // schematics/NAME.spice. Throws std::invalid_argument for a cell that is no
 // D2RA cell.
 TruthCell truth_cell(const std::string& name, const std::string& schematics);
+
+// The cell read through a pin exchange, with the inputs in the exchange's pair
+// order. Throws std::invalid_argument for an exchange that does not drive
+// every input of the cell exactly once.
+TruthCell reading_of(const TruthCell& cell, const cells::Reading& reading);
+
+// The cell's name, with the reading's after a slash
+std::string label(const TruthCell& cell);
 
 // Z at correct points, for the checker
 Function correct_function(const TruthCell& cell);

@@ -640,3 +640,41 @@ TEST_CASE("truth: a swapped pair reads complementary and wrong") {
     CHECK(!truth.findings.empty());
     CHECK_THROWS(zurad::logic::truth_cell("zr_maj3_1", ZURAD_SOURCE_DIR "/cells"));
 }
+
+TEST_CASE("truth: the and-nand read as OR-NOR through (B, A, D, C)") {
+    const auto cell = zurad::logic::truth_cell("zr_d2ra_andnand2_1", ZURAD_SOURCE_DIR "/cells");
+    const auto& readings = zurad::cells::find("zr_d2ra_andnand2_1").readings;
+    CHECK_EQ(readings.size(), std::size_t{1});
+    const auto or_nor = zurad::logic::reading_of(cell, readings.front());
+    CHECK_EQ(zurad::logic::label(or_nor), std::string("zr_d2ra_andnand2_1/or_nor"));
+    CHECK(or_nor.inputs == (std::vector<std::string>{"B", "A", "D", "C"}));
+
+    // a = 1, c = 0 drives B = 1, A = 0, D = 0, C = 1: Y = a + c = 1, Z = 0
+    const auto model = zurad::logic::model_table(or_nor);
+    CHECK_EQ(model.rows.at("1001").y, '1');
+    CHECK_EQ(model.rows.at("1001").z, '0');
+    CHECK_EQ(model.rows.at("0101").y, '0');
+    CHECK_EQ(model.rows.at("0101").z, '1');
+
+    const double vdd = 1.2;
+    auto clean = truth_result(or_nor, vdd);
+    CHECK(zurad::logic::read_truth(or_nor, clean, vdd).findings.empty());
+
+    // the AND function held to the exchanged table, and the exchange read as AND
+    zurad::cells::Reading sense = readings.front();
+    sense.correct = "B|D";
+    CHECK(!zurad::logic::read_truth(zurad::logic::reading_of(cell, sense), clean, vdd).findings.empty());
+    const zurad::cells::Reading plain{"or_nor", {"A", "B", "C", "D"}, "!(A|C)"};
+    const auto unexchanged = zurad::logic::reading_of(cell, plain);
+    CHECK(!zurad::logic::read_truth(unexchanged, truth_result(cell, vdd), vdd).findings.empty());
+}
+
+TEST_CASE("truth: a reading that misses or repeats an input is refused") {
+    const auto cell = zurad::logic::truth_cell("zr_d2ra_andnand2_1", ZURAD_SOURCE_DIR "/cells");
+    for (const std::vector<std::string>& inputs :
+         {std::vector<std::string>{"B", "A", "D"}, {"B", "A", "D", "D"}, {"B", "A", "D", "C", "E"}, {"B", "A", "D", "X"}}) {
+        CHECK_THROWS(zurad::logic::reading_of(cell, zurad::cells::Reading{"or_nor", inputs, "!(B|D)"}));
+    }
+    CHECK_THROWS(zurad::logic::reading_of(cell, zurad::cells::Reading{"or_nor", {"B", "A", "D", "C"}, ""}));
+    CHECK_THROWS(zurad::logic::reading_of(cell, zurad::cells::Reading{"or_nor", {"B", "A", "D", "C"}, "!(A|D)"}));
+}
