@@ -432,7 +432,6 @@ int study_command(const std::vector<std::string>& args) {
 // ---- strike sweep -----------------------------------------------------------------
 int strike_command(const std::vector<std::string>& args) {
     namespace sk = zurad::strike;
-    namespace st = zurad::study;
     const Arguments parsed =
         parse_arguments(args, {"--out", "--extracted", "--layout", "--limits", "--jobs"}, {"--smoke"});
     if (!parsed.names.empty()) throw std::invalid_argument("zurad strike takes no cell or row names");
@@ -443,7 +442,7 @@ int strike_command(const std::vector<std::string>& args) {
     const int workers = parsed.count("--jobs", zurad::spice::default_workers());
 
     sk::Plan plan;
-    for (const auto& row : st::rows()) {
+    for (const auto& row : sk::rows()) {
         if (!smoke || row.id == "kit" || row.id == "d2ra") plan.rows.push_back(&row);
     }
     for (const auto& corner : study_corners(limits)) {

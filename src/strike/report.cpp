@@ -188,19 +188,21 @@ std::string report_rst(const Sweep& sweep, const std::map<std::string, HalfSpaci
         << "=========================\n"
         << "ZURAD strike sweep report\n"
         << "=========================\n\n"
-        << "Every node that touches device diffusion in the extracted netlist of every cell of a study row is "
+        << "Every node that touches device diffusion in the extracted netlist of every cell of a row is "
         << "struck with a double-exponential current (Design of CMOS logic gates tolerant of single-event effects "
         << "for extreme radiation environments, Section 5.2.3, Equation 5.1) with a collection constant of "
         << number(study::kTau1Ps) << " ps and a track constant of " << number(study::kTau2Ps)
         << " ps. An n-diffusion node loses the charge and a p-diffusion node gains it, and a node with both is struck "
         << "in both senses. The row inputs are held by ideal sources in each steady state (the legal ones on the "
-        << "D2RA row), the supplies are ideal, and each output drives " << number(study::kLoadPf) << " pF. The strike "
+        << "D2RA rows), the supplies are ideal, and each output drives " << number(study::kLoadPf) << " pF. The rows "
+        << "of the study come first. The D2RA XOR-XNOR and MUX2 rows follow, each its cell alone, the MUX2 in the "
+        << "eight states of its three pairs. The strike "
         << "starts at " << number(kStrikeNs) << " ns and the outputs are watched for " << number(kWatchNs)
         << " ns.\n\n"
         << "Each case first takes the ladder";
     for (const double rung : kLadderFc) out << " " << rung;
     out << " fC, then " << kRounds << " rounds of bisection on the logarithm of the charge between the last masked "
-        << "and the first unmasked rung. On the D2RA row a second bisection finds the least undetected charge. "
+        << "and the first unmasked rung. On the D2RA rows a second bisection finds the least undetected charge. "
         << "A D2RA strike is detected when its output pair is equal at some time and never complementary and wrong, "
         << "and undetected when the pair is complementary and wrong at some time. On the single-rail rows an output "
         << "that crosses VDD/2 is undetected. The critical charge of a case is the least charge that is not masked, "

@@ -18,15 +18,57 @@ std::string State::text(bool dual_rail) const {
     std::ostringstream out;
     if (dual_rail) {
         out << "a=" << a << " b=" << 1 - a << " c=" << c << " d=" << 1 - c;
+        if (s >= 0) out << " s=" << s << " t=" << 1 - s;
     } else {
         out << "a=" << a << " c=" << c;
     }
     return out.str();
 }
 
-std::string State::key() const { return "a" + std::to_string(a) + "c" + std::to_string(c); }
+std::string State::key() const {
+    return "a" + std::to_string(a) + "c" + std::to_string(c) + (s >= 0 ? "s" + std::to_string(s) : "");
+}
 
 std::vector<State> states() { return {{0, 0}, {0, 1}, {1, 0}, {1, 1}}; }
+
+std::vector<State> states(const study::Row& row) {
+    if (row.logic != study::Logic::mux) return states();
+    std::vector<State> list;
+    for (const int select : {0, 1}) {
+        for (auto state : states()) {
+            state.s = select;
+            list.push_back(state);
+        }
+    }
+    return list;
+}
+
+bool y_high(const study::Row& row, const State& state) {
+    switch (row.logic) {
+    case study::Logic::xor_xnor: return state.a == state.c;
+    case study::Logic::mux:
+        if (state.s < 0) throw std::invalid_argument(row.title + ": a MUX2 state needs its select");
+        return (state.s == 1 ? state.c : state.a) == 0;
+    default: return !(state.a && state.c);
+    }
+}
+
+// ---- rows -------------------------------------------------------------------------
+const std::vector<study::Row>& rows() {
+    static const std::vector<study::Row> list = [] {
+        std::vector<study::Row> all = study::rows();
+        all.push_back({"d2ra_xorxnor", "D2RA XOR-XNOR", true,
+                       {{"gate", "zr_d2ra_xorxnor2_1",
+                         {{"A", "a"}, {"B", "b"}, {"C", "c"}, {"D", "d"}, {"Y", "y"}, {"Z", "z"}}}},
+                       {}, study::Logic::xor_xnor});
+        all.push_back({"d2ra_mux", "D2RA MUX2", true,
+                       {{"gate", "zr_d2ra_mux2_1",
+                         {{"A", "a"}, {"B", "b"}, {"C", "c"}, {"D", "d"}, {"S", "s"}, {"T", "t"}, {"Y", "y"}, {"Z", "z"}}}},
+                       {}, study::Logic::mux});
+        return all;
+    }();
+    return list;
+}
 
 // ---- search -----------------------------------------------------------------------
 double Search::Bracket::middle() const { return std::sqrt(low * high); }

@@ -67,12 +67,21 @@ std::string strike_subckt(const Extracted& netlist);
 struct State {
     int a = 0;
     int c = 0;
-    std::string text(bool dual_rail) const;  // a=1 c=0, or a=1 b=0 c=0 d=1
-    std::string key() const;                 // a1c0
+    int s = -1;                              // select of a MUX2 row, else -1
+    std::string text(bool dual_rail) const;  // a=1 c=0, or a=1 b=0 c=0 d=1 (s=1 t=0)
+    std::string key() const;                 // a1c0, or a1c0s1
 };
 
-// Steady input states: all four, which are the legal ones of a dual-rail row
+// Steady input states: all four of a and c, which are the legal ones of a
+// dual-rail row, and each of them at s = 0 and 1 on a MUX2 row
 std::vector<State> states();
+std::vector<State> states(const study::Row& row);
+
+// Y at a state, the row's inverting output
+bool y_high(const study::Row& row, const State& state);
+
+// The study rows, then the strike sweep's rows of the other D2RA cells
+const std::vector<study::Row>& rows();
 
 struct Case {
     std::string instance;  // of the row
@@ -209,7 +218,7 @@ std::vector<Outcome> read_round(const study::Row& row, const spice::Corner& corn
 struct Plan {
     std::vector<const study::Row*> rows;
     std::vector<spice::Corner> corners;
-    std::vector<State> states;                  // default: states()
+    std::vector<State> states;                  // default: states(row)
     std::filesystem::path extracted;            // CELL.spice
     std::filesystem::path runs;
     std::string label = "strike";              // run folders are LABEL_ROW_CORNER_STATE_rROUND

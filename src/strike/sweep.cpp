@@ -21,6 +21,7 @@ using spice::number;
 namespace {
 
 std::vector<std::string> inputs_of(const study::Row& row) {
+    if (row.logic == study::Logic::mux) return {"a", "b", "c", "d", "s", "t"};
     if (row.dual_rail) return {"a", "b", "c", "d"};
     return {"a", "c"};
 }
@@ -30,6 +31,9 @@ int input_level(const std::string& pin, const State& state) {
     if (pin == "b") return 1 - state.a;
     if (pin == "c") return state.c;
     if (pin == "d") return 1 - state.c;
+    if ((pin == "s" || pin == "t") && state.s < 0) throw std::invalid_argument("state " + state.key() + " has no select");
+    if (pin == "s") return state.s;
+    if (pin == "t") return 1 - state.s;
     throw std::invalid_argument("no row input " + pin);
 }
 
@@ -131,7 +135,7 @@ std::vector<Outcome> read_round(const study::Row& row, const spice::Corner& corn
                                 const std::vector<Copy>& copies, const Waves& waves) {
     Watch watch;
     watch.dual_rail = row.dual_rail;
-    watch.y_high = !(state.a && state.c);
+    watch.y_high = y_high(row, state);
     watch.vdd = corner.vdd;
 
     std::vector<Outcome> outcomes;
@@ -169,7 +173,6 @@ struct Chain {
 Sweep run(const Plan& plan) {
     if (plan.rows.empty() || plan.corners.empty()) throw std::invalid_argument("a strike sweep needs a row and a corner");
     if (plan.workers < 1) throw std::invalid_argument("at least one worker is needed");
-    const std::vector<State> chosen = plan.states.empty() ? states() : plan.states;
 
     std::map<std::string, Extracted> netlists;
     for (const auto* row : plan.rows) {
@@ -187,7 +190,7 @@ Sweep run(const Plan& plan) {
             const auto cases = cases_of(*row, netlists);
             int devices = 0;
             for (const auto& instance : row->instances) devices += netlists.at(instance.cell).devices;
-            for (const auto& state : chosen) {
+            for (const auto& state : plan.states.empty() ? states(*row) : plan.states) {
                 Chain chain;
                 chain.row = row;
                 chain.corner = &corner;

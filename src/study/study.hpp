@@ -22,14 +22,18 @@ struct Instance {
     std::map<std::string, std::string> pins;  // cell pin to row net
 };
 
-// A row computes Y = !(a & c) and Z = a & c on the nets a, c, y and z, and a
-// dual-rail row also reads b = !a and d = !c.
+// A study row computes Y = !(a & c) and Z = a & c on the nets a, c, y and z,
+// and a dual-rail row also reads b = !a and d = !c. The strike sweep adds rows
+// of the other D2RA functions, and the MUX2 row reads the select pair s, t.
+enum class Logic { and_nand, xor_xnor, mux };
+
 struct Row {
     std::string id;     // kit, d2ra, tmr, filter_short, filter_long
     std::string title;  // as printed
     bool dual_rail = false;
     std::vector<Instance> instances;
     std::vector<std::string> extra;  // further elements, nets written {net}
+    Logic logic = Logic::and_nand;
 };
 
 const std::vector<Row>& rows();

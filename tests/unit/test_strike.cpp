@@ -6,6 +6,7 @@
 #include <fstream>
 #include <map>
 #include <regex>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -399,4 +400,70 @@ TEST_CASE("strike reads both half spacings of a layout report, and refuses a rep
     CHECK_THROWS_WITH(sk::read_half_spacing(folder / "nand.json"), "no half_spacing_nm");
     CHECK_THROWS(sk::read_half_spacing(folder / "missing.json"));
     fs::remove_all(folder);
+}
+
+// ---- rows of the other D2RA cells -----------------------------------------------------------
+TEST_CASE("strike rows: the study's first, then the XOR-XNOR and MUX2 cells alone") {
+    const auto& all = sk::rows();
+    CHECK_EQ(all.size(), st::rows().size() + 2);
+    for (std::size_t i = 0; i < st::rows().size(); ++i) CHECK_EQ(all[i].id, st::rows()[i].id);
+    CHECK_EQ(all[all.size() - 2].id, std::string("d2ra_xorxnor"));
+    CHECK_EQ(all.back().id, std::string("d2ra_mux"));
+    CHECK(all.back().dual_rail);
+    CHECK_EQ(all.back().instances.front().pins.at("T"), std::string("t"));
+}
+
+TEST_CASE("strike states: four on an AND-NAND or XOR-XNOR row, eight with the MUX2 select") {
+    const auto& xor_row = sk::rows()[sk::rows().size() - 2];
+    const auto& mux_row = sk::rows().back();
+    CHECK_EQ(sk::states(st::find_row("d2ra")).size(), std::size_t(4));
+    CHECK_EQ(sk::states(xor_row).size(), std::size_t(4));
+    const auto mux_states = sk::states(mux_row);
+    CHECK_EQ(mux_states.size(), std::size_t(8));
+    std::set<std::string> keys;
+    for (const auto& state : mux_states) keys.insert(state.key());
+    CHECK_EQ(keys.size(), std::size_t(8));
+    CHECK(keys.count("a1c0s1") == 1);
+    CHECK_EQ((sk::State{1, 0, 1}).text(true), std::string("a=1 b=0 c=0 d=1 s=1 t=0"));
+}
+
+TEST_CASE("strike expected Y: NAND, XNOR and the MUX2's selected input, inverted") {
+    const auto& xor_row = sk::rows()[sk::rows().size() - 2];
+    const auto& mux_row = sk::rows().back();
+    const auto& and_row = st::find_row("d2ra");
+    CHECK(sk::y_high(and_row, {1, 0}));
+    CHECK(!sk::y_high(and_row, {1, 1}));
+    CHECK(!sk::y_high(xor_row, {1, 0}));
+    CHECK(!sk::y_high(xor_row, {0, 1}));
+    CHECK(sk::y_high(xor_row, {1, 1}));
+    CHECK(sk::y_high(xor_row, {0, 0}));
+
+    // a = 1 and c = 0 differ, so the select decides, in either order
+    CHECK(!sk::y_high(mux_row, {1, 0, 0}));
+    CHECK(sk::y_high(mux_row, {1, 0, 1}));
+    CHECK(sk::y_high(mux_row, {0, 1, 0}));
+    CHECK(!sk::y_high(mux_row, {0, 1, 1}));
+    CHECK_THROWS_WITH(sk::y_high(mux_row, {0, 1}), "needs its select");
+}
+
+TEST_CASE("strike deck of a MUX2 row holds the select pair, and a state without one is refused") {
+    const char* const kMux =
+        ".subckt zr_d2ra_mux2_1 A B C D S T Y Z VDD VSS\n"
+        "X0 Y S n1 VSS sg13_lv_nmos w=0.72u l=0.13u\n"
+        "X1 n1 C VSS VSS sg13_lv_nmos w=0.72u l=0.13u\n"
+        "X2 Z T n2 VSS sg13_lv_nmos w=0.72u l=0.13u\n"
+        "X3 n2 A VSS VSS sg13_lv_nmos w=0.72u l=0.13u\n"
+        ".ends zr_d2ra_mux2_1\n";
+    const std::map<std::string, sk::Extracted> netlists{
+        {"zr_d2ra_mux2_1", sk::parse_extracted(kMux, "zr_d2ra_mux2_1", "mux.spice")},
+    };
+    const auto& row = sk::rows().back();
+    const auto cases = sk::cases_of(row, netlists);
+    const std::vector<sk::Copy> copies{{&cases[0], 10}};
+    const auto deck = sk::round_job("strike_mux", row, kTyp, {1, 0, 1}, copies, netlists).deck;
+    CHECK(deck.rfind("* zurad strike: D2RA MUX2 at typ, a=1 b=0 c=0 d=1 s=1 t=0, 1 copies\n", 0) == 0);
+    CHECK(deck.find("vin_s in_s 0 1.2\n") != std::string::npos);
+    CHECK(deck.find("vin_t in_t 0 0\n") != std::string::npos);
+    CHECK(deck.find("xk0_gate in_a in_b in_c in_d in_s in_t k0_y k0_z vdd 0") != std::string::npos);
+    CHECK_THROWS_WITH(sk::round_job("strike_mux", row, kTyp, {1, 0}, copies, netlists), "has no select");
 }
