@@ -37,6 +37,7 @@ layout::Plan filter_long_1();
 layout::Plan filter_short_1();
 layout::Plan inv3_1();
 layout::Plan maj3_1();
+layout::Plan maj3_2();
 layout::Plan nand2_1();
 
 }  // namespace zurad::cells

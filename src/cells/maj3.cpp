@@ -1,5 +1,5 @@
 // =============================================================================
-// maj3.cpp : majority of three, single height, drive 1
+// maj3.cpp : majority of three, single height, drives 1 and 2
 // =============================================================================
 #include "cells/cells.hpp"
 
@@ -49,6 +49,50 @@ Plan maj3_1() {
         {row, "A", {{gate(3), "gap"}, {slot(4), "gap"}}},
         {row, "C", {{gate(5), "gap"}, {slot(6), "gap"}}},
         {row, "X", {{slot(0), "n_low"}, {slot(0), "p_high"}}},
+    };
+    return plan;
+}
+
+// The two output fingers share X on slot 1 and put VSS and VDD at the cell
+// side and on slot 2, where the stacks begin, so the row stays one unbroken
+// diffusion line. mb reaches the right finger's gate along n_high and the
+// left one through a poly join on the gap track, under the X pin.
+//
+//   column   G0  G1  G2  G3  G4  G5  G6  G7
+//   gate     mb  mb  B   A   A   C   C   B
+//   slots    VSS, X, VSS, na, mb, nb, VSS, nc, mb   (PMOS: VDD, X, VDD, pa, pb, pc)
+Plan maj3_2() {
+    constexpr Half row = Half::lower;
+
+    Plan plan;
+    plan.name = "zr_maj3_2";
+    plan.frame = layout::TemplateName::single_row;
+    plan.sites = 10;
+    plan.rows = {
+        {row, Polarity::n, "~XMN7  XMN7  ~XMN2  ~XMN1  XMN3  XMN4  ~XMN6  ~XMN5"},
+        {row, Polarity::p, "~XMP7  XMP7  ~XMP2  ~XMP1  XMP3  XMP4  ~XMP6  ~XMP5"},
+    };
+    plan.joins = {
+        {row, gate(0), gate(1), JoinLevel::inner},
+        {row, gate(2), gate(7), JoinLevel::outer},
+        {row, gate(3), gate(4), JoinLevel::inner},
+        {row, gate(5), gate(6), JoinLevel::inner},
+    };
+    plan.routes = {
+        {row, "VSS", {{slot(0), "vss"}, {slot(0), "n_low"}}},
+        {row, "VSS", {{slot(2), "vss"}, {slot(2), "n_low"}}},
+        {row, "VSS", {{slot(6), "vss"}, {slot(6), "n_low"}}},
+        {row, "VDD", {{slot(0), "p_mid"}, {slot(0), "vdd"}}},
+        {row, "VDD", {{slot(2), "p_mid"}, {slot(2), "vdd"}}},
+        {row, "VDD", {{slot(6), "p_mid"}, {slot(6), "vdd"}}},
+        {row, "mb",  {{gate(1), "gap"}, {gate(1), "n_high"}, {slot(8), "n_high"}}},
+        {row, "mb",  {{slot(4), "n_high"}, {slot(4), "p_low"}, {slot(8), "p_low"}}},
+    };
+    plan.pins = {
+        {row, "B", {{gate(2), "gap"}, {slot(3), "gap"}}},
+        {row, "A", {{gate(4), "gap"}, {slot(5), "gap"}}},
+        {row, "C", {{gate(6), "gap"}, {slot(7), "gap"}}},
+        {row, "X", {{slot(1), "n_low"}, {slot(1), "p_high"}}},
     };
     return plan;
 }

@@ -16,6 +16,7 @@
 #include "cells/cells.hpp"
 #include "cells/views.hpp"
 #include "gds/gds_writer.hpp"
+#include "layout/diffusion.hpp"
 #include "layout/engine.hpp"
 #include "tech/sg13g2.hpp"
 
@@ -24,6 +25,7 @@ using zurad::geom::Coord;
 using zurad::layout::Diffusion;
 using zurad::layout::Half;
 using zurad::layout::Layout;
+using zurad::layout::PinShape;
 using zurad::layout::Plan;
 using zurad::layout::Polarity;
 using zurad::layout::Route;
@@ -379,6 +381,7 @@ TEST_CASE("single-height cells: size and devices") {
     const std::map<std::string, std::pair<Coord, int>> expected = {
         {"zr_nand2_1", {1920, 4}},
         {"zr_maj3_1", {4320, 14}},
+        {"zr_maj3_2", {4800, 16}},
         {"zr_filter_short_1", {6240, 16}},
         {"zr_inv3_1", {2400, 6}},
         {"zr_filter_long_1", {6720, 16}},
@@ -427,4 +430,60 @@ TEST_CASE("filter output that drives a gate is still an output") {
         }
         CHECK_EQ(outputs, 1);
     }
+}
+
+// -----------------------------------------------------------------------------
+// Majority of three, drive 2
+// -----------------------------------------------------------------------------
+// The stacks are those of zr_maj3_1, and the output inverter's second finger
+// adds one column. Sixteen least steps, the Activ ends and half of Act.b at
+// each side need 4.59 um, more than nine sites hold.
+TEST_CASE("maj3_2 on ten sites, one more than maj3_1") {
+    CHECK_EQ(drawn_cell("zr_maj3_2").width, drawn_cell("zr_maj3_1").width + zurad::tech::frame::site_width);
+    const Template& frame = zurad::layout::single_row();
+    const Coord least = 16 * frame.least_step(rule::Gat_a) + 2 * frame.activ_end + 2 * frame.side_margin;
+    CHECK_EQ(least, Coord{4590});
+    CHECK(least > 9 * zurad::tech::frame::site_width);
+}
+
+// The mb route along n_high takes that track from the VSS slots 2 and 6, and
+// the one along p_low takes it from the VDD slot 6. Each tie holds 10 contacts.
+TEST_CASE("maj3_2 contacts by net") {
+    std::map<std::string, int> count;
+    for (const auto& contact : drawn_cell("zr_maj3_2").contacts) ++count[contact.net];
+
+    const std::map<std::string, int> expected = {
+        {"A", 1}, {"B", 1}, {"C", 1}, {"X", 5}, {"mb", 11}, {"VSS", 4 + 10}, {"VDD", 8 + 10},
+    };
+    for (const auto& [net, number] : expected) CHECK_EQ(count[net], number);
+    CHECK_EQ(count.size(), expected.size());
+}
+
+// X is the one slot between the two fingers in each row, 0.49 um long: the
+// gate centres lie 0.255 um and 0.365 um from it, the second widened for the
+// mb poly contact beside the X pin.
+TEST_CASE("maj3_2 fingers share one X slot a row") {
+    const Layout layout = drawn_cell("zr_maj3_2");
+    const auto area = zurad::layout::diffusion_area_um2(layout);
+    CHECK_NEAR(area.at("X"), 0.49 * (0.72 + 1.12), 1e-9);
+}
+
+// The two mb gates are joined on the gap track, and the X pin runs over the
+// join between them.
+TEST_CASE("maj3_2 mb fingers joined under the X pin") {
+    const Layout layout = drawn_cell("zr_maj3_2");
+    const Coord gap = zurad::layout::single_row().track("gap");
+    const PinShape* pin = nullptr;
+    for (const auto& shape : layout.pins) {
+        if (shape.net == "X") pin = &shape;
+    }
+    CHECK(pin != nullptr);
+
+    const auto poly = layout.cell.boxes_on(layer::GatPoly);
+    const bool joined = std::any_of(poly.begin(), poly.end(), [&](const Box& box) {
+        return box.y0 < gap && gap < box.y1 && box.height() == rule::Gat_a && box.x0 < pin->box.x0 &&
+               pin->box.x1 < box.x1;
+    });
+    CHECK(joined);
+    CHECK(pin->box.y0 < gap && gap < pin->box.y1);
 }
