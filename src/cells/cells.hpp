@@ -27,12 +27,14 @@ struct Entry {
     std::vector<Output> outputs;
     bool dont_use = false;  // placed by name only, never by synthesis or the resizer
     std::string correct;    // D2RA: Z at correct points, over the leading pins
+    bool filler = false;    // no devices: Liberty and Verilog as the kit gives its fill cells
 };
 
 const std::vector<Entry>& library();
 const Entry& find(const std::string& name);
 
 layout::Plan d2ra_andnand2_1();
+layout::Plan fill_dh_1();
 layout::Plan filter_long_1();
 layout::Plan filter_short_1();
 layout::Plan inv3_1();

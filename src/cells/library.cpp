@@ -30,6 +30,9 @@ const std::vector<Entry>& library() {
         {"zr_inv3_1", inv3_1, false,
          {{"Y", "!A"}},
          true, ""},
+        {"zr_fill_dh_1", fill_dh_1, false,
+         {},
+         true, "", true},
     };
     return entries;
 }

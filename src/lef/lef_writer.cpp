@@ -69,8 +69,9 @@ void macro_body(std::ostream& out, const layout::Layout& layout) {
 
     const auto diffusion = layout::diffusion_area_um2(layout);
     const std::string& name = layout.cell.name();
+    // a cell with no device rows is a fill, which LEF calls a spacer
     out << "MACRO " << name << "\n"
-        << "  CLASS CORE ;\n"
+        << "  CLASS CORE" << (layout.diffusion.empty() ? " SPACER" : "") << " ;\n"
         << "  ORIGIN 0 0 ;\n"
         << "  FOREIGN " << name << " 0 0 ;\n"
         << "  SIZE " << microns(layout.width) << " BY " << microns(layout.height) << " ;\n"

@@ -364,14 +364,16 @@ Layout drawn_cell(const std::string& name, int sites_less = 0) {
 }  // namespace
 
 // A loosely drawn cell would charge its topology for the drawing in the study.
+// A cell of one site has none to give up, and a plan of no sites is refused.
 TEST_CASE("every library cell on the fewest sites its plan allows") {
     for (const auto& entry : zurad::cells::library()) {
         CHECK(drawn_cell(entry.name).width > 0);
+        const std::string reason = entry.plan().sites == 1 ? "no sites" : "reaches past the cell edge";
         bool refused = false;
         try {
             drawn_cell(entry.name, 1);
         } catch (const zurad::layout::PlanError& error) {
-            refused = std::string(error.what()).find("reaches past the cell edge") != std::string::npos;
+            refused = std::string(error.what()).find(reason) != std::string::npos;
         }
         CHECK(refused);
     }
@@ -486,4 +488,94 @@ TEST_CASE("maj3_2 mb fingers joined under the X pin") {
     });
     CHECK(joined);
     CHECK(pin->box.y0 < gap && gap < pin->box.y1);
+}
+
+// -----------------------------------------------------------------------------
+// Double-height fill
+// -----------------------------------------------------------------------------
+namespace {
+
+std::vector<Box> ties_at(const Layout& layout, Coord rail) {
+    std::vector<Box> ties;
+    for (const auto& box : layout.cell.boxes_on(layer::Activ)) {
+        if (box.y0 < rail && rail < box.y1) ties.push_back(box);
+    }
+    return ties;
+}
+
+}  // namespace
+
+TEST_CASE("fill on one double-height site") {
+    const Layout layout = drawn_cell("zr_fill_dh_1");
+    CHECK_EQ(layout.width, Coord{480});
+    CHECK_EQ(layout.height, Coord{7560});
+    CHECK_EQ(layout.site.name, std::string("zr_dh_site"));
+    CHECK_EQ(layout.frame, std::string("double_row"));
+    CHECK(layout.diffusion.empty());
+    CHECK(layout.cell.boxes_on(layer::GatPoly).empty());
+    CHECK(gates_across_rows(layout).empty());
+}
+
+// p+ ties under both VSS rails and an n+ tie under the middle VDD rail, each
+// across the whole cell with one contact: 0.48 um by 0.30 um is 0.144 um2,
+// over the 0.122 um2 of Act.d.
+TEST_CASE("fill ties on every rail") {
+    const Layout layout = drawn_cell("zr_fill_dh_1");
+    for (Coord rail : {Coord{0}, Coord{3780}, Coord{7560}}) {
+        const auto ties = ties_at(layout, rail);
+        CHECK_EQ(ties.size(), std::size_t{1});
+        CHECK_EQ(ties.front().x0, Coord{0});
+        CHECK_EQ(ties.front().x1, layout.width);
+        CHECK(zurad::geom::union_area_nm2({ties.front()}) >= zurad::tech::Act_d_nm2);
+    }
+    CHECK_EQ(layout.cell.boxes_on(layer::Activ).size(), std::size_t{3});
+
+    std::map<std::string, int> count;
+    for (const auto& contact : layout.contacts) ++count[contact.net];
+    CHECK_EQ(count["VSS"], 2);
+    CHECK_EQ(count["VDD"], 1);
+    CHECK_EQ(count.size(), std::size_t{2});
+
+    // pSD over the VSS ties only, NWell over the VDD tie
+    const auto implant = layout.cell.boxes_on(layer::pSD);
+    const auto over = [&](const std::vector<Box>& boxes, const Box& tie) {
+        return std::any_of(boxes.begin(), boxes.end(), [&](const Box& box) {
+            return box.x0 <= tie.x0 && tie.x1 <= box.x1 && box.y0 <= tie.y0 && tie.y1 <= box.y1;
+        });
+    };
+    CHECK(over(implant, ties_at(layout, 0).front()));
+    CHECK(over(implant, ties_at(layout, 7560).front()));
+    CHECK(!over(implant, ties_at(layout, 3780).front()));
+    CHECK(over(layout.cell.boxes_on(layer::NWell), ties_at(layout, 3780).front()));
+}
+
+TEST_CASE("fill pins are the rails alone") {
+    const Layout layout = drawn_cell("zr_fill_dh_1");
+    std::map<std::string, int> rails;
+    for (const auto& pin : layout.pins) {
+        CHECK(pin.supply);
+        ++rails[pin.net];
+    }
+    CHECK_EQ(rails["VSS"], 2);
+    CHECK_EQ(rails["VDD"], 1);
+    CHECK_EQ(rails.size(), std::size_t{2});
+}
+
+// The one-site tie must meet Act.d: a least area just over 0.144 um2 refuses
+// the fill, because a tie at the cell side cannot be left out.
+TEST_CASE("fill tie just under and at Act.d") {
+    const auto& entry = zurad::cells::find("zr_fill_dh_1");
+    const auto schematic = zurad::cells::schematic_of(entry, ZURAD_SOURCE_DIR "/cells");
+    Template frame = zurad::layout::double_row();
+    frame.tie_least_area_nm2 = 144000.0;
+    CHECK_EQ(zurad::layout::build(entry.plan(), frame, schematic).width, Coord{480});
+    frame.tie_least_area_nm2 = 144001.0;
+    CHECK_THROWS_WITH(zurad::layout::build(entry.plan(), frame, schematic), "tie at the cell side too short to abut");
+}
+
+TEST_CASE("fill schematic with a device is refused") {
+    const auto schematic = zurad::spice::parse_subcircuit(
+        ".subckt zr_fill_dh_1 VDD VSS\nXMN1 VSS VSS VSS VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1\n.ends zr_fill_dh_1\n",
+        "zr_fill_dh_1", "tests/cases/zr_fill_dh_1.spice");
+    CHECK_THROWS_WITH(zurad::layout::build(zurad::cells::fill_dh_1(), schematic), "no device rows, but");
 }

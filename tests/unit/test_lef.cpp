@@ -230,6 +230,23 @@ TEST_CASE("macro obstruction holds the inner nets") {
     CHECK(start > text.rfind("  PIN "));
 }
 
+// A cell with no device rows is written as the kit writes sg13g2_fill_1
+TEST_CASE("fill macro is a spacer with its rails alone") {
+    const auto schematic = zurad::spice::read_subcircuit(ZURAD_SOURCE_DIR "/cells/zr_fill_dh_1.spice", "zr_fill_dh_1");
+    const Layout fill = zurad::layout::build(zurad::cells::fill_dh_1(), schematic);
+    const std::string text = macro_text(fill);
+    CHECK(contains(text, "MACRO zr_fill_dh_1\n  CLASS CORE SPACER ;\n"));
+    CHECK(contains(text, "  SIZE 0.48 BY 7.56 ;\n"));
+    CHECK(contains(text, "  SITE zr_dh_site ;\n"));
+    CHECK_EQ(count_of(text, "  PIN "), std::size_t{2});
+    CHECK(contains(pin_block(text, "VSS"), "RECT 0 -0.22 0.48 0.22 ;"));
+    CHECK(contains(pin_block(text, "VSS"), "RECT 0 7.34 0.48 7.78 ;"));
+    CHECK(contains(pin_block(text, "VDD"), "RECT 0 3.56 0.48 4 ;"));
+
+    CHECK(contains(macro_text(drawn()), "MACRO zr_d2ra_andnand2_1\n  CLASS CORE ;\n"));
+    CHECK(contains(macro_text(nand2()), "MACRO zr_nand2_1\n  CLASS CORE ;\n"));
+}
+
 TEST_CASE("macro off the site width throws") {
     Layout layout = drawn();
     layout.width += 5;
