@@ -35,6 +35,7 @@ struct CellSpec {
     std::vector<std::pair<std::string, std::string>> pairs;  // (leading, partner): legal inputs keep them apart
     double area_um2 = 0;
     bool dont_use = false;
+    bool filler = false;  // no devices, so nothing is simulated
 
     bool d2ra() const { return !pairs.empty(); }
     const std::string& partner_of(const std::string& pin) const;  // "" for none

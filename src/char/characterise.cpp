@@ -55,6 +55,10 @@ CellSpec library_cell(const std::string& name, const fs::path& schematics) {
     const spice::Subcircuit schematic = cells::schematic_of(entry, schematics);
     CellSpec cell = spec_from_ports(name, schematic.ports, entry.outputs);
     cell.dont_use = entry.dont_use;
+    cell.filler = entry.filler;
+    if (cell.filler && (!cell.inputs.empty() || !cell.outputs.empty())) {
+        throw std::invalid_argument(name + ": a fill cell has no signal ports");
+    }
     if (entry.d2ra) {
         if (cell.inputs.size() % 2 != 0) throw std::invalid_argument(name + ": a D2RA cell takes input pairs");
         for (std::size_t i = 0; i < cell.inputs.size(); i += 2) cell.pairs.emplace_back(cell.inputs[i], cell.inputs[i + 1]);
@@ -117,6 +121,10 @@ std::vector<std::vector<CellData>> characterise(const Plan& plan, std::ostream& 
     std::vector<std::pair<std::size_t, std::size_t>> spans;  // first job, count, by corner then cell
     for (const auto& corner : plan.corners) {
         for (const auto& cell : plan.cells) {
+            if (cell.filler) {
+                spans.emplace_back(all.size(), 0);
+                continue;
+            }
             const fs::path netlist = plan.extracted / (cell.name + ".spice");
             if (!fs::exists(netlist)) throw std::runtime_error("no extracted netlist " + netlist.string() + " (signoff extract)");
             auto decks = jobs(cell, corner, fs::absolute(netlist).string(), plan.stepping);
@@ -146,6 +154,10 @@ std::vector<std::vector<CellData>> characterise(const Plan& plan, std::ostream& 
     for (std::size_t corner = 0; corner < plan.corners.size(); ++corner) {
         for (const auto& cell : plan.cells) {
             const auto [first, count] = spans[span++];
+            if (cell.filler) {
+                data[corner].push_back(CellData{cell, {}, {}, {}, {}});
+                continue;
+            }
             const std::vector<spice::Result> part(results.begin() + static_cast<std::ptrdiff_t>(first),
                                                   results.begin() + static_cast<std::ptrdiff_t>(first + count));
             data[corner].push_back(decode(cell, plan.corners[corner], part, plan.stepping));
