@@ -188,6 +188,9 @@ class Corner:
                     raise DatasheetError(f"corner {self.name}: cell {cell.name} is in two Liberty files")
                 self.cells[cell.name] = (cell, units, str(path))
 
+    def filler(self, name):
+        return name in self.cells and self.cells[name][0].attributes.get("is_filler_cell") == "true"
+
     def figures(self, name):
         if name not in self.cells:
             raise DatasheetError(f"corner {self.name}: cell {name} is missing from its Liberty")
@@ -220,7 +223,13 @@ def tables(limits_path, root, names):
         for name in corner.cells:
             if name not in cells:
                 raise DatasheetError(f"corner {corner.name}: cell {name} is not a cell of {limits_path}")
-    drawn = [name for name in cells if any(name in corner.cells for corner in corners)]
+    # A fill cell has nothing characterised, so it gets no table either.
+    fillers = [name for name in cells if any(corner.filler(name) for corner in corners)]
+    for name in fillers:
+        for corner in corners:
+            if name in corner.cells and not corner.filler(name):
+                raise DatasheetError(f"corner {corner.name}: cell {name} is a fill cell at another corner, not here")
+    drawn = [name for name in cells if any(name in corner.cells for corner in corners) and name not in fillers]
     if not drawn:
         raise DatasheetError("no cell of the library is in any Liberty")
 

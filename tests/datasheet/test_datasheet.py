@@ -87,6 +87,29 @@ def test_pair_and_single_input_labels(generated):
     assert generated["zr_case_single_1"]["typ"] == ["5.00 (A)", "300.0", "250.0", "15.00", "30"]
 
 
+# ---- fill cells ---------------------------------------------------------------------------
+def test_a_fill_cell_gets_no_table(document, generated):
+    assert "zr_case_fill_1" not in generated
+    assert "zr_case_fill_1" not in document.read_text()
+
+
+# a fill group that lost is_filler_cell at one corner
+def test_a_fill_cell_unmarked_at_one_corner_stops(document, tmp_path):
+    folder = tmp_path / "tests" / "cases" / "datasheet"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "zr_case_typ.lib", folder)
+    slow = (CASES / "zr_case_slow.lib").read_text()
+    assert "    is_filler_cell : true;\n" in slow
+    (folder / "zr_case_slow.lib").write_text(slow.replace("    is_filler_cell : true;\n", ""))
+    shutil.copy(CASES / "limits.toml", folder)
+
+    before = document.read_text()
+    code, output = generate(document, folder / "limits.toml", "--root", str(tmp_path))
+    assert code != 0
+    assert "corner slow: cell zr_case_fill_1 is a fill cell at another corner, not here" in output
+    assert document.read_text() == before
+
+
 # ---- missing and garbled inputs ---------------------------------------------------------
 @pytest.mark.parametrize("mode", [[], ["--check"]])
 def test_missing_corner_liberty_stops(document, mode):

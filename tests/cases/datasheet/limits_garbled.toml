@@ -8,6 +8,7 @@ cells = [
   "zr_case_second_1",
   "zr_case_pair_1",
   "zr_case_single_1",
+  "zr_case_fill_1",
 ]
 
 # ---- corners ------------------------------------------------------------------

@@ -234,4 +234,12 @@ library (zr_case_typ) {
       capacitance : 0.005;
     }
   }
+  cell (zr_case_fill_1) {
+    area : 3.6288;
+    cell_footprint : "fill";
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+  }
 }
