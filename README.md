@@ -49,12 +49,12 @@ The following table gives the state of the cells of the first release.
 | zr_maj3_1 | majority of three, drive 1 | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty and arcs at six corners |
 | zr_filter_short_1 | delay-and-guard-gate filter, short delay | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty and arcs at six corners, and its stated limits at typ and slow; its rejection misses at fast (pending) |
 | zr_nand2_1 | NAND2 for the TMR triplet | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty and arcs at six corners |
-| zr_maj3_2 | majority of three, drive 2 | single | pending |
+| zr_maj3_2 | majority of three, drive 2 | single | drawn, passes drc, lvs, pex, lef, original and abutment; not characterised yet |
 | zr_filter_long_1 | delay-and-guard-gate filter, long delay | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty and arcs at six corners, and its stated limits at typ and slow; its rejection misses at fast (pending) |
 | zr_d2ra_xorxnor2_1 | D2RA XOR-XNOR2 | double | pending |
 | zr_d2ra_mux2_1 | D2RA MUX2 | double | pending |
 | zr_inv3_1 | triple-parallel inverter | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty and arcs at six corners |
-| zr_fill_dh_1 | double-height fill | double | pending |
+| zr_fill_dh_1 | double-height fill | double | drawn, passes drc, lvs, pex, lef and abutment (original compares no cell without devices); not characterised yet |
 
 Double-height cells sit on the site `zr_dh_site` (0.48 um by 7.56 um, symmetry X Y), with VSS on both outer rails and VDD on the shared middle rail. The Y half is placed in the lower row and the Z half, mirrored, in the upper row.
 
@@ -81,6 +81,8 @@ The engine widens a step where Metal1 of two nets on neighbouring columns would 
 
 A plan names the devices of `cells/CELL.spice` column by column, one finger a column, with a flip mark, and the engine gives every slot its net and every column its gate net from the schematic. It puts a contact on every track of a slot whose net reaches beyond the slot, unless another net's metal crosses there. Poly joins, cuts, Metal1 routes and pins are written on grid indices and named tracks. A row narrower than the template keeps its outer edge, so a cut column with narrow devices has room for a poly contact on each part. Before anything is written, the engine refuses a plan whose devices disagree on a slot's net, whose gate nets differ along an unbroken poly line, whose joins, pins or routes meet another net, whose net lies in pieces with no route between them, which names a device, width or finger count that the schematic does not hold, or which reaches past the cell edge.
 
+A fill cell is a plan with no device rows, so it holds the template alone: rails, ties, NWell and pSD. zr_fill_dh_1 takes one site, because its 0.48 um by 0.30 um ties exceed the 0.122 um² of Act.d and each holds one contact. Its LEF macro is `CLASS CORE SPACER`, as the kit's fill cells are.
+
 The test plans of `tests/cases` are not library cells: an inverter on CoreSite (zr_case_inv_1) and a transmission gate on a cut poly column of the double row (zr_case_cut_poly_1).
 
 ## 5. Layout figures
@@ -92,9 +94,11 @@ The following figures were made by `zurad cells` (`build/layout/CELL.json`) and 
 | zr_d2ra_andnand2_1 | 4.80 um x 7.56 um | 36.29 um² | 1.20 um | 2.94 um |
 | zr_nand2_1 | 1.92 um x 3.78 um | 7.26 um² | | |
 | zr_maj3_1 | 4.32 um x 3.78 um | 16.33 um² | | |
+| zr_maj3_2 | 4.80 um x 3.78 um | 18.14 um² | | |
 | zr_filter_short_1 | 6.24 um x 3.78 um | 23.59 um² | | |
 | zr_filter_long_1 | 6.72 um x 3.78 um | 25.40 um² | | |
 | zr_inv3_1 | 2.40 um x 3.78 um | 9.07 um² | | |
+| zr_fill_dh_1 | 0.48 um x 7.56 um | 3.63 um² | | |
 
 ## 6. Characterisation
 
@@ -114,6 +118,8 @@ The tables follow the kit's conventions: the 7 by 7 grid of input transition (0.
 Each cell and corner is two ngspice decks. The first holds every input group (an input, or an input pair of a D2RA cell that switches together) with its side states and the seven loads, one instance each, and one instance a group for pin capacitance. Its control block runs one transient analysis an input transition, each from its own operating point, as separate decks would: a rise and a fall, each followed by 10 ns of settling, after the group sources are moved to that transition with `alter`. The pin capacitance is read in the analysis of 0.0966 ns. The second deck reads the leakage. Setting up the instances of the kit's PSP models is a large share of a small deck's run, so the seven analyses share one set-up, and only the vectors that the measures read are saved, because a control block keeps every node otherwise. The steps come from ngspice's own error control, with breakpoints at the ramp corners, `trtol=0.5`, and `chgtol=1e-17` because the default of 10 fC exceeds the whole charge of a 1 fF load. The largest step is a tenth of the ramp, between 200 and 400 ps, which bounds only the flat windows and the slow tails of the largest loads.
 
 `zurad char --stepping fixed` characterises as the two-corner library was: a deck for each input group and transition and one for the pins, each from its own set-up, with every step at most a fifth of the ramp, between 2 and 6 ps. At the slow corner it gave the committed Liberty of that library again, figure for figure (`make char-bench` on commit f0b439f); the typ corner was not run that way. `make char-bench` characterises one corner (`BENCH_CORNER`, default slow) both ways and prints the ngspice CPU seconds of each, their ratio, the core count, and the largest difference of each kind of figure between the two Liberty files (`tools/char_bench.py`, `tools/liberty_diff.py`). It is a benchmark, not a test.
+
+A fill cell is not simulated and needs no extracted netlist. `zurad char` writes it as the kit writes `sg13g2_fill_1`: a Liberty cell with its area, `cell_footprint : "fill"`, zero leakage, `dont_touch`, `dont_use` and `is_filler_cell`, and a Verilog module with no ports. The datasheet gives it no table.
 
 Liberty energy is the supply integral of an input event less the leakage of its two states and less ½·C·V² for each output that switches, because power tools add ½·C·V² for every output transition. A rising output therefore books about +½·C·V² and a falling one about −½·C·V² beside the internal energy, and their sum over a cycle is the internal energy. The event of a D2RA input pair switches Y and Z at once and is booked once, on the arc from the leading pin (A or C) to Y. Every cell is `dont_use`, so synthesis and the resizer never choose one, and `doc/cells.rst` (Section 6) gives the reason for each.
 
