@@ -11,9 +11,12 @@ const std::vector<Entry>& library() {
     static const std::vector<Entry> entries = {
         {"zr_d2ra_andnand2_1", d2ra_andnand2_1, true,
          {{"Y", "!((A&C)|(B&D&(A|C)))", "!(A&C)"}, {"Z", "!((B&(C|D))|(A&D))", "!(B|D)"}},
-         true, "A&C",
+         true, "A&C", false,
          {{"or_nor", {"B", "A", "D", "C"}, "!(B|D)"}}},
         {"zr_maj3_1", maj3_1, false,
+         {{"X", "(A&B)|(A&C)|(B&C)"}},
+         true, ""},
+        {"zr_maj3_2", maj3_2, false,
          {{"X", "(A&B)|(A&C)|(B&C)"}},
          true, ""},
         {"zr_filter_short_1", filter_short_1, false,
@@ -28,6 +31,9 @@ const std::vector<Entry>& library() {
         {"zr_inv3_1", inv3_1, false,
          {{"Y", "!A"}},
          true, ""},
+        {"zr_fill_dh_1", fill_dh_1, false,
+         {},
+         true, "", true},
     };
     return entries;
 }

@@ -16,6 +16,7 @@
 #include "cells/cells.hpp"
 #include "cells/views.hpp"
 #include "gds/gds_writer.hpp"
+#include "layout/diffusion.hpp"
 #include "layout/engine.hpp"
 #include "tech/sg13g2.hpp"
 
@@ -24,6 +25,7 @@ using zurad::geom::Coord;
 using zurad::layout::Diffusion;
 using zurad::layout::Half;
 using zurad::layout::Layout;
+using zurad::layout::PinShape;
 using zurad::layout::Plan;
 using zurad::layout::Polarity;
 using zurad::layout::Route;
@@ -362,14 +364,16 @@ Layout drawn_cell(const std::string& name, int sites_less = 0) {
 }  // namespace
 
 // A loosely drawn cell would charge its topology for the drawing in the study.
+// A cell of one site has none to give up, and a plan of no sites is refused.
 TEST_CASE("every library cell on the fewest sites its plan allows") {
     for (const auto& entry : zurad::cells::library()) {
         CHECK(drawn_cell(entry.name).width > 0);
+        const std::string reason = entry.plan().sites == 1 ? "no sites" : "reaches past the cell edge";
         bool refused = false;
         try {
             drawn_cell(entry.name, 1);
         } catch (const zurad::layout::PlanError& error) {
-            refused = std::string(error.what()).find("reaches past the cell edge") != std::string::npos;
+            refused = std::string(error.what()).find(reason) != std::string::npos;
         }
         CHECK(refused);
     }
@@ -379,6 +383,7 @@ TEST_CASE("single-height cells: size and devices") {
     const std::map<std::string, std::pair<Coord, int>> expected = {
         {"zr_nand2_1", {1920, 4}},
         {"zr_maj3_1", {4320, 14}},
+        {"zr_maj3_2", {4800, 16}},
         {"zr_filter_short_1", {6240, 16}},
         {"zr_inv3_1", {2400, 6}},
         {"zr_filter_long_1", {6720, 16}},
@@ -427,4 +432,150 @@ TEST_CASE("filter output that drives a gate is still an output") {
         }
         CHECK_EQ(outputs, 1);
     }
+}
+
+// -----------------------------------------------------------------------------
+// Majority of three, drive 2
+// -----------------------------------------------------------------------------
+// The stacks are those of zr_maj3_1, and the output inverter's second finger
+// adds one column. Sixteen least steps, the Activ ends and half of Act.b at
+// each side need 4.59 um, more than nine sites hold.
+TEST_CASE("maj3_2 on ten sites, one more than maj3_1") {
+    CHECK_EQ(drawn_cell("zr_maj3_2").width, drawn_cell("zr_maj3_1").width + zurad::tech::frame::site_width);
+    const Template& frame = zurad::layout::single_row();
+    const Coord least = 16 * frame.least_step(rule::Gat_a) + 2 * frame.activ_end + 2 * frame.side_margin;
+    CHECK_EQ(least, Coord{4590});
+    CHECK(least > 9 * zurad::tech::frame::site_width);
+}
+
+// The mb route along n_high takes that track from the VSS slots 2 and 6, and
+// the one along p_low takes it from the VDD slot 6. Each tie holds 10 contacts.
+TEST_CASE("maj3_2 contacts by net") {
+    std::map<std::string, int> count;
+    for (const auto& contact : drawn_cell("zr_maj3_2").contacts) ++count[contact.net];
+
+    const std::map<std::string, int> expected = {
+        {"A", 1}, {"B", 1}, {"C", 1}, {"X", 5}, {"mb", 11}, {"VSS", 4 + 10}, {"VDD", 8 + 10},
+    };
+    for (const auto& [net, number] : expected) CHECK_EQ(count[net], number);
+    CHECK_EQ(count.size(), expected.size());
+}
+
+// X is the one slot between the two fingers in each row, 0.49 um long: the
+// gate centres lie 0.255 um and 0.365 um from it, the second widened for the
+// mb poly contact beside the X pin.
+TEST_CASE("maj3_2 fingers share one X slot a row") {
+    const Layout layout = drawn_cell("zr_maj3_2");
+    const auto area = zurad::layout::diffusion_area_um2(layout);
+    CHECK_NEAR(area.at("X"), 0.49 * (0.72 + 1.12), 1e-9);
+}
+
+// The two mb gates are joined on the gap track, and the X pin runs over the
+// join between them.
+TEST_CASE("maj3_2 mb fingers joined under the X pin") {
+    const Layout layout = drawn_cell("zr_maj3_2");
+    const Coord gap = zurad::layout::single_row().track("gap");
+    const PinShape* pin = nullptr;
+    for (const auto& shape : layout.pins) {
+        if (shape.net == "X") pin = &shape;
+    }
+    CHECK(pin != nullptr);
+
+    const auto poly = layout.cell.boxes_on(layer::GatPoly);
+    const bool joined = std::any_of(poly.begin(), poly.end(), [&](const Box& box) {
+        return box.y0 < gap && gap < box.y1 && box.height() == rule::Gat_a && box.x0 < pin->box.x0 &&
+               pin->box.x1 < box.x1;
+    });
+    CHECK(joined);
+    CHECK(pin->box.y0 < gap && gap < pin->box.y1);
+}
+
+// -----------------------------------------------------------------------------
+// Double-height fill
+// -----------------------------------------------------------------------------
+namespace {
+
+std::vector<Box> ties_at(const Layout& layout, Coord rail) {
+    std::vector<Box> ties;
+    for (const auto& box : layout.cell.boxes_on(layer::Activ)) {
+        if (box.y0 < rail && rail < box.y1) ties.push_back(box);
+    }
+    return ties;
+}
+
+}  // namespace
+
+TEST_CASE("fill on one double-height site") {
+    const Layout layout = drawn_cell("zr_fill_dh_1");
+    CHECK_EQ(layout.width, Coord{480});
+    CHECK_EQ(layout.height, Coord{7560});
+    CHECK_EQ(layout.site.name, std::string("zr_dh_site"));
+    CHECK_EQ(layout.frame, std::string("double_row"));
+    CHECK(layout.diffusion.empty());
+    CHECK(layout.cell.boxes_on(layer::GatPoly).empty());
+    CHECK(gates_across_rows(layout).empty());
+}
+
+// p+ ties under both VSS rails and an n+ tie under the middle VDD rail, each
+// across the whole cell with one contact: 0.48 um by 0.30 um is 0.144 um2,
+// over the 0.122 um2 of Act.d.
+TEST_CASE("fill ties on every rail") {
+    const Layout layout = drawn_cell("zr_fill_dh_1");
+    for (Coord rail : {Coord{0}, Coord{3780}, Coord{7560}}) {
+        const auto ties = ties_at(layout, rail);
+        CHECK_EQ(ties.size(), std::size_t{1});
+        CHECK_EQ(ties.front().x0, Coord{0});
+        CHECK_EQ(ties.front().x1, layout.width);
+        CHECK(zurad::geom::union_area_nm2({ties.front()}) >= zurad::tech::Act_d_nm2);
+    }
+    CHECK_EQ(layout.cell.boxes_on(layer::Activ).size(), std::size_t{3});
+
+    std::map<std::string, int> count;
+    for (const auto& contact : layout.contacts) ++count[contact.net];
+    CHECK_EQ(count["VSS"], 2);
+    CHECK_EQ(count["VDD"], 1);
+    CHECK_EQ(count.size(), std::size_t{2});
+
+    // pSD over the VSS ties only, NWell over the VDD tie
+    const auto implant = layout.cell.boxes_on(layer::pSD);
+    const auto over = [&](const std::vector<Box>& boxes, const Box& tie) {
+        return std::any_of(boxes.begin(), boxes.end(), [&](const Box& box) {
+            return box.x0 <= tie.x0 && tie.x1 <= box.x1 && box.y0 <= tie.y0 && tie.y1 <= box.y1;
+        });
+    };
+    CHECK(over(implant, ties_at(layout, 0).front()));
+    CHECK(over(implant, ties_at(layout, 7560).front()));
+    CHECK(!over(implant, ties_at(layout, 3780).front()));
+    CHECK(over(layout.cell.boxes_on(layer::NWell), ties_at(layout, 3780).front()));
+}
+
+TEST_CASE("fill pins are the rails alone") {
+    const Layout layout = drawn_cell("zr_fill_dh_1");
+    std::map<std::string, int> rails;
+    for (const auto& pin : layout.pins) {
+        CHECK(pin.supply);
+        ++rails[pin.net];
+    }
+    CHECK_EQ(rails["VSS"], 2);
+    CHECK_EQ(rails["VDD"], 1);
+    CHECK_EQ(rails.size(), std::size_t{2});
+}
+
+// The one-site tie must meet Act.d: a least area just over 0.144 um2 refuses
+// the fill, because a tie at the cell side cannot be left out.
+TEST_CASE("fill tie just under and at Act.d") {
+    const auto& entry = zurad::cells::find("zr_fill_dh_1");
+    const auto schematic = zurad::cells::schematic_of(entry, ZURAD_SOURCE_DIR "/cells");
+    Template frame = zurad::layout::double_row();
+    frame.tie_least_area_nm2 = 144000.0;
+    CHECK_EQ(zurad::layout::build(entry.plan(), frame, schematic).width, Coord{480});
+    frame.tie_least_area_nm2 = 144001.0;
+    CHECK_THROWS_WITH(zurad::layout::build(entry.plan(), frame, schematic), "tie at the cell side too short to abut");
+}
+
+TEST_CASE("fill schematic with a device is refused") {
+    const auto schematic = zurad::spice::parse_subcircuit(
+        ".subckt zr_fill_dh_1 VDD VSS\nXMN1 VSS VSS VSS VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1\n.ends zr_fill_dh_1\n",
+        "zr_fill_dh_1", "tests/cases/zr_fill_dh_1.spice");
+    CHECK_THROWS_WITH(zurad::layout::build(zurad::cells::fill_dh_1(), schematic), "no device rows, but");
 }
