@@ -189,6 +189,16 @@ TEST_CASE("xor-xnor: networks of architecture Section 2.3") {
     CHECK_EQ(joined(zurad::logic::differing_points(table, synthesise(kPairs, xor2))), std::string(""));
 }
 
+TEST_CASE("xor-xnor: library schematic equals the networks at all 16 points") {
+    const Table schematic_table = zurad::logic::switch_table(library_cell("zr_d2ra_xorxnor2_1"), kPairs);
+    CHECK_EQ(schematic_table.rows.size(), 16u);
+    CHECK_EQ(joined(zurad::logic::differing_points(schematic_table, networks(kPairs, "A.D + B.C", "A.C + B.D"))),
+             std::string(""));
+    CHECK_EQ(described(check(schematic_table, xor2)), std::string(""));
+    CHECK_EQ(pair(schematic_table.rows.at("0000")), std::string("11"));
+    CHECK_EQ(pair(schematic_table.rows.at("1111")), std::string("00"));
+}
+
 TEST_CASE("and-nand: second network pair of architecture Section 2.2") {
     const Table table = networks(kPairs, "A.(B + C) + C.D", "(A + C).(B + D) + B.D");
     CHECK_EQ(described(check(table, and2)), std::string(""));
