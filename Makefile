@@ -7,7 +7,8 @@ ZURAD         := $(CMAKE_DIR)/zurad
 PYTHON        ?= python3
 JOBS          ?= $(shell nproc)
 
-CELLS         := zr_d2ra_andnand2_1 zr_maj3_1 zr_filter_short_1 zr_nand2_1 zr_inv3_1 zr_filter_long_1
+CELLS         := zr_d2ra_andnand2_1 zr_maj3_1 zr_filter_short_1 zr_nand2_1 zr_inv3_1 zr_filter_long_1 \
+                 zr_d2ra_xorxnor2_1
 KIT_CELLS     := sg13g2_nand2_1 sg13g2_and2_1 sg13g2_inv_1
 TREES         := kit d2ra tmr filter_short filter_long
 STUDY_CORNERS := typ slow

@@ -33,6 +33,7 @@ const std::vector<Entry>& library();
 const Entry& find(const std::string& name);
 
 layout::Plan d2ra_andnand2_1();
+layout::Plan d2ra_xorxnor2_1();
 layout::Plan filter_long_1();
 layout::Plan filter_short_1();
 layout::Plan inv3_1();

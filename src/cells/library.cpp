@@ -27,6 +27,11 @@ const std::vector<Entry>& library() {
         {"zr_inv3_1", inv3_1, false,
          {{"Y", "!A"}},
          true, ""},
+        // Every rail moves Y and Z alone at some side state, so Liberty takes
+        // the networks as they are.
+        {"zr_d2ra_xorxnor2_1", d2ra_xorxnor2_1, true,
+         {{"Y", "!((A&D)|(B&C))"}, {"Z", "!((A&C)|(B&D))"}},
+         true, "(A&!C)|(!A&C)"},
     };
     return entries;
 }

@@ -1,5 +1,5 @@
 // =============================================================================
-// test_layout.cpp : layout engine and the AND-NAND plan
+// test_layout.cpp : layout engine and the library cell plans
 // =============================================================================
 #ifndef ZURAD_SOURCE_DIR
 #error "ZURAD_SOURCE_DIR must name the source folder"
@@ -427,4 +427,99 @@ TEST_CASE("filter output that drives a gate is still an output") {
         }
         CHECK_EQ(outputs, 1);
     }
+}
+
+// -----------------------------------------------------------------------------
+// D2RA XOR-XNOR2 as drawn
+// -----------------------------------------------------------------------------
+namespace {
+
+Layout xorxnor() { return drawn_cell("zr_d2ra_xorxnor2_1"); }
+
+// GatPoly as wide as a gate, pads and joins left out
+std::vector<Box> gate_lines(const Layout& layout) {
+    std::vector<Box> lines;
+    for (const auto& poly : layout.cell.boxes_on(layer::GatPoly)) {
+        if (poly.width() == rule::Gat_a) lines.push_back(poly);
+    }
+    std::sort(lines.begin(), lines.end(), [](const Box& a, const Box& b) { return a.x0 < b.x0; });
+    return lines;
+}
+
+}  // namespace
+
+TEST_CASE("xor-xnor2 on six sites, 16 transistors") {
+    const Layout layout = xorxnor();
+    CHECK_EQ(layout.width, Coord{6 * zurad::tech::frame::site_width});
+    CHECK_EQ(layout.height, Coord{7560});
+    CHECK_EQ(layout.site.name, std::string("zr_dh_site"));
+    CHECK_EQ(layout.frame, std::string("double_row"));
+
+    const auto gates = gates_across_rows(layout);
+    for (const auto& poly : gates) CHECK_EQ(poly.width(), rule::Gat_a);
+    CHECK_EQ(gates.size(), std::size_t{16});
+}
+
+// Every input is one poly line from the lower NMOS row to the upper one, at
+// the least step from its neighbours, and needs no join. The middle tie keeps
+// only its two pieces at the cell sides.
+TEST_CASE("xor-xnor2 inputs cross the middle rail in their own columns") {
+    const Layout layout = xorxnor();
+    const Template& frame = zurad::layout::double_row();
+    const auto lines = gate_lines(layout);
+    CHECK_EQ(lines.size(), std::size_t{4});
+    for (std::size_t index = 0; index < lines.size(); ++index) {
+        CHECK(lines[index].y0 < frame.nmos.low);
+        CHECK(lines[index].y1 > layout.height - frame.nmos.low);
+        if (index > 0) CHECK_EQ(lines[index].x0 - lines[index - 1].x0, 2 * frame.least_step(rule::Gat_a));
+    }
+    CHECK_EQ(layout.cell.boxes_on(layer::GatPoly).size(), std::size_t{4 + 4});
+
+    const auto pieces = middle_ties(layout);
+    CHECK_EQ(pieces.size(), std::size_t{2});
+    CHECK_EQ(pieces.front().x0, Coord{0});
+    CHECK_EQ(pieces.back().x1, layout.width);
+}
+
+// nz_ac lies on the two end slots of the upper NMOS row and is joined over
+// the row in Metal1; the series nodes ny_ad, ny_bc and nz_bd stay bare. The
+// outer ties give VSS 6 contacts a rail and the middle tie VDD 2.
+TEST_CASE("xor-xnor2 contacts by net") {
+    std::map<std::string, int> count;
+    for (const auto& contact : xorxnor().contacts) ++count[contact.net];
+
+    const std::map<std::string, int> expected = {
+        {"A", 1},      {"B", 1},      {"C", 1},      {"D", 1},       {"Y", 6},       {"Z", 7},
+        {"nz_ac", 4},  {"py_mid", 9}, {"pz_mid", 4}, {"VDD", 3 + 2}, {"VSS", 2 + 12},
+    };
+    for (const auto& [net, number] : expected) CHECK_EQ(count[net], number);
+    CHECK_EQ(count.size(), expected.size());
+    for (const char* bare : {"ny_ad", "ny_bc", "nz_bd"}) CHECK_EQ(count.count(bare), std::size_t{0});
+
+    const Layout layout = xorxnor();
+    std::vector<Coord> centres;
+    for (const auto& contact : layout.contacts) {
+        if (contact.net == "nz_ac") centres.push_back((contact.box.x0 + contact.box.x1) / 2);
+    }
+    const auto [left, right] = std::minmax_element(centres.begin(), centres.end());
+    CHECK(*left < gate_lines(layout).front().x0);
+    CHECK(*right > gate_lines(layout).back().x1);
+}
+
+// each input drives one NMOS and one PMOS gate in each half
+TEST_CASE("xor-xnor2 gate area equal for every input") {
+    const Layout layout = xorxnor();
+    const double pair = (0.72 + 1.12) * 0.13;
+    CHECK_EQ(layout.gate_area_um2.size(), std::size_t{4});
+    for (const char* input : {"A", "B", "C", "D"}) CHECK_NEAR(layout.gate_area_um2.at(input), 2 * pair, 1e-9);
+}
+
+TEST_CASE("xor-xnor2 pins on their nets") {
+    std::map<std::string, int> signal;
+    for (const auto& pin : xorxnor().pins) {
+        if (!pin.supply) ++signal[pin.net];
+        CHECK_EQ(pin.output, pin.net == "Y" || pin.net == "Z");
+    }
+    CHECK_EQ(signal.size(), std::size_t{6});
+    for (const auto& [net, number] : signal) CHECK_EQ(number, 1);
 }
