@@ -63,7 +63,10 @@ def test_site_after_its_macro_fails(tmp_path):
             continue
         kind, name = block.split()[:2]
         (tmp_path / f"{name}.lef").write_text(head + block + "\n\nEND LIBRARY\n")
-    assert sorted(path.name for path in tmp_path.iterdir())[:2] == ["zr_d2ra_andnand2_1.lef", "zr_dh_site.lef"]
+    names = sorted(path.name for path in tmp_path.iterdir())
+    d2ra = [name for name in names if name.startswith("zr_d2ra_")]
+    assert "zr_d2ra_andnand2_1.lef" in d2ra
+    assert all(names.index(name) < names.index("zr_dh_site.lef") for name in d2ra)
     done = legalise(tmp_path)
     output = done.stdout + done.stderr
     assert "ODB-0186" in output
