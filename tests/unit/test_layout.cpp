@@ -501,20 +501,6 @@ std::vector<Box> ties_at(const Layout& layout, Coord rail) {
         if (box.y0 < rail && rail < box.y1) ties.push_back(box);
     }
     return ties;
-// D2RA XOR-XNOR2 as drawn
-// -----------------------------------------------------------------------------
-namespace {
-
-Layout xorxnor() { return drawn_cell("zr_d2ra_xorxnor2_1"); }
-
-// GatPoly as wide as a gate, pads and joins left out
-std::vector<Box> gate_lines(const Layout& layout) {
-    std::vector<Box> lines;
-    for (const auto& poly : layout.cell.boxes_on(layer::GatPoly)) {
-        if (poly.width() == rule::Gat_a) lines.push_back(poly);
-    }
-    std::sort(lines.begin(), lines.end(), [](const Box& a, const Box& b) { return a.x0 < b.x0; });
-    return lines;
 }
 
 }  // namespace
@@ -592,6 +578,27 @@ TEST_CASE("fill schematic with a device is refused") {
         ".subckt zr_fill_dh_1 VDD VSS\nXMN1 VSS VSS VSS VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1\n.ends zr_fill_dh_1\n",
         "zr_fill_dh_1", "tests/cases/zr_fill_dh_1.spice");
     CHECK_THROWS_WITH(zurad::layout::build(zurad::cells::fill_dh_1(), schematic), "no device rows, but");
+}
+
+// -----------------------------------------------------------------------------
+// D2RA XOR-XNOR2 as drawn
+// -----------------------------------------------------------------------------
+namespace {
+
+Layout xorxnor() { return drawn_cell("zr_d2ra_xorxnor2_1"); }
+
+// GatPoly as wide as a gate, pads and joins left out
+std::vector<Box> gate_lines(const Layout& layout) {
+    std::vector<Box> lines;
+    for (const auto& poly : layout.cell.boxes_on(layer::GatPoly)) {
+        if (poly.width() == rule::Gat_a) lines.push_back(poly);
+    }
+    std::sort(lines.begin(), lines.end(), [](const Box& a, const Box& b) { return a.x0 < b.x0; });
+    return lines;
+}
+
+}  // namespace
+
 TEST_CASE("xor-xnor2 on six sites, 16 transistors") {
     const Layout layout = xorxnor();
     CHECK_EQ(layout.width, Coord{6 * zurad::tech::frame::site_width});
