@@ -2,10 +2,11 @@
 ZURAD cells: views, timing and limits
 =====================================
 
-The library holds the D2RA AND-NAND2 and the single-height cells of the two
-rival topologies: the NAND2 and majority voter of the TMR triplet, the short
-and the long delay-and-guard-gate filter, and the triple-parallel inverter
-that gives the rivals their true output. Every cell is drawn by ``zurad
+The library holds the D2RA AND-NAND2, XOR-XNOR2 and MUX2 and the
+single-height cells of the two rival topologies: the NAND2 and the majority
+voters (drive 1 and 2) of the TMR triplet, the short and the long
+delay-and-guard-gate filter, and the triple-parallel inverter that gives the
+rivals their true output. A double-height fill closes the D2RA rows. Every cell is drawn by ``zurad
 cells`` from a plan that names the devices of its schematic. The figures of
 Sections 1 to 3 come from ``signoff run signoff/zurad.toml`` on the netlists
 that ``signoff`` extracts from the drawn layout (commit 310dfda, 8 cores, for
@@ -40,6 +41,13 @@ lvs, pex, lef, original and abutment.
      - 36.288
      - 22
      - 6.19
+   * - zr_d2ra_xorxnor2_1
+     - D2RA XOR-XNOR2, Y = !(A ⊕ C), Z = A ⊕ C
+     - zr_dh_site
+     - 2.88 × 7.56
+     - 21.773
+     - 16
+     - 4.42
    * - zr_nand2_1
      - Y = !(A·B)
      - CoreSite
@@ -54,6 +62,13 @@ lvs, pex, lef, original and abutment.
      - 16.330
      - 14
      - 3.29
+   * - zr_maj3_2
+     - X = A·B + A·C + B·C, drive 2
+     - CoreSite
+     - 4.80 × 3.78
+     - 18.144
+     - 16
+     - 3.64
    * - zr_filter_short_1
      - X = A, pulses under the rejection width removed
      - CoreSite
@@ -75,10 +90,35 @@ lvs, pex, lef, original and abutment.
      - 9.072
      - 6
      - 1.54
+   * - zr_fill_dh_1
+     - fill with substrate and well ties
+     - zr_dh_site
+     - 0.48 × 7.56
+     - 3.629
+     - 0
+     - 0.05
 
 The kit's sg13g2_nand2_1 is also 1.92 µm wide. The majority voter is an
 inverting majority of three two-high stacks, drawn in NMOS and PMOS alike
-because the function is self-dual, followed by an inverter. zr_inv3_1 is the
+because the function is self-dual, followed by an inverter. zr_maj3_2 keeps
+the stacks of zr_maj3_1 and gives the output inverter a second finger
+(NMOS 2 × 0.72 µm, PMOS 2 × 1.12 µm), as the kit's drive-2 cells do. The
+finger takes one more column at the cell's left edge and shares the X slot
+with the first, so the cell grows by one site (11%) for two transistors.
+
+The two halves of zr_d2ra_xorxnor2_1 are AOI22 gates of one circuit
+(Design of CMOS logic gates tolerant of single-event effects for extreme
+radiation environments, Section 4.2.2): Y pulls down through A·D + B·C and
+Z through A·C + B·D. Both halves take the gate order A, D, B, C, so each
+input is one poly line through all four rows. The Z half's A-C stack takes
+the slots at both ends of its row, joined in Metal1, which keeps the cell on
+six sites where a fifth column would need seven. At 1.36 µm² a transistor it
+matches the kit's sg13g2_a22oi_1, against 1.45 µm² for sg13g2_xor2_1.
+
+zr_fill_dh_1 holds no device. Its rails, NWell, pSD and ties (p+ under both
+VSS rails, n+ under the VDD rail) are those of the double-height template,
+and each 0.48 µm by 0.30 µm tie holds one contact and exceeds the least
+active area of 0.122 µm² (Act.d), so one site is enough. zr_inv3_1 is the
 inverter of the thesis, Section 4.3.3: three inverters share the input and
 the output, so a strike on one of them meets the drive of the other two. Its
 three fingers share diffusion (VSS, Y, VSS, Y), and five sites is the least
@@ -108,6 +148,10 @@ non-inverting output. Every pin is Metal1 and holds a Via1.
      - A, B, C
      - X
      - VDD, VSS
+   * - zr_maj3_2
+     - A, B, C
+     - X
+     - VDD, VSS
    * - zr_filter_short_1
      - A
      - X
@@ -120,6 +164,64 @@ non-inverting output. Every pin is Metal1 and holds a Via1.
      - A
      - Y
      - VDD, VSS
+
+The D2RA cells take every input as a complementary pair and drive the
+complementary pair Y (inverting) and Z (true). Input 00…0 gives 11, input
+11…1 gives 00, and every other input with a broken pair gives an equal pair
+(Section 5). The following table gives their pins and their functions at
+correct inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 20 20
+
+   * - Cell
+     - Input pairs
+     - Y
+     - Z
+   * - zr_d2ra_andnand2_1
+     - A, B = !A; C, D = !C
+     - !(A·C)
+     - A·C
+   * - zr_d2ra_xorxnor2_1
+     - A, B = !A; C, D = !C
+     - !(A ⊕ C)
+     - A ⊕ C
+   * - zr_d2ra_mux2_1
+     - A, B = !A (data 0); C, D = !C (data 1); S, T = !S (select)
+     - !(S ? C : A)
+     - S ? C : A
+
+The AND-NAND cell is also the library's OR-NOR gate (Design of CMOS logic
+gates tolerant of single-event effects for extreme radiation environments,
+Section 4.2.1). Each input pair enters with its rails exchanged, and the
+outputs exchange their sense. The following table gives the map for an
+OR-NOR of a and c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - OR-NOR signal
+     - Cell pin
+     - Function
+   * - a, !a
+     - B, A
+     - input pair
+   * - c, !c
+     - D, C
+     - input pair
+   * - a + c
+     - Y
+     - OR
+   * - !(a + c)
+     - Z
+     - NOR
+
+``zurad check`` reads the schematic through this map and ``zurad truth``
+reads the extracted netlist through it once, at typ, and the checker holds
+both tables to OR at Y and NOR at Z. The Liberty arcs stay those of the
+cell's pins, so Y is timed from A and C, which carry !a and !c.
 
 The library ships one LEF, ``lef/zurad.lef``, with the site zr_dh_site ahead
 of every macro, as the kit ships its own cells. A flow that reads LEF files
@@ -142,12 +244,18 @@ wrote it at commit ece0e18.
    * - zr_d2ra_andnand2_1
      - A 0.7176, B 0.4784, C 0.7176, D 0.7176
      - Y 1.3496, Z 0.8224
+   * - zr_d2ra_xorxnor2_1
+     - A 0.4784, B 0.4784, C 0.4784, D 0.4784
+     - Y 0.9152, Z 1.0352
    * - zr_nand2_1
      - A 0.2392, B 0.2392
      - Y 0.8608
    * - zr_maj3_1
      - A 0.4784, B 0.4784, C 0.4784
      - X 0.8280
+   * - zr_maj3_2
+     - A 0.4784, B 0.4784, C 0.4784
+     - X 0.9016
    * - zr_filter_short_1
      - A 0.6734
      - X 0.8280
@@ -701,16 +809,56 @@ deck, and the rise energy of zr_nand2_1 grows by ½·C·V² within 0.2% from
 0.001 to 0.3 pF (0.18% in the same run).
 
 
-5. D2RA truth table
-===================
+5. D2RA truth tables
+====================
 
-``zurad truth`` (commit 70a3471) drives all 16 input points of
-zr_d2ra_andnand2_1 on its extracted netlist, once after every input was low and once after every input
-was high, and reads both outputs 5 ns later. At both corners every output
-ends within 10% of the rail of the model, and the checker finds nothing. The
-following table gives the model, which the schematic gives at switch level
-and the Verilog view states. Points are written ABCD, and correct points have
-B = !A and D = !C.
+``zurad truth`` drives every input point of each D2RA cell on its extracted
+netlist, once after every input was low and once after every input was
+high, and reads both outputs 5 ns later. Each output must end within 10% of
+the rail of the model, and the checker reads the table. The following table
+gives the runs of ``zurad truth --jobs 6`` at commit TRUTH_COMMIT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 14 14 14
+
+   * - Cell
+     - Points
+     - Corner
+     - Off their rail
+     - Checker findings
+     - Model differs
+   * - zr_d2ra_andnand2_1
+     - 16
+     - typ, slow
+     - 0
+     - 0
+     - 0
+   * - zr_d2ra_andnand2_1 as OR-NOR
+     - 16
+     - typ
+     - 0
+     - 0
+     - 0
+   * - zr_d2ra_xorxnor2_1
+     - 16
+     - typ, slow
+     - 0
+     - 0
+     - 0
+   * - zr_d2ra_mux2_1
+     - 64
+     - typ, slow
+     - 0
+     - 0
+     - 0
+
+5.1 AND-NAND2
+-------------
+
+The following table gives the model of zr_d2ra_andnand2_1, which the
+schematic gives at switch level and the Verilog view states. Points are
+written ABCD, and correct points have B = !A and D = !C.
 
 .. list-table::
    :header-rows: 1
@@ -742,6 +890,78 @@ while its Equations (3.1a) and (3.2a) and the schematic give 1 1. Both are
 equal pairs, so the checker accepts either, and a unit case with the thesis
 row in ``tests/fixtures`` records the difference.
 
+Read through the OR-NOR map of Section 2, with points written in the order
+(a, !a, c, !c), the same cell gives Y = a + c and Z = !(a + c) at the four
+correct points and an equal pair at every other point.
+
+5.2 XOR-XNOR2
+-------------
+
+The following table gives the model of zr_d2ra_xorxnor2_1, whose halves
+pull down through A·D + B·C (Y) and A·C + B·D (Z).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20 20
+
+   * - Points
+     - Class
+     - Y
+     - Z
+   * - 0101, 1010
+     - correct, A = C
+     - 1
+     - 0
+   * - 0110, 1001
+     - correct, A ≠ C
+     - 0
+     - 1
+   * - 0000, 0001, 0010, 0011, 0100, 1000, 1100
+     - gravity point 0000 and faulty points above no correct point
+     - 1
+     - 1
+   * - 0111, 1011, 1101, 1110, 1111
+     - gravity point 1111 and faulty points above a correct point
+     - 0
+     - 0
+
+5.3 MUX2
+--------
+
+zr_d2ra_mux2_1 is synthesised by the cover method of the thesis
+(Section 3.1.2) over its 64 points, written ABCDST. The 8 correct points fix
+the outputs, the 19 faulty points above a correct point give 00 and the 19
+below one give 11. The other 18 faulty points hold a broken pair at 00 and
+another at 11 (for example 000011), so they are comparable with no correct
+point and either equal pair is legal there. As the thesis does for its
+three-input example (Section 3.3), the cell fills them in both halves alike
+so as to need the fewest literals: 9 give 00 (those above C·D·T, S·T or
+A·B·S) and 9 give 11. The pull-downs become the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 60 14 14
+
+   * - Half
+     - Pull-down
+     - NMOS
+     - PMOS
+   * - Y
+     - T·(A·C + A·D + C·D + S) + S·(A·C + B·C + A·B)
+     - 13
+     - 13
+   * - Z
+     - T·(B·C + B·D + C·D + S) + S·(A·D + B·D + A·B)
+     - 13
+     - 13
+
+Each half is seven products of 20 literals. Left at 11, the same 18 points
+would need seven products of 24 literals a half (T·A·C + T·A·D + S·A·C +
+S·B·C + B·C·D·T + B·D·S·T + A·B·D·S for Y). Each majority term is drawn as
+A·(C + D) + C·D, and each pull-up is the series-parallel dual of its
+pull-down. A unit test holds the networks to the synthesis rule at every
+comparable point and records the 18 filled points.
+
 
 6. Use in synthesis
 ===================
@@ -756,18 +976,19 @@ following table gives the reason for each cell.
 
    * - Cell
      - Reason
-   * - zr_d2ra_andnand2_1
-     - Correct only on complementary input pairs, and its Z half costs a
-       second row. Mapping single-rail logic onto it spends the area and
+   * - zr_d2ra_andnand2_1, zr_d2ra_xorxnor2_1, zr_d2ra_mux2_1
+     - Correct only on complementary input pairs, and the Z half costs a
+       second row. Mapping single-rail logic onto them spends the area and
        leaves the pair unchecked.
    * - zr_nand2_1
      - The gate of the TMR triplet, drive 1 with no sized sibling, so the
        resizer could not upsize it where ABC put it. The kit's NAND2
        family serves ordinary logic.
-   * - zr_maj3_1
-     - The voter, drive 1. ABC maps a carry onto a majority gate, so an
-       adder would be built of voters that the resizer cannot upsize, and
-       a strike on a carry would sit in a cell meant to mask one.
+   * - zr_maj3_1, zr_maj3_2
+     - The voters. ABC maps a carry onto a majority gate, so an adder would
+       be built of voters, and a strike on a carry would sit in a cell
+       meant to mask one. A netlist that needs the stronger voter names
+       zr_maj3_2.
    * - zr_filter_short_1, zr_filter_long_1
      - Buffers by function, which the resizer would insert or remove as
        plain buffers. Their instances are also kept ``dont_touch`` (Section 7
@@ -775,3 +996,8 @@ following table gives the reason for each cell.
    * - zr_inv3_1
      - The true output of the TMR and filter rows. The kit's inverters give
        ordinary logic every drive at less area.
+   * - zr_fill_dh_1
+     - A fill cell, ``dont_touch`` and ``is_filler_cell`` as the kit's fill
+       cells are. It is placed by name in the double-height rows, because
+       ``filler_placement`` fills single-height gaps only (README,
+       Section 7).

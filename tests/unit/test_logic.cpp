@@ -227,6 +227,33 @@ TEST_CASE("mux2: synthesised and checked over 64 points") {
     CHECK(!zurad::logic::minimal_true_points(table, Half::z).empty());
 }
 
+// The 18 faulty points with one pair at 00 and another at 11 lie above and
+// below no correct point. The rule gives them 11; the cell fills the nine
+// above C.D.T, S.T or A.B.S with 00 in both halves, for 20 literals a half
+// instead of 24.
+TEST_CASE("mux2: the cell's networks fill only points comparable with no correct point") {
+    const Function mux = [](const std::vector<bool>& x) { return x[2] ? x[1] : x[0]; };
+    const Table cell = networks(kMuxInputs, "T.(A.C + A.D + C.D + S) + S.(A.C + B.C + A.B)",
+                                "T.(B.C + B.D + C.D + S) + S.(A.D + B.D + A.B)");
+    CHECK_EQ(described(check(cell, mux)), std::string(""));
+
+    const auto filled = zurad::logic::differing_points(cell, synthesise(kMuxInputs, mux));
+    CHECK_EQ(filled.size(), std::size_t{9});
+    for (const auto& point : filled) {
+        bool low = false;
+        bool high = false;
+        for (std::size_t i = 0; i < point.size(); i += 2) {
+            low = low || point.substr(i, 2) == "00";
+            high = high || point.substr(i, 2) == "11";
+        }
+        CHECK(low && high);
+        CHECK_EQ(pair(cell.rows.at(point)), std::string("00"));
+    }
+    CHECK_EQ(cover(cell, Half::y), std::string("S.T + C.D.T + B.C.S + A.D.T + A.C.T + A.C.S + A.B.S"));
+    CHECK_EQ(cover(synthesise(kMuxInputs, mux), Half::y),
+             std::string("B.C.S + A.D.T + A.C.T + A.C.S + B.D.S.T + B.C.D.T + A.B.D.S"));
+}
+
 TEST_CASE("and-nand3: thesis Section 3.3.2 synthesised and checked over 64 points") {
     const Function and3 = [](const std::vector<bool>& x) { return x[0] && x[1] && x[2]; };
     const Table table = synthesise(kThreePairs, and3);
