@@ -628,6 +628,53 @@ runs on 7 workers of an 8-core machine, 264 s).
      - 12.69 (B)
      - 668
 
+.. list-table:: zr_maj3_2
+   :header-rows: 1
+   :widths: 14 18 20 20 16 12
+
+   * - Corner
+     - Input cap. (fF)
+     - Rise delay (ps)
+     - Fall delay (ps)
+     - Energy (fJ)
+     - Leakage (pW)
+   * - typ
+     - 5.96 (A)
+     - 172.9 (B to X)
+     - 196.5 (B to X)
+     - 26.45 (C)
+     - 288
+   * - slow
+     - 5.76 (A)
+     - 259.9 (B to X)
+     - 294.6 (B to X)
+     - 21.49 (C)
+     - 1326
+   * - fast
+     - 6.21 (A)
+     - 126.4 (B to X)
+     - 135.8 (B to X)
+     - 32.49 (C)
+     - 705
+   * - typ_1p50V
+     - 6.10 (A)
+     - 123.2 (B to X)
+     - 139.8 (B to X)
+     - 42.36 (C)
+     - 895
+   * - slow_1p35V
+     - 5.89 (A)
+     - 174.4 (B to X)
+     - 198.8 (B to X)
+     - 34.01 (C)
+     - 2098
+   * - fast_1p65V
+     - 6.37 (A)
+     - 94.4 (B to X)
+     - 101.7 (B to X)
+     - 54.48 (C)
+     - 2994
+
 .. list-table:: zr_filter_long_1
    :header-rows: 1
    :widths: 14 18 20 20 16 12
@@ -674,6 +721,53 @@ runs on 7 workers of an 8-core machine, 264 s).
      - 329.7
      - 125.44
      - 5421
+
+.. list-table:: zr_d2ra_xorxnor2_1
+   :header-rows: 1
+   :widths: 14 18 20 20 16 12
+
+   * - Corner
+     - Input cap. (fF)
+     - Rise delay (ps)
+     - Fall delay (ps)
+     - Energy (fJ)
+     - Leakage (pW)
+   * - typ
+     - 5.07 (D)
+     - 208.2 (C to Y)
+     - 163.7 (A to Y)
+     - 15.21 (A pair)
+     - 259
+   * - slow
+     - 4.83 (D)
+     - 311.8 (A to Z)
+     - 249.8 (C to Y)
+     - 12.61 (A pair)
+     - 1353
+   * - fast
+     - 5.31 (D)
+     - 138.5 (C to Y)
+     - 121.9 (A to Y)
+     - 18.57 (A pair)
+     - 592
+   * - typ_1p50V
+     - 5.18 (D)
+     - 146.9 (C to Y)
+     - 117.3 (A to Y)
+     - 24.66 (A pair)
+     - 772
+   * - slow_1p35V
+     - 4.97 (D)
+     - 211.7 (C to Y)
+     - 167.7 (A to Y)
+     - 20.04 (A pair)
+     - 2135
+   * - fast_1p65V
+     - 5.42 (D)
+     - 102.8 (C to Z)
+     - 92.6 (A to Y)
+     - 31.85 (A pair)
+     - 2483
 
 .. list-table:: zr_inv3_1
    :header-rows: 1
