@@ -57,6 +57,13 @@ bool y_high(const study::Row& row, const State& state) {
 const std::vector<study::Row>& rows() {
     static const std::vector<study::Row> list = [] {
         std::vector<study::Row> all = study::rows();
+        study::Row strong = study::find_row("tmr");
+        strong.id = "tmr_2";
+        strong.title = "TMR, voter drive 2";
+        for (auto& instance : strong.instances) {
+            if (instance.cell == "zr_maj3_1") instance.cell = "zr_maj3_2";
+        }
+        all.push_back(strong);
         all.push_back({"d2ra_xorxnor", "D2RA XOR-XNOR", true,
                        {{"gate", "zr_d2ra_xorxnor2_1",
                          {{"A", "a"}, {"B", "b"}, {"C", "c"}, {"D", "d"}, {"Y", "y"}, {"Z", "z"}}}},

@@ -403,10 +403,20 @@ TEST_CASE("strike reads both half spacings of a layout report, and refuses a rep
 }
 
 // ---- rows of the other D2RA cells -----------------------------------------------------------
-TEST_CASE("strike rows: the study's first, then the XOR-XNOR and MUX2 cells alone") {
+TEST_CASE("strike rows: the study's first, then TMR with zr_maj3_2, then the XOR-XNOR and MUX2 cells alone") {
     const auto& all = sk::rows();
-    CHECK_EQ(all.size(), st::rows().size() + 2);
+    CHECK_EQ(all.size(), st::rows().size() + 3);
     for (std::size_t i = 0; i < st::rows().size(); ++i) CHECK_EQ(all[i].id, st::rows()[i].id);
+
+    const auto& strong = all[st::rows().size()];
+    CHECK_EQ(strong.id, std::string("tmr_2"));
+    CHECK_EQ(strong.instances.size(), st::find_row("tmr").instances.size());
+    int voters = 0;
+    for (const auto& instance : strong.instances) {
+        CHECK(instance.cell != "zr_maj3_1");
+        voters += instance.cell == "zr_maj3_2" ? 1 : 0;
+    }
+    CHECK_EQ(voters, 1);
     CHECK_EQ(all[all.size() - 2].id, std::string("d2ra_xorxnor"));
     CHECK_EQ(all.back().id, std::string("d2ra_mux"));
     CHECK(all.back().dual_rail);
