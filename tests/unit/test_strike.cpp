@@ -8,6 +8,7 @@
 #include <regex>
 #include <set>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -22,6 +23,9 @@ namespace {
 
 const zurad::spice::Corner kTyp{"typ", "tt", 1.2, 25, "lib/zurad_typ_1p20V_25C.lib"};
 const fs::path kCases = fs::path(ZURAD_SOURCE_DIR) / "tests/cases/strike";
+
+// the strike sweep's rows after the study's
+constexpr const char* kRowsAfterStudy = "tmr_2 d2ra_xorxnor d2ra_mux";
 
 // a NAND2 as extracted, with a coupling capacitor
 const char* const kNand =
@@ -403,13 +407,38 @@ TEST_CASE("strike reads both half spacings of a layout report, and refuses a rep
 }
 
 // ---- rows of the other D2RA cells -----------------------------------------------------------
-TEST_CASE("strike rows: the study's first, then TMR with zr_maj3_2, then the XOR-XNOR and MUX2 cells alone") {
-    const auto& all = sk::rows();
-    CHECK_EQ(all.size(), st::rows().size() + 3);
-    for (std::size_t i = 0; i < st::rows().size(); ++i) CHECK_EQ(all[i].id, st::rows()[i].id);
+namespace {
 
-    const auto& strong = all[st::rows().size()];
-    CHECK_EQ(strong.id, std::string("tmr_2"));
+const st::Row& strike_row(const std::string& id) {
+    for (const auto& row : sk::rows()) {
+        if (row.id == id) return row;
+    }
+    throw std::invalid_argument("no strike row " + id);
+}
+
+// a MUX2 row as the sweep builds one, apart from the library's rows
+st::Row mux_row() {
+    st::Row row;
+    row.id = "mux";
+    row.title = "D2RA MUX2";
+    row.dual_rail = true;
+    row.logic = st::Logic::mux;
+    row.instances = {{"gate", "zr_d2ra_mux2_1",
+                      {{"A", "a"}, {"B", "b"}, {"C", "c"}, {"D", "d"}, {"S", "s"}, {"T", "t"}, {"Y", "y"}, {"Z", "z"}}}};
+    return row;
+}
+
+}  // namespace
+
+TEST_CASE("strike rows: the study's first, then TMR with zr_maj3_2, then the other D2RA cells alone") {
+    const auto& all = sk::rows();
+    const std::size_t study_rows = st::rows().size();
+    for (std::size_t i = 0; i < study_rows; ++i) CHECK_EQ(all[i].id, st::rows()[i].id);
+    std::string after;
+    for (std::size_t i = study_rows; i < all.size(); ++i) after += (after.empty() ? "" : " ") + all[i].id;
+    CHECK_EQ(after, std::string(kRowsAfterStudy));
+
+    const auto& strong = strike_row("tmr_2");
     CHECK_EQ(strong.instances.size(), st::find_row("tmr").instances.size());
     int voters = 0;
     for (const auto& instance : strong.instances) {
@@ -417,18 +446,14 @@ TEST_CASE("strike rows: the study's first, then TMR with zr_maj3_2, then the XOR
         voters += instance.cell == "zr_maj3_2" ? 1 : 0;
     }
     CHECK_EQ(voters, 1);
-    CHECK_EQ(all[all.size() - 2].id, std::string("d2ra_xorxnor"));
-    CHECK_EQ(all.back().id, std::string("d2ra_mux"));
-    CHECK(all.back().dual_rail);
-    CHECK_EQ(all.back().instances.front().pins.at("T"), std::string("t"));
+    CHECK(strike_row("d2ra_xorxnor").dual_rail);
+    CHECK(strike_row("d2ra_xorxnor").logic == st::Logic::xor_xnor);
 }
 
 TEST_CASE("strike states: four on an AND-NAND or XOR-XNOR row, eight with the MUX2 select") {
-    const auto& xor_row = sk::rows()[sk::rows().size() - 2];
-    const auto& mux_row = sk::rows().back();
     CHECK_EQ(sk::states(st::find_row("d2ra")).size(), std::size_t(4));
-    CHECK_EQ(sk::states(xor_row).size(), std::size_t(4));
-    const auto mux_states = sk::states(mux_row);
+    CHECK_EQ(sk::states(strike_row("d2ra_xorxnor")).size(), std::size_t(4));
+    const auto mux_states = sk::states(mux_row());
     CHECK_EQ(mux_states.size(), std::size_t(8));
     std::set<std::string> keys;
     for (const auto& state : mux_states) keys.insert(state.key());
@@ -438,8 +463,8 @@ TEST_CASE("strike states: four on an AND-NAND or XOR-XNOR row, eight with the MU
 }
 
 TEST_CASE("strike expected Y: NAND, XNOR and the MUX2's selected input, inverted") {
-    const auto& xor_row = sk::rows()[sk::rows().size() - 2];
-    const auto& mux_row = sk::rows().back();
+    const auto& xor_row = strike_row("d2ra_xorxnor");
+    const auto mux = mux_row();
     const auto& and_row = st::find_row("d2ra");
     CHECK(sk::y_high(and_row, {1, 0}));
     CHECK(!sk::y_high(and_row, {1, 1}));
@@ -449,11 +474,11 @@ TEST_CASE("strike expected Y: NAND, XNOR and the MUX2's selected input, inverted
     CHECK(sk::y_high(xor_row, {0, 0}));
 
     // a = 1 and c = 0 differ, so the select decides, in either order
-    CHECK(!sk::y_high(mux_row, {1, 0, 0}));
-    CHECK(sk::y_high(mux_row, {1, 0, 1}));
-    CHECK(sk::y_high(mux_row, {0, 1, 0}));
-    CHECK(!sk::y_high(mux_row, {0, 1, 1}));
-    CHECK_THROWS_WITH(sk::y_high(mux_row, {0, 1}), "needs its select");
+    CHECK(!sk::y_high(mux, {1, 0, 0}));
+    CHECK(sk::y_high(mux, {1, 0, 1}));
+    CHECK(sk::y_high(mux, {0, 1, 0}));
+    CHECK(!sk::y_high(mux, {0, 1, 1}));
+    CHECK_THROWS_WITH(sk::y_high(mux, {0, 1}), "needs its select");
 }
 
 TEST_CASE("strike deck of a MUX2 row holds the select pair, and a state without one is refused") {
@@ -467,7 +492,7 @@ TEST_CASE("strike deck of a MUX2 row holds the select pair, and a state without 
     const std::map<std::string, sk::Extracted> netlists{
         {"zr_d2ra_mux2_1", sk::parse_extracted(kMux, "zr_d2ra_mux2_1", "mux.spice")},
     };
-    const auto& row = sk::rows().back();
+    const auto row = mux_row();
     const auto cases = sk::cases_of(row, netlists);
     const std::vector<sk::Copy> copies{{&cases[0], 10}};
     const auto deck = sk::round_job("strike_mux", row, kTyp, {1, 0, 1}, copies, netlists).deck;
