@@ -67,10 +67,9 @@ std::string deck_head(const CellSpec& cell, const spice::Corner& corner, const s
 
 // The default chgtol of 10 fC exceeds the whole charge of a 1 fF load, so
 // the error control would not see the smallest load's edge at all. A trtol
-// of 2 ran the XOR-XNOR2 deck at typ in 31% less time than 0.5, every delay
-// within 0.3 ps and every transition within 0.5 ps of it; 4 and 7 gained
-// little more and moved delays by 1.4 ps.
-std::string options(Stepping stepping) { return stepping == Stepping::adaptive ? ".option trtol=2 chgtol=1e-17\n" : ""; }
+// of 0.5 kept every delay, transition and pin capacitance within 2% of the
+// fixed-step decks.
+std::string options(Stepping stepping) { return stepping == Stepping::adaptive ? ".option trtol=0.5 chgtol=1e-17\n" : ""; }
 
 // the analysis of one window, as a command of the control block
 std::string tran(const Window& window) {

@@ -371,7 +371,7 @@ TEST_CASE("decks: the largest step of an adaptive analysis, at each limit") {
     CHECK_NEAR(ch::window_of(ch::kSlews.back()).step_ns, 0.4, 1e-12);
 
     const std::string deck = ch::jobs(majority(), kTyp, "/dev/null")[0].deck;
-    CHECK(deck.find(".option trtol=2 chgtol=1e-17\n.control\nsave ") != std::string::npos);
+    CHECK(deck.find(".option trtol=0.5 chgtol=1e-17\n.control\nsave ") != std::string::npos);
     CHECK(deck.find("\ntran 0.2n 21.062n 0 0.2n\n") != std::string::npos);
     CHECK(deck.find("\ntran 0.4n 29.358n 0 0.4n\n") != std::string::npos);
 }
