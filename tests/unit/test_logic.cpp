@@ -254,6 +254,18 @@ TEST_CASE("mux2: the cell's networks fill only points comparable with no correct
              std::string("B.C.S + A.D.T + A.C.T + A.C.S + B.D.S.T + B.C.D.T + A.B.D.S"));
 }
 
+TEST_CASE("mux2: library schematic equals its networks at all 64 points") {
+    const Function mux = [](const std::vector<bool>& x) { return x[2] ? x[1] : x[0]; };
+    const Table schematic_table = zurad::logic::switch_table(library_cell("zr_d2ra_mux2_1"), kMuxInputs);
+    CHECK_EQ(schematic_table.rows.size(), 64u);
+    const Table cell = networks(kMuxInputs, "T.(A.C + A.D + C.D + S) + S.(A.C + B.C + A.B)",
+                                "T.(B.C + B.D + C.D + S) + S.(A.D + B.D + A.B)");
+    CHECK_EQ(joined(zurad::logic::differing_points(schematic_table, cell)), std::string(""));
+    CHECK_EQ(described(check(schematic_table, mux)), std::string(""));
+    CHECK_EQ(pair(schematic_table.rows.at("000000")), std::string("11"));
+    CHECK_EQ(pair(schematic_table.rows.at("111111")), std::string("00"));
+}
+
 TEST_CASE("and-nand3: thesis Section 3.3.2 synthesised and checked over 64 points") {
     const Function and3 = [](const std::vector<bool>& x) { return x[0] && x[1] && x[2]; };
     const Table table = synthesise(kThreePairs, and3);
