@@ -2,18 +2,20 @@
 ZURAD cells: views, timing and limits
 =====================================
 
-The library holds the D2RA AND-NAND2, XOR-XNOR2 and MUX2 and the
-single-height cells of the two rival topologies: the NAND2 and the majority
-voters (drive 1 and 2) of the TMR triplet, the short and the long
-delay-and-guard-gate filter, and the triple-parallel inverter that gives the
-rivals their true output. A double-height fill closes the D2RA rows. Every cell is drawn by ``zurad
-cells`` from a plan that names the devices of its schematic. The figures of
-Sections 1 to 3 come from ``signoff run signoff/zurad.toml`` on the netlists
-that ``signoff`` extracts from the drawn layout (commit 310dfda, 8 cores, for
-the first four cells, and the signoff stage of ``.ci/run`` on commit 3699608
-for zr_inv3_1 and zr_filter_long_1), and Sections 3.2, 4 and 5 name their
-own runs. The topology
-comparison is the study report, ``doc/study.rst``.
+The library holds the D2RA AND-NAND2 and XOR-XNOR2 and the single-height
+cells of the two rival topologies: the NAND2 and the majority voters (drive
+1 and 2) of the TMR triplet, the short and the long delay-and-guard-gate
+filter, and the triple-parallel inverter that gives the rivals their true
+output. A double-height fill closes the D2RA rows. The D2RA MUX2 has its
+schematic (Section 5.3) but no layout yet. Every drawn cell comes from
+``zurad cells`` and a plan that names the devices of its schematic. The
+figures of Sections 1 to 3 come from ``signoff run signoff/zurad.toml`` on
+the netlists that ``signoff`` extracts from the drawn layout (commit
+310dfda, 8 cores, for the first four cells, the signoff stage of
+``.ci/run`` on commit 3699608 for zr_inv3_1 and zr_filter_long_1, and
+SIGNOFF_RUN for zr_maj3_2, zr_d2ra_xorxnor2_1 and zr_fill_dh_1), and
+Sections 3.2, 4 and 5 name their own runs. The topology comparison is the
+study report, ``doc/study.rst``.
 
 
 1. Cells
@@ -187,7 +189,7 @@ correct inputs.
      - A, B = !A; C, D = !C
      - !(A ⊕ C)
      - A ⊕ C
-   * - zr_d2ra_mux2_1
+   * - zr_d2ra_mux2_1 (not drawn yet)
      - A, B = !A (data 0); C, D = !C (data 1); S, T = !S (select)
      - !(S ? C : A)
      - S ? C : A
@@ -940,12 +942,6 @@ gives the runs of ``zurad truth --jobs 6`` at commit TRUTH_COMMIT.
      - 0
      - 0
      - 0
-   * - zr_d2ra_mux2_1
-     - 64
-     - typ, slow
-     - 0
-     - 0
-     - 0
 
 5.1 AND-NAND2
 -------------
@@ -1054,7 +1050,10 @@ would need seven products of 24 literals a half (T·A·C + T·A·D + S·A·C +
 S·B·C + B·C·D·T + B·D·S·T + A·B·D·S for Y). Each majority term is drawn as
 A·(C + D) + C·D, and each pull-up is the series-parallel dual of its
 pull-down. A unit test holds the networks to the synthesis rule at every
-comparable point and records the 18 filled points.
+comparable point and records the 9 points filled with 00, and another holds
+the schematic (``cells/zr_d2ra_mux2_1.spice``) to the networks and the
+checker at switch level over all 64 points. The cell has no plan or layout
+yet, so it has no extracted truth table.
 
 
 6. Use in synthesis
@@ -1070,7 +1069,7 @@ following table gives the reason for each cell.
 
    * - Cell
      - Reason
-   * - zr_d2ra_andnand2_1, zr_d2ra_xorxnor2_1, zr_d2ra_mux2_1
+   * - zr_d2ra_andnand2_1, zr_d2ra_xorxnor2_1
      - Correct only on complementary input pairs, and the Z half costs a
        second row. Mapping single-rail logic onto them spends the area and
        leaves the pair unchecked.

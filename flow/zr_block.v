@@ -1,7 +1,8 @@
 // =============================================================================
-// zr_block.v : routed block of the five AND-NAND trees
+// zr_block.v : routed block of the trees and the other row cells
 // =============================================================================
-// The single-rail trees and the D2RA tree's true rails share in0 to in7.
+// The single-rail trees and the D2RA tree's true rails share in0 to in7. The
+// cells that no tree holds take their inputs from the same ports.
 
 module zr_block (
   input  in0,
@@ -29,7 +30,10 @@ module zr_block (
   output filter_short_y,
   output filter_short_z,
   output filter_long_y,
-  output filter_long_z
+  output filter_long_z,
+  output xor_y,
+  output xor_z,
+  output vote_x
 );
 
   // ---- kit ----
@@ -62,5 +66,20 @@ module zr_block (
     .in0(in0), .in1(in1), .in2(in2), .in3(in3), .in4(in4), .in5(in5),
     .in6(in6), .in7(in7), .y(filter_long_y), .z(filter_long_z)
   );
+
+  // ---- cells outside the trees ----
+  zr_d2ra_xorxnor2_1 xor_gate (
+    .A(in0), .B(inb0), .C(in1), .D(inb1), .Y(xor_y), .Z(xor_z)
+  );
+
+  zr_maj3_2 voter (
+    .A(in5), .B(in6), .C(in7), .X(vote_x)
+  );
+
+  // ---- double-height fill ----
+  // filler_placement fills single-height gaps only, so the double-height fill
+  // is named here and detailed placement puts it in the double-height rows.
+  zr_fill_dh_1 fill_dh0 ();
+  zr_fill_dh_1 fill_dh1 ();
 
 endmodule

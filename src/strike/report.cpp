@@ -196,7 +196,7 @@ std::string report_rst(const Sweep& sweep, const std::map<std::string, HalfSpaci
         << "in both senses. The row inputs are held by ideal sources in each steady state (the legal ones on the "
         << "D2RA rows), the supplies are ideal, and each output drives " << number(study::kLoadPf) << " pF. The rows "
         << "of the study come first. The TMR row follows again with zr_maj3_2 as its voter, and then the D2RA "
-        << "XOR-XNOR and MUX2 rows, each its cell alone, the MUX2 in the eight states of its three pairs. The strike "
+        << "XOR-XNOR2 alone. The strike "
         << "starts at " << number(kStrikeNs) << " ns and the outputs are watched for " << number(kWatchNs)
         << " ns.\n\n"
         << "Each case first takes the ladder";

@@ -68,10 +68,6 @@ const std::vector<study::Row>& rows() {
                        {{"gate", "zr_d2ra_xorxnor2_1",
                          {{"A", "a"}, {"B", "b"}, {"C", "c"}, {"D", "d"}, {"Y", "y"}, {"Z", "z"}}}},
                        {}, study::Logic::xor_xnor});
-        all.push_back({"d2ra_mux", "D2RA MUX2", true,
-                       {{"gate", "zr_d2ra_mux2_1",
-                         {{"A", "a"}, {"B", "b"}, {"C", "c"}, {"D", "d"}, {"S", "s"}, {"T", "t"}, {"Y", "y"}, {"Z", "z"}}}},
-                       {}, study::Logic::mux});
         return all;
     }();
     return list;

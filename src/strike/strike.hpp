@@ -80,8 +80,8 @@ std::vector<State> states(const study::Row& row);
 // Y at a state, the row's inverting output
 bool y_high(const study::Row& row, const State& state);
 
-// The study rows, the TMR row with the drive-2 voter, and the rows of the
-// other D2RA cells alone
+// The study rows, the TMR row with the drive-2 voter, and the XOR-XNOR2
+// alone. The MUX2 joins when it is drawn; its states and logic are here.
 const std::vector<study::Row>& rows();
 
 struct Case {

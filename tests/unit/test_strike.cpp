@@ -25,7 +25,7 @@ const zurad::spice::Corner kTyp{"typ", "tt", 1.2, 25, "lib/zurad_typ_1p20V_25C.l
 const fs::path kCases = fs::path(ZURAD_SOURCE_DIR) / "tests/cases/strike";
 
 // the strike sweep's rows after the study's
-constexpr const char* kRowsAfterStudy = "tmr_2 d2ra_xorxnor d2ra_mux";
+constexpr const char* kRowsAfterStudy = "tmr_2 d2ra_xorxnor";
 
 // a NAND2 as extracted, with a coupling capacitor
 const char* const kNand =

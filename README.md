@@ -49,12 +49,12 @@ The following table gives the state of the cells of the first release.
 | zr_maj3_1 | majority of three, drive 1 | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty and arcs at six corners |
 | zr_filter_short_1 | delay-and-guard-gate filter, short delay | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty and arcs at six corners, and its stated limits at typ and slow; its rejection misses at fast (pending) |
 | zr_nand2_1 | NAND2 for the TMR triplet | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty and arcs at six corners |
-| zr_maj3_2 | majority of three, drive 2 | single | drawn, passes drc, lvs, pex, lef, original and abutment; not characterised yet |
+| zr_maj3_2 | majority of three, drive 2 | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty and arcs at six corners |
 | zr_filter_long_1 | delay-and-guard-gate filter, long delay | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty and arcs at six corners, and its stated limits at typ and slow; its rejection misses at fast (pending) |
-| zr_d2ra_xorxnor2_1 | D2RA XOR-XNOR2 | double | pending |
-| zr_d2ra_mux2_1 | D2RA MUX2 | double | pending |
+| zr_d2ra_xorxnor2_1 | D2RA XOR-XNOR2 | double | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty and arcs at six corners, and its extracted truth table at every corner |
+| zr_d2ra_mux2_1 | D2RA MUX2 | double | schematic only, held to its networks and the checker at switch level; not drawn (pending) |
 | zr_inv3_1 | triple-parallel inverter | single | drawn, passes drc, lvs, pex, lef, original, abutment, logic, liberty and arcs at six corners |
-| zr_fill_dh_1 | double-height fill | double | drawn, passes drc, lvs, pex, lef and abutment (original compares no cell without devices); not characterised yet |
+| zr_fill_dh_1 | double-height fill | double | drawn, passes drc, lvs, pex, lef, abutment and liberty at six corners (original, logic and arcs judge no cell without devices); placed in the routed block |
 
 Double-height cells sit on the site `zr_dh_site` (0.48 um by 7.56 um, symmetry X Y), with VSS on both outer rails and VDD on the shared middle rail. The Y half is placed in the lower row and the Z half, mirrored, in the upper row.
 
@@ -97,6 +97,7 @@ The following figures were made by `zurad cells` (`build/layout/CELL.json`) and 
 | zr_maj3_2 | 4.80 um x 3.78 um | 18.14 um² | | |
 | zr_filter_short_1 | 6.24 um x 3.78 um | 23.59 um² | | |
 | zr_filter_long_1 | 6.72 um x 3.78 um | 25.40 um² | | |
+| zr_d2ra_xorxnor2_1 | 2.88 um x 7.56 um | 21.77 um² | 1.20 um | 2.94 um |
 | zr_inv3_1 | 2.40 um x 3.78 um | 9.07 um² | | |
 | zr_fill_dh_1 | 0.48 um x 7.56 um | 3.63 um² | | |
 
@@ -129,13 +130,13 @@ The Verilog models give each output as the transistor-level function of every in
 
 The same `zurad char` run characterises the kit's sg13g2_and2_1, sg13g2_nand2_1 and sg13g2_inv_1 on their extracted netlists, in the same pool of ngspice runs, into a reference Liberty at each of the six corners (`build/ref/lib/zurad_kitref_CORNER.lib`). The timing of the routed AND-NAND trees reads it for the kit tree, so that the kit tree and the rival trees are timed by the same characteriser and no ratio divides the figures of two characterisers. The reference Liberty is built and never shipped or committed, because a design that uses kit cells times them with the kit's own Liberty. Its library name differs from the shipped one, because OpenSTA reads both in one run. `zurad char --kit CELL ...` writes it alone, for the named kit cells. The tests of `tests/char` hold the A arc of each reference cell at 0.0186 ns and 0.3 pF to the kit's typical Liberty within 10%, rise and fall, and that of sg13g2_nand2_1 to the kit's Liberty of each of the six corners. At that point the kit's own rise and fall differ by 39% to 58%, so a swapped edge fails.
 
-`zurad truth` drives every input point of each D2RA cell twice, at typ and slow, once after all inputs low and once after all inputs high, so that an output left floating keeps a wrong level. Each output must end within 10% of the rail that the model gives, and the checker reads the table: correct points give the complementary function, 0000 gives 11, 1111 gives 00 and every other faulty point an equal pair. `zurad check` runs the same checker on the switch-level table of every D2RA schematic. `signoff` runs the truth bench (`zurad truth --signoff`) at every corner of the specification, one bench a D2RA cell, and the study and the strike sweep stay at typ and slow.
+`zurad truth` drives every input point of each D2RA cell twice, at typ and slow, once after all inputs low and once after all inputs high, so that an output left floating keeps a wrong level. Each output must end within 10% of the rail that the model gives, and the checker reads the table: correct points give the complementary function, 0000 gives 11, 1111 gives 00 and every other faulty point an equal pair. `zurad check` runs the same checker on the switch-level table of every D2RA schematic of the library, and a unit test holds the schematic of zr_d2ra_mux2_1, which has no plan yet, the same way. `signoff` runs the truth bench (`zurad truth --signoff`) at every corner of the specification, one bench a D2RA cell, and the study and the strike sweep stay at typ and slow.
 
 The AND-NAND cell also serves as OR-NOR when each pair enters with its rails exchanged, (B, A, D, C) in place of (A, B, C, D), which gives Y = a + c and Z = !(a + c) (Design of CMOS logic gates tolerant of single-event effects for extreme radiation environments, Section 4.2.1). The library registers this pin exchange with the cell, and `doc/cells.rst` (Section 2) gives the map. `zurad check` reads the schematic through it, and `zurad truth` reads the extracted netlist through it once, at typ, into `build/truth/zr_d2ra_andnand2_1_or_nor_typ.csv`. The checker holds that table to OR at Y and NOR at Z.
 
 ## 7. Routed block
 
-`make block` places and routes `flow/zr_block.v`, which holds the five AND-NAND trees of Section 8.1 (84 library cells, the kit tree's 8 gates and 48 kit drivers), one zr_d2ra_xorxnor2_1, one zr_d2ra_mux2_1, one zr_maj3_2 and two zr_fill_dh_1, and writes `build/block/zr_block/final.odb`, `final.def` and `final.gds`. The four single-rail trees and the D2RA tree's true rails share the inputs `in0` to `in7`, and the D2RA complements come in on `inb0` to `inb7`. The cells outside the trees take their inputs from the same ports and drive ports of their own. The block uses every row cell of the first release, and `signoff routed` judges it with the kit's DRC and LVS.
+`make block` places and routes `flow/zr_block.v`, which holds the five AND-NAND trees of Section 8.1 (84 library cells, the kit tree's 8 gates and 48 kit drivers), one zr_d2ra_xorxnor2_1, one zr_maj3_2 and two zr_fill_dh_1, and writes `build/block/zr_block/final.odb`, `final.def` and `final.gds`. The four single-rail trees and the D2RA tree's true rails share the inputs `in0` to `in7`, and the D2RA complements come in on `inb0` to `inb7`. The cells outside the trees take their inputs from the same ports and drive ports of their own. The block uses every drawn row cell of the first release, and `signoff routed` judges it with the kit's DRC and LVS. zr_d2ra_mux2_1 joins it when it is drawn.
 
 `filler_placement` fills single-height gaps only: given zr_fill_dh_1 with the kit's fill cells it placed none, and given it alone it stopped on the first single-height gap (DPL-0002). The block therefore names its double-height fill as instances, which detailed placement puts in the double-height rows, and the kit's fill cells close every other gap.
 
@@ -218,7 +219,7 @@ The tests of `tests/study` hold the cell area to the LEF sizes of the netlist's 
 
 ## 9. Strike sweep
 
-`zurad strike` finds what charge upsets each topology. It reads the extracted netlist of every cell of every study row and strikes every node that touches device diffusion, supplies left out, with the double-exponential current of Design of CMOS logic gates tolerant of single-event effects for extreme radiation environments, Section 5.2.3 (Equation 5.1). The current is an ngspice EXP source with equal delays. Its collection constant (tau1) is 200 ps and its track constant (tau2) 50 ps, set once beside the study's stimulus and printed with every table. An n-diffusion node loses the charge and a p-diffusion node gains it, and a node with both is struck in both senses. The row inputs are held by ideal sources in each of the four steady states, which are the legal ones on the D2RA row. After the study rows the sweep strikes the TMR row again with zr_maj3_2 as its voter, and zr_d2ra_xorxnor2_1 and zr_d2ra_mux2_1 alone, as rows of their own, the MUX2 in the eight states of its three pairs. Their outcomes are read against XNOR at Y and against the selected input, inverted, at Y. Each output drives 0.0234 pF, as in the study, and the outputs are watched for 3 ns from the strike at 0.2 ns.
+`zurad strike` finds what charge upsets each topology. It reads the extracted netlist of every cell of every study row and strikes every node that touches device diffusion, supplies left out, with the double-exponential current of Design of CMOS logic gates tolerant of single-event effects for extreme radiation environments, Section 5.2.3 (Equation 5.1). The current is an ngspice EXP source with equal delays. Its collection constant (tau1) is 200 ps and its track constant (tau2) 50 ps, set once beside the study's stimulus and printed with every table. An n-diffusion node loses the charge and a p-diffusion node gains it, and a node with both is struck in both senses. The row inputs are held by ideal sources in each of the four steady states, which are the legal ones on the D2RA row. After the study rows the sweep strikes the TMR row again with zr_maj3_2 as its voter, and zr_d2ra_xorxnor2_1 alone as a row of its own, whose outcomes are read against XNOR at Y. The sweep also holds the eight states of a MUX2 row and its selected input, for zr_d2ra_mux2_1 once it is drawn. Each output drives 0.0234 pF, as in the study, and the outputs are watched for 3 ns from the strike at 0.2 ns.
 
 The following table gives the outcomes. An output crosses when it passes VDD/2, taken as a straight line between samples.
 
