@@ -912,22 +912,20 @@ deck, and the rise energy of zr_nand2_1 grows by ½·C·V² within 0.2% from
 netlist, once after every input was low and once after every input was
 high, and reads both outputs 5 ns later. Each output must end within 10% of
 the rail of the model, and the checker reads the table. The following table
-gives the runs of ``zurad truth --jobs 6`` at commit TRUTH_COMMIT.
+gives the run of ``zurad truth --jobs 6`` at commit 5f059b2 (8 cores).
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 12 12 14 14 14
+   :widths: 40 15 15 15 15
 
    * - Cell
      - Points
-     - Corner
-     - Off their rail
+     - Corners
+     - Off the model's rail
      - Checker findings
-     - Model differs
    * - zr_d2ra_andnand2_1
      - 16
      - typ, slow
-     - 0
      - 0
      - 0
    * - zr_d2ra_andnand2_1 as OR-NOR
@@ -935,11 +933,9 @@ gives the runs of ``zurad truth --jobs 6`` at commit TRUTH_COMMIT.
      - typ
      - 0
      - 0
-     - 0
    * - zr_d2ra_xorxnor2_1
      - 16
      - typ, slow
-     - 0
      - 0
      - 0
 
