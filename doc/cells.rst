@@ -13,7 +13,8 @@ figures of Sections 1 to 3 come from ``signoff run signoff/zurad.toml`` on
 the netlists that ``signoff`` extracts from the drawn layout (commit
 310dfda, 8 cores, for the first four cells, the signoff stage of
 ``.ci/run`` on commit 3699608 for zr_inv3_1 and zr_filter_long_1, and
-SIGNOFF_RUN for zr_maj3_2, zr_d2ra_xorxnor2_1 and zr_fill_dh_1), and
+the whole ``signoff run`` on commit e73699a, 8 cores, for zr_maj3_2,
+zr_d2ra_xorxnor2_1 and zr_fill_dh_1), and
 Sections 3.2, 4 and 5 name their own runs. The topology comparison is the
 study report, ``doc/study.rst``.
 
@@ -234,7 +235,8 @@ so the router checks a net driven by a library cell with the diffusion that
 protects it. Diffusion is the drawn Activ outside GatPoly on islands that
 hold a contact of the net, and a node inside a stack has none. The
 following table gives the figures of ``lef/zurad.lef`` as ``zurad cells``
-wrote it at commit ece0e18.
+wrote it at commit ece0e18, and at commit ca4415d for zr_maj3_2 and
+zr_d2ra_xorxnor2_1.
 
 .. list-table::
    :header-rows: 1

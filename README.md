@@ -27,7 +27,7 @@ The project needs the following tools. `tools/install-deps` installs the Debian 
 | `signoff` | sign-off of every view, `signoff run signoff/zurad.toml` |
 | IHP SG13G2 kit (`ihp-sg13g2` in `$PDK_ROOT`) | layers, rules, devices, DRC and LVS decks |
 | CMake and g++ 12 | the `zurad` command |
-| ccache | compiles through a cache under `build/ccache`, keyed without the folder, so a copy of the project in another folder (a fault of `signoff`) compiles only what its patch touches; without it the build compiles every file |
+| ccache | compiles through a cache under `build/ccache`, keyed without the folder or the locale, so a copy of the project in another folder (a fault of `signoff`) compiles only what its patch touches; without it the build compiles every file |
 | ngspice | characterisation, truth tables, the study and the strike sweep (`zurad char`, `zurad truth`, `zurad study`, `zurad strike`), and called by `signoff` |
 | OpenSTA (`sta`), OpenROAD | the routed trees and their timing, the routed block, second source of the study's kit delays, the dont_touch and LEF order tests |
 | OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2), Yosys | the platform's routing tracks for the routed trees and block, and the ORFS drop-in test of `tests/orfs` |
