@@ -121,12 +121,13 @@ matches the kit's sg13g2_a22oi_1, against 1.45 µm² for sg13g2_xor2_1.
 zr_fill_dh_1 holds no device. Its rails, NWell, pSD and ties (p+ under both
 VSS rails, n+ under the VDD rail) are those of the double-height template,
 and each 0.48 µm by 0.30 µm tie holds one contact and exceeds the least
-active area of 0.122 µm² (Act.d), so one site is enough. zr_inv3_1 is the
-inverter of the thesis, Section 4.3.3: three inverters share the input and
-the output, so a strike on one of them meets the drive of the other two. Its
-three fingers share diffusion (VSS, Y, VSS, Y), and five sites is the least
-that the rules allow, between the kit's sg13g2_inv_2 (four) and
-sg13g2_inv_4 (six).
+active area of 0.122 µm² (Act.d), so one site is enough.
+
+zr_inv3_1 is the inverter of the thesis, Section 4.3.3: three inverters
+share the input and the output, so a strike on one of them meets the drive
+of the other two. Its three fingers share diffusion (VSS, Y, VSS, Y), and
+five sites is the least that the rules allow, between the kit's
+sg13g2_inv_2 (four) and sg13g2_inv_4 (six).
 
 
 2. Pins
