@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -18,14 +19,22 @@ REPO = Path(__file__).resolve().parents[2]
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
-TYP_MODELS = [
-    ("cornerMOSlv.lib",  "mos_tt"),
-    ("cornerMOShv.lib",  "mos_tt"),
+LIMITS = REPO / "signoff" / "zurad.limits.toml"
+# model sections by library file; {p} is the corner's process
+MODEL_SECTIONS = [
+    ("cornerMOSlv.lib",  "mos_{p}"),
+    ("cornerMOShv.lib",  "mos_{p}"),
     ("cornerRES.lib",    "res_typ"),
     ("cornerCAP.lib",    "cap_typ"),
     ("cornerHBT.lib",    "hbt_typ"),
-    ("cornerDIO.lib",    "dio_tt"),
+    ("cornerDIO.lib",    "dio_{p}"),
 ]
+
+
+def spec_corners():
+    """The corners of the specification by name, as the limits file gives them."""
+    with open(LIMITS, "rb") as file:
+        return {corner["name"]: corner for corner in tomllib.load(file)["corner"]}
 
 
 @pytest.fixture
@@ -61,18 +70,20 @@ class Ngspice:
         self.program = program
         self.pdk_root = pdk_root
 
-    def header(self):
-        lines = [f".lib {self.pdk_root / MODELS / name} {section}" for name, section in TYP_MODELS]
-        return "\n".join(lines + [".temp 25"])
+    def header(self, corner):
+        lines = [f".lib {self.pdk_root / MODELS / name} {section.format(p=corner['process'])}"
+                 for name, section in MODEL_SECTIONS]
+        return "\n".join(lines + [f".temp {corner['temp']}"])
 
-    def run(self, folder, title, body):
-        """Runs one deck at the typical corner and returns its .meas results."""
+    def run(self, folder, title, body, corner="typ"):
+        """Runs one deck at a corner of the specification and returns its .meas results."""
+        models = spec_corners()[corner]
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(
             "set num_threads=1\n"
             f"osdi {self.pdk_root / OSDI / 'psp103.osdi'}\n"
             f"osdi {self.pdk_root / OSDI / 'psp103_nqs.osdi'}\n")
-        (folder / "deck.sp").write_text(f"* {title}\n{self.header()}\n{body}\n.end\n")
+        (folder / "deck.sp").write_text(f"* {title}\n{self.header(models)}\n{body}\n.end\n")
         done = subprocess.run([self.program, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
         output = done.stdout + done.stderr
         (folder / "run.log").write_text(output)
