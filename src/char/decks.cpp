@@ -88,14 +88,37 @@ std::string key(const std::string& kind, std::size_t slew, std::size_t instance_
     return name;
 }
 
+// Each slew is run twice. The low start ramps the leading pin up from the
+// operating point of its low state and down again after settling; the high
+// start does the opposite. Every edge of the leading pin is thus seen both
+// from a held input state and right after the opposite edge.
+enum class Start { low, high };
+
+constexpr std::array<Start, 2> kStarts = {Start::low, Start::high};
+
 struct Edge {
-    int number;       // 1: leading pin rises, 2: it falls
+    int number;            // 1 and 2 in the low start, 3 and 4 in the high start
+    bool leading_rises;
+    bool held;             // starts at the operating point
     double from_ns;
     double to_ns;
 };
 
-std::array<Edge, 2> edges(const Window& window) {
-    return {Edge{1, window.start_ns, window.rise_end_ns()}, Edge{2, window.rise_end_ns(), window.stop_ns()}};
+std::array<Edge, 2> edges(const Window& window, Start start) {
+    const bool low = start == Start::low;
+    const int first = low ? 1 : 3;
+    return {Edge{first, low, true, window.start_ns, window.rise_end_ns()},
+            Edge{first + 1, !low, false, window.rise_end_ns(), window.stop_ns()}};
+}
+
+// the edge of the leading pin in one sense, from the held state or after the opposite edge
+Edge edge_of(const Window& window, bool leading_rises, bool held) {
+    for (Start start : kStarts) {
+        for (const Edge& edge : edges(window, start)) {
+            if (edge.leading_rises == leading_rises && edge.held == held) return edge;
+        }
+    }
+    throw std::logic_error("no such edge");
 }
 
 double figure(const spice::Result& result, const std::string& name) {
@@ -126,8 +149,8 @@ void pin_capacitance(const CellSpec& cell, const std::vector<Group>& all, const 
             const std::string node = "in_" + lower(pin);
             nodes[pin] = node;
             deck << "vp_" << lower(pin) << " " << node << " 0 " << pwl(window, leading, vdd) << "\n";
-            const Edge rise = leading ? edges(window)[0] : edges(window)[1];
-            const Edge fall = leading ? edges(window)[1] : edges(window)[0];
+            const Edge rise = leading ? edges(window, Start::low)[0] : edges(window, Start::low)[1];
+            const Edge fall = leading ? edges(window, Start::low)[1] : edges(window, Start::low)[0];
             const std::string current = "i(vp_" + lower(pin) + ")";
             measures << "meas tran qr_" << lower(pin) << " integ " << current << " from=" << nanoseconds(rise.from_ns) << " to=" << nanoseconds(rise.to_ns) << "\n";
             measures << "meas tran qf_" << lower(pin) << " integ " << current << " from=" << nanoseconds(fall.from_ns) << " to=" << nanoseconds(fall.to_ns) << "\n";
@@ -147,9 +170,10 @@ std::size_t first_instance(const std::vector<Group>& all, std::size_t group_inde
     return first;
 }
 
-// A deck holds the named groups of the cell, and its control block runs one
-// analysis for each named slew, each from its own operating point. With every
-// group and slew, the instances are set up once for the seven analyses, and
+// A deck holds the named groups of the cell, and its control block runs two
+// analyses for each named slew, the low and the high start, each from its own
+// operating point. With every group and slew, the instances are set up once
+// for the fourteen analyses, and
 // the groups' edges come at the same times, so one group's time steps serve
 // the others. Instances and figures keep the numbers they have in the deck of
 // every group, whatever the deck holds.
@@ -165,7 +189,7 @@ spice::Job arc_job(const CellSpec& cell, const spice::Corner& corner, const std:
     std::ostringstream deck;
     deck << deck_head(cell, corner, netlist, with_pins ? name + " and pin capacitance" : name);
     deck << "vhi hi 0 " << number(vdd) << "\n";
-    std::vector<std::ostringstream> measures(windows.size());
+    std::vector<std::array<std::ostringstream, 2>> measures(windows.size());  // by slew and start
     std::vector<std::string> sources;  // moved by each analysis
     std::set<std::string> saved;       // the vectors that the measures read
     for (std::size_t group_index : group_indices) {
@@ -201,56 +225,61 @@ spice::Job arc_job(const CellSpec& cell, const spice::Corner& corner, const std:
                 const std::string current = "i(v" + supply + ")";
                 saved.insert(current);
                 for (std::size_t slew : slew_indices) {
-                    for (const auto& output : cell.outputs) {
-                        bool rises_with_leading = false;
-                        if (!toggles(cell, group, side, output, &rises_with_leading)) continue;
-                        const std::string node = "v(out" + std::to_string(k) + "_" + lower(output.name) + ")";
-                        saved.insert(node);
-                        for (const Edge& edge : edges(windows[slew])) {
-                            const bool rises = (edge.number == 1) == rises_with_leading;
-                            const std::string sense = rises ? "rise=1" : "fall=1";
-                            const std::string input_sense = edge.number == 1 ? "rise=1" : "fall=1";
-                            const std::string td = " td=" + nanoseconds(edge.from_ns) + " ";
-                            const std::string d = key("d", slew, k, output.name, edge.number);
-                            const std::string t = key("t", slew, k, output.name, edge.number);
-                            const std::string v = key("v", slew, k, output.name, edge.number);
-                            measures[slew] << "meas tran " << d << " trig v(" << lead << ") val=" << number(vdd / 2) << td << input_sense
-                                           << " targ " << node << " val=" << number(vdd / 2) << td << sense << "\n";
-                            measures[slew] << "meas tran " << t << " trig " << node << " val=" << number((rises ? 0.2 : 0.8) * vdd) << td
-                                           << sense << " targ " << node << " val=" << number((rises ? 0.8 : 0.2) * vdd) << td << sense << "\n";
-                            measures[slew] << "meas tran " << v << " find " << node << " at=" << nanoseconds(edge.to_ns - 0.01) << "\n";
-                            job.wanted.insert(job.wanted.end(), {d, t, v});
+                    for (Start start : kStarts) {
+                        std::ostringstream& out = measures[slew][start == Start::low ? 0 : 1];
+                        for (const auto& output : cell.outputs) {
+                            bool rises_with_leading = false;
+                            if (!toggles(cell, group, side, output, &rises_with_leading)) continue;
+                            const std::string node = "v(out" + std::to_string(k) + "_" + lower(output.name) + ")";
+                            saved.insert(node);
+                            for (const Edge& edge : edges(windows[slew], start)) {
+                                const bool rises = edge.leading_rises == rises_with_leading;
+                                const std::string sense = rises ? "rise=1" : "fall=1";
+                                const std::string input_sense = edge.leading_rises ? "rise=1" : "fall=1";
+                                const std::string td = " td=" + nanoseconds(edge.from_ns) + " ";
+                                const std::string d = key("d", slew, k, output.name, edge.number);
+                                const std::string t = key("t", slew, k, output.name, edge.number);
+                                const std::string v = key("v", slew, k, output.name, edge.number);
+                                out << "meas tran " << d << " trig v(" << lead << ") val=" << number(vdd / 2) << td << input_sense
+                                    << " targ " << node << " val=" << number(vdd / 2) << td << sense << "\n";
+                                out << "meas tran " << t << " trig " << node << " val=" << number((rises ? 0.2 : 0.8) * vdd) << td
+                                    << sense << " targ " << node << " val=" << number((rises ? 0.8 : 0.2) * vdd) << td << sense << "\n";
+                                out << "meas tran " << v << " find " << node << " at=" << nanoseconds(edge.to_ns - 0.01) << "\n";
+                                job.wanted.insert(job.wanted.end(), {d, t, v});
+                            }
                         }
-                    }
-                    for (const Edge& edge : edges(windows[slew])) {
-                        const std::string q = key("q", slew, k, "", edge.number);
-                        measures[slew] << "meas tran " << q << " integ " << current << " from=" << nanoseconds(edge.from_ns)
-                                       << " to=" << nanoseconds(edge.to_ns) << "\n";
-                        job.wanted.push_back(q);
+                        for (const Edge& edge : edges(windows[slew], start)) {
+                            const std::string q = key("q", slew, k, "", edge.number);
+                            out << "meas tran " << q << " integ " << current << " from=" << nanoseconds(edge.from_ns)
+                                << " to=" << nanoseconds(edge.to_ns) << "\n";
+                            job.wanted.push_back(q);
+                        }
                     }
                 }
             }
         }
     }
     if (with_pins) {
-        pin_capacitance(cell, all, windows[kCapacitanceSlewIndex], vdd, deck, measures[kCapacitanceSlewIndex], job);
+        pin_capacitance(cell, all, windows[kCapacitanceSlewIndex], vdd, deck, measures[kCapacitanceSlewIndex][0], job);
         for (const auto& input : cell.inputs) saved.insert("i(vp_" + lower(input) + ")");
     }
 
-    // One analysis a slew, its sources moved to the slew's window first. A
-    // control block keeps every node of every run unless told otherwise, and
-    // the extracted netlists hold many.
+    // Two analyses a slew, their sources moved to the slew's window and start
+    // first. A control block keeps every node of every run unless told
+    // otherwise, and the extracted netlists hold many.
     deck << options(stepping) << ".control\nsave";
     for (const auto& vector : saved) deck << " " << vector;
     deck << "\n";
     for (std::size_t slew : slew_indices) {
-        if (slew != slew_indices.front()) {
-            for (const auto& source : sources) {
-                const bool rising_first = source.compare(0, 4, "lead") == 0;
-                deck << "alter @v" << source << "[pwl] = [ " << pwl_points(windows[slew], rising_first, vdd) << " ]\n";
+        for (Start start : kStarts) {
+            if (slew != slew_indices.front() || start != Start::low) {
+                for (const auto& source : sources) {
+                    const bool rising_first = (source.compare(0, 4, "lead") == 0) == (start == Start::low);
+                    deck << "alter @v" << source << "[pwl] = [ " << pwl_points(windows[slew], rising_first, vdd) << " ]\n";
+                }
             }
+            deck << tran(windows[slew]) << measures[slew][start == Start::low ? 0 : 1].str() << "destroy all\n";
         }
-        deck << tran(windows[slew]) << measures[slew].str() << "destroy all\n";
     }
     deck << ".endc\n.end\n";
     job.deck = deck.str();
@@ -399,23 +428,33 @@ CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::ve
                 const Levels& side = group.sides[side_index];
                 for (std::size_t load = 0; load < kLoads.size(); ++load) {
                     const std::size_t k = first_instance(all, group_index) + side_index * kLoads.size() + load;
-                    for (const Edge& edge : edges(window)) {
+                    for (bool leading_rises : {true, false}) {
+                        const Edge held = edge_of(window, leading_rises, true);
+                        const Edge after = edge_of(window, leading_rises, false);
                         int switched = 0;
-                        double unsettled = 0;  // charge VDD still owes the rising loads, C
                         std::string booked;
                         bool booked_rises = false;
+                        Edge booked_edge = held;
                         for (const auto& output : cell.outputs) {
                             bool rises_with_leading = false;
                             if (!toggles(cell, group, side, output, &rises_with_leading)) continue;
-                            const bool rises = (edge.number == 1) == rises_with_leading;
-                            const double settled = figure(result, key("v", slew, k, output.name, edge.number));
-                            if (rises ? settled < (1 - kSettledShare) * vdd : settled > kSettledShare * vdd) {
-                                throw std::runtime_error(result.name + ": " + output.name + " did not settle within 2% of its rail (" +
-                                                         number(settled) + " V)");
+                            const bool rises = leading_rises == rises_with_leading;
+                            for (const Edge& edge : {held, after}) {
+                                const double settled = figure(result, key("v", slew, k, output.name, edge.number));
+                                if (rises ? settled < (1 - kSettledShare) * vdd : settled > kSettledShare * vdd) {
+                                    throw std::runtime_error(result.name + ": " + output.name + " did not settle within 2% of its rail (" +
+                                                             number(settled) + " V)");
+                                }
                             }
-                            if (rises) unsettled += kLoads[load] * 1e-12 * (vdd - settled);
-                            const double delay = figure(result, key("d", slew, k, output.name, edge.number)) * 1e9;
-                            const double transition = figure(result, key("t", slew, k, output.name, edge.number)) * 1e9;
+
+                            // An inner node left floating in the held state can start at
+                            // another level than the opposite edge leaves it, so the
+                            // slower of the two edges is taken.
+                            const double held_delay = figure(result, key("d", slew, k, output.name, held.number));
+                            const double after_delay = figure(result, key("d", slew, k, output.name, after.number));
+                            const Edge& taken = after_delay > held_delay ? after : held;
+                            const double delay = std::max(held_delay, after_delay) * 1e9;
+                            const double transition = figure(result, key("t", slew, k, output.name, taken.number)) * 1e9;
                             for (auto& arc : data.timing) {
                                 if (arc.output != output.name || (arc.pin != group.leading && arc.pin != group.partner)) continue;
                                 if (rises) {
@@ -433,19 +472,28 @@ CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::ve
                             if (booked.empty() && (!cell.d2ra() || &output == &cell.outputs.front())) {
                                 booked = output.name;
                                 booked_rises = rises;
+                                booked_edge = taken;
                             }
                         }
                         if (booked.empty()) continue;
 
-                        const double charge = figure(result, key("q", slew, k, "", edge.number));
-                        const bool rising = edge.number == 1;
-                        const double before = supply_leakage.at(when_of(cell, point(cell, group, side, !rising)));
-                        const double after = supply_leakage.at(when_of(cell, point(cell, group, side, rising)));
-                        const double seconds = (edge.to_ns - edge.from_ns) * 1e-9;
+                        // energy of the edge taken for the booked output
+                        double unsettled = 0;  // charge VDD still owes the rising loads, C
+                        for (const auto& output : cell.outputs) {
+                            bool rises_with_leading = false;
+                            if (!toggles(cell, group, side, output, &rises_with_leading)) continue;
+                            if (leading_rises != rises_with_leading) continue;
+                            const double settled = figure(result, key("v", slew, k, output.name, booked_edge.number));
+                            unsettled += kLoads[load] * 1e-12 * (vdd - settled);
+                        }
+                        const double charge = figure(result, key("q", slew, k, "", booked_edge.number));
+                        const double leakage_before = supply_leakage.at(when_of(cell, point(cell, group, side, !leading_rises)));
+                        const double leakage_after = supply_leakage.at(when_of(cell, point(cell, group, side, leading_rises)));
+                        const double seconds = (booked_edge.to_ns - booked_edge.from_ns) * 1e-9;
                         // A 0.3 pF load at the slow corner is still 1% short of its
                         // rail at the end of the window, which is several fJ.
                         const double supply = -vdd * charge + vdd * unsettled;
-                        const double leakage = -vdd * 0.5 * (before + after) * seconds;
+                        const double leakage = -vdd * 0.5 * (leakage_before + leakage_after) * seconds;
                         const double loads = 0.5 * kLoads[load] * 1e-12 * vdd * vdd * switched;
                         auto& sums = energy[{group.leading, booked}];
                         const std::size_t offset = booked_rises ? 0 : 2;

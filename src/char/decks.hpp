@@ -59,7 +59,7 @@ enum class Stepping { fixed, adaptive };
 
 // Input edge, settling time and largest step of the deck of one slew
 struct Window {
-    double start_ns;   // leading pin starts to rise
+    double start_ns;   // first edge of the leading pin
     double ramp_ns;    // 0% to 100%, the slew over 0.6
     double settle_ns;  // after each ramp
     double step_ns;    // largest time step
@@ -74,14 +74,17 @@ Window window_of(double slew_ns, Stepping stepping = Stepping::adaptive);
 double largest_step_ns(double ramp_ns);
 
 // The decks of one cell at one corner. Adaptive: one deck with every group,
-// its side states and seven loads, run at the seven slews in turn, and the
-// pin capacitance at the slew of 0.0966 ns; then the leakage. Fixed: the
-// layout of the two-corner library, a deck a group and slew, one for the pin
+// its side states and seven loads, run at the seven slews in turn, each from
+// the low and from the high state of the leading pin, and the pin
+// capacitance at the slew of 0.0966 ns; then the leakage. Fixed: the layout
+// of the two-corner library, a deck a group and slew, one for the pin
 // capacitance, then the leakage. The netlist is included by its path.
 std::vector<spice::Job> jobs(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist,
                              Stepping stepping = Stepping::adaptive);
 
-// Tables from the results of jobs(), in the same order. Throws
+// Tables from the results of jobs(), in the same order. Each entry comes from
+// the edge that starts at the operating point of its start state, or from the
+// edge after the opposite one where that is slower. Throws
 // std::runtime_error when an output did not settle within 2% of its rail or
 // a figure is missing.
 CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::vector<spice::Result>& results,

@@ -92,7 +92,8 @@ std::vector<Result> settled_results(const ch::CellSpec& cell, const Corner& corn
                     if (lower != output) continue;
                     bool rises_with_leading = false;
                     ch::toggles(cell, group, group.sides[(k - first) / ch::kLoads.size()], pin, &rises_with_leading);
-                    value = ((edge == 1) == rises_with_leading) ? corner.vdd : 0;
+                    // edges 1 and 4: the leading pin rises
+                    value = ((edge == 1 || edge == 4) == rises_with_leading) ? corner.vdd : 0;
                 }
                 break;
             }
@@ -314,22 +315,34 @@ TEST_CASE("decks: the seven slews in turn with every group and the pins, then le
 }
 
 // each analysis starts from its own operating point, its sources moved first
-TEST_CASE("decks: one analysis a slew, each after its sources are moved") {
+TEST_CASE("decks: a low and a high start a slew, each after its sources are moved") {
     const std::string deck = ch::jobs(andnand(), kTyp, "/dev/null")[0].deck;
-    std::size_t runs = 0;
-    for (auto at = deck.find("\ntran "); at != std::string::npos; at = deck.find("\ntran ", at + 1)) ++runs;
-    CHECK_EQ(runs, ch::kSlews.size());
+    std::vector<std::size_t> runs;
+    for (auto at = deck.find("\ntran "); at != std::string::npos; at = deck.find("\ntran ", at + 1)) runs.push_back(at);
+    CHECK_EQ(runs.size(), 2 * ch::kSlews.size());
     std::size_t moves = 0;
     for (auto at = deck.find("\nalter @v"); at != std::string::npos; at = deck.find("\nalter @v", at + 1)) ++moves;
-    CHECK_EQ(moves, std::size_t{6 * 4});
-    // the lead of the last slew rises over 4.179 ns from 1 ns, its partner falls
-    CHECK(deck.find("alter @vlead0[pwl] = [ 0 0 1n 0 5.179n 1.2 15.179n 1.2 19.358n 0 ]") != std::string::npos);
-    CHECK(deck.find("alter @vpartner1[pwl] = [ 0 1.2 1n 1.2 5.179n 0 15.179n 0 19.358n 1.2 ]") != std::string::npos);
-    // the pin charges are read in the run of 0.0966 ns
-    const auto second = deck.find("\ntran ", deck.find("\ntran ") + 1);
-    const auto third = deck.find("\ntran ", second + 1);
+    CHECK_EQ(moves, std::size_t{13 * 4});
+    // the lead of the last slew rises over 4.179 ns from 1 ns in the low start, its partner falls
+    const auto low = deck.find("alter @vlead0[pwl] = [ 0 0 1n 0 5.179n 1.2 15.179n 1.2 19.358n 0 ]");
+    CHECK(low > runs[11] && low < runs[12]);
+    CHECK(deck.find("alter @vpartner1[pwl] = [ 0 1.2 1n 1.2 5.179n 0 15.179n 0 19.358n 1.2 ]") < runs[12]);
+    // and falls in the high start, its partner rises
+    const auto high = deck.find("alter @vlead0[pwl] = [ 0 1.2 1n 1.2 5.179n 0 15.179n 0 19.358n 1.2 ]");
+    CHECK(high > runs[12] && high < runs[13]);
+    const auto partner = deck.find("alter @vpartner1[pwl] = [ 0 0 1n 0 5.179n 1.2 15.179n 1.2 19.358n 0 ]");
+    CHECK(partner > runs[12] && partner < runs[13]);
+    // the deck's own sources give the low start of the first slew
+    CHECK(deck.find("vlead0 lead0 0 pwl(0 0 1n 0 ") < runs[0]);
+    // edges 1 and 2 are read after a low start, 3 and 4 after a high start
+    CHECK(deck.find("meas tran d_0_0_y_1 ") > runs[0] && deck.find("meas tran d_0_0_y_2 ") < runs[1]);
+    CHECK(deck.find("meas tran d_0_0_y_3 ") > runs[1] && deck.find("meas tran d_0_0_y_4 ") < runs[2]);
+    CHECK(deck.find("meas tran d_0_0_y_3 trig v(lead0) val=0.6 td=1n fall=1 ") != std::string::npos);
+    CHECK(deck.find("meas tran d_0_0_y_4 trig v(lead0) val=0.6 td=11.031n rise=1 ") != std::string::npos);
+    // the pin charges are read in the low start of 0.0966 ns alone
     const auto pins = deck.find("meas tran qr_a ");
-    CHECK(pins > second && pins < third);
+    CHECK(pins > runs[2] && pins < runs[3]);
+    CHECK(deck.find("meas tran qr_a ", pins + 1) == std::string::npos);
 }
 
 TEST_CASE("decks: the fixed baseline keeps a deck a group and slew, and reads as the one deck does") {
@@ -342,7 +355,10 @@ TEST_CASE("decks: the fixed baseline keeps a deck a group and slew, and reads as
     CHECK(jobs[7].deck.find("x27 ") != std::string::npos);
     CHECK(jobs[7].deck.find("x13 ") == std::string::npos);
     CHECK(jobs[7].deck.find("x28 ") == std::string::npos);
-    CHECK(jobs[7].deck.find("alter") == std::string::npos);
+    // one source, moved once for the high start
+    const std::string& group_b = jobs[7].deck;
+    CHECK(group_b.find("alter @vlead1[pwl] = [ 0 1.2 1n 1.2 1.031n 0 11.031n 0 11.062n 1.2 ]") != std::string::npos);
+    CHECK(group_b.find("alter", group_b.find("alter") + 1) == std::string::npos);
     const std::string& pins = jobs[21].deck;
     CHECK(pins.find("xp2 ") != std::string::npos);
     CHECK(pins.find("x0 ") == std::string::npos);
@@ -395,12 +411,55 @@ TEST_CASE("decode: the slower side state sets the delay") {
     const auto cell = majority();
     for (int order = 0; order < 2; ++order) {
         auto results = settled_results(cell, kTyp);
-        // group A, slew 0: instance 0 is side 0 at the least load, instance 7 side 1
-        results[0].figures["d_0_0_x_1"] = order == 0 ? 10e-12 : 30e-12;
-        results[0].figures["d_0_7_x_1"] = order == 0 ? 30e-12 : 10e-12;
+        // group A, slew 0: instance 0 is side 0 at the least load, instance 7
+        // side 1; X rises in edges 1 and 4
+        for (const char* edge : {"1", "4"}) {
+            results[0].figures[std::string("d_0_0_x_") + edge] = order == 0 ? 10e-12 : 30e-12;
+            results[0].figures[std::string("d_0_7_x_") + edge] = order == 0 ? 30e-12 : 10e-12;
+        }
         const auto data = ch::decode(cell, kTyp, results);
         CHECK_NEAR(arc_of(data, "A", "X").cell_rise[0][0], 0.030, 1e-12);
         CHECK_NEAR(arc_of(data, "A", "X").cell_fall[0][0], 0.050, 1e-12);
+    }
+}
+
+// unequal edges from the held state and after the opposite edge, in both orders
+TEST_CASE("decode: the slower of the held and the following edge sets each entry") {
+    const auto cell = majority();
+    const double vdd = kTyp.vdd;
+    const auto base = ch::decode(cell, kTyp, settled_results(cell, kTyp));
+    // group A, slew 0, instance 0: X rises from the held state in edge 1 and
+    // after a fall in edge 4, and falls in edges 3 and 2
+    struct Sense {
+        const char* held;
+        const char* following;
+        bool rises;
+    };
+    for (const Sense& sense : {Sense{"1", "4", true}, Sense{"3", "2", false}}) {
+        for (int order = 0; order < 2; ++order) {
+            auto results = settled_results(cell, kTyp);
+            auto& figures = results[0].figures;
+            const std::string held = sense.held;
+            const std::string following = sense.following;
+            figures["d_0_0_x_" + held] = order == 0 ? 60e-12 : 55e-12;
+            figures["d_0_0_x_" + following] = order == 0 ? 55e-12 : 60e-12;
+            figures["t_0_0_x_" + held] = 45e-12;
+            figures["t_0_0_x_" + following] = 47e-12;
+            // the taken edge draws 2 fC more than the other
+            const std::string taken = order == 0 ? held : following;
+            figures["q_0_0_" + taken] -= 2e-15;
+            const auto data = ch::decode(cell, kTyp, results);
+
+            const auto& arc = arc_of(data, "A", "X");
+            CHECK_NEAR((sense.rises ? arc.cell_rise : arc.cell_fall)[0][0], 0.060, 1e-12);
+            CHECK_NEAR((sense.rises ? arc.rise_transition : arc.fall_transition)[0][0], order == 0 ? 0.045 : 0.047, 1e-12);
+            // the energy of the two side states is averaged
+            const auto& power = data.power.front();
+            const auto& base_power = base.power.front();
+            const double step = (sense.rises ? power.rise_power : power.fall_power)[0][0] -
+                                (sense.rises ? base_power.rise_power : base_power.fall_power)[0][0];
+            CHECK_NEAR(step, vdd * 2e-15 / 2 * 1e12, 1e-9);
+        }
     }
 }
 
@@ -413,6 +472,13 @@ TEST_CASE("decode: an output that did not settle, or a missing figure, fails") {
     auto settled = settled_results(cell, kTyp);
     settled[0].figures["v_0_0_x_1"] = 0.985 * kTyp.vdd;
     ch::decode(cell, kTyp, settled);
+
+    // every edge of the high start is held to its rail too
+    for (const char* edge : {"v_0_0_x_3", "v_0_0_x_4"}) {
+        auto following = settled_results(cell, kTyp);
+        following[0].figures[edge] = following[0].figures[edge] > 0 ? 0.97 * kTyp.vdd : 0.03 * kTyp.vdd;
+        CHECK_THROWS(ch::decode(cell, kTyp, following));
+    }
 
     auto missing = settled_results(cell, kTyp);
     missing[0].figures.erase("q_0_0_1");
