@@ -8,7 +8,7 @@ module zr_filter_long_1 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.600643, 0.628125);
+    (A => X) = (0.600643, 0.628299);
   endspecify
 endmodule
 `endcelldefine
