@@ -409,8 +409,9 @@ following table gives the four faults found.
 
 Rows 21 to 23 came from a run of a small design through ORFS's own Makefile
 flow on the ihp-sg13g2 platform, with the library added as a user adds it. Row
-24 came from the ngspice second source of the routed D2RA tree's delay. The
-following table gives the four faults.
+24 came from the ngspice second source of the routed D2RA tree's delay, and
+row 30 from a D2RA arc timed from a held input state. The following table
+gives the five faults.
 
 .. list-table::
    :header-rows: 1
@@ -489,6 +490,13 @@ following table gives the four faults.
          its function and arcs over the rails that move it".
        * ``signoff liberty``, ``signoff logic`` and ``signoff arcs`` in
          ``signoff run signoff/zurad.toml``.
+   * - 30
+     - Falling edges were timed 10 ns after rising ones, so the D2RA C to Y
+       rise read 18% fast against a held input.
+     - high
+     - Each edge runs from its held state and after the opposite edge, the
+       slower taken.
+     - ``tests/char/test_held_state.py``
 
 
 6. Review of the next release

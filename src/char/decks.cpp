@@ -173,10 +173,9 @@ std::size_t first_instance(const std::vector<Group>& all, std::size_t group_inde
 // A deck holds the named groups of the cell, and its control block runs two
 // analyses for each named slew, the low and the high start, each from its own
 // operating point. With every group and slew, the instances are set up once
-// for the fourteen analyses, and
-// the groups' edges come at the same times, so one group's time steps serve
-// the others. Instances and figures keep the numbers they have in the deck of
-// every group, whatever the deck holds.
+// for the fourteen analyses, and the groups' edges come at the same times, so
+// one group's time steps serve the others. Instances and figures keep the
+// numbers they have in the deck of every group, whatever the deck holds.
 spice::Job arc_job(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist, const std::vector<Group>& all,
                    const std::vector<std::size_t>& group_indices, const std::vector<std::size_t>& slew_indices, bool with_pins,
                    Stepping stepping, const std::string& name) {
@@ -447,7 +446,7 @@ CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::ve
                                 }
                             }
 
-                            // An inner node left floating in the held state can start at
+                            // An inner node that floats in the held state can start at
                             // another level than the opposite edge leaves it, so the
                             // slower of the two edges is taken.
                             const double held_delay = figure(result, key("d", slew, k, output.name, held.number));
