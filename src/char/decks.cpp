@@ -66,10 +66,10 @@ std::string deck_head(const CellSpec& cell, const spice::Corner& corner, const s
 }
 
 // The default chgtol of 10 fC exceeds the whole charge of a 1 fF load, so
-// the error control would not see the smallest load's edge at all. A trtol
-// of 0.5 kept every delay, transition and pin capacitance within 2% of the
-// fixed-step decks.
-std::string options(Stepping stepping) { return stepping == Stepping::adaptive ? ".option trtol=0.5 chgtol=1e-17\n" : ""; }
+// the error control would not see the smallest load's edge at all; 0.1 fC is
+// a tenth of it. With a trtol of 0.5 every delay, transition and pin
+// capacitance at slow stayed within 2% of the fixed-step decks.
+std::string options(Stepping stepping) { return stepping == Stepping::adaptive ? ".option trtol=0.5 chgtol=1e-16\n" : ""; }
 
 // the analysis of one window, as a command of the control block
 std::string tran(const Window& window) {
@@ -264,13 +264,16 @@ spice::Job arc_job(const CellSpec& cell, const spice::Corner& corner, const std:
     }
 
     // Two analyses a slew, their sources moved to the slew's window and start
-    // first. A control block keeps every node of every run unless told
-    // otherwise, and the extracted netlists hold many.
+    // first; a deck of pins alone needs the low start only. A control block
+    // keeps every node of every run unless told otherwise, and the extracted
+    // netlists hold many.
+    const std::vector<Start> starts = group_indices.empty() ? std::vector<Start>{Start::low}
+                                                            : std::vector<Start>(kStarts.begin(), kStarts.end());
     deck << options(stepping) << ".control\nsave";
     for (const auto& vector : saved) deck << " " << vector;
     deck << "\n";
     for (std::size_t slew : slew_indices) {
-        for (Start start : kStarts) {
+        for (Start start : starts) {
             if (slew != slew_indices.front() || start != Start::low) {
                 for (const auto& source : sources) {
                     const bool rising_first = (source.compare(0, 4, "lead") == 0) == (start == Start::low);
@@ -357,7 +360,9 @@ std::vector<spice::Job> jobs(const CellSpec& cell, const spice::Corner& corner, 
     for (std::size_t slew = 0; slew < kSlews.size(); ++slew) every_slew[slew] = slew;
 
     // The fixed-step baseline keeps the layout of the two-corner library as
-    // well: a deck a group and slew, then one for the pins.
+    // well: a deck a group and slew. Both then read the pins in a deck of
+    // their own, whose instances would otherwise be evaluated through every
+    // analysis of the arcs for the one that reads them.
     if (stepping == Stepping::fixed) {
         for (std::size_t g = 0; g < all.size(); ++g) {
             for (std::size_t slew = 0; slew < kSlews.size(); ++slew) {
@@ -365,17 +370,17 @@ std::vector<spice::Job> jobs(const CellSpec& cell, const spice::Corner& corner, 
                                          all[g].leading + "_" + std::to_string(slew)));
             }
         }
-        result.push_back(arc_job(cell, corner, netlist, all, {}, {kCapacitanceSlewIndex}, true, stepping, "pins"));
     } else {
-        result.push_back(arc_job(cell, corner, netlist, all, every_group, every_slew, true, stepping, "arcs"));
+        result.push_back(arc_job(cell, corner, netlist, all, every_group, every_slew, false, stepping, "arcs"));
     }
+    result.push_back(arc_job(cell, corner, netlist, all, {}, {kCapacitanceSlewIndex}, true, stepping, "pins"));
     result.push_back(leakage_job(cell, corner, netlist, stepping));
     return result;
 }
 
 CellData decode(const CellSpec& cell, const spice::Corner& corner, const std::vector<spice::Result>& results, Stepping stepping) {
     const auto all = groups(cell);
-    const std::size_t decks = stepping == Stepping::fixed ? all.size() * kSlews.size() + 2 : 2;
+    const std::size_t decks = stepping == Stepping::fixed ? all.size() * kSlews.size() + 2 : 3;
     if (results.size() != decks) throw std::runtime_error(cell.name + ": the results do not match the decks");
     const double vdd = corner.vdd;
 

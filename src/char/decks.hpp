@@ -75,10 +75,10 @@ double largest_step_ns(double ramp_ns);
 
 // The decks of one cell at one corner. Adaptive: one deck with every group,
 // its side states and seven loads, run at the seven slews in turn, each from
-// the low and from the high state of the leading pin, and the pin
-// capacitance at the slew of 0.0966 ns; then the leakage. Fixed: the layout
-// of the two-corner library, a deck a group and slew, one for the pin
-// capacitance, then the leakage. The netlist is included by its path.
+// the low and from the high state of the leading pin. Fixed: the layout of
+// the two-corner library, a deck a group and slew. Both then read the pin
+// capacitance at the slew of 0.0966 ns in a deck of its own, and the
+// leakage. The netlist is included by its path.
 std::vector<spice::Job> jobs(const CellSpec& cell, const spice::Corner& corner, const std::string& netlist,
                              Stepping stepping = Stepping::adaptive);
 

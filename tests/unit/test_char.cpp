@@ -300,17 +300,24 @@ TEST_CASE("groups: an input that no output follows fails") {
 // -----------------------------------------------------------------------------
 // Tables from the runs
 // -----------------------------------------------------------------------------
-TEST_CASE("decks: the seven slews in turn with every group and the pins, then leakage") {
+TEST_CASE("decks: the seven slews in turn with every group, then the pins and leakage") {
     const auto jobs = ch::jobs(majority(), kTyp, "/dev/null");
-    CHECK_EQ(jobs.size(), std::size_t{2});
+    CHECK_EQ(jobs.size(), std::size_t{3});
     CHECK(jobs.front().deck.find(".include /dev/null") != std::string::npos);
-    // three groups of two side states and seven loads, and three pin instances
+    // three groups of two side states and seven loads
     CHECK(jobs[0].deck.find("x41 ") != std::string::npos);
     CHECK(jobs[0].deck.find("x42 ") == std::string::npos);
-    CHECK(jobs[0].deck.find("xp2 ") != std::string::npos);
-    CHECK_EQ(std::count(jobs[0].wanted.begin(), jobs[0].wanted.end(), std::string("qr_c")), 1);
+    CHECK(jobs[0].deck.find("xp0 ") == std::string::npos);
     CHECK_EQ(std::count(jobs[0].wanted.begin(), jobs[0].wanted.end(), std::string("d_6_41_x_2")), 1);
-    CHECK(jobs[1].deck.find("leakage") != std::string::npos);
+    CHECK_EQ(std::count(jobs[0].wanted.begin(), jobs[0].wanted.end(), std::string("qr_c")), 0);
+    // three pin instances alone, read in one analysis
+    CHECK(jobs[1].name == "zr_maj3_1_typ_pins");
+    CHECK(jobs[1].deck.find("xp2 ") != std::string::npos);
+    CHECK(jobs[1].deck.find("x0 ") == std::string::npos);
+    CHECK_EQ(std::count(jobs[1].wanted.begin(), jobs[1].wanted.end(), std::string("qr_c")), 1);
+    CHECK(jobs[1].deck.find("\ntran ", jobs[1].deck.find("\ntran ") + 1) == std::string::npos);
+    CHECK(jobs[1].deck.find("alter") == std::string::npos);
+    CHECK(jobs[2].deck.find("leakage") != std::string::npos);
     CHECK_THROWS(ch::jobs(majority(), Corner{"fast", "nokit", 1.2, 25, "x.lib"}, "/dev/null"));
 }
 
@@ -339,10 +346,14 @@ TEST_CASE("decks: a low and a high start a slew, each after its sources are move
     CHECK(deck.find("meas tran d_0_0_y_3 ") > runs[1] && deck.find("meas tran d_0_0_y_4 ") < runs[2]);
     CHECK(deck.find("meas tran d_0_0_y_3 trig v(lead0) val=0.6 td=1n fall=1 ") != std::string::npos);
     CHECK(deck.find("meas tran d_0_0_y_4 trig v(lead0) val=0.6 td=11.031n rise=1 ") != std::string::npos);
-    // the pin charges are read in the low start of 0.0966 ns alone
-    const auto pins = deck.find("meas tran qr_a ");
-    CHECK(pins > runs[2] && pins < runs[3]);
-    CHECK(deck.find("meas tran qr_a ", pins + 1) == std::string::npos);
+    // the pin charges are read in a deck of their own, from the low start of 0.0966 ns
+    CHECK(deck.find("meas tran qr_a ") == std::string::npos);
+    const std::string pins = ch::jobs(andnand(), kTyp, "/dev/null")[1].deck;
+    CHECK(pins.find("\ntran ") != std::string::npos);
+    CHECK(pins.find("\ntran ", pins.find("\ntran ") + 1) == std::string::npos);
+    CHECK(pins.find("vp_a in_a 0 pwl(0 0 1n 0 1.161n 1.2 ") != std::string::npos);
+    CHECK(pins.find("vp_b in_b 0 pwl(0 1.2 1n 1.2 1.161n 0 ") != std::string::npos);
+    CHECK(pins.find("meas tran qr_a integ i(vp_a) from=1n to=11.161n") != std::string::npos);
 }
 
 TEST_CASE("decks: the fixed baseline keeps a deck a group and slew, and reads as the one deck does") {
@@ -387,7 +398,7 @@ TEST_CASE("decks: the largest step of an adaptive analysis, at each limit") {
     CHECK_NEAR(ch::window_of(ch::kSlews.back()).step_ns, 0.4, 1e-12);
 
     const std::string deck = ch::jobs(majority(), kTyp, "/dev/null")[0].deck;
-    CHECK(deck.find(".option trtol=0.5 chgtol=1e-17\n.control\nsave ") != std::string::npos);
+    CHECK(deck.find(".option trtol=0.5 chgtol=1e-16\n.control\nsave ") != std::string::npos);
     CHECK(deck.find("\ntran 0.2n 21.062n 0 0.2n\n") != std::string::npos);
     CHECK(deck.find("\ntran 0.4n 29.358n 0 0.4n\n") != std::string::npos);
 }

@@ -116,7 +116,7 @@ The following figures were made by `zurad cells` (`build/layout/CELL.json`) and 
 
 The tables follow the kit's conventions: the 7 by 7 grid of input transition (0.0186 to 2.5074 ns) and load (0.001 to 0.3 pF), delay at 50%, transition at 20% and 80%, and a straight input ramp. A delay table keeps the slowest side state that makes the output follow. Pin capacitance is charge over swing at 0.0966 ns into 0.0234 pF, and leakage is read in every steady input state (the legal ones of a D2RA cell), the gate current of high inputs included.
 
-Each cell and corner is two ngspice decks. The first holds every input group (an input, or an input pair of a D2RA cell that switches together) with its side states and the seven loads, one instance each, and one instance a group for pin capacitance. Its control block runs two transient analyses an input transition, each from its own operating point, as separate decks would, after the group sources are moved to that transition with `alter`. The leading pin rises and then falls in the first analysis, and falls and then rises in the second, each edge followed by 10 ns of settling. Every edge is therefore simulated once from the operating point of its start state, as after an input held for a long time, and once 10 ns after the opposite edge. Each delay, transition and internal energy entry is taken from the edge that starts at the operating point, or from the edge after the opposite one where that is slower, because an inner node that floats in a held state can start at another level than a recent edge leaves it. The energy of an event follows the edge taken for the output that books it. The pin capacitance is read in the first analysis of 0.0966 ns. The second deck reads the leakage. Setting up the instances of the kit's PSP models is a large share of a small deck's run, so the fourteen analyses share one set-up, and only the vectors that the measures read are saved, because a control block keeps every node otherwise. The steps come from ngspice's own error control, with breakpoints at the ramp corners, `trtol=0.5`, and `chgtol=1e-17` because the default of 10 fC exceeds the whole charge of a 1 fF load. The largest step is a tenth of the ramp, between 200 and 400 ps, which bounds only the flat windows and the slow tails of the largest loads.
+Each cell and corner is three ngspice decks. The first holds every input group (an input, or an input pair of a D2RA cell that switches together) with its side states and the seven loads, one instance each. Its control block runs two transient analyses an input transition, each from its own operating point, as separate decks would, after the group sources are moved to that transition with `alter`. The leading pin rises and then falls in the first analysis, and falls and then rises in the second, each edge followed by 10 ns of settling. Every edge is therefore simulated once from the operating point of its start state, as after an input held for a long time, and once 10 ns after the opposite edge. Each delay, transition and internal energy entry is taken from the edge that starts at the operating point, or from the edge after the opposite one where that is slower, because an inner node that floats in a held state can start at another level than a recent edge leaves it. The energy of an event follows the edge taken for the output that books it. The second deck holds one instance a group at 0.0234 pF and reads the pin capacitance in one analysis of 0.0966 ns in which the leading pin rises first. Every instance of a deck is evaluated at every step of every analysis, whether its inputs move or not, so the pin instances are kept out of the fourteen analyses of the first deck. The third deck reads the leakage. Setting up the instances of the kit's PSP models is a large share of a small deck's run, so the fourteen analyses share one set-up, and only the vectors that the measures read are saved, because a control block keeps every node otherwise. The steps come from ngspice's own error control, with breakpoints at the ramp corners, `trtol=0.5`, and `chgtol=1e-16` because the default of 10 fC exceeds the whole charge of a 1 fF load. The largest step is a tenth of the ramp, between 200 and 400 ps, which bounds only the flat windows and the slow tails of the largest loads.
 
 `zurad char --stepping fixed` keeps the deck layout and the steps of the two-corner library: a deck for each input group and transition and one for the pins, each from its own set-up, with every step at most a fifth of the ramp, between 2 and 6 ps. Its analyses start as the adaptive ones do. On commit f0b439f, before each edge was also run from its held state, it gave the committed Liberty of that library again at the slow corner, figure for figure (`make char-bench`); the typ corner was not run that way. `make char-bench` characterises one corner (`BENCH_CORNER`, default slow) both ways and prints the ngspice CPU seconds of each, their ratio, the core count, and the largest difference of each kind of figure between the two Liberty files (`tools/char_bench.py`, `tools/liberty_diff.py`). It is a benchmark, not a test.
 
