@@ -8,7 +8,7 @@ module zr_filter_long_1 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.600643, 0.628299);
+    (A => X) = (0.600672, 0.628327);
   endspecify
 endmodule
 `endcelldefine

@@ -8,7 +8,7 @@ module zr_filter_short_1 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.296816, 0.312239);
+    (A => X) = (0.296894, 0.312235);
   endspecify
 endmodule
 `endcelldefine

@@ -8,7 +8,7 @@ module zr_inv3_1 (A, Y);
   assign Y = !A;
 
   specify
-    (A => Y) = (0.0698264, 0.0664163);
+    (A => Y) = (0.0698317, 0.0663797);
   endspecify
 endmodule
 `endcelldefine

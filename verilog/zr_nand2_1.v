@@ -9,8 +9,8 @@ module zr_nand2_1 (A, B, Y);
   assign Y = !(A & B);
 
   specify
-    (A => Y) = (0.11776, 0.15403);
-    (B => Y) = (0.120686, 0.156518);
+    (A => Y) = (0.117807, 0.154107);
+    (B => Y) = (0.120719, 0.156595);
   endspecify
 endmodule
 `endcelldefine
