@@ -32,14 +32,14 @@ std::string job_name(const CellSpec& cell, const spice::Corner& corner, const st
     return cell.name + "_" + corner.name + "_" + what;
 }
 
-// time value pairs: rises at start, falls at the end of the first window
+// time value pairs: the first edge at start, the second at the end of the first window
 std::string pwl_points(const Window& window, bool rising_first, double vdd) {
     const double first = rising_first ? 0 : vdd;
     const double second = rising_first ? vdd : 0;
     std::ostringstream out;
     out << "0 " << number(first) << " " << nanoseconds(window.start_ns) << " " << number(first) << " "
-        << nanoseconds(window.start_ns + window.ramp_ns) << " " << number(second) << " " << nanoseconds(window.rise_end_ns()) << " "
-        << number(second) << " " << nanoseconds(window.rise_end_ns() + window.ramp_ns) << " " << number(first);
+        << nanoseconds(window.start_ns + window.ramp_ns) << " " << number(second) << " " << nanoseconds(window.first_end_ns()) << " "
+        << number(second) << " " << nanoseconds(window.first_end_ns() + window.ramp_ns) << " " << number(first);
     return out.str();
 }
 
@@ -67,7 +67,7 @@ std::string deck_head(const CellSpec& cell, const spice::Corner& corner, const s
 
 // The default chgtol of 10 fC exceeds the whole charge of a 1 fF load, so
 // the error control would not see the smallest load's edge at all; 0.1 fC is
-// a tenth of it. With a trtol of 0.5 every delay, transition and pin
+// about a tenth of it. With a trtol of 0.5 every delay, transition and pin
 // capacitance at slow stayed within 2% of the fixed-step decks.
 std::string options(Stepping stepping) { return stepping == Stepping::adaptive ? ".option trtol=0.5 chgtol=1e-16\n" : ""; }
 
@@ -91,7 +91,7 @@ std::string key(const std::string& kind, std::size_t slew, std::size_t instance_
 // Each slew is run twice. The low start ramps the leading pin up from the
 // operating point of its low state and down again after settling; the high
 // start does the opposite. Every edge of the leading pin is thus seen both
-// from a held input state and right after the opposite edge.
+// from a held input state and 10 ns after the opposite edge.
 enum class Start { low, high };
 
 constexpr std::array<Start, 2> kStarts = {Start::low, Start::high};
@@ -107,8 +107,8 @@ struct Edge {
 std::array<Edge, 2> edges(const Window& window, Start start) {
     const bool low = start == Start::low;
     const int first = low ? 1 : 3;
-    return {Edge{first, low, true, window.start_ns, window.rise_end_ns()},
-            Edge{first + 1, !low, false, window.rise_end_ns(), window.stop_ns()}};
+    return {Edge{first, low, true, window.start_ns, window.first_end_ns()},
+            Edge{first + 1, !low, false, window.first_end_ns(), window.stop_ns()}};
 }
 
 // the edge of the leading pin in one sense, from the held state or after the opposite edge

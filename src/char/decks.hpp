@@ -64,8 +64,8 @@ struct Window {
     double settle_ns;  // after each ramp
     double step_ns;    // largest time step
     Stepping stepping;
-    double rise_end_ns() const { return start_ns + ramp_ns + settle_ns; }
-    double stop_ns() const { return rise_end_ns() + ramp_ns + settle_ns; }
+    double first_end_ns() const { return start_ns + ramp_ns + settle_ns; }
+    double stop_ns() const { return first_end_ns() + ramp_ns + settle_ns; }
 };
 
 Window window_of(double slew_ns, Stepping stepping = Stepping::adaptive);

@@ -342,8 +342,14 @@ TEST_CASE("decks: a low and a high start a slew, each after its sources are move
     // the deck's own sources give the low start of the first slew
     CHECK(deck.find("vlead0 lead0 0 pwl(0 0 1n 0 ") < runs[0]);
     // edges 1 and 2 are read after a low start, 3 and 4 after a high start
-    CHECK(deck.find("meas tran d_0_0_y_1 ") > runs[0] && deck.find("meas tran d_0_0_y_2 ") < runs[1]);
-    CHECK(deck.find("meas tran d_0_0_y_3 ") > runs[1] && deck.find("meas tran d_0_0_y_4 ") < runs[2]);
+    auto read_between = [&](const std::string& figure, std::size_t after, std::size_t before) {
+        const auto at = deck.find("meas tran " + figure + " ");
+        return at != std::string::npos && at > after && at < before;
+    };
+    CHECK(read_between("d_0_0_y_1", runs[0], runs[1]));
+    CHECK(read_between("d_0_0_y_2", runs[0], runs[1]));
+    CHECK(read_between("d_0_0_y_3", runs[1], runs[2]));
+    CHECK(read_between("d_0_0_y_4", runs[1], runs[2]));
     CHECK(deck.find("meas tran d_0_0_y_3 trig v(lead0) val=0.6 td=1n fall=1 ") != std::string::npos);
     CHECK(deck.find("meas tran d_0_0_y_4 trig v(lead0) val=0.6 td=11.031n rise=1 ") != std::string::npos);
     // the pin charges are read in a deck of their own, from the low start of 0.0966 ns
@@ -509,7 +515,7 @@ TEST_CASE("decode: one A edge of the and-nand sums to one supply integral") {
     const double before = 2e-9;       // VDD leakage in 0110, A
     const double after = 4e-9;        // in 1010
     const ch::Window window = ch::window_of(ch::kSlews[1]);
-    const double seconds = (window.rise_end_ns() - window.start_ns) * 1e-9;
+    const double seconds = (window.first_end_ns() - window.start_ns) * 1e-9;
     Result& deck = results[0];
     deck.figures["q_1_1_1"] = -(supply + 0.5 * (before + after) * vdd * seconds) / vdd;
     results.back().figures["l_1"] = -before;
