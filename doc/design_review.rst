@@ -409,9 +409,9 @@ following table gives the four faults found.
 
 Rows 21 to 23 came from a run of a small design through ORFS's own Makefile
 flow on the ihp-sg13g2 platform, with the library added as a user adds it. Row
-24 came from the ngspice second source of the routed D2RA tree's delay, and
-row 30 from a D2RA arc timed from a held input state. The following table
-gives the five faults.
+24 came from the ngspice second source of the routed D2RA tree's delay, row
+30 from a D2RA arc timed from a held input state, and row 31 from a strike on
+two nodes at once. The following table gives the six faults.
 
 .. list-table::
    :header-rows: 1
@@ -497,6 +497,12 @@ gives the five faults.
      - Each edge runs from its held state and after the opposite edge, the
        slower taken.
      - ``tests/char/test_held_state.py``
+   * - 31
+     - Both strike reports gave the D2RA rows no undetected case up to
+       1000 fC without saying that each case strikes one node.
+     - low
+     - The reports and the README say so.
+     - Words only, no test.
 
 
 6. Review of the next release

@@ -192,7 +192,8 @@ std::string report_rst(const Sweep& sweep, const std::map<std::string, HalfSpaci
         << "struck with a double-exponential current (Design of CMOS logic gates tolerant of single-event effects "
         << "for extreme radiation environments, Section 5.2.3, Equation 5.1) with a collection constant of "
         << number(study::kTau1Ps) << " ps and a track constant of " << number(study::kTau2Ps)
-        << " ps. An n-diffusion node loses the charge and a p-diffusion node gains it, and a node with both is struck "
+        << " ps. Each case strikes one node. Charge collected by two nodes at once is not simulated. "
+        << "An n-diffusion node loses the charge and a p-diffusion node gains it, and a node with both is struck "
         << "in both senses. The row inputs are held by ideal sources in each steady state (the legal ones on the "
         << "D2RA rows), the supplies are ideal, and each output drives " << number(study::kLoadPf) << " pF. The rows "
         << "of the study come first. The TMR row follows again with zr_maj3_2 as its voter, and then the D2RA "

@@ -622,7 +622,7 @@ std::string table_rst(const std::vector<CornerTable>& tables, const Run& run, co
                          {"energy", "drawn from VDD over one rise and one fall of both outputs, drivers included, less leakage, for the input that draws most"},
                          {"leakage", "row cells at VDD with the gate current of their high inputs, mean of the four input states"},
                          {"worst critical", "least charge that is not masked, over every struck node, state and sense"},
-                         {"least undetected", "least charge that gives an undetected outcome"},
+                         {"least undetected", "least charge that gives an undetected outcome, one node struck at a time"},
                          {"undetected", "count of struck cases that are undetected at some charge up to 1000 fC"}})
         << "\n";
 

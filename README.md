@@ -219,7 +219,7 @@ The tests of `tests/study` hold the cell area to the LEF sizes of the netlist's 
 
 ## 9. Strike sweep
 
-`zurad strike` finds what charge upsets each topology. It reads the extracted netlist of every cell of every study row and strikes every node that touches device diffusion, supplies left out, with the double-exponential current of Design of CMOS logic gates tolerant of single-event effects for extreme radiation environments, Section 5.2.3 (Equation 5.1). The current is an ngspice EXP source with equal delays. Its collection constant (tau1) is 200 ps and its track constant (tau2) 50 ps, set once beside the study's stimulus and printed with every table. An n-diffusion node loses the charge and a p-diffusion node gains it, and a node with both is struck in both senses. The row inputs are held by ideal sources in each of the four steady states, which are the legal ones on the D2RA row. After the study rows the sweep strikes the TMR row again with zr_maj3_2 as its voter, and zr_d2ra_xorxnor2_1 alone as a row of its own, whose outcomes are read against XNOR at Y. The sweep also holds the eight states of a MUX2 row and its selected input, for zr_d2ra_mux2_1 once it is drawn. Each output drives 0.0234 pF, as in the study, and the outputs are watched for 3 ns from the strike at 0.2 ns.
+`zurad strike` finds what charge upsets each topology. It reads the extracted netlist of every cell of every study row and strikes every node that touches device diffusion, supplies left out, with the double-exponential current of Design of CMOS logic gates tolerant of single-event effects for extreme radiation environments, Section 5.2.3 (Equation 5.1). The current is an ngspice EXP source with equal delays. Its collection constant (tau1) is 200 ps and its track constant (tau2) 50 ps, set once beside the study's stimulus and printed with every table. Each case strikes one node. Charge collected by two nodes at once is not simulated. An n-diffusion node loses the charge and a p-diffusion node gains it, and a node with both is struck in both senses. The row inputs are held by ideal sources in each of the four steady states, which are the legal ones on the D2RA row. After the study rows the sweep strikes the TMR row again with zr_maj3_2 as its voter, and zr_d2ra_xorxnor2_1 alone as a row of its own, whose outcomes are read against XNOR at Y. The sweep also holds the eight states of a MUX2 row and its selected input, for zr_d2ra_mux2_1 once it is drawn. Each output drives 0.0234 pF, as in the study, and the outputs are watched for 3 ns from the strike at 0.2 ns.
 
 The following table gives the outcomes. An output crosses when it passes VDD/2, taken as a straight line between samples.
 
