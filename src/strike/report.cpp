@@ -54,7 +54,7 @@ std::string spacing_text(const study::Row& row, const std::map<std::string, Half
 
 std::string settings_text() {
     std::ostringstream out;
-    out << "tau1 " << number(study::kTau1Ps) << " ps, tau2 " << number(study::kTau2Ps) << " ps, ladder";
+    out << "one node struck a case, tau1 " << number(study::kTau1Ps) << " ps, tau2 " << number(study::kTau2Ps) << " ps, ladder";
     for (const double rung : kLadderFc) out << " " << rung;
     out << " fC, " << kRounds << " bisection rounds, outputs watched " << number(kWatchNs) << " ns";
     return out.str();

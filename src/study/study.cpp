@@ -212,7 +212,7 @@ Strike strike_of(const CornerTable& table, const RowResult& row) {
 }
 
 std::string strike_settings() {
-    return "strike current tau1 " + number(kTau1Ps) + " ps, tau2 " + number(kTau2Ps) + " ps";
+    return "strike current tau1 " + number(kTau1Ps) + " ps, tau2 " + number(kTau2Ps) + " ps, one node struck a case";
 }
 
 std::vector<std::vector<std::string>> table_cells(const CornerTable& table) {
